@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# vco.py   Oscillator tuning, swing, stress and C2 bench
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import vco_measure  # noqa: E402
+from spicerun import BenchError, Corner, run  # noqa: E402
+from waveform import MeasureError, average_power, read_wrdata  # noqa: E402
+
+BANDS        = range(8)
+VCTRL        = [round(0.45 + 0.1 * step, 2) for step in range(9)]
+CENTRE       = 0.85
+POWER_BAND   = 4
+TARGET_HZ    = 4.0e9
+
+STEP         = 5e-12
+SAVE_FROM    = 1.2e-9
+MEASURE      = (1.5e-9, 3.3e-9)
+
+PULSE_AMPS   = 80e-6
+PULSE_DELAY  = 4.5e-9
+PULSE_EDGE   = 50e-12
+PULSE_WIDTH  = 1e-9
+CHARGE       = PULSE_AMPS * (PULSE_WIDTH + PULSE_EDGE)
+RELEASE      = 3e-9
+BEFORE       = (3.5e-9, 4.5e-9)
+AFTER        = (6e-9, 8.5e-9)
+
+SWITCHES     = [f"bank{bit}_{side}" for bit in range(3) for side in "pn"]
+SWEEP_NODES  = ["outp", "outn", "band0", "band1", "band2"] + SWITCHES + ["supply"]
+
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+
+def netlist(corner):
+    return f"""* Limtank oscillator bench
+{corner.includes("vco.spice")}
+
+* Supplies, the oscillator on its own
+vvco    vdd_vco  0  {{vdd}}
+vrest   vdd      0  {{vdd}}
+
+* Controls
+vband0  band0    0  0
+vband1  band1    0  0
+vband2  band2    0  0
+ven     en       0  {{vdd}}
+vfast   fast     0  0
+
+* Bias
+xcgm    en nbias pbias vdd 0  bias_cgm
+
+* Control voltage through 1 kohm, opened before the charge pulse so that
+* only the kit resistor of about 1 Mohm holds vctrl while C2 is measured
+vset    vset     0  {CENTRE}
+vhold   hold     0  pulse(1 1 {RELEASE} 100p 100p 1 2)
+shold   vset vctrl hold 0  source
+.model  source sw vt=0.5 vh=0.1 ron=1k roff=1e12
+xrhold  vset vctrl 0  sky130_fd_pr__res_xhigh_po  W=0.35  L=140  mult=1 m=1
+icharge 0 vctrl  pulse(0 0 {PULSE_DELAY} {PULSE_EDGE} {PULSE_EDGE} {PULSE_WIDTH} 1)
+
+* Oscillator
+xvco    outp outn vctrl band0 band1 band2 en en fast nbias vmid vdd_vco 0  vco
+cvmid   vmid     0  20f
+
+* Output buffer into the ADC clock load
+xbuf    outp outn clk_p clk_n nbias vdd 0  cml_buffer
+cclk_p  clk_p    0  150f
+cclk_n  clk_n    0  150f
+
+* First divider stage with its tank coupling, loaded by the second coupling
+xlev_t  vdd level 0       sky130_fd_pr__res_xhigh_po  W=0.35  L=5   mult=1 m=1
+xlev_b  level 0 0         sky130_fd_pr__res_xhigh_po  W=0.35  L=10  mult=1 m=1
+xclev   level 0           sky130_fd_pr__cap_mim_m3_1  W=10    L=10  MF=1 m=1
+xctk_p  outp tank_ac_p    sky130_fd_pr__cap_mim_m3_1  W=6     L=6   MF=1 m=1
+xctk_n  outn tank_ac_n    sky130_fd_pr__cap_mim_m3_1  W=6     L=6   MF=1 m=1
+xrtk_p  level tank_ac_p 0 sky130_fd_pr__res_xhigh_po  W=0.35  L=9   mult=1 m=1
+xrtk_n  level tank_ac_n 0 sky130_fd_pr__res_xhigh_po  W=0.35  L=9   mult=1 m=1
+xdiv    tank_ac_p tank_ac_n div_p div_n nbias vdd 0  cml_div2
+xchf_p  div_p div_ac_p    sky130_fd_pr__cap_mim_m3_1  W=6     L=6   MF=1 m=1
+xchf_n  div_n div_ac_n    sky130_fd_pr__cap_mim_m3_1  W=6     L=6   MF=1 m=1
+xrhf_p  level div_ac_p 0  sky130_fd_pr__res_xhigh_po  W=0.35  L=9   mult=1 m=1
+xrhf_n  level div_ac_n 0  sky130_fd_pr__res_xhigh_po  W=0.35  L=9   mult=1 m=1
+
+* Start-up kick, released after the operating point
+.ic v(outp)={{vdd+0.2}} v(outn)={{vdd-0.2}}
+.options method=trap
+"""
+
+
+def point_lines(code, vctrl, pulse, stop, file, vectors, vdd):
+    # Sources are altered in place, because a reset per point costs more than the run itself
+    lines = [f"alter vband{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(3)]
+    amps, opened = (PULSE_AMPS, 0) if pulse else (0, 1)
+    lines += [f"alter vset dc = {vctrl}", f"alter @vhold[pulse] = [ 1 {opened} {RELEASE} 100p 100p 1 2 ]",
+              f"alter @icharge[pulse] = [ 0 {amps} {PULSE_DELAY} {PULSE_EDGE} {PULSE_EDGE} {PULSE_WIDTH} 1 ]",
+              f"tran {STEP} {stop} {SAVE_FROM} {STEP}", f"wrdata {file} {' '.join(vectors)}", "destroy all"]
+    return lines
+
+
+def deck(corner):
+    probes = [f"v(xvco.xcore.{node})" for node in SWITCHES]
+    sweep = ["v(outp)", "v(outn)", "v(band0)", "v(band1)", "v(band2)"] + probes + ["i(vvco)"]
+    control = [".control", "set num_threads=1", "set wr_singlescale=false", "set wr_vecnames=false"]
+    for code in BANDS:
+        for index, vctrl in enumerate(VCTRL):
+            control += point_lines(code, vctrl, False, MEASURE[1], f"sweep_{code}_{index}.txt", sweep, corner.vdd)
+    for index, vctrl in enumerate((VCTRL[0], CENTRE, VCTRL[-1])):
+        control += point_lines(POWER_BAND, vctrl, True, AFTER[1], f"charge_{index}.txt",
+                               ["v(vctrl)", "v(outp)", "v(outn)"], corner.vdd)
+    control += [".endc", ".end"]
+    return netlist(corner) + "\n".join(control) + "\n"
+
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+def sweep_point(folder, code, index, vdd):
+    data = read_wrdata(folder / f"sweep_{code}_{index}.txt", SWEEP_NODES)
+    time, outp, outn = data["time"], data["outp"], data["outn"]
+    where = f"band {code}, vctrl {VCTRL[index]} V"
+    try:
+        vco_measure.check_running(time, outp, outn, *MEASURE)
+        hertz = vco_measure.oscillation_frequency(time, outp, outn, *MEASURE)
+    except MeasureError as error:
+        raise MeasureError(f"{where}: {error}") from None
+    inside = vco_measure.window(time, *MEASURE)
+    swings = [vco_measure.swing(time, side, *MEASURE) for side in (outp, outn)]
+    peak = max(outp[inside].max(), outn[inside].max()) - vdd
+    switch_low = min(data[node][inside].min() for node in SWITCHES)
+    gate_drain = max(abs(data[f"band{node[4]}"][inside] - data[node][inside]).max() for node in SWITCHES)
+    drain_source = max(abs(data[node][inside]).max() for node in SWITCHES)
+    power = -average_power(time, data["supply"], vdd, *MEASURE)
+    return dict(hertz=hertz, swings=swings, peak=peak, switch_low=switch_low, gate_drain=gate_drain,
+                drain_source=drain_source, power=power)
+
+
+def main():
+    try:
+        corner = Corner()
+        run(corner.folder, "vco", deck(corner))
+        points = {(code, index): sweep_point(corner.folder, code, index, corner.vdd)
+                  for code in BANDS for index in range(len(VCTRL))}
+        table = {code: {VCTRL[index]: points[code, index]["hertz"] for index in range(len(VCTRL))} for code in BANDS}
+        low, high = vco_measure.coverage(table)
+        overlap = vco_measure.overlap_min(table)
+        gain_band, gain = vco_measure.average_gain(table, TARGET_HZ, CENTRE, VCTRL[0], VCTRL[-1])
+        capacitance = []
+        for index in range(3):
+            data = read_wrdata(corner.folder / f"charge_{index}.txt", ["vctrl", "outp", "outn"])
+            vco_measure.check_running(data["time"], data["outp"], data["outn"], *MEASURE)
+            capacitance.append(vco_measure.step_capacitance(data["time"], data["vctrl"], CHARGE, BEFORE, AFTER))
+    except (BenchError, MeasureError) as error:
+        sys.exit(f"vco bench: {error}")
+
+    rows = ["band," + ",".join(f"{vctrl:.2f}" for vctrl in VCTRL)]
+    rows += [f"{code}," + ",".join(f"{table[code][vctrl] / 1e9:.4f}" for vctrl in VCTRL) for code in BANDS]
+    (corner.folder / "tuning_ghz.csv").write_text("\n".join(rows) + "\n")
+
+    every = points.values()
+    figures = {
+        "f_low_ghz":         low / 1e9,
+        "f_high_ghz":        high / 1e9,
+        "overlap_min_mhz":   overlap / 1e6,
+        "kvco_mhz_per_v":    gain / 1e6,
+        "kvco_band":         gain_band,
+        "amp_min_v":         min(min(point["swings"]) for point in every),
+        "amp_max_v":         max(max(point["swings"]) for point in every),
+        "drain_over_vdd_v":  max(point["peak"] for point in every),
+        "switch_min_v":      min(point["switch_low"] for point in every),
+        "switch_vgd_max_v":  max(point["gate_drain"] for point in every),
+        "switch_vds_max_v":  max(point["drain_source"] for point in every),
+        "c2_045_pf":         capacitance[0] * 1e12,
+        "c2_085_pf":         capacitance[1] * 1e12,
+        "c2_125_pf":         capacitance[2] * 1e12,
+        "power_mw":          points[POWER_BAND, VCTRL.index(CENTRE)]["power"] * 1e3,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
