@@ -10,6 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+import vco  # noqa: E402
+import vco_measure  # noqa: E402
 import waveform  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 from waveform import MeasureError  # noqa: E402
@@ -31,8 +33,7 @@ RELEASE       = 40e-9         # earliest pump release, once the dividers run
 RUN           = 1.0e-6
 CYCLES        = 10
 LOCK_BOUND    = 100e-12
-FIT_RUN       = 25e-9
-FIT_FROM      = 12e-9
+CHECK_RUN     = (12e-9, 20e-9)
 LEVELS        = ("vco.spice", "divider.spice", "limtank.spice")
 
 
@@ -55,38 +56,6 @@ def code_sources(corner, band, cp_en_at=None, trim=TRIM):
     return "\n".join(lines)
 
 
-def oscillator_deck(corner, runs):
-    """Oscillator with its real loads, vctrl forced, one transient a (band, vctrl) pair."""
-    control = []
-    for index, (band, vctrl) in enumerate(runs):
-        control += [f"alter vl_band{bit} dc = {((band >> bit) & 1) * corner.vdd}" for bit in range(3)]
-        control += [f"alter vset dc = {vctrl}", f"tran {STEP} {FIT_RUN} 0 {STEP}",
-                    f"wrdata osc{index}.txt v(outp) v(outn)", "destroy all"]
-    return f"""* oscillator at forced vctrl
-{corner.includes(*LEVELS[:2])}
-.param vdd={corner.vdd}
-vdd    vdd 0 {{vdd}}
-xbias  bias_en nbias pbias vdd 0 bias_cgm
-xvco   outp outn vctrl band0 band1 band2 bias_en vco_en fast nbias vmid vdd 0 vco
-xdiv   outp outn fb fb_count nbias vdd 0 divider
-xbuf   outp outn clk_p clk_n nbias vdd 0 cml_buffer
-cload_p clk_p 0 150f
-cload_n clk_n 0 150f
-cvmid  vmid 0 20f
-vset   set 0 dc {MIDDLE}
-rset   set vctrl 10
-{code_sources(corner, 0)}
-.ic v(outp)={corner.vdd + 0.05} v(outn)={corner.vdd - 0.05}
-.options method=trap
-.control
-set num_threads=1
-{chr(10).join(control)}
-quit
-.endc
-.end
-"""
-
-
 def loop_deck(corner, band, vctrl, ref_delay, run, name, release=None):
     period = 1 / FREF
     return f"""* closed loop from a preset lock point
@@ -100,6 +69,7 @@ xtop   ref_in bias_en vco_en fast cp_en preset band0 band1 band2 trim0 trim1 tri
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
 {code_sources(corner, band, release)}
+* vctrl preset, and a small tank imbalance to start the symmetric core, which has no noise
 .ic v(xtop.vctrl)={vctrl:.5f} v(xtop.outp)={corner.vdd + 0.05} v(xtop.outn)={corner.vdd - 0.05}
 .options method=trap
 .control
@@ -114,39 +84,40 @@ quit
 
 
 # ==============================================================================
-# Oscillator fit
+# Lock point from the oscillator bench's deck
 # ==============================================================================
 
-def oscillator(corner, runs, name):
-    spicerun.run(corner.folder, name, oscillator_deck(corner, runs))
+def oscillator(corner, points, stop, window, name):
+    """Frequency at each (band, vctrl), with the oscillator bench's circuit and loads."""
+    control = [".control", "set num_threads=1", "set wr_singlescale=false", "set wr_vecnames=false"]
+    for index, (band, vctrl) in enumerate(points):
+        control += vco.point_lines(band, vctrl, False, stop, f"{name}_{index}.txt", ["v(outp)", "v(outn)"], corner.vdd)
+    spicerun.run(corner.folder, name, vco.netlist(corner) + "\n".join(control + [".endc", ".end"]) + "\n")
     found = []
-    for index, (band, vctrl) in enumerate(runs):
-        table = waveform.read_wrdata(corner.folder / f"osc{index}.txt", ["outp", "outn"])
-        late = table["time"] >= FIT_FROM
-        swing = table["outp"][late] - table["outn"][late]
-        if np.ptp(swing) < 0.2:
-            raise BenchError(f"the oscillator did not start at band {band}, vctrl {vctrl} V (swing {np.ptp(swing):.3f} V)")
-        found.append(waveform.frequency(waveform.crossings(table["time"][late], swing, 0.0)))
+    for index, (band, vctrl) in enumerate(points):
+        table = waveform.read_wrdata(corner.folder / f"{name}_{index}.txt", ["outp", "outn"])
+        try:
+            vco_measure.check_running(table["time"], table["outp"], table["outn"], *window)
+        except MeasureError as error:
+            raise BenchError(f"band {band}, vctrl {vctrl:.3f} V: {error}") from None
+        found.append(vco_measure.oscillation_frequency(table["time"], table["outp"], table["outn"], *window))
     return found
 
 
 def lock_point(corner):
-    """The band nearest the target at mid window, and the vctrl that gives the target there."""
-    middle = oscillator(corner, [(band, MIDDLE) for band in range(8)], "fit_bands")
-    band = int(np.argmin(np.abs(np.array(middle) - TARGET)))
-    low, high = oscillator(corner, [(band, WINDOW[1]), (band, WINDOW[0])], "fit_window")
-    print(f"band {band}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz over the window, {middle[band] / 1e9:.4f} GHz at {MIDDLE} V")
-    if not low <= TARGET <= high:
-        raise BenchError(f"no band reaches {TARGET / 1e9:.3f} GHz inside the vctrl window: band {band} spans "
-                         f"{low / 1e9:.4f} to {high / 1e9:.4f} GHz")
-    points = sorted([(WINDOW[0], high), (MIDDLE, middle[band]), (WINDOW[1], low)])
-    vctrl = float(np.interp(-TARGET, [-f for _, f in points], [v for v, _ in points]))
-    (check,) = oscillator(corner, [(band, vctrl)], "fit_check")
-    near = min(points, key=lambda point: abs(point[0] - vctrl))
-    if check != near[1] and near[0] != vctrl:
-        slope = (check - near[1]) / (vctrl - near[0])
-        vctrl = float(np.clip(vctrl + (TARGET - check) / slope, *WINDOW))
-    return band, vctrl
+    """Band and vctrl for the target, from the tuning table and one longer run at the chosen point."""
+    grid = [(band, vctrl) for band in range(8) for vctrl in vco.VCTRL]
+    table = {}
+    for (band, vctrl), hertz in zip(grid, oscillator(corner, grid, vco.MEASURE[1], vco.MEASURE, "tuning")):
+        table.setdefault(band, {})[vctrl] = hertz
+    try:
+        band, vctrl, slope = vco_measure.lock_point(table, TARGET, MIDDLE)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    (check,) = oscillator(corner, [(band, vctrl)], CHECK_RUN[1], CHECK_RUN, "check")
+    corrected = float(np.clip(vctrl + (TARGET - check) / slope, *WINDOW))
+    print(f"band {band}: {check / 1e9:.4f} GHz at {vctrl:.4f} V, preset {corrected:.4f} V")
+    return band, corrected
 
 
 # ==============================================================================

@@ -23,13 +23,13 @@ SAVE_FROM    = 1.2e-9
 MEASURE      = (1.5e-9, 3.3e-9)
 
 PULSE_AMPS   = 80e-6
-PULSE_DELAY  = 4.5e-9
+PULSE_DELAY  = 3.3e-9
 PULSE_EDGE   = 50e-12
 PULSE_WIDTH  = 1e-9
 CHARGE       = PULSE_AMPS * (PULSE_WIDTH + PULSE_EDGE)
-RELEASE      = 3e-9
-BEFORE       = (3.5e-9, 4.5e-9)
-AFTER        = (6e-9, 8.5e-9)
+RELEASE      = 2e-9
+BEFORE       = (2.3e-9, 3.3e-9)
+AFTER        = (4.8e-9, 6.8e-9)
 
 SWITCHES     = [f"bank{bit}_{side}" for bit in range(3) for side in "pn"]
 SWEEP_NODES  = ["outp", "outn", "band0", "band1", "band2"] + SWITCHES + ["supply"]
@@ -41,7 +41,7 @@ SWEEP_NODES  = ["outp", "outn", "band0", "band1", "band2"] + SWITCHES + ["supply
 
 def netlist(corner):
     return f"""* Limtank oscillator bench
-{corner.includes("vco.spice")}
+{corner.includes("vco.spice", "divider.spice")}
 
 * Supplies, the oscillator on its own
 vvco    vdd_vco  0  {{vdd}}
@@ -75,22 +75,14 @@ xbuf    outp outn clk_p clk_n nbias vdd 0  cml_buffer
 cclk_p  clk_p    0  150f
 cclk_n  clk_n    0  150f
 
-* First divider stage with its tank coupling, loaded by the second coupling
-xlev_t  vdd level 0       sky130_fd_pr__res_xhigh_po  W=0.35  L=5   mult=1 m=1
-xlev_b  level 0 0         sky130_fd_pr__res_xhigh_po  W=0.35  L=10  mult=1 m=1
-xclev   level 0           sky130_fd_pr__cap_mim_m3_1  W=10    L=10  MF=1 m=1
-xctk_p  outp tank_ac_p    sky130_fd_pr__cap_mim_m3_1  W=6     L=6   MF=1 m=1
-xctk_n  outn tank_ac_n    sky130_fd_pr__cap_mim_m3_1  W=6     L=6   MF=1 m=1
-xrtk_p  level tank_ac_p 0 sky130_fd_pr__res_xhigh_po  W=0.35  L=9   mult=1 m=1
-xrtk_n  level tank_ac_n 0 sky130_fd_pr__res_xhigh_po  W=0.35  L=9   mult=1 m=1
-xdiv    tank_ac_p tank_ac_n div_p div_n nbias vdd 0  cml_div2
-xchf_p  div_p div_ac_p    sky130_fd_pr__cap_mim_m3_1  W=6     L=6   MF=1 m=1
-xchf_n  div_n div_ac_n    sky130_fd_pr__cap_mim_m3_1  W=6     L=6   MF=1 m=1
-xrhf_p  level div_ac_p 0  sky130_fd_pr__res_xhigh_po  W=0.35  L=9   mult=1 m=1
-xrhf_n  level div_ac_n 0  sky130_fd_pr__res_xhigh_po  W=0.35  L=9   mult=1 m=1
+* Feedback divider, whose first stage loads the tank
+xdiv    outp outn fb fb_count nbias vdd 0  divider
+cfb     fb       0  20f
+ccount  fb_count 0  5f
 
-* Start-up kick, released after the operating point
-.ic v(outp)={{vdd+0.2}} v(outn)={{vdd-0.2}}
+* Start-up kick, a short differential current into the tank. An .ic on the
+* drains would leave the feedback capacitors charged off their bias.
+ikick   outp outn  pulse(0 10m 10p 20p 20p 100p 1)
 .options method=trap
 """
 

@@ -103,6 +103,25 @@ def average_gain(table, target, centre, low, high):
     return code, (points[high] - points[low]) / (high - low)
 
 
+def lock_point(table, target, centre):
+    """Band and vctrl that give target on a falling part of a tuning curve, the vctrl nearest centre.
+
+    Only falling segments count, since the loop needs the negative gain of its design there.
+    """
+    found = []
+    for code, points in _checked(table).items():
+        grid = sorted(points)
+        for low, high in zip(grid, grid[1:]):
+            first, last = points[low], points[high]
+            if first > last and last <= target <= first:
+                vctrl = low + (first - target) / (first - last) * (high - low)
+                found.append((abs(vctrl - centre), code, vctrl, (last - first) / (high - low)))
+    if not found:
+        raise MeasureError(f"no band reaches {target / 1e9:.4f} GHz on a falling part of its curve inside the window")
+    _, code, vctrl, slope = min(found)
+    return code, vctrl, slope
+
+
 # ==============================================================================
 # Capacitance from a charge step
 # ==============================================================================

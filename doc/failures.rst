@@ -5,39 +5,169 @@ Limtank design failures
 Each note gives what failed, its cause and the fix. They are kept so that the same slip is not made
 twice.
 
-1. Bias
+1. Oscillator
+=============
+
+1.1 Shared bank bias collapsed
+------------------------------
+
+One vdd/2 node fed every bank switch node through resistors, so a switch that was on pulled it to
+0.1 V and the off switches swung to -0.32 V. Each switch node now has its own kit resistor divider
+from vdd.
+
+1.2 Pair too narrow for the slow bands
+--------------------------------------
+
+With a 40 to 60 um pair the core started at band 0 but decayed at band 7, because strong inversion
+at 2.25 mA a side gave too little gm and the 0.6 feedback ratio cut the loop gain further. The pair
+is 160 um wide.
+
+1.3 Varactor bias inside the window
+-----------------------------------
+
+With the varactor middle nodes at 0.2 vdd, the varactor's minimum capacitance fell inside the vctrl
+window, so the tuning curve folded over, the gain changed sign below about 0.65 V and the loop bench
+found no band for 4.0 GHz at ff. The middle nodes now return to vss through their resistors, and
+every curve falls monotonically over the window.
+
+1.4 Drain initial condition skewed the tuning sweep
+---------------------------------------------------
+
+An initial condition on the drains left the feedback capacitors off their bias for about 20 ns,
+which raised the amplitude and moved the frequency of the short sweep runs. The vco bench starts the
+core with a 100 ps differential current kick.
+
+1.5 C2 step read wrong
+----------------------
+
+Oscillator start-up moved vctrl by 40 mV through the 1 Mohm hold, and a line fitted before the step
+turned ripple into errors of up to three times. A switched 1 kohm source now holds vctrl until just
+before the charge pulse, and plain window means are compared.
+
+2. Bias
 =======
 
-1.1 vgate bypass switch off at ss and -40 C
+2.1 vgate bypass switch off at ss and -40 C
 -------------------------------------------
 
 The fast bypass switch of vgate stopped conducting at ss and -40 C and left vgate 100 mV short. The
 pfet's well sat at vdd, and the body effect raised its threshold at a 1.0 V reference. Each bypass
 pfet now has its well on its own tap of the main divider chain.
 
-1.2 Fast divider chain too weak
+2.2 Fast divider chain too weak
 -------------------------------
 
 The first fast divider chain had 8 times the main chain's width. Charging C1 through the preset gate
 pulled the whole chain down, so vgate settled with an 86 ns time constant. The chain was widened to
 24 times, with wider bypass switches.
 
-1.3 nbias dip at tail turn-on
+2.3 nbias dip at tail turn-on
 -----------------------------
 
 Switching the oscillator tail off by grounding its mirror gate pulled nbias down by about 100 mV for
 about 100 ns each time the tail turned on. The tail is now switched by a series nfet in the drain,
 and the mirror gate stays on nbias.
 
-1.4 vgate step at tail turn-on
+2.4 vgate step at tail turn-on
 ------------------------------
 
 The tail turning on pulls charge from vgate through the core pair's gate capacitance, which gave a
 12 mV step on 6 pF. vgate now has four capacitor units (24 pF), and the step is about 2 mV.
 
-1.5 C1 behind R1 in the preset path
+2.5 C1 behind R1 in the preset path
 -----------------------------------
 
 With the preset gate on vctrl alone, C1 charges through R1 with a 142 ns time constant and does not
 settle in the 384 ns that fast is high. The loop filter's preset gate also presets C1's plate
 directly.
+
+2.6 Divider taps off their ratios
+---------------------------------
+
+Resistor lengths taken straight from the wanted ratios gave vgate at 0.682 vdd and vmid at 0.825 V,
+because the head switch and the resistor end resistance act like about 5 um of extra length. The
+lengths were refitted from the simulated ratios.
+
+2.7 Tail current higher in the running core
+-------------------------------------------
+
+A mirror sized on a DC stand-in gave 4.5 mA at a 0.45 V tail, but 4.7 to 4.9 mA in the running
+oscillator, whose tail sits at 0.56 to 0.65 V and draws more average current. The mirror was sized
+on a transient of the real core, coil and bias.
+
+3. Dividers and buffers
+=======================
+
+3.1 Second CML stage free-ran
+-----------------------------
+
+With the stages connected directly, the second stage's clock pair sat in triode at the first stage's
+1.55 V output level, and the stage oscillated by itself near 4 GHz. Source followers dropped too much
+with body effect. MIM coupling to a 0.67 vdd level made by kit resistors fixed it.
+
+3.2 Mirror-loaded converter had no headroom
+-------------------------------------------
+
+The first cml_to_cmos used a PMOS mirror load, and the pfet threshold of about 1 V left the output
+swinging 0.5 to 1.1 V at ff with a duty cycle of 19 to 46%. A resistor-loaded preamplifier driving
+AC-coupled self-biased inverters with a weak cross-coupled keeper gives 48 to 50%.
+
+3.3 Converter dead at ss and -40 C
+----------------------------------
+
+The small self-biased inverters had no gain at ss and -40 C, so fb never toggled. Wider inverters
+and 0.4 V of preamplifier swing fixed it.
+
+3.4 Second stage stuck at ff, 125 C, 1.71 V
+-------------------------------------------
+
+The second CML stage stayed balanced and only passed the clock through. A latch pair stronger than
+the track pair (8 um against 5 um) made it divide at every corner from 3.0 to 5.2 GHz.
+
+4. Phase detector and pump
+==========================
+
+4.1 Delay cell that ngspice rejects at ss
+-----------------------------------------
+
+The kit's dlygate4sd3_1 stops ngspice at ss, because the ss model fails its parameter check on the
+cell's small high-threshold pfet. The lock window's delay lines use clkdlybuf4s50_1 and buf_1.
+
+4.2 Lock window edge at ff
+--------------------------
+
+One clkdlybuf4s50_1 per delay line put the window edge at 0.30 to 0.35 ns at ff, with no margin over
+the 0.3 ns case once the flip-flop's setup time was added. A buf_1 after each delay cell moved the
+edge to 0.35 to 0.40 ns at ff and 0.60 to 0.70 ns at ss.
+
+4.3 Trim switch starved its leg
+-------------------------------
+
+The first trim switches were nfets between the pump's PMOS legs and their bias. Their source near
+0.9 V, with body effect, cut the switched leg to half its current (480 uA at trim 4). pfet switches
+at the legs' sources fixed it.
+
+4.4 Switch drop unbalanced the mirror
+-------------------------------------
+
+A source switch on the trim legs alone still cut the switched legs by 30%, because its drop
+degenerated those legs only. Every mirror leg, the reference leg included, now has an identical
+always-on switch per unit.
+
+4.5 Mismatch bench compared two pumps
+-------------------------------------
+
+The first mismatch deck measured sink and source current on two pump instances, so under mismatch
+sampling it compared two pumps rather than the halves of one. The deck now steps the levels of a
+single instance.
+
+5. Loop
+=======
+
+5.1 Lock point fit assumed a monotonic curve
+--------------------------------------------
+
+The loop bench first chose the band nearest 4.0 GHz at mid window and interpolated between the
+window ends, as if every tuning curve fell monotonically. With the folded curves of 1.3 it found no
+band at ff although band 6 reached 4.0 GHz. The bench now takes the oscillator bench's tuning table
+and looks for the target on falling segments only.

@@ -184,3 +184,38 @@ def test_sweep_point_missing_or_garbled(tmp_path):
     write_sweep(tmp_path / "sweep_0_1.txt", [time] + [flat] * 12)
     with pytest.raises(MeasureError, match="band 0"):
         vco.sweep_point(tmp_path, 0, 1, VDD)
+
+
+# ==============================================================================
+# Lock point
+# ==============================================================================
+
+def test_lock_point_on_falling_segments():
+    table = {
+        3: {0.45: 4.10e9, 0.85: 4.05e9, 1.25: 3.95e9},
+        4: {0.45: 4.05e9, 0.85: 3.97e9, 1.25: 3.90e9},
+    }
+    code, vctrl, slope = vco_measure.lock_point(table, 4.0e9, 0.85)
+    assert code == 4
+    assert vctrl == pytest.approx(0.70)
+    assert slope == pytest.approx(-0.2e9)
+    reordered = {4: table[4], 3: table[3]}
+    assert vco_measure.lock_point(reordered, 4.0e9, 0.85)[:2] == (4, pytest.approx(0.70))
+    code, vctrl, slope = vco_measure.lock_point(table, 4.02e9, 0.85)
+    assert code == 3 and vctrl == pytest.approx(0.97)
+    assert slope == pytest.approx(-0.25e9)
+
+
+def test_lock_point_skips_rising_segments():
+    table = {7: {0.45: 3.98e9, 0.65: 4.02e9, 0.85: 3.99e9, 1.25: 3.92e9}}
+    code, vctrl, slope = vco_measure.lock_point(table, 4.0e9, 0.5)
+    assert code == 7
+    assert vctrl == pytest.approx(0.65 + 0.2 * 2 / 3)
+    assert slope < 0
+
+
+def test_lock_point_out_of_reach_fails():
+    with pytest.raises(MeasureError):
+        vco_measure.lock_point({0: {0.45: 4.2e9, 1.25: 4.1e9}}, 4.0e9, 0.85)
+    with pytest.raises(MeasureError):
+        vco_measure.lock_point({}, 4.0e9, 0.85)

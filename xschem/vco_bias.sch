@@ -399,17 +399,17 @@ C {devices/lab_pin.sym} 660 -70 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 660 -40 0 1 {name=l88 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 60 120 0 0 {name=R1
 W=1.41
-L=68.4
+L=47.7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 60 90 0 1 {name=l89 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 60 150 0 1 {name=l90 sig_type=std_logic lab=gate_tap}
 C {devices/lab_pin.sym} 40 120 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {Lengths set vgate 0.6, vmid 0.472 and vvar 0.2 of vdd} 100 100 0 0 0.16 0.16 {layer=4}
+T {Lengths set vgate 0.7 and vmid 0.472 of vdd} 100 100 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 660 120 0 0 {name=R5
 W=1.41
-L=68.4
+L=47.7
 model=res_high_po
 spiceprefix=X
 mult=24}
@@ -419,7 +419,7 @@ C {devices/lab_pin.sym} 640 120 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {Scaled copy of the main chain, on only while fast} 700 100 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 60 240 0 0 {name=R2
 W=1.41
-L=21.0
+L=39.1
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -428,7 +428,7 @@ C {devices/lab_pin.sym} 60 270 0 1 {name=l96 sig_type=std_logic lab=mid_tap}
 C {devices/lab_pin.sym} 40 240 0 0 {name=l97 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 660 240 0 0 {name=R6
 W=1.41
-L=21.0
+L=39.1
 model=res_high_po
 spiceprefix=X
 mult=24}
@@ -437,40 +437,22 @@ C {devices/lab_pin.sym} 660 270 0 1 {name=l99 sig_type=std_logic lab=boost_mid}
 C {devices/lab_pin.sym} 640 240 0 0 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 60 360 0 0 {name=R3
 W=1.41
-L=46.2
+L=82.4
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 60 330 0 1 {name=l101 sig_type=std_logic lab=mid_tap}
-C {devices/lab_pin.sym} 60 390 0 1 {name=l102 sig_type=std_logic lab=var_tap}
+C {devices/lab_pin.sym} 60 390 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 40 360 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 660 360 0 0 {name=R7
 W=1.41
-L=46.2
+L=82.4
 model=res_high_po
 spiceprefix=X
 mult=24}
 C {devices/lab_pin.sym} 660 330 0 1 {name=l104 sig_type=std_logic lab=boost_mid}
-C {devices/lab_pin.sym} 660 390 0 1 {name=l105 sig_type=std_logic lab=boost_var}
+C {devices/lab_pin.sym} 660 390 0 1 {name=l105 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 360 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 60 480 0 0 {name=R4
-W=1.41
-L=33.6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 60 450 0 1 {name=l107 sig_type=std_logic lab=var_tap}
-C {devices/lab_pin.sym} 60 510 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 40 480 0 0 {name=l109 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 660 480 0 0 {name=R8
-W=1.41
-L=33.6
-model=res_high_po
-spiceprefix=X
-mult=24}
-C {devices/lab_pin.sym} 660 450 0 1 {name=l110 sig_type=std_logic lab=boost_var}
-C {devices/lab_pin.sym} 660 510 0 1 {name=l111 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 640 480 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {Both chains have identical geometry per unit, so their taps agree at every corner} 60 620 0 0 0.16 0.16 {layer=4}
 T {Filters and bypass} 1240 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1280 0 0 0 {name=RF1
@@ -479,12 +461,12 @@ L=12
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1280 -30 0 1 {name=l113 sig_type=std_logic lab=gate_tap}
-C {devices/lab_pin.sym} 1280 30 0 1 {name=l114 sig_type=std_logic lab=vgate}
-C {devices/lab_pin.sym} 1260 0 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 -30 0 1 {name=l107 sig_type=std_logic lab=gate_tap}
+C {devices/lab_pin.sym} 1280 30 0 1 {name=l108 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 1260 0 0 0 {name=l109 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 140 0 0 {name=CF1 model=cap_mim_m3_1 W=55 L=55 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 110 0 1 {name=l116 sig_type=std_logic lab=vgate}
-C {devices/lab_pin.sym} 1280 170 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 110 0 1 {name=l110 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 1280 170 0 1 {name=l111 sig_type=std_logic lab=vss}
 T {Four units absorb the pair gate charge at vco_en} 1320 120 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 0 0 0 {name=MB1
 L=0.15
@@ -499,10 +481,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -30 0 1 {name=l118 sig_type=std_logic lab=vgate}
-C {devices/lab_pin.sym} 1440 0 0 0 {name=l119 sig_type=std_logic lab=bypass}
-C {devices/lab_pin.sym} 1480 30 0 1 {name=l120 sig_type=std_logic lab=boost_gate}
-C {devices/lab_pin.sym} 1480 0 0 1 {name=l121 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 -30 0 1 {name=l112 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 1440 0 0 0 {name=l113 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 1480 30 0 1 {name=l114 sig_type=std_logic lab=boost_gate}
+C {devices/lab_pin.sym} 1480 0 0 1 {name=l115 sig_type=std_logic lab=vss}
 T {Wide for the four CF units} 1530 -20 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 160 0 0 {name=MB2
 L=0.15
@@ -517,10 +499,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 190 0 1 {name=l122 sig_type=std_logic lab=boost_gate}
-C {devices/lab_pin.sym} 1440 160 0 0 {name=l123 sig_type=std_logic lab=bypass_b}
-C {devices/lab_pin.sym} 1480 130 0 1 {name=l124 sig_type=std_logic lab=vgate}
-C {devices/lab_pin.sym} 1480 160 0 1 {name=l125 sig_type=std_logic lab=gate_tap}
+C {devices/lab_pin.sym} 1480 190 0 1 {name=l116 sig_type=std_logic lab=boost_gate}
+C {devices/lab_pin.sym} 1440 160 0 0 {name=l117 sig_type=std_logic lab=bypass_b}
+C {devices/lab_pin.sym} 1480 130 0 1 {name=l118 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 1480 160 0 1 {name=l119 sig_type=std_logic lab=gate_tap}
 T {Well on the main tap, because a well at vdd leaves this switch off at ss and -40 C} 1530 140 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 320 0 0 {name=MC1
 L=0.15
@@ -535,10 +517,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 290 0 1 {name=l126 sig_type=std_logic lab=vgate}
-C {devices/lab_pin.sym} 1440 320 0 0 {name=l127 sig_type=std_logic lab=bias_en_b}
-C {devices/lab_pin.sym} 1480 350 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1480 320 0 1 {name=l129 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 290 0 1 {name=l120 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 1440 320 0 0 {name=l121 sig_type=std_logic lab=bias_en_b}
+C {devices/lab_pin.sym} 1480 350 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 320 0 1 {name=l123 sig_type=std_logic lab=vss}
 T {Empties the reference while bias_en is low} 1530 300 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/res_xhigh_po.sym} 1800 0 0 0 {name=RF2
 W=0.35
@@ -546,13 +528,13 @@ L=47
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1800 -30 0 1 {name=l130 sig_type=std_logic lab=mid_tap}
-C {devices/lab_pin.sym} 1800 30 0 1 {name=l131 sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 -30 0 1 {name=l124 sig_type=std_logic lab=mid_tap}
+C {devices/lab_pin.sym} 1800 30 0 1 {name=l125 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l126 sig_type=std_logic lab=vss}
 T {Corner near 80 kHz with CF} 1840 -20 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 140 0 0 {name=CF2 model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 110 0 1 {name=l133 sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 1800 170 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 110 0 1 {name=l127 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 1800 170 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 0 0 0 {name=MB3
 L=0.15
 W=8
@@ -566,10 +548,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -30 0 1 {name=l135 sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 1960 0 0 0 {name=l136 sig_type=std_logic lab=bypass}
-C {devices/lab_pin.sym} 2000 30 0 1 {name=l137 sig_type=std_logic lab=boost_mid}
-C {devices/lab_pin.sym} 2000 0 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2000 -30 0 1 {name=l129 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 1960 0 0 0 {name=l130 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 2000 30 0 1 {name=l131 sig_type=std_logic lab=boost_mid}
+C {devices/lab_pin.sym} 2000 0 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {Wide for C1 and C2 of the loop filter} 2050 -20 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 1980 160 0 0 {name=MB4
 L=0.15
@@ -584,10 +566,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 190 0 1 {name=l139 sig_type=std_logic lab=boost_mid}
-C {devices/lab_pin.sym} 1960 160 0 0 {name=l140 sig_type=std_logic lab=bypass_b}
-C {devices/lab_pin.sym} 2000 130 0 1 {name=l141 sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 2000 160 0 1 {name=l142 sig_type=std_logic lab=mid_tap}
+C {devices/lab_pin.sym} 2000 190 0 1 {name=l133 sig_type=std_logic lab=boost_mid}
+C {devices/lab_pin.sym} 1960 160 0 0 {name=l134 sig_type=std_logic lab=bypass_b}
+C {devices/lab_pin.sym} 2000 130 0 1 {name=l135 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 2000 160 0 1 {name=l136 sig_type=std_logic lab=mid_tap}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 320 0 0 {name=MC2
 L=0.15
 W=1
@@ -601,73 +583,18 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 290 0 1 {name=l143 sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 1960 320 0 0 {name=l144 sig_type=std_logic lab=bias_en_b}
-C {devices/lab_pin.sym} 2000 350 0 1 {name=l145 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2000 320 0 1 {name=l146 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 2320 0 0 0 {name=RF3
-W=0.35
-L=47
-model=res_xhigh_po
-spiceprefix=X
+C {devices/lab_pin.sym} 2000 290 0 1 {name=l137 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 1960 320 0 0 {name=l138 sig_type=std_logic lab=bias_en_b}
+C {devices/lab_pin.sym} 2000 350 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2000 320 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_generic_m1.sym} 2320 0 0 0 {name=RV
+W=1
+L=1
+model=res_generic_m1
 mult=1}
-C {devices/lab_pin.sym} 2320 -30 0 1 {name=l147 sig_type=std_logic lab=var_tap}
-C {devices/lab_pin.sym} 2320 30 0 1 {name=l148 sig_type=std_logic lab=vvar}
-C {devices/lab_pin.sym} 2300 0 0 0 {name=l149 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 140 0 0 {name=CF3 model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 110 0 1 {name=l150 sig_type=std_logic lab=vvar}
-C {devices/lab_pin.sym} 2320 170 0 1 {name=l151 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MB5
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -30 0 1 {name=l152 sig_type=std_logic lab=vvar}
-C {devices/lab_pin.sym} 2480 0 0 0 {name=l153 sig_type=std_logic lab=bypass}
-C {devices/lab_pin.sym} 2520 30 0 1 {name=l154 sig_type=std_logic lab=boost_var}
-C {devices/lab_pin.sym} 2520 0 0 1 {name=l155 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 160 0 0 {name=MB6
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 2520 190 0 1 {name=l156 sig_type=std_logic lab=boost_var}
-C {devices/lab_pin.sym} 2480 160 0 0 {name=l157 sig_type=std_logic lab=bypass_b}
-C {devices/lab_pin.sym} 2520 130 0 1 {name=l158 sig_type=std_logic lab=vvar}
-C {devices/lab_pin.sym} 2520 160 0 1 {name=l159 sig_type=std_logic lab=var_tap}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 320 0 0 {name=MC3
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 2520 290 0 1 {name=l160 sig_type=std_logic lab=vvar}
-C {devices/lab_pin.sym} 2480 320 0 0 {name=l161 sig_type=std_logic lab=bias_en_b}
-C {devices/lab_pin.sym} 2520 350 0 1 {name=l162 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2520 320 0 1 {name=l163 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2320 -30 0 1 {name=l141 sig_type=std_logic lab=vvar}
+C {devices/lab_pin.sym} 2320 30 0 1 {name=l142 sig_type=std_logic lab=vss}
+T {Metal strap. vvar is held at vss because a higher level folds the tuning curve inside the vctrl window.} 2360 -20 0 0 0.16 0.16 {layer=4}
 T {Tail mirror} 0 760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 880 0 0 {name=MI6P
 L=0.15
@@ -682,10 +609,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 60 910 0 1 {name=l164 sig_type=std_logic lab=tail_on}
-C {devices/lab_pin.sym} 20 880 0 0 {name=l165 sig_type=std_logic lab=vco_en_b}
-C {devices/lab_pin.sym} 60 850 0 1 {name=l166 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 60 880 0 1 {name=l167 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 60 910 0 1 {name=l143 sig_type=std_logic lab=tail_on}
+C {devices/lab_pin.sym} 20 880 0 0 {name=l144 sig_type=std_logic lab=vco_en_b}
+C {devices/lab_pin.sym} 60 850 0 1 {name=l145 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 60 880 0 1 {name=l146 sig_type=std_logic lab=vdd}
 T {Drives the wide tail switch} 110 860 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 40 1000 0 0 {name=MI6N
 L=0.15
@@ -700,28 +627,28 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 60 970 0 1 {name=l168 sig_type=std_logic lab=tail_on}
-C {devices/lab_pin.sym} 20 1000 0 0 {name=l169 sig_type=std_logic lab=vco_en_b}
-C {devices/lab_pin.sym} 60 1030 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 60 1000 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 970 0 1 {name=l147 sig_type=std_logic lab=tail_on}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l148 sig_type=std_logic lab=vco_en_b}
+C {devices/lab_pin.sym} 60 1030 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 1000 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po.sym} 360 880 0 0 {name=RT
 W=0.35
 L=3
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 360 850 0 1 {name=l172 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 360 910 0 1 {name=l173 sig_type=std_logic lab=tail_gate}
-C {devices/lab_pin.sym} 340 880 0 0 {name=l174 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 360 850 0 1 {name=l151 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 360 910 0 1 {name=l152 sig_type=std_logic lab=tail_gate}
+C {devices/lab_pin.sym} 340 880 0 0 {name=l153 sig_type=std_logic lab=vss}
 T {Filters nbias noise above a few MHz} 400 860 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1040 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 360 1010 0 1 {name=l175 sig_type=std_logic lab=tail_gate}
-C {devices/lab_pin.sym} 360 1070 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 360 1010 0 1 {name=l154 sig_type=std_logic lab=tail_gate}
+C {devices/lab_pin.sym} 360 1070 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1040 0 0 {name=MT1
 L=0.5
 W=5
 nf=1
-mult=100
+mult=90
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -730,11 +657,11 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1010 0 1 {name=l177 sig_type=std_logic lab=tail_drain}
-C {devices/lab_pin.sym} 680 1040 0 0 {name=l178 sig_type=std_logic lab=tail_gate}
-C {devices/lab_pin.sym} 720 1070 0 1 {name=l179 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 720 1040 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {100 units, not 90, to make up the current lost at a drain near 0.3 V} 770 1020 0 0 0.16 0.16 {layer=4}
+C {devices/lab_pin.sym} 720 1010 0 1 {name=l156 sig_type=std_logic lab=tail_drain}
+C {devices/lab_pin.sym} 680 1040 0 0 {name=l157 sig_type=std_logic lab=tail_gate}
+C {devices/lab_pin.sym} 720 1070 0 1 {name=l158 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 1040 0 1 {name=l159 sig_type=std_logic lab=vss}
+T {90 units give 4.5 mA in the running core at tt, with the tail near 0.6 V} 770 1020 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 700 880 0 0 {name=MT2
 L=0.15
 W=150
@@ -748,10 +675,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 720 850 0 1 {name=l181 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 680 880 0 0 {name=l182 sig_type=std_logic lab=tail_on}
-C {devices/lab_pin.sym} 720 910 0 1 {name=l183 sig_type=std_logic lab=tail_drain}
-C {devices/lab_pin.sym} 720 880 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 850 0 1 {name=l160 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 680 880 0 0 {name=l161 sig_type=std_logic lab=tail_on}
+C {devices/lab_pin.sym} 720 910 0 1 {name=l162 sig_type=std_logic lab=tail_drain}
+C {devices/lab_pin.sym} 720 880 0 1 {name=l163 sig_type=std_logic lab=vss}
 T {Series switch, so the mirror gate never leaves nbias and the line is not disturbed at vco_en} 770 860 0 0 0.16 0.16 {layer=4}
 T {Wiring} 1240 760 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1280 880 0 0 {name=Cw1
@@ -759,34 +686,27 @@ m=1
 value=20f
 footprint=1206
 device=\"ceramic capacitor\"}
-C {devices/lab_pin.sym} 1280 850 0 1 {name=l185 sig_type=std_logic lab=vgate}
-C {devices/lab_pin.sym} 1280 910 0 1 {name=l186 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 850 0 1 {name=l164 sig_type=std_logic lab=vgate}
+C {devices/lab_pin.sym} 1280 910 0 1 {name=l165 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1420 880 0 0 {name=Cw2
 m=1
-value=20f
+value=30f
 footprint=1206
 device=\"ceramic capacitor\"}
-C {devices/lab_pin.sym} 1420 850 0 1 {name=l187 sig_type=std_logic lab=vvar}
-C {devices/lab_pin.sym} 1420 910 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 850 0 1 {name=l166 sig_type=std_logic lab=vmid}
+C {devices/lab_pin.sym} 1420 910 0 1 {name=l167 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1560 880 0 0 {name=Cw3
 m=1
 value=30f
 footprint=1206
 device=\"ceramic capacitor\"}
-C {devices/lab_pin.sym} 1560 850 0 1 {name=l189 sig_type=std_logic lab=vmid}
-C {devices/lab_pin.sym} 1560 910 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1560 850 0 1 {name=l168 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1560 910 0 1 {name=l169 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1700 880 0 0 {name=Cw4
 m=1
 value=30f
 footprint=1206
 device=\"ceramic capacitor\"}
-C {devices/lab_pin.sym} 1700 850 0 1 {name=l191 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1700 910 0 1 {name=l192 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1840 880 0 0 {name=Cw5
-m=1
-value=30f
-footprint=1206
-device=\"ceramic capacitor\"}
-C {devices/lab_pin.sym} 1840 850 0 1 {name=l193 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 1840 910 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 850 0 1 {name=l170 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1700 910 0 1 {name=l171 sig_type=std_logic lab=vss}
 T {Estimated wire loads to the core and the loop filter} 1280 940 0 0 0.16 0.16 {layer=4}

@@ -79,12 +79,12 @@ mult=1}
 C {devices/lab_pin.sym} 900 -450 0 1 {name=l16 sig_type=std_logic lab=vgate}
 C {devices/lab_pin.sym} 900 -390 0 1 {name=l17 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 880 -420 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {Gate bias corner near 5 MHz} 760 -490 0 0 0.16 0.16 {layer=4}
+T {Large, so the gate bias does not load the tank} 760 -490 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -420 0 0 {name=CT model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -450 0 1 {name=l19 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1100 -390 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {Tail held at 2f so the pair conducts in pulses} 1060 -490 0 0 0.16 0.16 {layer=4}
-T {and the amplitude reaches 0.45 V in band 7} 1060 -470 0 0 0.16 0.16 {layer=4}
+T {Holds the tail at 2f, so the pair conducts in pulses} 1060 -490 0 0 0.16 0.16 {layer=4}
+T {and the slow bands gain swing} 1060 -470 0 0 0.16 0.16 {layer=4}
 T {Varactors} 0 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -160 0 0 {name=CC1 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 -190 0 1 {name=l21 sig_type=std_logic lab=outp}
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 620 -130 0 1 {name=l29 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 580 -160 0 0 {name=l30 sig_type=std_logic lab=var_n}
 C {devices/lab_pin.sym} 620 -190 0 1 {name=l31 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 620 -160 0 1 {name=l32 sig_type=std_logic lab=vctrl}
-T {Area sets Kvco near -240 MHz/V, length 0.25 keeps it within 30%} 340 -230 0 0 0.16 0.16 {layer=4}
+T {Area sets Kvco, length 0.25 keeps the gain within 30% over the central window} 340 -230 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/res_xhigh_po.sym} 800 -160 0 0 {name=RV1
 W=0.69
 L=1.3
@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 1220 -130 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 -190 0 1 {name=l42 sig_type=std_logic lab=vctrl}
 T {Varactor n-wells to the substrate} 1060 -230 0 0 0.16 0.16 {layer=4}
 T {Switched bank} 0 -20 0 0 0.3 0.3 {}
-T {Code 0 is the fastest band. Units are at least 10 um on a side.} 0 10 0 0 0.16 0.16 {layer=4}
+T {Code 0 is the fastest band. Units are at least 10 um on a side against the MIM edge term.} 0 10 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 100 0 0 {name=C0PA model=cap_mim_m3_1 W=10.9 L=10.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 70 0 1 {name=l43 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 60 130 0 1 {name=l44 sig_type=std_logic lab=bank0_mid_p}
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 1800 120 0 1 {name=l79 sig_type=std_logic lab=bank2_n}
 C {devices/lab_pin.sym} 1760 150 0 0 {name=l80 sig_type=std_logic lab=band2}
 C {devices/lab_pin.sym} 1800 180 0 1 {name=l81 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1800 150 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {Switch widths scale with the unit, for a bank Q near 25} 320 40 0 0 0.16 0.16 {layer=4}
+T {Switch widths scale with their units, so every bit has the same Q} 320 40 0 0 0.16 0.16 {layer=4}
 T {Bank bias} 0 300 0 0 0.3 0.3 {}
 T {Each switch node has its own divider from vdd, so an off drain sits near vdd/2 whatever the code.} 0 330 0 0 0.16 0.16 {layer=4}
 T {The junctions stay reverse-biased and gate to drain stays within 1.8 V at ff.} 0 350 0 0 0.16 0.16 {layer=4}
@@ -426,7 +426,7 @@ T {Fixed capacitance} 0 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 760 0 0 {name=CFIX model=cap_mim_m3_1 W=15.25 L=15.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 730 0 1 {name=l125 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 60 790 0 1 {name=l126 sig_type=std_logic lab=outn}
-T {Places band 0 at 4.4 GHz at tt} 0 700 0 0 0.16 0.16 {layer=4}
+T {Places band 0 near 4.4 GHz at tt} 0 700 0 0 0.16 0.16 {layer=4}
 T {Estimated wire loads} 400 640 0 0 0.3 0.3 {}
 C {devices/capa.sym} 460 760 0 0 {name=Cw1
 m=1
