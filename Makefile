@@ -7,7 +7,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist lock test signoff check clean
+.PHONY: all netlist lock plots test signoff check clean
 
 all: netlist lock
 
@@ -23,6 +23,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 lock: netlist
 	signoff sim signoff/limtank.toml loop --corner tt
 	$(PYTHON) benches/plot_lock.py build/signoff/limtank.sim.loop/spec/loop/tt/loop.csv doc/lock_transient.png
+
+# Plots of the last full sign-off run
+RUN := build/signoff/limtank/spec
+plots:
+	$(PYTHON) benches/plot_tuning.py $(RUN)/vco/tt/tuning_ghz.csv doc/tuning_curves.png \
+	  "Tuning curves, tt, schematic view (vco bench)"
+	$(PYTHON) benches/plot_lock.py $(RUN)/loop/tt/loop.csv doc/lock_transient.png
 
 # Unit tests of the measurement code
 test:

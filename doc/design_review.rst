@@ -70,14 +70,15 @@ The table lists the findings of the first review.
      - Serious
      - The varactors form most of C2, with about 0.3 pF explicit.
      - vco bench, a charge step on vctrl of the running oscillator at 0.45, 0.85 and 1.25 V
-     - Runs in CI
+       (project rows c2_window_*)
+     - Runs in CI, 1.25 V point over budget at tt and ss (listed)
    * - DR7
      - A 3.6 mA tail gave at most 0.43 V per side, so the noise budget was 3.6 dB optimistic.
      - Margin
      - 4.5 mA tail, amplitude 0.45 to 0.6 V per side.
      - vco bench prints amplitude and drain peak at every corner (project rows vco_amplitude_*,
        vco_drain_peak)
-     - Runs in CI
+     - Runs in CI, amplitude outside 0.45 to 0.6 V in bands 0 and 7 (listed)
    * - DR8
      - The transistor loop with kit flip-flops takes about 25 minutes at ss, past the default
        30-minute run limit with a full fit.

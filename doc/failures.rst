@@ -171,3 +171,14 @@ The loop bench first chose the band nearest 4.0 GHz at mid window and interpolat
 window ends, as if every tuning curve fell monotonically. With the folded curves of 1.3 it found no
 band at ff although band 6 reached 4.0 GHz. The bench now takes the oscillator bench's tuning table
 and looks for the target on falling segments only.
+
+5.2 Large-signal overshoot after the 1 ns start error
+----------------------------------------------------
+
+With the retuned oscillator (-284 MHz/V at tt) the typical loop run swings from +1 ns to -3 ns of
+phase error before it settles, where a linear model of the loop gives about 20% undershoot. In the
+run, the phase error passes zero at 0.12 us while vctrl stays near 0.6 V for another 80 ns, then
+vctrl overshoots to 1.45 V. The pump's replica amplifier was seen to settle over tens of ns after a
+0.5 V step on its output in the pump's own runs, which fits this delay, but the loop run saved no
+pump node to confirm it. The loop still settles within 0.6 us at every corner. This is open, and
+must be mended before the model can agree with the transistors on a phase step.
