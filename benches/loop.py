@@ -28,7 +28,7 @@ MIDDLE        = 0.85
 TRIM          = 4
 STEP          = 5e-12
 EDGE          = 150e-12
-START_ERROR   = -1e-9         # fb leads ref at the first compared edges
+START_ERROR   = 1e-9          # fb lags ref at the first compared edge
 RELEASE       = 40e-9         # earliest pump release, once the dividers run
 RUN           = 1.0e-6
 CYCLES        = 10
@@ -128,9 +128,7 @@ def start_timing(corner, band, vctrl):
     """Reference delay and pump release that give START_ERROR at the first compared edges.
 
     A run with the pump held off gives the feedback edges and the reference buffer's delay. The pump is
-    released half a period before the chosen pair of edges, where the PFD is idle. fb leads, because a
-    stray fb edge while the dividers start is then absorbed by a dn already high. With ref leading,
-    such an edge leaves the tri-state PFD a whole cycle out of step.
+    released half a period before the chosen pair of edges, where the PFD is idle.
     """
     spicerun.run(corner.folder, "phase", loop_deck(corner, band, vctrl, 0, RELEASE + 30e-9, "phase"))
     table = waveform.read_wrdata(corner.folder / "phase.txt", ["ref", "fb", "vctrl", "clk_p", "clk_n", "supply"])

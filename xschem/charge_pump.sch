@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 540 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 840 -300 0 0 {name=M3
 L=0.15
-W=32
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -70,14 +70,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 -330 0 1 {name=l21 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 820 -300 0 0 {name=l22 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 860 -270 0 1 {name=l23 sig_type=std_logic lab=sink_en}
+C {devices/lab_pin.sym} 860 -330 0 1 {name=l21 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 820 -300 0 0 {name=l22 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 860 -270 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 -300 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {enable of the sink leg above its cascode, where its drop does not move the current} 920 -320 0 0 0.2 0.2 {}
+T {holds the sink half off} 920 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 -300 0 0 {name=M4
 L=0.15
-W=64
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -89,11 +89,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 -330 0 1 {name=l25 sig_type=std_logic lab=source_en}
-C {devices/lab_pin.sym} 1140 -300 0 0 {name=l26 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 1180 -270 0 1 {name=l27 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1180 -330 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1140 -300 0 0 {name=l26 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1180 -270 0 1 {name=l27 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1180 -300 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {series enable of the source leg. The bias and amplifier run whatever en is, so the pump is balanced from its first pulse.} 1240 -320 0 0 0.2 0.2 {}
+T {overrides the amplifier output} 1240 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -360 0 0 {name=M49
 L=0.15
 W=1
@@ -563,7 +563,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1500 750 0 1 {name=l132 sig_type=std_logic lab=master_sw}
-C {devices/lab_pin.sym} 1460 780 0 0 {name=l133 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1460 780 0 0 {name=l133 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1500 810 0 1 {name=l134 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1500 780 0 1 {name=l135 sig_type=std_logic lab=vss}
 T {master is one eighth of the output leg} 1560 760 0 0 0.2 0.2 {}
@@ -664,7 +664,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 870 0 1 {name=l156 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 180 900 0 0 {name=l157 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 900 0 0 {name=l157 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 220 930 0 1 {name=l158 sig_type=std_logic lab=replica_sw}
 C {devices/lab_pin.sym} 220 900 0 1 {name=l159 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=M26
@@ -754,7 +754,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 1070 0 1 {name=l176 sig_type=std_logic lab=replica_sn}
-C {devices/lab_pin.sym} 500 1100 0 0 {name=l177 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 1100 0 0 {name=l177 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 540 1130 0 1 {name=l178 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 1100 0 1 {name=l179 sig_type=std_logic lab=vss}
 T {replica is one eighth of the output legs} 600 1080 0 0 0.2 0.2 {}
@@ -1039,7 +1039,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 1470 0 1 {name=l240 sig_type=std_logic lab=source_cp}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l241 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 220 1530 0 1 {name=l242 sig_type=std_logic lab=source_en}
+C {devices/lab_pin.sym} 220 1530 0 1 {name=l242 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 220 1500 0 1 {name=l243 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1300 0 0 {name=M46
 L=0.25
@@ -1055,7 +1055,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 1270 0 1 {name=l244 sig_type=std_logic lab=sink_en}
+C {devices/lab_pin.sym} 540 1270 0 1 {name=l244 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 500 1300 0 0 {name=l245 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 540 1330 0 1 {name=l246 sig_type=std_logic lab=sink_cn}
 C {devices/lab_pin.sym} 540 1300 0 1 {name=l247 sig_type=std_logic lab=vss}
