@@ -161,6 +161,15 @@ The first mismatch deck measured sink and source current on two pump instances, 
 sampling it compared two pumps rather than the halves of one. The deck now steps the levels of a
 single instance.
 
+4.6 Pump enable recovery
+------------------------
+
+With en low the pump pulls vbp to vdd and vbn to vss. After enable the replica amplifier slews vbp
+back at about 2.5 mV/ns through its Miller capacitor, so the source half gives no current for about
+200 ns and the loop sees a one-sided pump. A pump enabled by a switch in each output leg above its
+cascode, with the bias, master, replica and amplifier running whatever en is, held up and down within
+1.1% at every corner in the pfd_cp bench, but is not committed (5.2).
+
 5. Loop
 =======
 
@@ -172,13 +181,19 @@ window ends, as if every tuning curve fell monotonically. With the folded curves
 band at ff although band 6 reached 4.0 GHz. The bench now takes the oscillator bench's tuning table
 and looks for the target on falling segments only.
 
-5.2 Large-signal overshoot after the 1 ns start error
-----------------------------------------------------
+5.2 Overshoot after the start error
+-----------------------------------
 
-With the retuned oscillator (-284 MHz/V at tt) the typical loop run swings from +1 ns to -3 ns of
-phase error before it settles, where a linear model of the loop gives about 20% undershoot. In the
-run, the phase error passes zero at 0.12 us while vctrl stays near 0.6 V for another 80 ns, then
-vctrl overshoots to 1.45 V. The pump's replica amplifier was seen to settle over tens of ns after a
-0.5 V step on its output in the pump's own runs, which fits this delay, but the loop run saved no
-pump node to confirm it. The loop still settles within 0.6 us at every corner. This is open, and
-must be mended before the model can agree with the transistors on a phase step.
+The loop bench starts with fb 1 ns behind ref, and the typical run swings to -3 ns of phase error
+before it settles, where a linear model of the loop gives about 20% undershoot. A rerun of the first
+450 ns that saved the pump nodes showed two causes. dn was high for 7.3 ns of every 8 ns cycle after
+the release, because a stray fb edge while the dividers started had left the tri-state PFD a whole
+cycle out of step. And the pump's source half gave no current for about 200 ns, because vbp had been
+pulled to vdd while the pump was off (4.6).
+
+A candidate fix was tried: the loop bench starting with fb 1 ns ahead of ref, so that a stray fb edge
+is absorbed by a dn already high, and the pump of 4.6. At ss the candidate settled from -0.98 ns
+with 145 ps of overshoot in 138 ns, where the committed design swings to +1.19 ns and takes 304 ns.
+At tt the candidate's first transient step with the pump off failed to converge (a timestep too small
+at a varactor well diode), so it is not committed. The loop still settles within 0.6 us at every
+corner. This is open, and must be mended before the model can agree with the transistors.

@@ -69,7 +69,9 @@ kept. It was then run with every block on transistors at once, and locked at the
 no block had to be swapped in alone. The loop bench presets the band and vctrl that the oscillator
 bench's circuit gives for 4.0 GHz, starts with the feedback edge 1 ns behind the reference, and runs
 1 us. `doc/lock_transient.png` shows the typical run and `doc/tuning_curves.png` the typical tuning
-curves.
+curves. The typical run swings to -3 ns of phase error before it settles, far past what a linear
+model of the loop gives, because the PFD starts a cycle out of step and the pump's source half is
+slow to come on after enable. This is open and described in `doc/failures.rst` (5.2).
 
 ## 4. Use
 
