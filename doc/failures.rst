@@ -3,7 +3,8 @@ Limtank design failures
 =========================
 
 Each note gives what failed, its cause and the fix. They are kept so that the same slip is not made
-twice.
+twice. Figures in the notes come from runs of the schematic view made while the block was designed,
+with its own bench or a scratch deck at the corner named, and are not repeated by CI.
 
 1. Oscillator
 =============
