@@ -27,7 +27,7 @@ Vmid    vmid_src 0 0.85
 Rmid    vmid_src vmid 300
 Vpreset preset   0 pwl(0 {vdd} 40n {vdd} 40.1n 0)
 
-xpfd    ref fb up up_b dn dn_b vdd 0 pfd
+xpfd    ref fb vdd up up_b dn dn_b vdd 0 pfd
 xcp     up up_b dn dn_b vdd 0 0 vdd nbias vctrl vdd_pump 0 charge_pump
 xlf     vctrl vmid preset vdd 0 loop_filter
 

@@ -20,7 +20,7 @@ xrefb   ref_in ref vdd vss                                              ref_buff
 xclk    ref clk_ctrl clk_ctrl_b vdd vss                                 tspc_div2
 
 * Phase detection
-xpfd    ref fb up up_b dn dn_b vdd vss                                  pfd
+xpfd    ref fb cp_en up up_b dn dn_b vdd vss                            pfd
 xwin    ref fb outside vdd vss                                          lock_window
 
 * Pump and filter
