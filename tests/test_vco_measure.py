@@ -158,7 +158,8 @@ def write_sweep(path, columns):
 def test_sweep_point_from_a_file(tmp_path):
     time = np.arange(1.5e-9, 4e-9, 5e-12)
     outp, outn = drains(time, 4.2e9, 0.55)
-    gates = [np.zeros_like(time), np.full_like(time, VDD), np.zeros_like(time)]
+    # A different level on each band pin, so that any other pairing of pin and switch gives another worst case
+    gates = [np.zeros_like(time), np.full_like(time, VDD), np.full_like(time, 0.3)]
     switches = [np.full_like(time, 0.9), np.full_like(time, 0.9), np.full_like(time, 0.01), np.full_like(time, 0.01),
                 0.9 + 0.95 * np.sin(2 * np.pi * 4.2e9 * time), np.full_like(time, 0.9)]
     supply = np.full_like(time, -5e-3)
@@ -168,7 +169,7 @@ def test_sweep_point_from_a_file(tmp_path):
     assert point["swings"] == pytest.approx([0.55, 0.55], rel=1e-3)
     assert point["peak"] == pytest.approx(0.55, rel=1e-3)
     assert point["switch_low"] == pytest.approx(-0.05, abs=2e-3)
-    assert point["gate_drain"] == pytest.approx(1.85, abs=2e-3)
+    assert point["gate_drain"] == pytest.approx(1.79, abs=2e-3)
     assert point["drain_source"] == pytest.approx(1.85, abs=2e-3)
     assert point["power"] == pytest.approx(9e-3)
 
