@@ -171,6 +171,15 @@ back at about 2.5 mV/ns through its Miller capacitor, so the source half gives n
 cascode, with the bias, master, replica and amplifier running whatever en is, held up and down within
 1.1% at every corner in the pfd_cp bench, but is not committed (5.2).
 
+4.7 Static phase read from coarse or unsettled runs
+---------------------------------------------------
+
+The first zero-charge runs, at 50 and 100 ps largest steps, read the net charge per cycle 4 to 10 fC
+away from a run at 5 ps steps, which is 8 to 19 ps of static phase. The charge of each cycle also
+moved by 3 fC over the first eight cycles from the operating point, while vcp and the replica
+amplifier settled under the switching kicks. The pfd_cp bench now runs with trtol=1 and 50 ps
+steps (within 0.2 fC of 5 ps at tt), and reads its first charge after eight cycles.
+
 5. Loop
 =======
 

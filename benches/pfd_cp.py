@@ -1,0 +1,394 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# pfd_cp.py   Phase detector and pump: currents, static phase, spur
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pump_measure  # noqa: E402
+import spicerun  # noqa: E402
+import vco  # noqa: E402
+import vco_measure  # noqa: E402
+import waveform  # noqa: E402
+from spicerun import BenchError  # noqa: E402
+from waveform import MeasureError  # noqa: E402
+
+FREF          = 125e6
+PERIOD        = 1 / FREF
+TARGET        = 32 * FREF
+EDGE          = 150e-12
+FIRST         = 1e-9          # first rising edge of the ref and fb sources
+LEVELS        = (0.45, 0.85, 1.25)
+CENTRE        = 0.85
+BANDS         = 8
+
+SETTLE        = 8             # cycles at zero offset before the first measured one
+LADDER        = (50e-12,)
+STEPS         = 2             # cycles at each later offset, the last one measured
+RIPPLE        = 10            # cycles of a ripple run
+FIT           = 3             # last cycles of the ripple projection
+TOLERANCE     = 0.5e-15       # net charge per cycle taken as zero (C)
+SEARCH_RUNS   = 3
+LADDER_ERROR  = 5e-12         # fb edge off the ladder's step (s)
+PRESET_ERROR  = 10e-3         # mean vctrl of the ripple fit off its preset (V)
+
+GAIN_STEP     = 0.05          # half the vctrl span of the gain runs (V)
+
+# trtol=1 with 50 ps steps keeps the charge per cycle within 0.2 fC of a run at 5 ps steps, with
+# half the time points of a run at 20 ps steps and the default trtol
+STEP          = 20e-12
+TMAX          = 50e-12
+OPTIONS       = "method=trap trtol=1"
+
+CURRENTS      = ("updn_mismatch_045_pct", "updn_mismatch_125_pct", "icp_ua", "icp_r1_v", "cp_power_mw")
+PUMP_NODES    = ["ref", "fb", "up", "dn", "current", "vctrl"]
+
+
+# ==============================================================================
+# Decks
+# ==============================================================================
+
+def currents_deck(corner):
+    """Static currents at the window ends, R1 and the standing power of the pump."""
+    return f"""* pump currents
+{corner.includes()}
+vlogic  vdd       0  {{vdd}}
+vidle   vdd_idle  0  {{vdd}}
+xcgm    vdd nbias pbias vdd 0  bias_cgm
+
+* Pump held on by DC levels, output held by a bench source
+vhold   hold      0  0.85
+vout    hold      out_hold  0
+vup     up_hold   0  0
+vupb    upb_hold  0  {{vdd}}
+vdn     dn_hold   0  0
+vdnb    dnb_hold  0  {{vdd}}
+xhold   up_hold upb_hold dn_hold dnb_hold vdd 0 0 vdd nbias out_hold vdd 0  charge_pump
+
+* Both halves off, for the standing power
+xidle   0 vdd 0 vdd  vdd 0 0 vdd nbias out_idle vdd_idle 0  charge_pump
+vidle_out out_idle 0  0.85
+
+* R1 of the filter, measured with 10 uA
+itest   0 rtest  10u
+xr1     rtest 0 0  sky130_fd_pr__res_xhigh_po  W=1.41  L=5.06  mult=1 m=1
+.options method=trap
+.control
+set num_threads=1
+op
+let level = v(vdd)
+
+* One instance for both halves, so that a mismatch sample compares its own halves
+alter vup dc=level
+alter vupb dc=0
+dc vhold 0.45 1.26 0.4
+let isink = i(vout)
+setplot op1
+alter vup dc=0
+alter vupb dc=level
+alter vdn dc=level
+alter vdnb dc=0
+dc vhold 0.45 1.26 0.4
+let isource = -i(vout)
+if length(isource) <> 3
+  echo "pfd_cp: the hold sweep did not give three points"
+  quit 1
+end
+
+let cp_power_mw = -op1.i(vidle) * op1.v(vdd_idle) * 1e3
+let r1_ohm = op1.v(rtest) / 10e-6
+let isink = dc1.isink
+let isource = dc2.isource
+let mismatch = 200 * abs(isink - isource) / (isink + isource)
+let updn_mismatch_045_pct = mismatch[0]
+let updn_mismatch_125_pct = mismatch[2]
+let icp_ua = isink[1] * 1e6
+let icp_r1_v = isink[1] * r1_ohm
+print {" ".join(CURRENTS)}
+.endc
+.end
+"""
+
+
+def edges_pwl(offsets):
+    """A clock from the bench source, whose rising edge k comes offsets[k] after FIRST + k periods."""
+    points = [(0.0, "0")]
+    for index, offset in enumerate(offsets):
+        rise = FIRST + index * PERIOD + offset
+        points += [(rise, "0"), (rise + EDGE, "{vdd}"), (rise + PERIOD / 2, "{vdd}"), (rise + PERIOD / 2 + EDGE, "0")]
+    return "pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
+
+
+def pump_deck(corner, offsets, output, control):
+    """PFD and pump driven by ref and fb through their buffers, the pump's output as the caller wires it."""
+    return f"""* phase detector and pump
+{corner.includes()}
+vdd     vdd       0  {{vdd}}
+vpump   vdd_pump  0  {{vdd}}
+xcgm    vdd nbias pbias vdd 0  bias_cgm
+
+* ref and fb from 50 ohm sources with 150 ps edges, each squared by a ref_buffer
+vref    ref_src   0  {edges_pwl([0.0] * len(offsets))}
+rref    ref_src   ref_in  50
+xrefb   ref_in ref vdd 0  ref_buffer
+vfb     fb_src    0  {edges_pwl(offsets)}
+rfb     fb_src    fb_in   50
+xfbb    fb_in fb vdd 0  ref_buffer
+cw_ref  ref       0  15f
+cw_fb   fb        0  15f
+
+xpfd    ref fb vdd up up_b dn dn_b vdd 0  pfd
+cw_up   up        0  5f
+cw_dn   dn        0  5f
+xcp     up up_b dn dn_b vdd 0 0 vdd nbias out vdd_pump 0  charge_pump
+vsense  out       vctrl  0
+cw_vctrl vctrl    0  20f
+{output}
+.options {OPTIONS}
+.control
+set num_threads=1
+set wr_singlescale=false
+set wr_vecnames=false
+{control}
+.endc
+.end
+"""
+
+
+def transient(stop, file):
+    return [f"tran {STEP:.6g} {stop:.6g} 0 {TMAX:.6g}",
+            f"wrdata {file} v(ref) v(fb) v(up) v(dn) i(vsense) v(vctrl)", "destroy all"]
+
+
+def search_deck(corner, offsets):
+    output = "vhold   vctrl     0  0.85"
+    control = []
+    for index, level in enumerate(LEVELS):
+        control += [f"alter vhold dc = {level}"] + transient(FIRST + len(offsets) * PERIOD, f"search_{index}.txt")
+    return pump_deck(corner, offsets, output, "\n".join(control))
+
+
+def ripple_deck(corner, offset, vctrl, capacitance):
+    # Preset holds C1 and vctrl at the lock point for the operating point, and lets go before the first edge
+    output = f"""xlf     vctrl vmid preset vdd 0  loop_filter
+cvco    vctrl     0  {capacitance:.6g}
+vmid    vmid      0  {vctrl:.6f}
+vpreset preset    0  pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0)"""
+    return pump_deck(corner, [offset] * RIPPLE, output, "\n".join(transient(FIRST + RIPPLE * PERIOD, "ripple.txt")))
+
+
+# ==============================================================================
+# Measurements of one pump run
+# ==============================================================================
+
+def pump_run(corner, file, vdd):
+    """Pin edges, pin offsets (fb after ref) and the table of one pump run."""
+    table = waveform.read_wrdata(corner.folder / file, PUMP_NODES)
+    ref = waveform.crossings(table["time"], table["ref"], vdd / 2)
+    fb = waveform.crossings(table["time"], table["fb"], vdd / 2)
+    offsets = waveform.phase_errors(ref, fb)
+    return table, ref, offsets
+
+
+def cycle(table, ref, offsets, index):
+    if index >= ref.size or not np.isfinite(offsets[index]):
+        raise MeasureError(f"cycle {index} has no ref edge with an fb edge near it")
+    charge = pump_measure.cycle_charges(table["time"], table["current"], [ref[index]], PERIOD)[0]
+    return float(offsets[index]), float(charge)
+
+
+def static_phase(corner):
+    """Zero-charge offset at each level, the skew of the two input paths, the overlap and the local slope."""
+    offsets = [0.0] * SETTLE
+    measured = [SETTLE - 1]
+    for step in LADDER:
+        offsets += [step] * STEPS
+        measured.append(len(offsets) - 1)
+    spicerun.run(corner.folder, "search", search_deck(corner, offsets))
+
+    found = {}
+    for index, level in enumerate(LEVELS):
+        table, ref, pins = pump_run(corner, f"search_{index}.txt", corner.vdd)
+        if ref.size != len(offsets):
+            raise MeasureError(f"vctrl {level} V: {ref.size} ref edges in a run of {len(offsets)} cycles")
+        points = [cycle(table, ref, pins, number) for number in measured]
+        steps = np.diff([point[0] for point in points])
+        if np.any(np.abs(steps - np.array(LADDER)) > LADDER_ERROR):
+            raise MeasureError(f"vctrl {level} V: the fb edges moved by {steps * 1e12} ps, not by the ladder's steps")
+        try:
+            zero = pump_measure.zero_offset(*zip(*points))
+        except MeasureError as error:
+            raise MeasureError(f"vctrl {level} V: {error}") from None
+        ordered = sorted(points)
+        slope = (ordered[-1][1] - ordered[0][1]) / (ordered[-1][0] - ordered[0][0])
+        found[level] = dict(zero=zero, slope=slope, skew=points[0][0])
+        if level == CENTRE:
+            edge = ref[SETTLE - 1]
+            found[level]["overlap"] = pump_measure.overlap(table["time"], table["up"], table["dn"], corner.vdd / 2,
+                                                           edge - PERIOD / 4, edge + PERIOD / 4)
+    return found
+
+
+# ==============================================================================
+# Oscillator gain and capacitance at the lock point
+# ==============================================================================
+
+def oscillator(corner, name, points):
+    """Frequency at (band, vctrl, pulse) points with the oscillator bench's circuit, and C2 where pulsed."""
+    control = [".control", "set num_threads=1", "set wr_singlescale=false", "set wr_vecnames=false"]
+    for index, (band, vctrl, pulse) in enumerate(points):
+        stop = vco.AFTER[1] if pulse else vco.MEASURE[1]
+        control += vco.point_lines(band, vctrl, pulse, stop, f"{name}_{index}.txt",
+                                   ["v(vctrl)", "v(outp)", "v(outn)"], corner.vdd)
+    spicerun.run(corner.folder, name, vco.netlist(corner) + "\n".join(control + [".endc", ".end"]) + "\n")
+    found = []
+    for index, (band, vctrl, pulse) in enumerate(points):
+        table = waveform.read_wrdata(corner.folder / f"{name}_{index}.txt", ["vctrl", "outp", "outn"])
+        time, outp, outn = table["time"], table["outp"], table["outn"]
+        try:
+            vco_measure.check_running(time, outp, outn, *vco.MEASURE)
+            hertz = vco_measure.oscillation_frequency(time, outp, outn, *vco.MEASURE)
+            held = float(np.mean(table["vctrl"][vco_measure.window(time, *vco.MEASURE)]))
+            capacitance = None
+            if pulse:
+                vco_measure.check_running(time, outp, outn, *vco.AFTER)
+                capacitance = vco_measure.step_capacitance(time, table["vctrl"], vco.CHARGE, vco.BEFORE, vco.AFTER)
+        except MeasureError as error:
+            raise MeasureError(f"band {band}, vctrl {vctrl:.3f} V: {error}") from None
+        found.append((held, hertz, capacitance))
+    return found
+
+
+def lock_point(corner):
+    """Band, vctrl and local gain for 4.0 GHz, and the oscillator's capacitance on vctrl there.
+
+    The band is the one nearest 4.0 GHz at vmid, as the band search leaves it. Every frequency comes
+    from the same early window of its run, so the start-up drift of that window cancels in the gain.
+    """
+    centre = {}
+
+    def at_centre(band):
+        (held, hertz, _), = oscillator(corner, f"band_{band}", [(band, CENTRE, False)])
+        centre[band] = (held, hertz)
+        return hertz
+
+    band = pump_measure.nearest_band(at_centre, BANDS, TARGET)
+
+    # A second point toward the target, then a charge step from just below the lock point
+    toward = 1 if centre[band][1] > TARGET else -1
+    (held, hertz, _), = oscillator(corner, "gain", [(band, CENTRE + toward * 2 * GAIN_STEP, False)])
+    points = [centre[band], (held, hertz)]
+    vctrl, _ = pump_measure.local_gain(points, TARGET)
+    if not LEVELS[0] <= vctrl <= LEVELS[-1]:
+        raise MeasureError(f"band {band} reaches {TARGET / 1e9:.1f} GHz at {vctrl:.3f} V, outside the window")
+    (held, hertz, capacitance), = oscillator(corner, "step", [(band, max(vctrl - GAIN_STEP, LEVELS[0]), True)])
+    points.append((held, hertz))
+
+    # The gain is taken over the two points nearest the lock point, one on each side where there is one
+    below = [point for point in points if point[0] <= vctrl]
+    above = [point for point in points if point[0] > vctrl]
+    if below and above:
+        pair = [max(below), min(above)]
+    else:
+        pair = sorted(points, key=lambda point: abs(point[0] - vctrl))[:2]
+    vctrl, gain = pump_measure.local_gain(pair, TARGET)
+    return band, vctrl, gain, capacitance
+
+
+# ==============================================================================
+# Ripple at the lock point
+# ==============================================================================
+
+def ripple(corner, phase, vctrl, capacitance):
+    """Zero-charge offset at the lock point found again in the real filter, and the ripple there."""
+    start = float(np.interp(vctrl, LEVELS, [phase[level]["zero"] for level in LEVELS]))
+    nearest = min(LEVELS, key=lambda level: abs(level - vctrl))
+    skew = phase[CENTRE]["skew"]
+
+    def charge(aim):
+        spicerun.run(corner.folder, "ripple", ripple_deck(corner, aim - skew, vctrl, capacitance))
+        table, ref, pins = pump_run(corner, "ripple.txt", corner.vdd)
+        return (*cycle(table, ref, pins, RIPPLE - 1), table)
+
+    offset, residue, table = pump_measure.zero_charge_search(charge, start, phase[nearest]["slope"], TOLERANCE,
+                                                             SEARCH_RUNS)
+    time = table["time"]
+    amplitude = pump_measure.fundamental(time, table["vctrl"], FREF, FIT)
+    mean = float(waveform.interval_means(time, table["vctrl"], [time[-1] - FIT * PERIOD, time[-1]])[0])
+    if abs(mean - vctrl) > PRESET_ERROR:
+        raise MeasureError(f"vctrl averaged {mean:.4f} V over the ripple fit, away from its preset {vctrl:.4f} V")
+    return offset, residue, amplitude, mean
+
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+def currents(corner):
+    log = spicerun.run(corner.folder, "currents", currents_deck(corner))
+    found = {}
+    for name in CURRENTS:
+        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+        if len(values) != 1:
+            raise BenchError(f"the currents deck printed {len(values)} values of {name}")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise BenchError(f"the currents deck printed {name} = {values[0]}") from None
+    return found
+
+
+def main():
+    corner = spicerun.Corner()
+
+    # A mismatch sample feeds the static phase row alone, so it skips the oscillator and the ripple
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+
+    # Pump and oscillator side by side, two simulations at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pump = pool.submit(lambda: (currents(corner), static_phase(corner)))
+        lock = None if sample else pool.submit(lock_point, corner)
+        found, phase = pump.result()
+        if lock is not None:
+            band, vctrl, gain, capacitance = lock.result()
+
+    # Static phase is signed, positive where the fb edge comes after the ref edge at the PFD's pins
+    figures = {"overlap_ns": phase[CENTRE]["overlap"] * 1e9} | found
+    for level in LEVELS:
+        figures[f"static_phase_{round(level * 100):03d}_ps"] = phase[level]["zero"] * 1e12
+    figures["static_phase_ps"] = pump_measure.worst_magnitude(phase[level]["zero"] for level in LEVELS) * 1e12
+
+    if not sample:
+        offset, residue, amplitude, mean = ripple(corner, phase, vctrl, capacitance)
+        figures |= {
+            "spur_dbc":        pump_measure.spur_dbc(gain, amplitude, FREF),
+            "kvco_mhz_per_v":  gain / 1e6,
+            "lock_band":       band,
+            "lock_vctrl_v":    vctrl,
+            "vco_cap_pf":      capacitance * 1e12,
+            "ripple_uv":       amplitude * 1e6,
+            "lock_phase_ps":   offset * 1e12,
+            "lock_charge_fc":  residue * 1e15,
+            "ripple_mean_v":   mean,
+        }
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"simulation CPU time {(used.ru_utime + used.ru_stime) / 60:.2f} min")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"pfd_cp bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
