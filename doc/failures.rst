@@ -125,6 +125,16 @@ and 0.4 V of preamplifier swing fixed it.
 The second CML stage stayed balanced and only passed the clock through. A latch pair stronger than
 the track pair (8 um against 5 um) made it divide at every corner from 3.0 to 5.2 GHz.
 
+3.5 Converter keeper metastable at DC
+-------------------------------------
+
+Both AC-coupled inverters of cml_to_cmos are self-biased at one trip point, so at DC the squaring
+inverters sat in their high-gain region and the weak keeper rested at its metastable point. At ff
+the loop deck's operating point failed (gmin and source stepping), and ngspice's transient fallback
+dropped the vctrl initial condition, so the ff loop run started at 0.27 V instead of its preset.
+The same scratch deck converged with the keeper removed. Two xhigh_po resistors of about 110 kohm,
+square_a to vdd and square_b to vss, now give the keeper a state at DC.
+
 4. Phase detector and pump
 ==========================
 

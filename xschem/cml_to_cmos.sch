@@ -336,6 +336,27 @@ C {devices/lab_pin.sym} 320 1010 0 1 {name=l73 sig_type=std_logic lab=square_b}
 C {devices/lab_pin.sym} 280 1040 0 0 {name=l74 sig_type=std_logic lab=square_a}
 C {devices/lab_pin.sym} 320 1070 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 1040 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 1040 0 0 {name=R5
+W=0.35
+L=20
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 600 1010 0 0 {name=l205 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 600 1070 0 0 {name=l206 sig_type=std_logic lab=square_a}
+C {devices/lab_pin.sym} 580 1040 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 900 1040 0 0 {name=R6
+W=0.35
+L=20
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 900 1010 0 0 {name=l208 sig_type=std_logic lab=square_b}
+C {devices/lab_pin.sym} 900 1070 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 1040 0 0 {name=l210 sig_type=std_logic lab=vss}
+T {R5 and R6 give the keeper a state at DC. Both inverters rest at one trip point,} 480 1100 0 0 0.2 0.2 {}
+T {so without them the keeper sits at its metastable point and the operating point} 480 1120 0 0 0.2 0.2 {}
+T {fails at ff. Their 10 uA is small against the switching current.} 480 1140 0 0 0.2 0.2 {}
 T {Output drivers} -150 1190 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=M16
 L=0.15
