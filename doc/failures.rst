@@ -181,6 +181,22 @@ back at about 2.5 mV/ns through its Miller capacitor, so the source half gives n
 cascode, with the bias, master, replica and amplifier running whatever en is, held up and down within
 1.1% at every corner in the pfd_cp bench, but is not committed (5.2).
 
+4.8 Enabled pump without a DC path
+----------------------------------
+
+The pump of 4.6 left the node between each off enable switch and its idle leg without a DC path while
+en was low, so its operating point rested on leakage (0.01 V on the sink side and 1.72 V on the
+source side at tt). With the PFD of that time, a scratch deck of the loop with the pump held off
+settled on a false operating point at tt (nbias at 2.2 V) and stopped at its first step with a
+timestep too small at a varactor well diode, which is the failure of 5.2. With the PFD held clear the
+same deck ran, but the enable then put about 300 fC from the source leg onto vctrl before the first
+compared edge. While en is low, each cascode drain is now parked on the replica node through a small
+transmission gate, and the amplifier holds that node at out. The deck with the pump off then starts
+from the true operating point, the enable moves 15 fC, and up and down match within 0.6% at 0.45 and
+1.25 V with Icp x R1 of 4.50 V (scratch decks at tt, schematic view). The first pulse after enable
+still gives less charge than the later ones (184 fC against about 275 fC for 0.5 ns of dn, and 443 fC
+against 477 fC for 1 ns of up), because the inner nodes of the idle legs have discharged further.
+
 4.7 Static phase read from coarse or unsettled runs
 ---------------------------------------------------
 

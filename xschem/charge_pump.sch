@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 540 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 -300 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 840 -300 0 0 {name=M3
 L=0.15
-W=2
+W=32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -70,14 +70,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 -330 0 1 {name=l21 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 820 -300 0 0 {name=l22 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 860 -270 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 -330 0 1 {name=l21 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 820 -300 0 0 {name=l22 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 860 -270 0 1 {name=l23 sig_type=std_logic lab=sink_en}
 C {devices/lab_pin.sym} 860 -300 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {holds the sink half off} 920 -320 0 0 0.2 0.2 {}
+T {sink leg enable above its cascode} 920 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1160 -300 0 0 {name=M4
 L=0.15
-W=4
+W=64
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -89,11 +89,86 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 -330 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1140 -300 0 0 {name=l26 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1180 -270 0 1 {name=l27 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1180 -330 0 1 {name=l25 sig_type=std_logic lab=source_en}
+C {devices/lab_pin.sym} 1140 -300 0 0 {name=l26 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1180 -270 0 1 {name=l27 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1180 -300 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {overrides the amplifier output} 1240 -320 0 0 0.2 0.2 {}
+T {source leg enable above its cascode} 1240 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -170 0 0 {name=M57
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -200 0 1 {name=l262 sig_type=std_logic lab=sink_en}
+C {devices/lab_pin.sym} 180 -170 0 0 {name=l263 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 220 -140 0 1 {name=l264 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 220 -170 0 1 {name=l265 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -170 0 0 {name=M58
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 -200 0 1 {name=l266 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 500 -170 0 0 {name=l267 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 540 -140 0 1 {name=l268 sig_type=std_logic lab=sink_en}
+C {devices/lab_pin.sym} 540 -170 0 1 {name=l269 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -170 0 0 {name=M59
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 -200 0 1 {name=l270 sig_type=std_logic lab=source_en}
+C {devices/lab_pin.sym} 820 -170 0 0 {name=l271 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 860 -140 0 1 {name=l272 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 860 -170 0 1 {name=l273 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 -170 0 0 {name=M60
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 -200 0 1 {name=l274 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 1140 -170 0 0 {name=l275 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1180 -140 0 1 {name=l276 sig_type=std_logic lab=source_en}
+C {devices/lab_pin.sym} 1180 -170 0 1 {name=l277 sig_type=std_logic lab=vdd}
+T {While en is low each cascode drain is parked on the replica node, which the amplifier holds at out.
+Without it the node between an off enable switch and its idle leg has no DC path, the operating point
+rests on leakage, and the enable dumps that node's charge onto out.} 0 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -360 0 0 {name=M49
 L=0.15
 W=1
@@ -563,7 +638,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1500 750 0 1 {name=l132 sig_type=std_logic lab=master_sw}
-C {devices/lab_pin.sym} 1460 780 0 0 {name=l133 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1460 780 0 0 {name=l133 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 810 0 1 {name=l134 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1500 780 0 1 {name=l135 sig_type=std_logic lab=vss}
 T {master is one eighth of the output leg} 1560 760 0 0 0.2 0.2 {}
@@ -664,7 +739,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 870 0 1 {name=l156 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 180 900 0 0 {name=l157 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 180 900 0 0 {name=l157 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 930 0 1 {name=l158 sig_type=std_logic lab=replica_sw}
 C {devices/lab_pin.sym} 220 900 0 1 {name=l159 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=M26
@@ -754,7 +829,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 1070 0 1 {name=l176 sig_type=std_logic lab=replica_sn}
-C {devices/lab_pin.sym} 500 1100 0 0 {name=l177 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 500 1100 0 0 {name=l177 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 1130 0 1 {name=l178 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 1100 0 1 {name=l179 sig_type=std_logic lab=vss}
 T {replica is one eighth of the output legs} 600 1080 0 0 0.2 0.2 {}
@@ -1039,7 +1114,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 1470 0 1 {name=l240 sig_type=std_logic lab=source_cp}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l241 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 220 1530 0 1 {name=l242 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 220 1530 0 1 {name=l242 sig_type=std_logic lab=source_en}
 C {devices/lab_pin.sym} 220 1500 0 1 {name=l243 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1300 0 0 {name=M46
 L=0.25
@@ -1055,7 +1130,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 1270 0 1 {name=l244 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 540 1270 0 1 {name=l244 sig_type=std_logic lab=sink_en}
 C {devices/lab_pin.sym} 500 1300 0 0 {name=l245 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 540 1330 0 1 {name=l246 sig_type=std_logic lab=sink_cn}
 C {devices/lab_pin.sym} 540 1300 0 1 {name=l247 sig_type=std_logic lab=vss}
@@ -1121,4 +1196,18 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 1270 0 1 {name=l260 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1800 1330 0 1 {name=l261 sig_type=std_logic lab=vss}
-T {Cw1 to Cw3 are estimated wire loads} 1190 1350 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2120 1300 0 0 {name=Cw4
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2120 1270 0 1 {name=l270 sig_type=std_logic lab=sink_en}
+C {devices/lab_pin.sym} 2120 1330 0 1 {name=l271 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2440 1300 0 0 {name=Cw5
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2440 1270 0 1 {name=l272 sig_type=std_logic lab=source_en}
+C {devices/lab_pin.sym} 2440 1330 0 1 {name=l273 sig_type=std_logic lab=vss}
+T {Cw1 to Cw5 are estimated wire loads} 1190 1350 0 0 0.2 0.2 {}
