@@ -9,6 +9,11 @@ Limtank divider bench
 .param fin_mid  = 4.0e9
 .param fin_high = 4.6e9
 
+* Least tank amplitude per side that the vco bench measures (ss, band 7),
+* and the middle of the amplitude window for the buffer's power
+.param swing_least  = 0.33
+.param swing_middle = 0.45
+
 * ==================================================================
 * Supplies and bias
 * ==================================================================
@@ -23,21 +28,21 @@ vlogic         vdd_logic 0  {vdd}
 xbias  vdd_bias  nbias  pbias  vdd_bias  0  bias_cgm
 
 * ==================================================================
-* Tank stand-ins, 0.45 V per side through 50 ohm
+* Tank stand-ins through 50 ohm
 * ==================================================================
 
-vtank_low_p    src_low_p   0  sin({vdd}  0.45 {fin_low})
-vtank_low_n    src_low_n   0  sin({vdd} -0.45 {fin_low})
+vtank_low_p    src_low_p   0  sin({vdd}  {swing_least} {fin_low})
+vtank_low_n    src_low_n   0  sin({vdd} {-swing_least} {fin_low})
 rtank_low_p    src_low_p   tank_low_p   50
 rtank_low_n    src_low_n   tank_low_n   50
 
-vtank_high_p   src_high_p  0  sin({vdd}  0.45 {fin_high})
-vtank_high_n   src_high_n  0  sin({vdd} -0.45 {fin_high})
+vtank_high_p   src_high_p  0  sin({vdd}  {swing_least} {fin_high})
+vtank_high_n   src_high_n  0  sin({vdd} {-swing_least} {fin_high})
 rtank_high_p   src_high_p  tank_high_p  50
 rtank_high_n   src_high_n  tank_high_n  50
 
-vtank_mid_p    src_mid_p   0  sin({vdd}  0.45 {fin_mid})
-vtank_mid_n    src_mid_n   0  sin({vdd} -0.45 {fin_mid})
+vtank_mid_p    src_mid_p   0  sin({vdd}  {swing_middle} {fin_mid})
+vtank_mid_n    src_mid_n   0  sin({vdd} {-swing_middle} {fin_mid})
 rtank_mid_p    src_mid_p   tank_mid_p   50
 rtank_mid_n    src_mid_n   tank_mid_n   50
 

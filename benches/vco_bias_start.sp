@@ -3,12 +3,16 @@ vco_bias_start: reference and tail start-up of vco_bias
 * vco_bias_start.sp   Start-up of the oscillator bias references
 * ------------------------------------------------------------------------------
 
+.include spice/vco.spice
+
 * ==============================================================================
-* Supplies
+* Supplies and band code
 * ==============================================================================
-Vbias   vdd_bias 0 {vdd}
-Vcore   vdd_core 0 {vdd}
-Vref    vdd_ref  0 {vdd}
+Vdut    vdd_dut  0 {vdd}
+Vtwin   vdd_twin 0 {vdd}
+Vband0  band0    0 {vdd}
+Vband1  band1    0 {vdd}
+Vband2  band2    0 0
 
 * ==============================================================================
 * Sequencer levels through 50 ohm, 100 ps edges
@@ -23,39 +27,29 @@ Rvco    vco_en_src vco_en  50
 Rpreset preset_src preset  50
 
 * ==============================================================================
-* Device under test
+* Device under test, inside the oscillator level with the loop filter
 * ==============================================================================
-xcgm    en nbias pbias vdd_bias 0 bias_cgm
-xbias   en vco_en fast nbias tail vgate vvar vmid vdd_bias 0 vco_bias
-xfilter vctrl vmid preset vdd_bias 0 loop_filter
+xcgm    en nbias pbias vdd_dut 0 bias_cgm
+xvco    outp outn vctrl band0 band1 band2 en vco_en fast nbias vmid vdd_dut 0 vco
+xfilter vctrl vmid preset vdd_dut 0 loop_filter
 
-* Core pair stand-in at the core's size, gates on vgate as in the oscillator.
-* Its DC tail level matches the running core's (0.4 to 0.5 V at tt).
-Vsense  tail_load tail 0
-xpairp  vdd_core vgate tail_load 0 sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf=32
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xpairn  vdd_core vgate tail_load 0 sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf=32
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* Start-up kick after vco_en, a short differential current into the tank,
+* because the symmetric core has no noise to start from
+Ikick   outp outn pulse(0 10m 513n 20p 20p 100p 1)
 
 * ==============================================================================
 * Settled twin, enabled from the operating point
 * ==============================================================================
-Vpreset_ref preset_ref 0 {vdd}
-xcgm_ref    vdd_ref nbias_ref pbias_ref vdd_ref 0 bias_cgm
-xbias_ref   vdd_ref vdd_ref 0 nbias_ref tail_ref vgate_ref vvar_ref vmid_ref vdd_ref 0 vco_bias
-xfilter_ref vctrl_ref vmid_ref preset_ref vdd_ref 0 loop_filter
-xpairp_ref  vdd_ref vgate_ref tail_ref 0 sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf=32
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xpairn_ref  vdd_ref vgate_ref tail_ref 0 sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf=32
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* Its core is kicked at once, and fast stays high for 300 ns so that the charge
+* that the starting core moves onto vctrl is returned through the bypasses.
+Vpreset_twin preset_twin   0 {vdd}
+Vfast_twin   fast_twin_src 0 pwl(0 {vdd}  300n {vdd}  300.1n 0)
+Rfast_twin   fast_twin_src fast_twin 50
+xcgm_twin    vdd_twin nbias_twin pbias_twin vdd_twin 0 bias_cgm
+xvco_twin    outp_twin outn_twin vctrl_twin band0 band1 band2 vdd_twin vdd_twin fast_twin
++            nbias_twin vmid_twin vdd_twin 0 vco
+xfilter_twin vctrl_twin vmid_twin preset_twin vdd_twin 0 loop_filter
+Ikick_twin   outp_twin outn_twin pulse(0 10m 10p 20p 20p 100p 1)
 
 .options method=trap
 .tran 0.1n 1200n 0 1n
@@ -64,22 +58,38 @@ xpairn_ref  vdd_ref vgate_ref tail_ref 0 sky130_fd_pr__nfet_01v8 L=0.15 W=160 nf
 set num_threads=1
 run
 
+* ==============================================================================
 * Settling to within 5 mV of the twin
+* ==============================================================================
+* The running core puts about 0.3 V of ripple at twice its frequency on vctrl,
+* so each error is compared as its mean over the 10 ns before each point.
+* The integral is taken on the simulator's own steps, before resampling.
+let ierr_vgate = integ(v(xvco.vgate) - v(xvco_twin.vgate))
+let ierr_vmid  = integ(v(vmid) - v(vmid_twin))
+let ierr_vctrl = integ(v(vctrl) - v(vctrl_twin))
+linearize ierr_vgate ierr_vmid ierr_vctrl
+let span  = 100
+let count = length(time)
+let ends  = time[span, count-1]
+let index = vector(count-span)
 let tstop = 1200e-9
 foreach ref vgate vmid vctrl
-  let err_$ref = abs(v($ref) - v({$ref}_ref))
-  meas tran last_$ref when err_$ref=5m cross=last
-  meas tran final_$ref find err_$ref at=1199n
-  meas tran late_$ref max err_$ref from=400n to=1200n
+  let mean_$ref = (ierr_{$ref}[span, count-1] - ierr_{$ref}[0, count-1-span])/(time[span] - time[0])
+  let over_$ref = abs(mean_$ref) gt 5m
+  let last_$ref = vecmax(over_$ref * index)
+  let final_$ref = abs(mean_{$ref}[count-span-1])
+  let late_$ref = vecmax(abs(mean_$ref) * (ends ge 400n))
   if final_$ref > 5m
     let settle_{$ref}_ns = tstop*1e9
   else
-    let settle_{$ref}_ns = last_$ref*1e9
+    let settle_{$ref}_ns = ends[last_$ref]*1e9
   end
   print settle_{$ref}_ns
 end
 
+* ==============================================================================
 * Worst error after 400 ns
+* ==============================================================================
 let ref_error_mv = late_vgate
 if late_vmid > ref_error_mv
   let ref_error_mv = late_vmid
@@ -90,15 +100,17 @@ end
 let ref_error_mv = ref_error_mv*1e3
 print ref_error_mv
 
-* Tail and bias supply after the sequence
-let bias_supply_w = -i(vbias)*v(vdd_bias)
-meas tran tail_amps avg i(vsense) from=1100n to=1200n
-meas tran tail_volts avg v(tail) from=1100n to=1200n
-meas tran bias_watts avg bias_supply_w from=1100n to=1200n
-let tail_ma = tail_amps*1e3
+* ==============================================================================
+* Tail and tank after the sequence
+* ==============================================================================
+setplot tran1
+meas tran tail_volts avg v(xvco.tail) from=1100n to=1200n
+meas tran dut_amps avg i(vdut) from=1100n to=1200n
+meas tran swing pp v(outp) from=1100n to=1200n
 let tail_v = tail_volts
-let bias_power_mw = bias_watts*1e3
-print tail_ma tail_v bias_power_mw
+let dut_supply_ma = -dut_amps*1e3
+let amplitude_v = swing/2
+print tail_v dut_supply_ma amplitude_v
 .endc
 
 .end

@@ -32,16 +32,16 @@ C {devices/lab_pin.sym} 90 -20 0 1 {name=l8 sig_type=std_logic lab=dn_q}
 C {devices/lab_pin.sym} 90 0 0 1 {name=l37 sig_type=std_logic lab=dn_qn}
 T {D tied high, both share one reset} -150 -280 0 0 0.2 0.2 {}
 T {Reset path} -150 150 0 0 0.4 0.4 {}
-C {sky130_stdcells/nand2_1.sym} 0 260 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -60 240 0 0 {name=l9 sig_type=std_logic lab=up_q}
-C {devices/lab_pin.sym} -60 280 0 0 {name=l10 sig_type=std_logic lab=dn_q}
-C {devices/lab_pin.sym} 60 260 0 1 {name=l11 sig_type=std_logic lab=reset_n}
-C {sky130_stdcells/and2_1.sym} 250 260 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 190 240 0 0 {name=l12 sig_type=std_logic lab=reset_n}
-C {devices/lab_pin.sym} 190 280 0 0 {name=l38 sig_type=std_logic lab=en_q}
-C {devices/lab_pin.sym} 310 260 0 1 {name=l13 sig_type=std_logic lab=reset_b}
-T {nand2_1 and and2_1 hold about 100 ps from Q to reset, so both pump} -150 310 0 0 0.2 0.2 {}
-T {halves turn fully on at zero phase error (dead zone)} -150 330 0 0 0.2 0.2 {}
+C {sky130_stdcells/a21boi_1.sym} 0 260 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -80 220 0 0 {name=l9 sig_type=std_logic lab=up_q}
+C {devices/lab_pin.sym} -80 260 0 0 {name=l10 sig_type=std_logic lab=dn_q}
+C {devices/lab_pin.sym} -80 300 0 0 {name=l38 sig_type=std_logic lab=en_q}
+C {devices/lab_pin.sym} 80 260 0 1 {name=l11 sig_type=std_logic lab=reset_n}
+C {sky130_stdcells/buf_1.sym} 250 260 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 210 260 0 0 {name=l12 sig_type=std_logic lab=reset_n}
+C {devices/lab_pin.sym} 290 260 0 1 {name=l13 sig_type=std_logic lab=reset_b}
+T {a21boi_1 and buf_1 take about 100 ps from Q to reset, so both pump} -150 340 0 0 0.2 0.2 {}
+T {halves turn fully on at zero phase error (dead zone)} -150 360 0 0 0.2 0.2 {}
 T {Enable retiming} -150 400 0 0 0.4 0.4 {}
 C {sky130_stdcells/dfrtn_1.sym} 0 500 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -90 480 0 0 {name=l39 sig_type=std_logic lab=ref}

@@ -597,8 +597,8 @@ C {devices/lab_pin.sym} 2320 30 0 1 {name=l142 sig_type=std_logic lab=vss}
 T {Metal strap. vvar is held at vss because a higher level folds the tuning curve inside the vctrl window.} 2360 -20 0 0 0.16 0.16 {layer=4}
 T {Tail mirror} 0 760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 880 0 0 {name=MI6P
-L=0.15
-W=4
+L=2
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -613,7 +613,7 @@ C {devices/lab_pin.sym} 60 910 0 1 {name=l143 sig_type=std_logic lab=tail_on}
 C {devices/lab_pin.sym} 20 880 0 0 {name=l144 sig_type=std_logic lab=vco_en_b}
 C {devices/lab_pin.sym} 60 850 0 1 {name=l145 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 60 880 0 1 {name=l146 sig_type=std_logic lab=vdd}
-T {Drives the wide tail switch} 110 860 0 0 0.16 0.16 {layer=4}
+T {Weak pull-up ramps the tail on over tens of ns. A fast step rings the tank's common mode onto vctrl through the varactors} 110 860 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 40 1000 0 0 {name=MI6N
 L=0.15
 W=2
@@ -633,17 +633,35 @@ C {devices/lab_pin.sym} 60 1030 0 1 {name=l149 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 60 1000 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po.sym} 360 880 0 0 {name=RT
 W=0.35
-L=3
+L=47
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 360 850 0 1 {name=l151 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 360 910 0 1 {name=l152 sig_type=std_logic lab=tail_gate}
 C {devices/lab_pin.sym} 340 880 0 0 {name=l153 sig_type=std_logic lab=vss}
-T {Filters nbias noise above a few MHz} 400 860 0 0 0.16 0.16 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1040 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {Corner near 60 kHz with CT and the mirror gates} 400 860 0 0 0.16 0.16 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1040 0 0 {name=CT model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 1010 0 1 {name=l154 sig_type=std_logic lab=tail_gate}
 C {devices/lab_pin.sym} 360 1070 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 340 1200 0 0 {name=MB5
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 360 1170 0 1 {name=l172 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 320 1200 0 0 {name=l173 sig_type=std_logic lab=bypass}
+C {devices/lab_pin.sym} 360 1230 0 1 {name=l174 sig_type=std_logic lab=tail_gate}
+C {devices/lab_pin.sym} 360 1200 0 1 {name=l175 sig_type=std_logic lab=vss}
+T {Bypass of RT while fast, as for the references} 400 1180 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1040 0 0 {name=MT1
 L=0.5
 W=5
