@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# pll.py   Model and loop benches of the whole PLL
+# ------------------------------------------------------------------------------
+
+import fcntl
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_analysis  # noqa: E402
+import model_fit  # noqa: E402
+from loop_analysis import LoopError  # noqa: E402
+from model_fit import ParameterError  # noqa: E402
+from spicerun import ROOT, BenchError, Corner  # noqa: E402
+from waveform import MeasureError  # noqa: E402
+
+SIMULATOR     = ROOT / "build" / "model" / "limtank_sim"
+FREF_LOW      = 121.9e6
+FREF_HIGH     = 128.1e6
+FREF_EXTRA    = (125.78e6, 123.25e6)
+SWEEP_COUNT   = 40
+PHASES        = 4
+NEVER_US      = 1000.0
+
+
+class ModelError(Exception):
+    pass
+
+
+FAILURES = (BenchError, MeasureError, LoopError, ParameterError, ModelError)
+
+
+# ==============================================================================
+# Model simulator
+# ==============================================================================
+
+def build_simulator():
+    """make model-sim, one build at a time across corners run side by side."""
+    lock_path = ROOT / "build" / "model.lock"
+    lock_path.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock_path, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = subprocess.run(["make", "-C", str(ROOT), "model-sim"], stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True)
+    if done.returncode != 0 or not SIMULATOR.is_file():
+        raise ModelError(f"make model-sim failed:\n{done.stdout[-2000:]}")
+
+
+def simulate(folder, name, arguments):
+    """One run of the model simulator; an assertion or a non-zero exit raises."""
+    done = subprocess.run([str(SIMULATOR)] + arguments, cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, errors="replace")
+    (Path(folder) / f"{name}.log").write_text(done.stdout)
+    asserted = [line for line in done.stdout.splitlines() if line.startswith("ASSERT")]
+    if done.returncode != 0 or asserted:
+        reason = asserted[0] if asserted else f"exit code {done.returncode}"
+        raise ModelError(f"model run {name} failed: {reason[:200]} (log in {folder}/{name}.log)")
+    return done.stdout
+
+
+CASE = re.compile(r"^case fref=(\S+) phase=(\d+) band=(\d+) lock=([01]) cal_fail=([01]) "
+                  r"lock_time_us=(\S+) reach_mhz=(\S+)\s*$")
+SUMMARY = re.compile(r"^sweep cases=(\d+) failures=(\d+) worst_lock_time_us=(\S+)\s*$")
+
+
+def parse_sweep(text, count, phases):
+    """Case records of one sweep, checked against its summary line."""
+    cases, summaries = [], []
+    for line in text.splitlines():
+        if line.startswith("case "):
+            found = CASE.match(line)
+            if not found:
+                raise ModelError(f"unparsed case line: {line!r}")
+            fref, phase, band, lock, fail, time, reach = found.groups()
+            cases.append({"fref": float(fref), "phase": int(phase), "band": int(band), "lock": lock == "1",
+                          "cal_fail": fail == "1", "lock_time_us": float(time), "reach_mhz": float(reach)})
+        elif line.startswith("sweep "):
+            found = SUMMARY.match(line)
+            if not found:
+                raise ModelError(f"unparsed sweep line: {line!r}")
+            summaries.append(found.groups())
+    if len(cases) != count * phases or len(summaries) != 1 or int(summaries[0][0]) != len(cases):
+        raise ModelError(f"the sweep gave {len(cases)} cases and {len(summaries)} summary lines, "
+                         f"{count * phases} and 1 expected")
+    failures = sum(not case["lock"] or case["cal_fail"] for case in cases)
+    if int(summaries[0][1]) != failures:
+        raise ModelError(f"the sweep counts {summaries[0][1]} failures, its cases show {failures}")
+    return cases
+
+
+def lock_time(cases):
+    """Worst lock time over the cases, a case that never locks or fails calibration counted as NEVER_US."""
+    if not cases:
+        raise ModelError("no sweep case to judge")
+    times = [case["lock_time_us"] if case["lock"] and not case["cal_fail"] else NEVER_US for case in cases]
+    if not all(np.isfinite(times)) or min(times) <= 0:
+        raise ModelError("a lock time is not finite and positive")
+    return max(times)
+
+
+def cold_start(folder, params_file):
+    """Cold starts at SWEEP_COUNT reference frequencies, FREF_EXTRA among them, PHASES counter phases each."""
+    runs = [("sweep", FREF_LOW, FREF_HIGH, SWEEP_COUNT - len(FREF_EXTRA))]
+    runs += [(f"sweep_{index}", hertz, hertz, 1) for index, hertz in enumerate(FREF_EXTRA)]
+    cases = []
+    for name, low, high, count in runs:
+        text = simulate(folder, name, [f"+params={params_file}", "+mode=sweep", f"+fref_low={low:.6f}",
+                                       f"+fref_high={high:.6f}", f"+count={count}", f"+phases={PHASES}"])
+        cases += parse_sweep(text, count, PHASES)
+    return cases
+
+
+def step_response(folder, params_file, record, vctrl, cycles):
+    """The model's phase error at each reference cycle from the transistor loop's start."""
+    out = Path(folder) / "step.txt"
+    simulate(folder, "step", [f"+params={params_file}", "+mode=step", f"+fref={record['fref']:.6f}",
+                              f"+band={int(record['band'])}", f"+trim={int(record['trim'])}",
+                              f"+vctrl={vctrl:.6f}", f"+start_error={record['start_error_s']:.6g}",
+                              f"+cycles={cycles}", f"+out={out}"])
+    try:
+        table = np.loadtxt(out, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{out}: can't be read ({error})") from None
+    if table.shape[1] != 3 or table.shape[0] < cycles or not np.all(np.isfinite(table)):
+        raise ModelError(f"{out}: expected {cycles} rows of 3 finite columns, found {table.shape}")
+    return table[:, 0] - table[0, 0], table[:, 1]
+
+
+def step_error(model_errors, transistor_errors, step):
+    """Largest difference of the two phase-error records cycle by cycle, as a share (%) of the step."""
+    model_errors, transistor_errors = np.asarray(model_errors, float), np.asarray(transistor_errors, float)
+    cycles = min(model_errors.size, transistor_errors.size)
+    if cycles < 10 or step == 0 or not np.isfinite(step):
+        raise ModelError(f"{cycles} cycles to compare with a step of {step!r}")
+    difference = model_errors[:cycles] - transistor_errors[:cycles]
+    if not np.all(np.isfinite(difference)):
+        raise ModelError("a phase error in the compared cycles is not finite")
+    return float(100 * np.max(np.abs(difference)) / abs(step))
+
+
+# ==============================================================================
+# Benches
+# ==============================================================================
+
+def fitted(corner):
+    """Block measurements, the parameter file and the loop analysis at the corner."""
+    params = model_fit.measure(corner)
+    params_file = corner.folder / "params.txt"
+    model_fit.write_params(params_file, params, "benches/pll.py (model bench)")
+    model_fit.read_params(params_file)
+    trims = loop_analysis.read_trims()
+    results, worst = loop_analysis.analyse(params, trims)
+    figures = Figures()
+    figures.update(worst)
+    rows = ["fref_hz,band,trim,vctrl_v,kvco_hz_per_v,c2_f,icp_a,bw_hz,pm_deg"]
+    rows += [f"{r['fref']:.6g},{r['band']},{r['trim']},{r['vctrl']:.4f},{r['kvco']:.5g},{r['c2']:.5g},"
+             f"{r['icp']:.5g},{r['bw_hz']:.5g},{r['pm_deg']:.4f}" for r in results]
+    (corner.folder / "lock_points.csv").write_text("\n".join(rows) + "\n")
+    return params, params_file, trims, results, figures
+
+
+def nominal_loop(params, trims):
+    """The loop at the nearest band's lock point for a 125 MHz reference."""
+    points = loop_analysis.lock_points(params, loop_analysis.FREF_MIDDLE)
+    table = model_fit.tuning_table(params)
+    nearest = min(points, key=lambda point: abs(loop_analysis.curve(*table[point["band"]], params["vmid_v"])[0]
+                                                 - loop_analysis.RATIO * point["fref"]))
+    values = loop_analysis.loop_values(params, nearest, trims[nearest["band"]])
+    values |= {"divider_delay_s": params["divider_delay_s"], "pfd_reset_s": params["pfd_reset_s"]}
+    return values
+
+
+def model_bench(corner):
+    try:
+        import noise_budget
+    except ImportError as error:
+        raise ModelError(f"the noise budget can't be imported ({error})") from None
+    params, params_file, trims, results, figures = fitted(corner)
+
+    # Noise budget beside the cold starts, which run in Verilator
+    with ThreadPoolExecutor(1) as pool:
+        noise_run = pool.submit(noise_budget.budget, corner, nominal_loop(params, trims))
+        build_simulator()
+        figures["lock_time_us"] = lock_time(cold_start(corner.folder, params_file))
+        noise = noise_run.result()
+    figures["jitter_ps"] = noise["jitter_ps"]
+    figures.update({name: value for name, value in noise.items() if name.startswith("share_")})
+    return figures
+
+
+def loop_bench(corner):
+    import loop
+
+    params, params_file, trims, results, figures = fitted(corner)
+    table = model_fit.tuning_table(params)
+    middle = {band: loop_analysis.curve(*table[band], loop_analysis.CENTRE)[0] for band in table}
+    transistor, record = loop.run(corner, middle)
+
+    # The model starts in lock at its own vctrl for the band, because the loop deck's
+    # oscillator runs some MHz off the tuning table, and that offset would read as a
+    # difference in the step response
+    grid, values = table[int(record["band"])]
+    vctrl = loop_analysis.solve_vctrl(grid, values, loop_analysis.RATIO * record["fref"])
+    if vctrl is None:
+        raise ModelError(f"band {record['band']} of the model does not reach {record['fref'] * 32 / 1e9:.4f} GHz")
+    build_simulator()
+    times, model_errors = step_response(corner.folder, params_file, record, vctrl, len(record["phase_error_s"]))
+    transistor_errors = np.asarray(record["phase_error_s"], float)
+    np.savetxt(corner.folder / "step_compare.csv",
+               np.column_stack([times[:transistor_errors.size], model_errors[:transistor_errors.size],
+                                transistor_errors[:times.size]]),
+               delimiter=",", header="ref_edge_s,model_phase_error_s,transistor_phase_error_s", comments="")
+    result = Figures()
+    result.update(transistor)
+    result["step_error_pct"] = step_error(model_errors, transistor_errors, record["start_error_s"])
+    result["step_vctrl_offset_mv"] = (vctrl - record["vctrl"]) * 1e3
+    return result
+
+
+class Figures(dict):
+    """Figures printed as soon as they are known, so that a later failure still shows them in the log."""
+
+    def __setitem__(self, name, value):
+        super().__setitem__(name, value)
+        print(f"{name} = {value:.6g}", flush=True)
+
+    def update(self, other):
+        for name, value in other.items():
+            self[name] = value
+
+
+def main():
+    modes = {"model": model_bench, "loop": loop_bench}
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
+        sys.exit("usage: pll.py model|loop")
+    try:
+        modes[sys.argv[1]](Corner())
+    except FAILURES as error:
+        print(f"{sys.argv[1]} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,236 @@
+# ------------------------------------------------------------------------------
+# test_loop_analysis.py   Known answers for the open-loop analysis
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop_analysis  # noqa: E402
+import model_fit  # noqa: E402
+from loop_analysis import LoopError  # noqa: E402
+
+ICP, R1, C1, KVCO = 600e-6, 7.5e3, 19e-12, -300e6
+
+
+def parameters(slope=-300e6, step=85e6, top=4.30e9, icp=600e-6):
+    """A parameter set with straight tuning curves, band 0 at top and each band step lower."""
+    params = {"corner": "tt", "vdd": 1.8, "vco_points": 5, "vco_start_s": 10e-9, "divider_delay_s": 0.7e-9,
+              "ref_delay_s": 0.13e-9, "pfd_reset_s": 0.36e-9, "pump_mismatch": 0.01, "filter_r1_ohm": R1,
+              "filter_c1_f": C1, "filter_c2_045_f": 1.3e-12, "filter_c2_085_f": 1.4e-12, "filter_c2_125_f": 1.5e-12,
+              "vmid_v": 0.85, "bias_tau_fast_s": 25e-9, "bias_tau_slow_s": 9e-6, "window_s": 0.5e-9}
+    for index, vctrl in enumerate(np.linspace(0.45, 1.25, 5)):
+        params[f"vco_vctrl_{index}"] = float(vctrl)
+        for band in range(8):
+            params[f"vco_freq_{band}_{index}"] = top - band * step + slope * (vctrl - 0.85)
+    for trim in range(8):
+        params[f"pump_icp_{trim}"] = icp * (4 + trim) / 8
+    return params
+
+
+# ==============================================================================
+# Open-loop gain
+# ==============================================================================
+
+def test_second_order_loop_matches_hand_answer():
+    # With no C2 and no delay, |G| = A sqrt(1 + (w tau)^2) / w^2 with A = Icp |Kvco| / (N C1)
+    gain = ICP * abs(KVCO) / (32 * C1)
+    tau = R1 * C1
+    omega = np.sqrt((gain ** 2 * tau ** 2 + np.sqrt(gain ** 4 * tau ** 4 + 4 * gain ** 2)) / 2)
+    frequency, margin = loop_analysis.crossover(ICP, R1, C1, 0.0, KVCO, 0.0)
+    assert frequency == pytest.approx(omega / (2 * np.pi), rel=0.01)
+    assert margin == pytest.approx(np.degrees(np.arctan(omega * tau)), rel=0.01)
+
+
+def test_open_loop_is_unity_at_the_crossover():
+    frequency, margin = loop_analysis.crossover(ICP, R1, C1, 1.4e-12, KVCO, 4.7e-9)
+    gain = loop_analysis.open_loop(frequency, ICP, R1, C1, 1.4e-12, KVCO, 4.7e-9)
+    assert abs(gain) == pytest.approx(1.0, rel=1e-4)
+    assert margin == pytest.approx(180 + np.degrees(np.angle(gain)), abs=0.01)
+
+
+def test_delay_and_c2_cost_margin():
+    _, plain = loop_analysis.crossover(ICP, R1, C1, 0.0, KVCO, 0.0)
+    _, with_c2 = loop_analysis.crossover(ICP, R1, C1, 1.4e-12, KVCO, 0.0)
+    _, with_delay = loop_analysis.crossover(ICP, R1, C1, 1.4e-12, KVCO, 4.7e-9)
+    assert plain > with_c2 > with_delay
+
+
+def test_swapped_kvco_sign_fails_the_margin():
+    _, margin = loop_analysis.crossover(ICP, R1, C1, 1.4e-12, KVCO, 4.7e-9)
+    _, swapped = loop_analysis.crossover(ICP, R1, C1, 1.4e-12, -KVCO, 4.7e-9)
+    assert margin > 40
+    assert swapped == pytest.approx(margin - 180)
+
+
+def test_double_pump_current_raises_the_crossover():
+    single, _ = loop_analysis.crossover(ICP, R1, C1, 1.4e-12, KVCO, 4.7e-9)
+    double, _ = loop_analysis.crossover(2 * ICP, R1, C1, 1.4e-12, KVCO, 4.7e-9)
+    assert 1.5 < double / single < 2.1
+
+
+def test_bad_elements_raise():
+    with pytest.raises(LoopError):
+        loop_analysis.crossover(0.0, R1, C1, 1e-12, KVCO, 0.0)
+    with pytest.raises(LoopError):
+        loop_analysis.crossover(ICP, R1, C1, 1e-12, 0.0, 0.0)
+    with pytest.raises(LoopError):
+        loop_analysis.crossover(ICP, R1, float("nan"), 1e-12, KVCO, 0.0)
+
+
+# ==============================================================================
+# Worst over lock points
+# ==============================================================================
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_in_both_orders(order):
+    results = [{"pm_deg": 55.0, "bw_hz": 3.5e6}, {"pm_deg": 48.0, "bw_hz": 6.0e6}, {"pm_deg": 60.0, "bw_hz": 2.9e6}]
+    figures = loop_analysis.worst(results[::order])
+    assert figures == {"pm_min_deg": 48.0, "bw_min_mhz": pytest.approx(2.9), "bw_max_mhz": pytest.approx(6.0)}
+
+
+def test_worst_of_nothing_raises():
+    with pytest.raises(LoopError):
+        loop_analysis.worst([])
+
+
+# ==============================================================================
+# Tuning curves and lock points
+# ==============================================================================
+
+def test_curve_of_a_straight_line():
+    grid, values = [0.45, 0.65, 0.85, 1.05, 1.25], [4.1e9, 4.04e9, 3.98e9, 3.92e9, 3.86e9]
+    hertz, slope = loop_analysis.curve(grid, values, 0.7)
+    assert hertz == pytest.approx(4.1e9 - 0.25 * 300e6)
+    assert slope == pytest.approx(-300e6)
+
+
+def test_curve_follows_local_slope():
+    grid = np.linspace(0.45, 1.25, 9)
+    values = 4e9 - 200e6 * (grid - 0.45) - 150e6 * (grid - 0.45) ** 2
+    _, slope = loop_analysis.curve(grid, values, 1.1)
+    assert slope == pytest.approx(-200e6 - 300e6 * 0.65, rel=0.02)
+
+
+def test_lock_points_are_the_nearest_band_and_reaching_neighbours():
+    params = parameters()
+    # Band 3 gives 4.045 GHz at 0.85 V, band 4 3.960 GHz; 32 x 125 MHz = 4.0 GHz
+    points = loop_analysis.lock_points(params, 125e6)
+    assert sorted(point["band"] for point in points) == [3, 4]
+    for point in points:
+        expected = 0.85 + (4.30e9 - point["band"] * 85e6 - 4.0e9) / 300e6
+        assert point["vctrl"] == pytest.approx(expected, abs=1e-4)
+        assert point["kvco"] == pytest.approx(-300e6)
+
+
+def test_lock_point_outside_the_window_raises():
+    params = parameters(slope=-30e6, step=300e6, top=4.15e9)
+    with pytest.raises(LoopError):
+        loop_analysis.lock_points(params, 125e6)
+
+
+def test_analyse_uses_the_band_trim():
+    params = parameters()
+    low, _ = loop_analysis.analyse(params, [0] * 8)
+    high, _ = loop_analysis.analyse(params, [7] * 8)
+    assert all(b["bw_hz"] > a["bw_hz"] for a, b in zip(low, high))
+    with pytest.raises(LoopError):
+        loop_analysis.analyse(params, [4] * 7)
+
+
+def test_fit_picks_trim_nearest_four_megahertz():
+    params = parameters()
+    trims = loop_analysis.fit_trims([params])
+    for band, trim in enumerate(trims):
+        _, point = loop_analysis.band_points([params], band)[0]
+        chosen = abs(np.log(loop_analysis.analyse_point(params, point, trim)["bw_hz"] / 4e6))
+        others = [abs(np.log(loop_analysis.analyse_point(params, point, code)["bw_hz"] / 4e6)) for code in range(8)]
+        assert chosen == pytest.approx(min(others))
+    doubled = loop_analysis.fit_trims([parameters(icp=1200e-6)])
+    assert all(a >= b for a, b in zip(trims, doubled)) and trims != doubled
+
+
+# ==============================================================================
+# Trim table file
+# ==============================================================================
+
+def test_trim_table_round_trip(tmp_path):
+    path = tmp_path / "trim.svh"
+    loop_analysis.write_trims(path, [2, 3, 3, 4, 4, 5, 5, 6], "test")
+    assert path.read_text().startswith("// Generated by test")
+    assert loop_analysis.read_trims(path) == [2, 3, 3, 4, 4, 5, 5, 6]
+
+
+def test_trim_table_array_form(tmp_path):
+    path = tmp_path / "trim.svh"
+    path.write_text("localparam logic [2:0] TRIM_DEFAULT [8] = '{3'd1, 3'd2, 3, 4, 5, 6, 7, 0};\n")
+    assert loop_analysis.read_trims(path) == [1, 2, 3, 4, 5, 6, 7, 0]
+
+
+@pytest.mark.parametrize("text", ["", "localparam logic [2:0] TRIM_DEFAULT [8] = '{1, 2, 3};",
+                                  "localparam logic [2:0] TRIM_DEFAULT [8] = '{1, 2, 3, 4, 5, 6, 7, x};",
+                                  "".join(f"localparam logic [2:0] TRIM_DEFAULT_{band} = 3'd4;\n" for band in range(7))])
+def test_garbled_trim_table_raises(tmp_path, text):
+    path = tmp_path / "trim.svh"
+    path.write_text(text)
+    with pytest.raises(LoopError):
+        loop_analysis.read_trims(path)
+
+
+def test_missing_trim_table_raises(tmp_path):
+    with pytest.raises(LoopError):
+        loop_analysis.read_trims(tmp_path / "absent.svh")
+
+
+# ==============================================================================
+# Parameter file
+# ==============================================================================
+
+def full_parameters():
+    params = {name: 1.0 for name in model_fit.PARAMETER_NAMES}
+    params |= {"corner": "tt", "vdd": 1.8, "vco_points": len(model_fit.VCTRL), "pump_mismatch": -0.02}
+    for index, vctrl in enumerate(model_fit.VCTRL):
+        params[f"vco_vctrl_{index}"] = vctrl
+    return params
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "params.txt"
+    model_fit.write_params(path, full_parameters(), "test")
+    assert path.read_text().startswith("# Generated by test")
+    found = model_fit.read_params(path)
+    assert found["corner"] == "tt" and found["vco_points"] == len(model_fit.VCTRL)
+    assert found["pump_mismatch"] == pytest.approx(-0.02)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("window_s", "window"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("filter_c1_f")),
+    lambda text: text.replace("vmid_v ", "vmid_v 0.8 extra "),
+    lambda text: text + "vmid_v 0.8\n",
+    lambda text: text.replace("bias_tau_fast_s  1", "bias_tau_fast_s  one"),
+    lambda text: text.replace("bias_tau_fast_s  1", "bias_tau_fast_s  nan"),
+    lambda text: text.replace("filter_r1_ohm    1", "filter_r1_ohm    -1"),
+    lambda text: text.replace("vco_vctrl_1", "vco_vctrl_9"),
+])
+def test_garbled_parameter_file_raises(tmp_path, change):
+    path = tmp_path / "params.txt"
+    model_fit.write_params(path, full_parameters(), "test")
+    path.write_text(change(path.read_text()))
+    with pytest.raises(model_fit.ParameterError):
+        model_fit.read_params(path)
+
+
+def test_missing_parameter_file_raises(tmp_path):
+    with pytest.raises(model_fit.ParameterError):
+        model_fit.read_params(tmp_path / "absent.txt")
+
+
+def test_writer_refuses_a_short_set(tmp_path):
+    params = full_parameters()
+    del params["window_s"]
+    with pytest.raises(model_fit.ParameterError):
+        model_fit.write_params(tmp_path / "params.txt", params, "test")

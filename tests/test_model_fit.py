@@ -1,0 +1,167 @@
+# ------------------------------------------------------------------------------
+# test_model_fit.py   Known answers for the block measurements
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model_fit  # noqa: E402
+from waveform import MeasureError  # noqa: E402
+
+VDD = 1.8
+
+
+# ==============================================================================
+# Loop filter
+# ==============================================================================
+
+def admittance(omega, r1, c1, c2):
+    s = 1j * omega
+    value = s * c2 + s * c1 / (1 + s * r1 * c1)
+    return omega, value.real, value.imag
+
+
+def test_filter_elements_of_a_known_network():
+    low, high = admittance(2 * np.pi * 1e3, 7.5e3, 19e-12, 0.31e-12), admittance(2 * np.pi * 1e9, 7.5e3, 19e-12, 0.31e-12)
+    r1, c1, c2 = model_fit.filter_elements(low, high)
+    assert r1 == pytest.approx(7.5e3, rel=1e-3)
+    assert c1 == pytest.approx(19e-12, rel=1e-3)
+    assert c2 == pytest.approx(0.31e-12, rel=1e-3)
+
+
+def test_filter_elements_follow_r1():
+    low, high = admittance(2 * np.pi * 1e3, 15e3, 19e-12, 0.31e-12), admittance(2 * np.pi * 1e9, 15e3, 19e-12, 0.31e-12)
+    assert model_fit.filter_elements(low, high)[0] == pytest.approx(15e3, rel=1e-3)
+
+
+def test_filter_without_resistive_part_raises():
+    with pytest.raises(MeasureError):
+        model_fit.filter_elements((2 * np.pi * 1e3, 0.0, 1e-7), (2 * np.pi * 1e9, 0.0, 1e-2))
+
+
+# ==============================================================================
+# Edges and delays
+# ==============================================================================
+
+def square(time, period, start, low=0.0, high=VDD):
+    return np.where(((time - start) % period) < period / 2, high, low)
+
+
+def test_stage_delay_takes_the_latest_input_edge():
+    inputs = np.arange(0, 20e-9, 0.125e-9)
+    outputs = np.array([5.04e-9, 10.04e-9, 15.04e-9])
+    assert model_fit.stage_delay(inputs, outputs) == pytest.approx(40e-12)
+    with pytest.raises(MeasureError):
+        model_fit.stage_delay(np.array([30e-9]), outputs)
+
+
+def test_divider_delay_sums_the_stages():
+    time = np.arange(0, 40e-9, 1e-12)
+    tank = 0.25e-9
+    delays = [30e-12, 50e-12, 100e-12, 120e-12, 110e-12, 130e-12]
+    nodes = {"outp": VDD + 0.4 * np.sin(2 * np.pi * time / tank), "outn": VDD - 0.4 * np.sin(2 * np.pi * time / tank)}
+    period, start = tank, 0.0
+    levels = []
+    for delay in delays:
+        period, start = 2 * period, start + delay
+        levels.append(square(time, period, start))
+    nodes |= {"div2_p": levels[0], "div2_n": VDD - levels[0], "div4_p": levels[1], "div4_n": VDD - levels[1],
+              "div4": levels[2], "div8": levels[3], "div16": levels[4], "fb": levels[5], "time": time}
+    assert model_fit.divider_delay(nodes, VDD, 5e-9) == pytest.approx(sum(delays), abs=2e-12)
+
+
+def test_pfd_overlap_of_known_pulses():
+    time = np.arange(0, 40e-9, 1e-12)
+    up = np.where(((time - 2e-9) % 8e-9) < 0.40e-9, VDD, 0.0)
+    dn = np.where(((time - 2.05e-9) % 8e-9) < 0.40e-9, VDD, 0.0)
+    table = {"time": time, "up": up, "dn": dn}
+    assert model_fit.pfd_overlap(table, VDD) == pytest.approx(0.35e-9, abs=2e-12)
+    swapped = {"time": time, "up": dn, "dn": up}
+    assert model_fit.pfd_overlap(swapped, VDD) == pytest.approx(0.35e-9, abs=2e-12)
+
+
+def test_pfd_overlap_needs_pulses():
+    time = np.arange(0, 40e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        model_fit.pfd_overlap({"time": time, "up": np.zeros_like(time), "dn": np.zeros_like(time)}, VDD)
+
+
+def test_reference_delay():
+    time = np.arange(0, 40e-9, 1e-12)
+    table = {"time": time, "ref_in": square(time, 8e-9, 2e-9), "ref": square(time, 8e-9, 2.13e-9)}
+    assert model_fit.ref_delay(table, VDD) == pytest.approx(0.13e-9, abs=2e-12)
+
+
+# ==============================================================================
+# Start, bias and window
+# ==============================================================================
+
+def test_start_time_of_a_growing_sine():
+    time = np.arange(0, 30e-9, 2e-12)
+    enabled, rate = 1e-9, 1.0e9
+    envelope = np.where(time > enabled, np.minimum(1e-4 * np.exp(rate * (time - enabled)), 0.5), 0.0)
+    outp = VDD + envelope * np.sin(2 * np.pi * 4e9 * time)
+    found = model_fit.start_time(time, outp, 2 * VDD - outp, enabled)
+    # 0.9 of 1 V differential is reached when 2e-4 exp(rt) = 0.9
+    assert found == pytest.approx(np.log(0.9 / 2e-4) / rate, rel=0.05)
+
+
+def test_start_time_of_a_dead_oscillator_raises():
+    time = np.arange(0, 30e-9, 2e-12)
+    with pytest.raises(MeasureError):
+        model_fit.start_time(time, np.full_like(time, VDD), np.full_like(time, VDD), 1e-9)
+
+
+def test_bias_time_constant():
+    time = np.arange(0, 2e-6, 1e-9)
+    vmid = np.where(time > 1.05e-9, 0.85 * (1 - np.exp(-(time - 1.05e-9) / 100e-9)), 0.0)
+    table = {"time": time, "vmid": vmid, "vmid_s": np.full_like(time, 0.85)}
+    tau, final = model_fit.bias_tau(table)
+    assert tau == pytest.approx(100e-9, rel=0.01)
+    assert final == pytest.approx(0.85)
+
+
+def window_table(lag_from, lead_from):
+    time = np.arange(0, 80e-9, 10e-12)
+    samples = model_fit.CLOCK_START + (np.arange(model_fit.WINDOW_CYCLES) + 0.5) * model_fit.WINDOW_PERIOD
+    table = {"time": time}
+    for name, first in (("lag", lag_from), ("lead", lead_from)):
+        level = np.zeros_like(time)
+        for cycle, sample in enumerate(samples):
+            if cycle >= first:
+                level[np.abs(time - sample) < 1e-9] = VDD
+        table[f"outside_{name}"] = level
+    return table
+
+
+@pytest.mark.parametrize("lag, lead, expected", [(5, 7, 0.50e-9), (7, 5, 0.50e-9), (3, 9, 0.40e-9)])
+def test_window_threshold_is_the_least_side(lag, lead, expected):
+    assert model_fit.window_threshold(window_table(lag, lead), VDD) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("lag, lead", [(0, 5), (5, 99)])
+def test_window_threshold_without_a_step_raises(lag, lead):
+    with pytest.raises(MeasureError):
+        model_fit.window_threshold(window_table(lag, lead), VDD)
+
+
+def test_echoed_values_are_checked():
+    log = "pump_sink 0 3.0e-04\npump_sink 1 3.7e-04\n"
+    assert model_fit.echoed(log, "pump_sink", 2) == [[0.0, 3.0e-4], [1.0, 3.7e-4]]
+    with pytest.raises(MeasureError):
+        model_fit.echoed(log, "pump_sink", 8)
+    with pytest.raises(MeasureError):
+        model_fit.echoed("pump_source nan?\n", "pump_source", 1)
+
+
+def test_tail_turn_on_time():
+    time = np.arange(0, 1e-6, 1e-9)
+    current = np.where(time > 1.05e-9, 4.5e-3 * (1 - np.exp(-(time - 1.05e-9) / 20e-9)), 0.0) + 0.1e-3
+    table = {"time": time, "supply": -current}
+    assert model_fit.tail_time(table, 1.05e-9) == pytest.approx(20e-9 * np.log(10), rel=0.02)
+    with pytest.raises(MeasureError):
+        model_fit.tail_time({"time": time, "supply": np.full_like(time, -0.1e-3)}, 1.05e-9)
