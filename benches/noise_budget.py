@@ -241,7 +241,12 @@ def threshold_control(vdd):
     return f"""ac lin 1 1e9 1e9
 let c2own = imag(1 / v(vctrl)) / (2 * pi * 1e9)
 print c2own
-dc vrefin 0 {vdd} 1m
+* Coarse, then fine about the crossing, because every point solves the whole deck
+dc vrefin 0 {vdd} 20m
+meas dc coarse when v(xrb.mid)={vdd / 2:.4f}
+let low = coarse - 0.02
+let high = coarse + 0.02
+dc vrefin $&low $&high 0.5m
 wrdata sweep_ref.txt v(xrb.mid)
 .endc
 .end
