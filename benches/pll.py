@@ -3,6 +3,7 @@
 # pll.py   Model and loop benches of the whole PLL
 # ------------------------------------------------------------------------------
 
+import copy
 import fcntl
 import re
 import subprocess
@@ -197,10 +198,19 @@ def model_bench(corner):
 def loop_bench(corner):
     import loop
 
-    params, params_file, trims, results, figures = fitted(corner)
-    table = model_fit.tuning_table(params)
-    middle = {band: loop_analysis.curve(*table[band], loop_analysis.CENTRE)[0] for band in table}
-    transistor, record = loop.run(corner, middle)
+    # The transistor loop runs beside the block measurements in its own folder, and finds its
+    # own lock point, so that the bench takes the longer of the two rather than their sum
+    transistor_corner = copy.copy(corner)
+    transistor_corner.folder = corner.folder / "transistor"
+    transistor_corner.folder.mkdir(parents=True, exist_ok=True)
+    pool = ThreadPoolExecutor(1)
+    transistor_run = pool.submit(loop.run, transistor_corner, None)
+    try:
+        params, params_file, trims, results, figures = fitted(corner)
+        table = model_fit.tuning_table(params)
+        transistor, record = transistor_run.result()
+    finally:
+        pool.shutdown(wait=False, cancel_futures=True)
 
     # The model starts in lock at its own vctrl for the band, because the loop deck's
     # oscillator runs some MHz off the tuning table, and that offset would read as a

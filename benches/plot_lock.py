@@ -11,28 +11,34 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+COLUMNS = ("ref_edge_s", "phase_error_s", "vctrl_v")
 
-def main(source, target, title="Closed loop on transistors, tt, schematic view (loop bench)"):
+
+def main(source, target, corner, view="schematic"):
     table = np.genfromtxt(source, delimiter=",", names=True)
-    if table.size < 2 or not {"ref_edge_s", "phase_error_s", "vctrl_v"} <= set(table.dtype.names):
+    if table.size < 2 or table.dtype.names is None or not set(COLUMNS) <= set(table.dtype.names):
         sys.exit(f"{source}: not a loop bench table")
-    time = table["ref_edge_s"] * 1e6
+    if not all(np.all(np.isfinite(table[name])) for name in COLUMNS):
+        sys.exit(f"{source}: holds a value that is not finite")
+
+    time = table["ref_edge_s"] * 1e9
     figure, (phase, control) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
-    phase.plot(time, table["phase_error_s"] * 1e12, ".-", markersize=2, linewidth=0.8)
+    phase.plot(time, table["phase_error_s"] * 1e12, ".-", markersize=3, linewidth=0.8)
     phase.axhspan(-100, 100, color="tab:green", alpha=0.12, label="lock bound 100 ps")
     phase.set_ylabel("phase error (ps)")
     phase.legend(loc="upper right", fontsize=8)
     phase.grid(alpha=0.3)
-    control.plot(time, table["vctrl_v"], linewidth=0.8, color="tab:orange")
-    control.set_ylabel("vctrl (V)")
-    control.set_xlabel("time (us)")
+    control.plot(time, table["vctrl_v"], ".-", markersize=3, linewidth=0.8, color="tab:orange")
+    control.set_ylabel("vctrl, cycle mean (V)")
+    control.set_xlabel("time from the first compared edge (ns)")
     control.grid(alpha=0.3)
-    figure.suptitle(title, fontsize=9)
+    figure.suptitle(f"Closed loop on transistors from a 1 ns phase error, loop bench, {corner}, {view} view",
+                    fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_lock.py LOOP_CSV PNG")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (4, 5):
+        sys.exit("usage: plot_lock.py LOOP_CSV PNG CORNER [VIEW]")
+    main(*sys.argv[1:])

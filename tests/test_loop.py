@@ -1,0 +1,242 @@
+# ------------------------------------------------------------------------------
+# test_loop.py   Known answers for the loop bench's start and response
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
+from spicerun import BenchError  # noqa: E402
+from waveform import MeasureError  # noqa: E402
+
+PERIOD = 8e-9
+
+
+def decay(count, release, start=1e-9, tau=40e-9, before=0.0):
+    """Edges every period and errors that decay from start at index release, with before ahead of it."""
+    ref = PERIOD * np.arange(count) + 3e-9
+    times = ref - ref[release]
+    errors = np.where(np.arange(count) < release, before, start * np.exp(-np.clip(times, 0, None) / tau))
+    return ref, errors
+
+
+# ==============================================================================
+# Settling and overshoot from the release
+# ==============================================================================
+
+def test_settling_is_counted_from_the_release():
+    ref, errors = decay(60, 10)
+    found = loop.response(ref, errors, 10)
+    # 1 ns exp(-t / 40 ns) reaches 100 ps at 92.1 ns, so the next edge is 12 periods on
+    assert found["settle"] == pytest.approx(12 * PERIOD, abs=1e-15)
+    assert found["start_error"] == pytest.approx(1e-9)
+
+
+def test_error_before_the_release_does_not_move_settling():
+    quiet = loop.response(*decay(60, 10), 10)
+    loud = loop.response(*decay(60, 10, before=3e-9), 10)
+    assert loud["settle"] == quiet["settle"]
+    assert loud["overshoot"] == quiet["overshoot"]
+
+
+def test_slower_decay_settles_later():
+    fast = loop.response(*decay(60, 5, tau=20e-9), 5)["settle"]
+    slow = loop.response(*decay(60, 5, tau=40e-9), 5)["settle"]
+    assert fast == pytest.approx(6 * PERIOD, abs=1e-15)
+    assert slow == pytest.approx(12 * PERIOD, abs=1e-15)
+
+
+def test_overshoot_is_the_swing_past_zero_for_either_start_sign():
+    ref, errors = decay(40, 4)
+    errors[12] = -300e-12
+    errors[20] = 150e-12
+    assert loop.response(ref, errors, 4)["overshoot"] == pytest.approx(300e-12)
+    assert loop.response(ref, -errors, 4)["overshoot"] == pytest.approx(300e-12)
+
+
+def test_no_overshoot_when_the_error_keeps_its_sign():
+    ref, errors = decay(40, 4)
+    errors[12] = 400e-12
+    assert loop.response(ref, errors, 4)["overshoot"] == 0.0
+    assert loop.response(ref, -errors, 4)["overshoot"] == 0.0
+
+
+def test_error_still_outside_at_the_end_fails():
+    ref, errors = decay(40, 4)
+    errors[-1] = 150e-12
+    with pytest.raises(MeasureError, match="still outside"):
+        loop.response(ref, errors, 4)
+
+
+def test_settling_inside_the_last_ten_cycles_fails():
+    ref, errors = decay(40, 4)
+    errors[-6] = -150e-12
+    with pytest.raises(MeasureError, match="last 10 cycles"):
+        loop.response(ref, errors, 4)
+
+
+def test_missing_fb_edge_after_the_release_fails():
+    ref, errors = decay(40, 4)
+    errors[8] = np.nan
+    with pytest.raises(MeasureError, match="no fb edge"):
+        loop.response(ref, errors, 4)
+
+
+def test_release_outside_the_record_fails():
+    ref, errors = decay(40, 4)
+    with pytest.raises(MeasureError):
+        loop.response(ref, errors, 40)
+    with pytest.raises(MeasureError):
+        loop.response(ref, errors[:-1], 4)
+
+
+# ==============================================================================
+# Start checks
+# ==============================================================================
+
+def test_a_good_start_passes():
+    loop.check_start(0.8340, 0.8300, 1.05e-9)
+    loop.check_start(0.8260, 0.8300, 0.95e-9)
+
+
+@pytest.mark.parametrize("vctrl", [0.8420, 0.8180, 0.27, float("nan")])
+def test_vctrl_away_from_its_preset_fails(vctrl):
+    with pytest.raises(MeasureError, match="preset"):
+        loop.check_start(vctrl, 0.8300, 1e-9)
+
+
+@pytest.mark.parametrize("error", [1.2e-9, 0.8e-9, -1e-9, 0.0, float("nan")])
+def test_start_error_off_its_aim_fails(error):
+    with pytest.raises(MeasureError, match="aimed"):
+        loop.check_start(0.8300, 0.8300, error)
+
+
+def test_release_is_the_first_ref_edge_after_cp_en():
+    ref = PERIOD * np.arange(10) + 2e-9
+    assert loop.release_index(ref, 3e-9 + 3 * PERIOD) == 4
+    assert loop.release_index(ref, 1e-9) == 0
+    with pytest.raises(MeasureError):
+        loop.release_index(ref, 100e-9)
+
+
+# ==============================================================================
+# Cycle slips
+# ==============================================================================
+
+def test_one_fb_edge_per_cycle_is_no_slip():
+    ref = PERIOD * np.arange(20)
+    assert loop.cycle_slips(ref, ref + 1e-9) == 0
+    assert loop.cycle_slips(ref, ref - 3e-9) == 0
+
+
+def test_a_lost_or_extra_fb_edge_is_a_slip():
+    ref = PERIOD * np.arange(20)
+    fb = ref + 0.5e-9
+    assert loop.cycle_slips(ref, np.delete(fb, 7)) == 1
+    assert loop.cycle_slips(ref, np.sort(np.append(fb, fb[7] + 3e-9))) == 1
+
+
+# ==============================================================================
+# Lock point and run length
+# ==============================================================================
+
+MIDDLE = {0: 4.45e9, 1: 4.30e9, 2: 4.16e9, 3: 4.03e9, 4: 3.95e9, 5: 3.82e9, 6: 3.70e9, 7: 3.58e9}
+
+
+def test_nearest_two_bands_to_the_target():
+    assert loop.nearest_bands(MIDDLE, 4.0e9) == [3, 4]
+    assert loop.nearest_bands(MIDDLE, 3.85e9) == [4, 5]
+    assert loop.nearest_bands(MIDDLE, 4.5e9) == [0, 1]
+
+
+@pytest.mark.parametrize("table", [None, {}, {band: MIDDLE[band] for band in range(7)},
+                                   MIDDLE | {3: float("nan")}, MIDDLE | {5: -1.0}])
+def test_garbled_mid_table_fails(table):
+    with pytest.raises(BenchError):
+        loop.nearest_bands(table, 4.0e9)
+
+
+def test_fine_sweep_is_centred_on_the_crossing_guess():
+    # 30 MHz fast at mid window needs 0.1 V more with a gain of -300 MHz/V
+    assert loop.fine_grid(4.03e9) == pytest.approx([0.75 + 0.05 * step for step in range(9)])
+    assert loop.fine_grid(3.97e9) == pytest.approx([0.55 + 0.05 * step for step in range(9)])
+
+
+def test_fine_sweep_stays_inside_the_window():
+    assert loop.fine_grid(4.6e9) == pytest.approx([0.85 + 0.05 * step for step in range(9)])
+    assert loop.fine_grid(3.4e9) == pytest.approx([0.45 + 0.05 * step for step in range(9)])
+
+
+def test_settle_estimate_falls_with_gain():
+    slow = loop.settle_estimate(-200e6)
+    fast = loop.settle_estimate(-400e6)
+    assert 50e-9 < fast < slow < 1e-6
+    assert loop.settle_estimate(-300e6, start=50e-12) == 0.0
+    with pytest.raises(BenchError):
+        loop.settle_estimate(0.0)
+
+
+def test_first_look_leaves_room_for_the_last_ten_cycles():
+    first, last = loop.run_span(40e-9, -300e6)
+    assert first == pytest.approx(40e-9 + loop.settle_estimate(-300e6) + 11.5 * PERIOD)
+    assert last == pytest.approx(40e-9 + loop.SETTLE_MOST + 11.5 * PERIOD)
+    assert first < last
+
+
+# ==============================================================================
+# Whole measurement on a synthetic run
+# ==============================================================================
+
+def synthetic(vctrl_start=0.83, start_error=1e-9, cycles=40, release=6):
+    """A run whose fb decays from start_error at edge release, with a 4 GHz output."""
+    time = np.arange(0, (cycles + 0.5) * PERIOD, 5e-12)
+    ref_edges = PERIOD * np.arange(cycles + 1) + 2e-9
+    errors = np.where(np.arange(ref_edges.size) < release, 0.3e-9,
+                      start_error * np.exp(-np.clip(ref_edges - ref_edges[release], 0, None) / 30e-9))
+
+    def train(edges):
+        value = np.zeros_like(time)
+        for edge in edges:
+            value += np.clip((time - edge) / 100e-12 + 0.5, 0, 1) - np.clip((time - edge - PERIOD / 2) / 100e-12 + 0.5, 0, 1)
+        return 1.8 * value
+
+    return {
+        "time": time,
+        "ref": train(ref_edges),
+        "fb": train(ref_edges + errors),
+        "vctrl": np.full_like(time, vctrl_start),
+        "clk_p": 0.9 + 0.3 * np.sin(2 * np.pi * 4.0e9 * time),
+        "clk_n": 0.9 - 0.3 * np.sin(2 * np.pi * 4.0e9 * time),
+        "supply": np.full_like(time, -10e-3),
+    }, ref_edges
+
+
+def test_measure_on_a_synthetic_run():
+    table, ref_edges = synthetic()
+    corner = SimpleNamespace(vdd=1.8)
+    figures, record = loop.measure(corner, table, 3, 0.83, ref_edges[5] + 1e-9)
+    assert figures["start_error_ps"] == pytest.approx(1000, abs=1)
+    assert figures["power_mw"] == pytest.approx(18.0, rel=1e-3)
+    assert figures["freq_error_ppm"] == pytest.approx(0, abs=50)
+    assert figures["settle_ns"] == pytest.approx(9 * PERIOD * 1e9, abs=1e-3)
+    assert figures["overshoot_ps"] == 0.0
+    assert record["ref_edge_s"][0] == 0.0
+    assert record["phase_error_s"][0] == pytest.approx(1e-9, abs=1e-12)
+    assert record["vctrl_v"].size == record["ref_edge_s"].size == ref_edges.size - 6
+
+
+def test_measure_refuses_a_start_away_from_the_preset():
+    table, ref_edges = synthetic(vctrl_start=0.27)
+    with pytest.raises(MeasureError, match="preset"):
+        loop.measure(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[5] + 1e-9)
+
+
+def test_measure_refuses_a_start_error_off_its_aim():
+    table, ref_edges = synthetic(start_error=-2e-9)
+    with pytest.raises(MeasureError, match="aimed"):
+        loop.measure(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[5] + 1e-9)

@@ -66,12 +66,14 @@ and stand in `signoff/pending`.
 
 The loop was first closed on behavioural stand-ins of every block in a scratch run, which are not
 kept. It was then run with every block on transistors at once, and locked at the first attempt, so
-no block had to be swapped in alone. The loop bench presets the band and vctrl that the oscillator
-bench's circuit gives for 4.0 GHz, starts with the feedback edge 1 ns behind the reference, and runs
-1 us. `doc/lock_transient.png` shows the typical run and `doc/tuning_curves.png` the typical tuning
-curves. The typical run swings to -3 ns of phase error before it settles, far past what a linear
-model of the loop gives, because the PFD starts a cycle out of step and the pump's source half is
-slow to come on after enable. This is open and described in `doc/failures.rst` (5.2).
+no block had to be swapped in alone. The loop bench takes the two bands nearest 4.0 GHz at mid
+window, sweeps them finely on the oscillator bench's circuit, and corrects the preset vctrl by the
+frequency of the whole loop deck with the pump held off. It starts with the feedback edge 1 ns behind
+the reference at the first edge that the PFD compares after cp_en, and runs on in pieces until the
+last ten cycles are within 100 ps. It fails on an operating point that fell back to a transient
+ramp, on vctrl more than 10 mV from its preset at the release, on a first phase error more than
+100 ps from its aim, and on a cycle slip. `doc/lock_transient.png` shows the typical run and
+`doc/tuning_curves.png` the typical tuning curves.
 
 ## 4. Use
 
@@ -79,7 +81,7 @@ These commands run on a fresh machine of this kind from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaves from xschem, runs the typical closed loop on transistors (`signoff sim signoff/limtank.toml loop --corner tt`, about 30 CPU minutes) and draws `doc/lock_transient.png` |
+| `make` | Netlists the leaves from xschem, runs the typical closed loop on transistors (`signoff sim signoff/limtank.toml loop --corner tt`, about 22 CPU minutes) and draws `doc/lock_transient.png` |
 | `make check` | Runs the unit tests of the measurement code and `signoff run` on every configuration in `signoff/`; this is the test command that `.ci/run` calls |
 
 The project needs the `signoff` command of this machine, with ngspice, xschem and the SKY130 kit
