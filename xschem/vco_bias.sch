@@ -633,14 +633,14 @@ C {devices/lab_pin.sym} 60 1030 0 1 {name=l149 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 60 1000 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_xhigh_po.sym} 360 880 0 0 {name=RT
 W=0.35
-L=47
+L=188
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 360 850 0 1 {name=l151 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 360 910 0 1 {name=l152 sig_type=std_logic lab=tail_gate}
 C {devices/lab_pin.sym} 340 880 0 0 {name=l153 sig_type=std_logic lab=vss}
-T {Corner near 60 kHz with CT and the mirror gates} 400 860 0 0 0.16 0.16 {layer=4}
+T {Corner near 15 kHz with CT and the mirror gates, which puts reference flicker and the body noise of RT below the mirror's own flicker at 1 MHz} 400 860 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1040 0 0 {name=CT model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 1010 0 1 {name=l154 sig_type=std_logic lab=tail_gate}
 C {devices/lab_pin.sym} 360 1070 0 1 {name=l155 sig_type=std_logic lab=vss}
