@@ -683,7 +683,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2120 640 0 0 {name=M23
 L=0.5
 W=1
 nf=1
-mult=1
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -701,7 +701,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2120 500 0 0 {name=M24
 L=1
 W=1
 nf=1
-mult=1
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1113,7 +1113,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 1470 0 1 {name=l240 sig_type=std_logic lab=source_cp}
-C {devices/lab_pin.sym} 180 1500 0 0 {name=l241 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 180 1500 0 0 {name=l241 sig_type=std_logic lab=source_cg}
 C {devices/lab_pin.sym} 220 1530 0 1 {name=l242 sig_type=std_logic lab=source_en}
 C {devices/lab_pin.sym} 220 1500 0 1 {name=l243 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1300 0 0 {name=M46
@@ -1173,7 +1173,8 @@ C {devices/lab_pin.sym} 540 1530 0 1 {name=l254 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 1500 0 1 {name=l255 sig_type=std_logic lab=vss}
 T {gate near 15 fF} 600 1480 0 0 0.2 0.2 {}
 T {The switches sit at the sources of the current sources, so their charge injection stays off out.
-up sinks and dn_b sources. up_b and dn are not used.
+up sinks and dn_b sources. dn also switches the source cascode gate, and up_b and up drive the sink dumps,
+which lift sink_sn past cutoff the moment the sink switch opens.
 The amplifier sets vbp so that the replica node follows out, which matches the halves over the window.} 0 1600 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1160 1300 0 0 {name=Cw1
 m=1
@@ -1210,4 +1211,130 @@ footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2440 1270 0 1 {name=l272 sig_type=std_logic lab=source_en}
 C {devices/lab_pin.sym} 2440 1330 0 1 {name=l273 sig_type=std_logic lab=vss}
-T {Cw1 to Cw5 are estimated wire loads} 1190 1350 0 0 0.2 0.2 {}
+T {Cw1 to Cw6 are estimated wire loads} 1190 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1400 0 0 {name=M62
+L=0.15
+W=0.5
+nf=1
+mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 1370 0 1 {name=lM62t sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 1400 0 0 {name=lM62g sig_type=std_logic lab=up_b}
+C {devices/lab_pin.sym} 860 1430 0 1 {name=lM62b sig_type=std_logic lab=sink_sn}
+C {devices/lab_pin.sym} 860 1400 0 1 {name=lM62w sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1500 0 0 {name=M65
+L=0.15
+W=0.42
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 1470 0 1 {name=lM65t sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 1500 0 0 {name=lM65g sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 860 1530 0 1 {name=lM65b sig_type=std_logic lab=sink_sn}
+C {devices/lab_pin.sym} 860 1500 0 1 {name=lM65w sig_type=std_logic lab=vdd}
+T {dumps, lift sink_sn above cutoff while up is low} 920 1380 0 0 0.2 0.2 {}
+T {M65 trims the sink turn-on delay against the source} 920 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 1100 0 0 {name=C6 model=cap_mim_m3_1 W=20 L=20 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 2760 1070 0 1 {name=l274 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2760 1130 0 1 {name=l275 sig_type=std_logic lab=vcp}
+T {holds the cascode gate against the output kicks} 2790 1080 0 0 0.2 0.2 {}
+T {Source cascode gate} 840 1700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1800 0 0 {name=M63
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 1770 0 1 {name=lM63t sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=lM63g sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 860 1830 0 1 {name=lM63b sig_type=std_logic lab=source_cg}
+C {devices/lab_pin.sym} 860 1800 0 1 {name=lM63w sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1800 0 0 {name=M64
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 1770 0 1 {name=lM64t sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 1020 1800 0 0 {name=lM64g sig_type=std_logic lab=dn_b}
+C {devices/lab_pin.sym} 1060 1830 0 1 {name=lM64b sig_type=std_logic lab=source_cg}
+C {devices/lab_pin.sym} 1060 1800 0 1 {name=lM64w sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 1800 0 0 {name=M61
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 1770 0 1 {name=lM61t sig_type=std_logic lab=source_cp}
+C {devices/lab_pin.sym} 1220 1800 0 0 {name=lM61g sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1260 1830 0 1 {name=lM61b sig_type=std_logic lab=source_cg}
+C {devices/lab_pin.sym} 1260 1800 0 1 {name=lM61w sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 1900 0 0 {name=M66
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 1870 0 1 {name=lM66t sig_type=std_logic lab=replica_cp}
+C {devices/lab_pin.sym} 1220 1900 0 0 {name=lM66g sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1260 1930 0 1 {name=lM66b sig_type=std_logic lab=source_cp}
+C {devices/lab_pin.sym} 1260 1900 0 1 {name=lM66w sig_type=std_logic lab=vdd}
+T {keeper, holds the idle source_cp near the replica's level at the operating point} 1320 1880 0 0 0.2 0.2 {}
+T {While dn is low the cascode gate is tied to its own source, so source_cp keeps its level
+instead of draining into out through the cascode for the whole period.
+Each turn-on returns about 250 fC to vcp, hence the ten-unit vcp leg and C6.} 1320 1760 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2760 1300 0 0 {name=Cw6
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2760 1270 0 1 {name=l276 sig_type=std_logic lab=source_cg}
+C {devices/lab_pin.sym} 2760 1330 0 1 {name=l277 sig_type=std_logic lab=vss}
