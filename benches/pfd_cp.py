@@ -35,8 +35,8 @@ LADDER        = (50e-12,)
 STEPS         = 2             # cycles at each later offset, the last one measured
 RIPPLE        = 10            # cycles of a ripple run
 FIT           = 3             # last cycles of the ripple projection
-TOLERANCE     = 0.5e-15       # net charge per cycle taken as zero (C)
-SEARCH_RUNS   = 3
+TOLERANCE     = 2e-15         # net charge per cycle taken as zero (C)
+SEARCH_RUNS   = 4
 LADDER_ERROR  = 5e-12         # fb edge off the ladder's step (s)
 PRESET_ERROR  = 10e-3         # mean vctrl of the ripple fit off its preset (V)
 
@@ -308,7 +308,12 @@ def lock_point(corner):
 # ==============================================================================
 
 def ripple(corner, phase, vctrl, capacitance):
-    """Zero-charge offset at the lock point found again in the real filter, and the ripple there."""
+    """Zero-charge offset at the lock point found again in the real filter, and the ripple there.
+
+    A residue of 2 fC a cycle is a ramp of about 70 uV a cycle on C1, which the projection removes,
+    and under 1% of a pulse's charge, so it moves the spur by about 0.1 dB. At ff the charge per cycle
+    still drifts by a few tenths of a fC at the end of the run, so a tighter aim can fail to converge.
+    """
     start = float(np.interp(vctrl, LEVELS, [phase[level]["zero"] for level in LEVELS]))
     nearest = min(LEVELS, key=lambda level: abs(level - vctrl))
     skew = phase[CENTRE]["skew"]

@@ -96,6 +96,33 @@ A mirror sized on a DC stand-in gave 4.5 mA at a 0.45 V tail, but 4.7 to 4.9 mA 
 oscillator, whose tail sits at 0.56 to 0.65 V and draws more average current. The mirror was sized
 on a transient of the real core, coil and bias.
 
+2.8 Tail turn-on rang onto vctrl
+--------------------------------
+
+With the vco level as the load of vco_bias_start, the tail's fast turn-on rang the tank's common mode
+onto vctrl through the varactors. vctrl left its preset by 12.4 mV at tt for a few nanoseconds after
+vco_en, which failed settle_vctrl (513 ns) and ref_error. The two-transistor stand-in had no
+varactors and did not show it. A weak pull-up on the tail switch's gate (W 0.42, L 2) now ramps the
+tail on over about 11 ns, and vctrl stays within 1.5 mV (vco_bias_start at tt, schematic view, with
+the core not yet kicked into oscillation).
+
+2.9 Tail noise through the mirror gate filter
+---------------------------------------------
+
+The phase noise row was missed at ff with -105.6 dBc/Hz in band 3 at vctrl 1.25 V, where the pushing
+is 17 MHz/mA, and tail current noise alone gave -106.2 dBc/Hz (vco_noise at ff, schematic view). The
+60 kHz filter on the mirror gate took the expected 22 dB off at 1 MHz, which was not enough for what
+enters it. The diode of bias_cgm is one unit against the mirror's 90, so its flicker reaches the tail
+90 times larger in current. The 270 kohm filter resistor's body noise, which the kit model leaves
+out, sits on the gate of a mirror with 49 mS of gm. The two gave 38 % and 28 % of the noise at 1 MHz.
+RT is now four times longer (L 188, about 1.1 Mohm), which puts the corner near 15 kHz with the same
+CT. Reference flicker falls by 12 dB and the resistor's noise by 6 dB, and the mirror's own flicker
+is left as the largest tail source. The phase noise is -110.1 dBc/Hz at ff in band 3 and
+-111.8 dBc/Hz at tt in band 2 (vco_noise, schematic view). ss was not rerun. A doubled CT with RT at
+L 94 gave -110.3 dBc/Hz at ff, but it was dropped because the stiffer gate takes less of the kick
+that the starting core gives it, and the short runs of the vco bench read the tank amplitude while
+that kick lasts. It lowered the least amplitude by 0.5 % (band 7, 1.25 V, scratch deck at tt).
+
 3. Dividers and buffers
 =======================
 
@@ -179,9 +206,9 @@ With en low the pump pulls vbp to vdd and vbn to vss. After enable the replica a
 back at about 2.5 mV/ns through its Miller capacitor, so the source half gives no current for about
 200 ns and the loop sees a one-sided pump. A pump enabled by a switch in each output leg above its
 cascode, with the bias, master, replica and amplifier running whatever en is, held up and down within
-1.1% at every corner in the pfd_cp bench, but is not committed (5.2).
+1.1% at every corner in the pfd_cp bench, but failed to converge in the loop (5.2, mended in 4.7).
 
-4.8 Enabled pump without a DC path
+4.7 Enabled pump without a DC path
 ----------------------------------
 
 The pump of 4.6 left the node between each off enable switch and its idle leg without a DC path while
@@ -197,7 +224,7 @@ from the true operating point, the enable moves 15 fC, and up and down match wit
 still gives less charge than the later ones (184 fC against about 275 fC for 0.5 ns of dn, and 443 fC
 against 477 fC for 1 ns of up), because the inner nodes of the idle legs have discharged further.
 
-4.7 Static phase read from coarse or unsettled runs
+4.8 Static phase read from coarse or unsettled runs
 ---------------------------------------------------
 
 The first zero-charge runs, at 50 and 100 ps largest steps, read the net charge per cycle 4 to 10 fC
@@ -205,6 +232,48 @@ away from a run at 5 ps steps, which is 8 to 19 ps of static phase. The charge o
 moved by 3 fC over the first eight cycles from the operating point, while vcp and the replica
 amplifier settled under the switching kicks. The pfd_cp bench now runs with trtol=1 and 50 ps
 steps (within 0.2 fC of 5 ps at tt), and reads its first charge after eight cycles.
+
+4.9 Source half slower than its pulse
+-------------------------------------
+
+The reference spur read -30.3 dBc at tt and -31.7 dBc at ff (pfd_cp bench, schematic view), against
+-40 dBc. Scratch decks of the pump alone, driven by the PFD with out held at 0.45, 0.85 and 1.25 V,
+showed the cause at tt. While the source switch was open, source_cp (about 0.35 pF on the 240 um
+current source and cascode) drained into out through the cascode in weak inversion, from 1.40 V to
+about 1.02 V. Each pulse had to lift it again before the cascode conducted, so the source half gave
+little of its current within the 0.36 ns reset pulse and delivered the rest after its switch had opened,
+as a tail that fell from about 120 uA to 3 uA over the period. vcp, held by a 7 uA diode, was also
+kicked up by 0.19 V each pulse and took about 4 ns to recover. The sink half had a smaller twin, with
+sink_sn rising 0.2 V over the period through its cascode.
+
+Dumps that took source_sw below cutoff and sink_sn above it the moment each switch opened, with
+3.2 pF on vcp, left source_cp draining and gave -36.8 dBc at tt. The source cascode's gate is now
+switched. While dn is high it sits on vcp through a transmission gate, and while dn is low it is tied
+to source_cp, so the cascode is off and source_cp keeps its level for the next pulse. Each turn-on
+returns about 250 fC to vcp, so the vcp leg runs at ten units (75 uA) with 3.2 pF of MIM to vdd. sink_sn
+is lifted by an nfet dump from up_b and a small pfet dump from up, whose size sets the sink's turn-on
+delay against the source and so the static phase. A larger pfet dump alone put the ripple deck's
+operating point on a false solution (vctrl at 7.68 V). A long pfet from replica_cp holds the idle
+source_cp at the operating point, because at ff it otherwise started at 1.66 V and the first pulse
+upset the replica amplifier for about 60 ns.
+
+The pump gave the following figures in the pfd_cp bench (schematic view).
+
+=====================  ==========  ==========
+Figure                 Before, tt  After, tt
+=====================  ==========  ==========
+spur_dbc               -30.3       -44.97
+static_phase_ps        34.7        31.0
+updn_mismatch_045_pct  0.54        0.64
+updn_mismatch_125_pct  0.002       0.078
+icp_r1_v               4.50        4.50
+overlap_ns             0.358       0.358
+=====================  ==========  ==========
+
+The vcp leg raises the pump's standing power to 0.495 mW at tt. The mismatch run at tt gave a worst
+static phase of 63.0 ps. At ss every pump row is met, with the spur at -49.4 dBc and the static phase
+at 39.2 ps (69.1 ps in the mismatch run). At ff the bench gave no figures, because its zero-charge search
+ended 0.56 fC from zero after three runs (tolerance 0.5 fC).
 
 5. Loop
 =======
@@ -231,5 +300,32 @@ A candidate fix was tried: the loop bench starting with fb 1 ns ahead of ref, so
 is absorbed by a dn already high, and the pump of 4.6. At ss the candidate settled from -0.98 ns
 with 145 ps of overshoot in 138 ns, where the committed design swings to +1.19 ns and takes 304 ns.
 At tt the candidate's first transient step with the pump off failed to converge (a timestep too small
-at a varactor well diode), so it is not committed. The loop still settles within 0.6 us at every
-corner. This is open, and must be mended before the model can agree with the transistors.
+at a varactor well diode), so it was not kept. The PFD's flip-flops are now held clear until a
+retimed cp_en, and the pump of 4.6 has its DC path (4.7), so the loop bench starts with fb 1 ns behind
+ref again and settles without a cycle slip at every corner (loop bench, schematic view: 179, 208 and
+230 ps of overshoot and 120, 128 and 184 ns of settling at tt, ss and ff, before the pump change of
+4.9 and the larger C1 of 5.4).
+
+5.3 Preset taken from the oscillator bench's circuit
+----------------------------------------------------
+
+The whole loop deck runs about 14 MHz above the oscillator bench's circuit at the same vctrl (loop
+bench, tt, schematic view: 4.0143 GHz at 0.8669 V, where the oscillator bench's circuit gives
+4.0000 GHz). With its preset taken from the oscillator bench, a first typical run started with a
+frequency step on top of the 1 ns phase step. Its phase error crept from -100 ps to -8 ps over the
+170 ns after settling, and vctrl ended 40 mV above its preset. The bench now corrects the preset by
+the frequency that the loop deck itself gives with the pump held off, and the typical run settles in
+120 ns. vctrl also carries about 150 mV peak to peak at twice the oscillator frequency, so the bench
+reads it as a mean over each reference cycle.
+
+5.4 One trim table could not hold band 1 at tt and ss
+-----------------------------------------------------
+
+With C1 of 15 units (about 19 pF) the trim table fitted over the three corners left band 1 at ss
+with a crossover of 2.90 MHz at the 121.9 MHz reference, below the 3 MHz floor. Band 1 locks there
+at about 1.12 V, where the tuning curve flattens at ss to about half its slope at tt, and with the
+loop's zero at 1.12 MHz no trim code gave both 3 MHz at ss and 50 degrees at tt. C1 is now 23 units
+(about 29 pF, zero at 0.73 MHz), which buys phase at the upper crossover, so trim 4 serves band 1 at
+every corner. The loop analysis on the committed parameter sets with only C1 scaled gave a least
+margin of 50.8, 58.8 and 58.1 degrees and a least bandwidth of 3.06, 3.11 and 3.77 MHz at tt, ss and
+ff (model view, before the sets were regenerated on the new filter).

@@ -22,11 +22,11 @@ mult=1}
 C {devices/lab_pin.sym} 200 -410 0 1 {name=l6 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 200 -350 0 1 {name=l7 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 180 -380 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {sets the 1.12 MHz zero with C1, same type as the pump reference} 230 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -250 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=15 spiceprefix=X}
+T {sets the 0.73 MHz zero with C1, same type as the pump reference} 230 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -250 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=23 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -280 0 1 {name=l9 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 200 -220 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {25 um units clear the MIM edge term} 230 -270 0 0 0.2 0.2 {}
+T {23 units hold 50 degrees where the local gain is steepest; 25 um units clear the MIM edge term} 230 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -250 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -280 0 1 {name=l11 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 520 -220 0 1 {name=l12 sig_type=std_logic lab=vss}
