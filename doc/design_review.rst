@@ -39,8 +39,8 @@ The table lists the findings of the first review.
      - vco_bias bypasses each filter resistor while fast is high, which also precharges C1 and C2
        through the preset gate.
      - vco_bias_start bench with the sequencer's timing and C1 and C2 on vmid, every corner
-       (project rows settle_* and ref_error); the model's cold start later
-     - Bench runs in CI, model not built
+       (project rows settle_* and ref_error); the model's cold start
+     - Runs in CI, settle_vctrl and ref_error missed with the real load (listed)
    * - DR3
      - A one-sided count of half a band step a count ended up to 127 MHz from the target against
        95 MHz of reach.
@@ -48,7 +48,7 @@ The table lists the findings of the first review.
      - Count both edges of fvco/64 (21 MHz a count, target 192) and set a bit only above 194.
      - Logic bench over 40 reference frequencies with 4 counter phases, 125.78 and 123.25 MHz
        named
-     - Not built
+     - Runs in CI
    * - DR4
      - The static phase budget used 250 ps of pump overlap, while the real overlap is 0.55 to
        1.3 ns, which gave 115 to 135 ps at ss.
@@ -56,15 +56,15 @@ The table lists the findings of the first review.
      - About 100 ps of added reset delay, up and down held within 4% over the window by a replica
        leg and amplifier.
      - pfd_cp bench prints overlap width and up/down mismatch at 0.45 and 1.25 V, every corner
-       (project rows pfd_overlap, pump_mismatch_*); static phase and spur later
-     - Overlap and mismatch run in CI, static phase not built
+       (project rows pfd_overlap, pump_mismatch_*), static phase and spur
+     - Runs in CI
    * - DR5
      - Icp mirrored from the constant-gm reference moved the bandwidth to 8 to 9.6 MHz at ss.
      - Serious
      - The pump's reference current is a fraction of vdd across a resistor of R1's type, so Icp
        times R1 holds over corners.
-     - pfd_cp bench prints Icp times R1 at each corner; the model's bandwidth rows later
-     - Printed in CI, model not built
+     - pfd_cp bench prints Icp times R1 at each corner, and the model's bandwidth rows
+     - Runs in CI
    * - DR6
      - C2 left out the varactors, whose whole capacitance sits on vctrl at loop frequencies.
      - Serious
@@ -85,7 +85,7 @@ The table lists the findings of the first review.
      - Margin
      - The loop bench fits only the lock point, runs 1 us and sets minutes = 60.
      - CI log of bench times, recorded in README.md
-     - Recorded for tt
+     - Superseded by RV5
    * - DR9
      - "About 7%" of range at the corners was ambiguous, and small MIM units carry the kit's edge
        term.
@@ -104,13 +104,13 @@ The table lists the findings of the first review.
      - Margin
      - The crossover is held within 3.5 to 7 MHz.
      - Model rows at 121.9 MHz
-     - Not built
+     - Runs in CI
    * - DR12
      - At 7.8 MHz sclk the synchroniser and output register make miso late.
      - Margin
      - sclk up to 4 MHz.
      - Logic bench reads every register back at 4 MHz with the reference at 121.9 MHz
-     - Not built
+     - Runs in CI
 
 2. Second review
 ================
@@ -138,7 +138,7 @@ not built yet.
        the first decision. The preset gate of loop_filter presets C1's plate directly as well as
        vctrl.
      - Logic bench case that starts a search with C1 at each rail
-     - Not built (logic)
+     - Runs in CI
    * - SR2
      - vco_bias had one enable, so the references could not settle early while the oscillator
        started later, and the first decision could see an unbiased oscillator.
@@ -155,3 +155,138 @@ not built yet.
      - vco bench prints the largest gate-drain and drain-source voltage of the bank switches
        (project rows bank_switch_vgd, bank_switch_vds)
      - Runs in CI
+
+3. Review of the first transistor loop
+======================================
+
+The first loop, every block on first-cut transistors and locking at tt, ss and ff from a preset
+band and vctrl, was read with its netlists, benches and waveforms, and its measured figures were
+worked by hand. Nothing was simulated for the reading itself. The table lists its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Status
+   * - RV1
+     - The typical loop swung from +1 ns to -3 ns of phase error and drove vctrl to 1.45 V before
+       settling. A stray fb edge left the PFD a cycle out of step, and the pump's source half was
+       off for 200 to 300 ns after enable.
+     - Serious
+     - The PFD's flip-flops are held clear while cp_en is low. The pump's enable switches sit in
+       the output legs above the cascodes, with its bias running.
+     - loop bench at every corner, settling and overshoot from the release; model_agreement
+     - Fixed. The loop settles from the 1 ns start without a slip at every corner (README section 3)
+   * - RV2
+     - The window-average Kvco hid a local slope up to 40% steeper, which with the measured C2 gave
+       48.6 degrees at tt in band 2 with the 121.9 MHz reference.
+     - Serious
+     - The model uses the local slope at each lock point and C2 measured with the pump attached.
+       A per-band trim table holds Icp x R1 x Kvco within 20%.
+     - phase_margin and bandwidth rows at every corner over every band the search can choose
+     - Fixed. Model rows run in CI at every corner
+   * - RV3
+     - Band 0 at ss reaches 4.172 GHz on the schematic, which leaves about 70 fF per side for the
+       drawn core's wiring.
+     - Serious
+     - The drawn core pays for its wiring from the fixed tank capacitor and is re-centred on its
+       extracted netlist.
+     - Range rows of the vco_core configuration on the extracted core
+     - Not built (layout)
+   * - RV4
+     - The tail mirror's gate filter had its pole at 5.2 MHz, so its noise reached the tail at
+       1 MHz, about -108 dBc/Hz by estimate.
+     - Margin
+     - The tail mirror's gate is filtered below 100 kHz and bypassed while fast is high.
+     - phase_noise at every corner with its table by source
+     - Fixed, tail filter near 15 kHz (failures 2.9). phase_noise runs in CI
+   * - RV5
+     - The loop bench took 32.6 to 34.9 CPU minutes a corner, 3.4 of them on a repeat of the whole
+       tuning sweep.
+     - Serious
+     - The lock point comes from the 8 bands at mid window and a finer sweep of the nearest two.
+       The run lasts the settling time plus ten cycles, and fails when the last ten cycles begin
+       before settling.
+     - Bench times printed by CI
+     - Lock point and run length fixed. Over 30 CPU minutes at ff, listed (loop_cpu)
+   * - RV6
+     - vco_bias_start loaded vco_bias with a stand-in, and the divider bench drove 0.45 V per side
+       where the tank gives 0.33 V at ss in band 7.
+     - Margin
+     - vco_bias_start is loaded by the vco level, and the divider is driven at the least tank
+       amplitude.
+     - settle_* and divider rows at every corner
+     - Benches changed. settle_vctrl and ref_error missed with the real load, listed
+   * - RV7
+     - A fixed tail swings 0.33 V per side at ss in band 7 and 0.615 V at ff in band 0.
+     - Margin
+     - The tail is stepped with the band code.
+     - vco_amplitude_* and bank_switch_* rows
+     - Not built (comes with the drawn core), listed
+   * - RV8
+     - The bank-switch stress test passed for any pairing of pin and node, settling counted from
+       the start of the run, and the simulator wrapper's error pattern had no test.
+     - Margin
+     - Unequal levels per band pin, settling from the release, a canned log with a simulator
+       error.
+     - Unit tests
+     - Fixed, unit tests run in CI
+   * - RV9
+     - At ff the loop deck's operating point failed and the transient fallback dropped the .ic, so
+       the run began at vctrl 0.27 V, a frequency acquisition rather than the reported phase step.
+     - Serious
+     - The operating point is mended at its cause, and the bench fails when vctrl at the release
+       is more than 10 mV from its preset or the first compared phase error is off its aim.
+     - loop bench at every corner; model_agreement
+     - Fixed in cml_to_cmos (failures 3.5), and the bench checks its start
+
+4. Review of the changed plan
+=============================
+
+The plan as changed by section 3 was read once more with the requirements and the measured figures.
+Four findings held, each worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Status
+   * - CR1
+     - A repeated search starting with vctrl near 1.45 V keeps 12 to 21% of the preset error after
+       4 cycles of fast, and reads the band 10 to 30 MHz slow.
+     - Serious
+     - Every search starts with 64 cycles of preset and fast, and fast stays high through each
+       decision's band change and wait.
+     - Logic bench searches from C1 at each rail; the model's cold start
+     - Logic bench case passes at tt, ss and ff parameter sets
+   * - CR2
+     - With the reference stopped, pll_ctrl freezes with lock high while dn drives vctrl past the
+       window.
+     - Serious
+     - A watchdog clocked by fb_count clears lock and cp_en after 8 missed clk periods.
+     - Logic bench case with the reference stopped for 50 cycles
+     - Logic bench case passes at tt, ss and ff parameter sets
+   * - CR3
+     - With C2 of 1.3 to 1.56 pF and 1 ns of divider delay, 50 degrees at 121.9 MHz holds only for
+       crossovers of about 1.9 to 5.5 MHz.
+     - Serious
+     - The trim table centres the crossover near 4 MHz within 20%.
+     - phase_margin and bandwidth rows over every band the search can choose, both reference ends
+     - Trim table fitted over the corners, and C1 raised to 23 units (failures 5.4). Model rows run in CI
+   * - CR4
+     - cp_en rising about 1 ns after a ref edge reads an fb lag over 1 ns as a lead of nearly a
+       period, RV1's start again in about three releases of four.
+     - Moderate
+     - en is retimed by a kit flip-flop on ref's falling edge inside pfd.
+     - The model's cold start over counter phases; the loop bench's start
+     - Fixed in pfd. The loop bench checks its first compared error, and the model sweeps 4 counter phases
