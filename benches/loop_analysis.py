@@ -32,6 +32,12 @@ class LoopError(Exception):
 # Open-loop gain
 # ==============================================================================
 
+def filter_impedance(frequency, r1, c1, c2):
+    """Z(j 2 pi f) of C2 beside R1 in series with C1."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    return (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+
+
 def open_loop(frequency, icp, r1, c1, c2, kvco, delay, n=RATIO):
     """G(j 2 pi f) of the type-II third-order loop with a pure delay.
 
@@ -39,7 +45,7 @@ def open_loop(frequency, icp, r1, c1, c2, kvco, delay, n=RATIO):
     positive kvco enters with its own sign and turns G by 180 degrees.
     """
     s = 2j * np.pi * np.asarray(frequency, float)
-    impedance = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+    impedance = filter_impedance(frequency, r1, c1, c2)
     return icp / (2 * np.pi) * impedance * (2 * np.pi * -kvco / s) / n * np.exp(-s * delay)
 
 

@@ -11,25 +11,20 @@ from scipy.integrate import trapezoid
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import loop_analysis  # noqa: E402
 import vco_noise  # noqa: E402
 import waveform  # noqa: E402
 from spicerun import BenchError, run  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
-try:
-    from loop_analysis import open_loop as shared_open_loop
-except ImportError:
-    shared_open_loop = None
 
 BAND         = (10e3, 40e6)
 EDGE_CELLS   = {"loop_filter": "xlf", "charge_pump": "xcp", "cml_to_cmos": "xconv"}
 GRID         = np.logspace(np.log10(BAND[0]), np.log10(BAND[1]), 161)
 SOURCES      = ("pump", "r1", "vco", "ref", "divider")
-LOOP_KEYS    = ("fref", "n", "icp", "r1", "c1", "c2", "kvco", "band", "vctrl", "trim")
+LOOP_KEYS    = ("fref", "n", "icp", "r1", "c1", "c2", "kvco", "band", "vctrl", "trim", "divider_delay_s",
+                "pfd_reset_s")
 
-# Both pump halves conduct for the PFD's reset time each cycle. The loop gives pfd_reset_s where it has
-# been measured; otherwise the reset time allowed in the static phase budget is taken.
-OVERLAP_S    = 0.55e-9
 REF_EDGE     = 150e-12
 REF_LOAD     = 20e-15
 TANK_SIDE    = 0.5
@@ -56,24 +51,18 @@ def check_loop(loop):
 
 def filter_impedance(frequency, loop):
     """Z(s) of C2 beside R1 in series with C1."""
-    s = 2j * np.pi * np.asarray(frequency, float)
-    r1, c1, c2 = loop["r1"], loop["c1"], loop["c2"]
-    return (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+    return loop_analysis.filter_impedance(frequency, loop["r1"], loop["c1"], loop["c2"])
 
 
 def loop_delay(loop):
-    """Half a reference period of sampling, plus the divider's delay where the loop gives it."""
-    return 0.5 / loop["fref"] + loop.get("divider_delay_s", 0.0)
+    """Half a reference period of sampling, plus the divider's delay."""
+    return 0.5 / loop["fref"] + loop["divider_delay_s"]
 
 
 def open_loop(frequency, loop):
-    """G(s) = (Icp / 2 pi) Z(s) (2 pi |Kvco| / s) / N exp(-s Td), from the loop analysis where it is built."""
-    arguments = (loop["icp"], loop["r1"], loop["c1"], loop["c2"], loop["kvco"], loop_delay(loop), loop["n"])
-    if shared_open_loop is not None:
-        return np.asarray(shared_open_loop(frequency, *arguments), complex)
-    s = 2j * np.pi * np.asarray(frequency, float)
-    return (loop["icp"] / (2 * np.pi) * filter_impedance(frequency, loop) * 2 * np.pi * -loop["kvco"] / s
-            / loop["n"] * np.exp(-s * loop_delay(loop)))
+    """G(s) = (Icp / 2 pi) Z(s) (2 pi |Kvco| / s) / N exp(-s Td)."""
+    return np.asarray(loop_analysis.open_loop(frequency, loop["icp"], loop["r1"], loop["c1"], loop["c2"],
+                                              loop["kvco"], loop_delay(loop), loop["n"]), complex)
 
 
 # ==============================================================================
@@ -325,7 +314,7 @@ def budget(corner, loop):
         ref_sigma = output_sigma(vco_noise.noise_vectors(work.folder / "ref.raw")) / ref_slope
         divider_sigma = output_sigma(vco_noise.noise_vectors(work.folder / "divider.raw")) / divider_slope
 
-        overlap = loop.get("pfd_reset_s", OVERLAP_S)
+        overlap = loop["pfd_reset_s"]
         densities = output_densities(GRID, loop, on_grid(pump, "pump", GRID), on_grid(filtered, "filter", GRID),
                                      vco_phase, ref_sigma, divider_sigma, overlap)
         result = summary(GRID, densities, loop["n"] * loop["fref"])

@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import noise_budget  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
-LOOP = dict(fref=125e6, n=32, icp=600e-6, r1=7.5e3, c1=19e-12, c2=1.4e-12, kvco=-300e6, band=3, vctrl=0.85, trim=4)
+LOOP = dict(fref=125e6, n=32, icp=600e-6, r1=7.5e3, c1=19e-12, c2=1.4e-12, kvco=-300e6, band=3, vctrl=0.85, trim=4,
+            divider_delay_s=1e-9, pfd_reset_s=0.31e-9)
 GRID = noise_budget.GRID
 CARRIER = 32 * 125e6
 
@@ -67,7 +68,7 @@ def test_open_loop_gain_by_hand():
     s = 2j * np.pi * frequency
     c1, c2, r1 = LOOP["c1"], LOOP["c2"], LOOP["r1"]
     impedance = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
-    expected = 600e-6 / (2 * np.pi) * impedance * 2 * np.pi * 300e6 / s / 32 * np.exp(-s * 4e-9)
+    expected = 600e-6 / (2 * np.pi) * impedance * 2 * np.pi * 300e6 / s / 32 * np.exp(-s * 5e-9)
     assert noise_budget.open_loop(frequency, LOOP) == pytest.approx(expected, rel=1e-12)
     assert abs(noise_budget.open_loop(1e4, LOOP)) > 1e3
     assert abs(noise_budget.open_loop(1e9, LOOP)) < 1e-2
