@@ -123,6 +123,18 @@ L 94 gave -110.3 dBc/Hz at ff, but it was dropped because the stiffer gate takes
 that the starting core gives it, and the short runs of the vco bench read the tank amplitude while
 that kick lasts. It lowered the least amplitude by 0.5 % (band 7, 1.25 V, scratch deck at tt).
 
+2.10 References moved by the starting core
+------------------------------------------
+
+With the vco level as its load and the core kicked into oscillation, vco_bias_start misses three of
+its rows. The core's start pulls vctrl about 32 mV down (10 ns mean) for about 40 ns after vco_en,
+and the varactor charge that follows the settling amplitude then moves vctrl and vmid by a few mV
+over the next microsecond through the 100 kHz vmid filter. settle_vctrl reads 583 ns and ref_error
+35.7 mV at tt, and at ss and ff neither vmid nor vctrl is within 5 mV by the end of the run, with the larger
+C1 of 5.4 hung on vmid (vco_bias_start at every corner, schematic view, whole run of this version). The
+sequencer raises fast and preset again for 64 cycles before the first band decision, which the bench
+does not model. This is open, and stands in signoff/pending.
+
 3. Dividers and buffers
 =======================
 

@@ -12,107 +12,167 @@ clock load.
 
 ## 1. Status
 
-The whole loop locks on first-cut transistors at the typical corner, and also at the slow and fast
-corners (schematic view with junction areas and estimated wire loads). Every analog block is a
-transistor circuit of kit devices, and nothing ideal stands in or between the blocks. The logic, the
-real-number model, the oscillator layout, the planted faults and the datasheet are not built yet,
-and stand with every unmet row in `signoff/pending`, which CI prints.
+Limtank starts itself. From reset, pll_ctrl brings up the bias and the oscillator, searches the band
+by counting the divided oscillator against the reference, sets the pump trim of that band from a
+table, releases the loop and watches the lock window. Every analog block is a transistor circuit of
+kit devices, and nothing ideal stands in or between the blocks (schematic view with junction areas
+and estimated wire loads). The transistor loop settles from a 1 ns phase error without a cycle slip
+at tt, ss and ff. The real-number model around the logic, fitted at each corner from that corner's
+own block runs, gives the loop dynamics, the cold start and the jitter at every corner, and agrees
+with the transistors on the phase step.
+
+Every row of the specification that has a bench is met at tt, ss and ff on the schematic view. The
+range and phase noise rows are set on the extracted oscillator, which is not drawn yet. The
+oscillator layout, the logic's flow, the corner crossings, the layout's planted fault and the
+datasheet are not built, and stand in `signoff/pending` with the project rows that are missed,
+which CI prints. The loop bench runs past its aim of 30 CPU minutes a corner and the model bench
+past its 10, and both budgets stand there too.
 
 ## 2. Block diagram
 
 ```
  ref_in --50R--> ref_buffer --ref--+---------------------> pfd --up,dn--> charge_pump --> loop_filter --vctrl--+
-                                   +---------------------> lock_window --> outside                             |
-                                   +--> tspc_div2 --> clk_ctrl                                                  v
-                                                                      bias_cgm --nbias--> vco_bias --> vco_core <--> vco_coil
-                                                                                                          |
+                                   +---------------------> lock_window --> outside       ^ trim, en   ^ preset     |
+                                   +--> tspc_div2 --clk--> pll_ctrl --band, trim, en, preset, fast--+          v
+                                                              ^       bias_cgm --nbias--> vco_bias --> vco_core <--> vco_coil
+                                                     fb_count |                                        |
          fb (125 MHz) <-- tspc_div2 x3 <-- cml_to_cmos <-- cml_div2 <-- cml_div2 <--------------------+
             +--> tspc_div2 --> fb_count (fvco/64)                                                      +--> cml_buffer --> clk_p, clk_n
 ```
 
 ## 3. Results
 
-The table gives the figures of each corner from the schematic view. Each figure names its bench in
-`signoff/limtank.toml`.
+The table gives the figures of each corner from the schematic view, in the `signoff run` of
+`.ci/run` on a clean clone of commit 3410ffa. Each figure names its bench in `signoff/limtank.toml`,
+and model figures come from the real-number model fitted at that corner in the same bench run. The
+rows of range and phase noise hold on the extracted oscillator in the specification, and are met here
+on the schematic only, since the core is not drawn yet.
 
 | Figure | tt | ss | ff | Limit | Bench | Status |
 |---|---|---|---|---|---|---|
-| Largest phase error, last ten reference cycles (ps) | 3.1 | 19.6 | 7.1 | 100 at most | loop | met |
-| Supply power of the locked loop (mW) | 18.3 | 16.8 | 19.9 | 35 at most, tt | loop | met |
-| Output frequency error, last ten cycles (ppm) | 28.6 | -1.3 | 7.6 | | loop | printed |
-| Band and settled vctrl (V) | 3, 0.904 | 1, 0.807 | 6, 0.848 | | loop | printed |
-| Settling to 100 ps from a 1 ns phase error (ns) | 559 | 304 | 444 | | loop | printed |
-| Lowest frequency covered (GHz) | 3.583 | 3.403 | 3.796 | 3.90 at most | vco | met |
-| Highest frequency covered (GHz) | 4.400 | 4.172 | 4.626 | 4.10 at least | vco | met |
-| Least overlap of adjacent bands (MHz) | 108.6 | 67.7 | 128.6 | 20 at least | vco | met |
-| Oscillator gain near 4.0 GHz (MHz/V) | -284 | -277 | -260 | -312 to -168 | vco | met |
-| Tank amplitude per side, least to greatest (V) | 0.40 to 0.56 | 0.33 to 0.52 | 0.49 to 0.61 | 0.45 to 0.6 | vco | missed, listed |
-| Drain peak above vdd (V) | 0.43 | 0.40 | 0.49 | 0.6 at most | vco | met |
-| Bank switch: lowest node, largest gate-drain (V) | -0.03, 1.83 | -0.04, 1.75 | -0.03, 1.92 | -0.25 at least, 1.95 at most | vco | met |
-| Capacitance on vctrl at 0.45, 0.85, 1.25 V (pF) | 0.65, 0.83, 1.01 | 0.70, 0.97, 1.04 | 0.60, 0.78, 0.95 | 0.6 to 1.0 | vco | 1.25 V missed, listed |
-| Reference settling from enable, vgate, vmid, vctrl (ns) | 120, 143, 156 | 160, 190, 209 | 85, 95, 101 | 400 at most | vco_bias_start | met |
-| PFD overlap at zero phase error (ns) | 0.31 | 0.43 | 0.23 | 1.3 at most | pfd_cp | met |
-| Pump up/down mismatch at 0.45 and 1.25 V (%) | 0.03, 0.19 | 0.03, 0.30 | 0.03, 0.23 | 4 at most | pfd_cp | met |
-| Pump current times R1 (V) | 4.51 | 4.26 | 4.73 | 4.0 to 5.0 | pfd_cp | met |
-| Division ratio at 3.4 and 4.6 GHz | 32.00, 32.00 | 32.01, 32.01 | 32.00, 32.00 | 31.9 to 32.1 | divider | met |
-| Divider chain and output buffer power (mW) | 3.42, 6.33 | 3.24, 5.26 | 3.69, 6.99 | 5.4, 7.2 at most | divider | met |
+| Largest phase error, last ten reference cycles (ps) | 94.1 | 47.5 | 92.8 | 100 at most | loop | met |
+| Settling to 100 ps and overshoot from a 1 ns start (ns, ps) | 184, 178 | 112, 137 | 288, 213 | | loop | printed |
+| Model against transistors, step response error (% of the step) | 12.1 | 10.1 | 6.6 | 20 at most | loop | met |
+| Supply power of the locked loop (mW) | 18.55 | 17.01 | 20.25 | 35 at most, tt | loop | met |
+| Band and settled vctrl (V) | 3, 0.905 | 1, 0.800 | 6, 0.852 | | loop | printed |
+| Phase margin, least over the lock points (deg) | 50.8 | 58.8 | 58.2 | 50 at least | model | met |
+| Loop bandwidth, least and greatest (MHz) | 3.06, 6.57 | 3.11, 4.20 | 3.77, 5.27 | 3 to 8 | model | met |
+| Lock from cold start, worst of 168 cases (us) | 7.87 | 7.88 | 7.97 | 10 at most | model | met |
+| Integrated jitter, 10 kHz to 40 MHz, estimate (ps rms) | 0.87 | 1.02 | 0.80 | 1.5 at most (stretch 1.2) | model | met |
+| Oscillator phase noise at 1 MHz, estimate (dBc/Hz) | -111.8 | -113.1 | -110.1 | -106 at most | vco_noise | met |
+| Reference spur (dBc) | -44.7 | -49.4 | -45.6 | -40 at most | pfd_cp | met |
+| Static phase error, worst over the window (ps) | 31.0 | 39.2 | 42.9 | 100 at most | pfd_cp | met |
+| Static phase error, worst of 10 mismatch samples (ps) | 63.0 (tt, 10 samples) | | | 100 at most | pfd_cp | met |
+| Lowest frequency covered (GHz) | 3.583 | 3.403 | 3.795 | 3.90 at most | vco | met |
+| Highest frequency covered (GHz) | 4.400 | 4.173 | 4.628 | 4.10 at least | vco | met |
+| Least overlap of adjacent bands (MHz) | 109.2 | 67.8 | 130.5 | 20 at least | vco | met |
+| Oscillator gain near 4.0 GHz, window average (MHz/V) | -286 | -278 | -262 | -312 to -168 | vco | met |
+| Tank amplitude per side, least to greatest (V) | 0.39 to 0.54 | 0.33 to 0.51 | 0.47 to 0.60 | 0.45 to 0.6 | vco | least missed, listed |
+| Drain peak above vdd (V) | 0.42 | 0.39 | 0.47 | 0.6 at most | vco | met |
+| Bank switch: lowest node, largest gate-drain (V) | -0.03, 1.83 | -0.04, 1.75 | -0.02, 1.91 | -0.25 at least, 1.95 at most | vco | met |
+| Capacitance on vctrl at 0.45, 0.85, 1.25 V (pF) | 0.64, 0.83, 1.01 | 0.70, 0.97, 1.04 | 0.597, 0.78, 0.96 | 0.6 to 1.0 | vco | 1.25 V at tt and ss, 0.45 V at ff missed, listed |
+| Reference settling from enable, vgate, vmid, vctrl (ns) | 163, 202, 583 | 219, 1200, 1200 | 116, 1200, 1200 | 400 at most | vco_bias_start | vgate met, vmid at ss and ff and vctrl missed, listed |
+| PFD overlap at zero phase error (ns) | 0.36 | 0.51 | 0.27 | 1.3 at most | pfd_cp | met |
+| Pump up/down mismatch at 0.45 and 1.25 V (%) | 0.64, 0.08 | 0.01, 0.88 | 1.27, 0.02 | 4 at most | pfd_cp | met |
+| Pump current times R1 (V) | 4.50 | 4.25 | 4.73 | 4.0 to 5.0 | pfd_cp | met |
+| Division ratio at 3.4 and 4.6 GHz, tank at 0.33 V a side | 32.00, 32.00 | 32.00, 32.01 | 32.00, 32.00 | 31.9 to 32.1 | divider | met |
+| Divider chain and output buffer power (mW) | 3.41, 6.31 | 3.21, 5.24 | 3.69, 6.97 | 5.4, 7.2 at most | divider | met |
 | Lock window flag at 0, 0.3, 0.8 ns each way | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | lock_window | met |
+| Logic bench failures, of 570 cases | 0 | | | 0 | logic | met |
+| Outputs unknown after reset (Icarus) | 0 | | | 0 | logic | met |
 
-All figures come from one `signoff run signoff/limtank.toml` of this version, on the schematic view, with the kit's
-models at each corner (tt 1.8 V 27 C; ss 1.71 V 125 C with high R and C; ff 1.89 V -40 C with low R
-and C). The oscillator power alone is 8.1 mW at tt (vco bench). The rows of phase noise, jitter,
-spur, static phase, loop dynamics, cold start, model agreement, logic and flow are not measured yet
-and stand in `signoff/pending`.
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and
+C). The logic bench runs once, with the model parameter sets of all three corners. Phase noise and
+jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic
+noise analysis and its devices are silent in transient. The oscillator's figure comes from its
+impulse sensitivity, taken from 20 charge kicks in one transient, and `.noise` at six points of the
+cycle. The jitter budget adds the pump and R1 from `.noise` at the lock point, and the reference
+buffer and dividers from `.noise` and their edge slopes, each shaped by the loop. The pump gives
+82 to 93% of the jitter at every corner. The kit's res_xhigh_po carries no thermal noise in its
+body, so both noise benches add it back beside each such resistor. The largest phase error of the
+loop bench is bounded by the bench's own stop rule, which ends the run ten cycles after the error
+stays within 100 ps, so its settling time is the more telling figure.
 
-The loop was first closed on behavioural stand-ins of every block in a scratch run, which are not
-kept. It was then run with every block on transistors at once, and locked at the first attempt, so
-no block had to be swapped in alone. The loop bench takes the two bands nearest 4.0 GHz at mid
-window, sweeps them finely on the oscillator bench's circuit, and corrects the preset vctrl by the
-frequency of the whole loop deck with the pump held off. It starts with the feedback edge 1 ns behind
-the reference at the first edge that the PFD compares after cp_en, and runs on in pieces until the
-last ten cycles are within 100 ps. It fails on an operating point that fell back to a transient
-ramp, on vctrl more than 10 mV from its preset at the release, on a first phase error more than
-100 ps from its aim, and on a cycle slip. `doc/lock_transient.png` shows the typical run and
-`doc/tuning_curves.png` the typical tuning curves.
+The loop bench finds the two bands nearest 4.0 GHz at mid window, sweeps them finely, corrects the
+preset vctrl by the frequency that the whole loop deck gives with the pump held off, and releases
+the pump with the feedback edge 1 ns behind the reference at the first edge that the PFD compares.
+It fails on an operating point that fell back to a transient ramp, on vctrl more than 10 mV from its
+preset at the release, on a first phase error more than 100 ps from its aim, on a cycle slip, and on
+a run whose last ten cycles begin before settling. The model then starts from the same band, trim
+and phase error at its own vctrl for the target, and the two phase-error records are compared cycle
+by cycle. `doc/lock_transient.png` shows the typical transistor run, `doc/tuning_curves.png` the
+typical tuning curves and `doc/phase_noise.png` the typical phase noise by source.
 
-## 4. Use
+## 4. Logic and registers
+
+pll_ctrl (`rtl/pll_ctrl.sv`) runs on the reference divided by 2 and holds the start-up sequencer,
+the band search, the per-band pump trim, lock and loss of lock, a reference watchdog clocked by
+fb_count and an SPI register port (mode 0, sclk up to 4 MHz, 24-bit frames). `rtl/README.md` gives
+its sequence, timing and frame. Reset enables the PLL, so it locks from cold start without a
+register write. The registers are listed below.
+
+| Address | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0x00 | CTRL | read/write | 0x0003 | enable (bit 0), auto_recal (1), manual band (2), manual trim (3), restart (4, write 1) |
+| 0x01 | BAND | read/write | 0 | Manual band code (2:0) |
+| 0x02 | TRIM | read/write | 4 | Manual pump trim (2:0) |
+| 0x04 | STATUS | read | 0 | lock (15), cal_fail (14), repeated search (13), state (11:8), trim (6:4), band (2:0) |
+| 0x05 | COUNT | read | 0 | Count of the last band decision (8:0), 192 at the target |
+| 0x08 to 0x0F | TRIM_TABLE | read/write | fitted | Pump trim of bands 0 to 7 (2:0) |
+
+The trim table's reset values are generated from the committed model parameter sets of tt, ss and
+ff (`make trim-table`), so that one table holds the crossover of every band the search can choose
+within 3 to 8 MHz with 50 degrees at every corner.
+
+## 5. Use
 
 These commands run on a fresh machine of this kind from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaves from xschem, runs the typical closed loop on transistors (`signoff sim signoff/limtank.toml loop --corner tt`, about 22 CPU minutes) and draws `doc/lock_transient.png` |
+| `make` | Netlists the leaves from xschem, runs the typical loop bench (`signoff sim signoff/limtank.toml loop --corner tt`, about 26 minutes and 33 CPU minutes) and draws `doc/lock_transient.png` |
 | `make check` | Runs the unit tests of the measurement code and `signoff run` on every configuration in `signoff/`; this is the test command that `.ci/run` calls |
+| `make model-params` | Runs the model bench at tt, ss and ff and writes `model/params/CORNER.txt` (about 9 minutes a corner) |
+| `make trim-table` | Fits the trim table over the three parameter sets and writes `rtl/pll_ctrl_trim.svh` |
+| `make model-sim` | Builds the model simulator in Verilator |
+| `make logic-reset` | Runs the Icarus reset test of pll_ctrl |
+| `make phase-noise` | Runs vco_noise at tt and draws `doc/phase_noise.png` |
 
-The project needs the `signoff` command of this machine, with ngspice, xschem and the SKY130 kit
-under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that
-ends `SIGNOFF OPEN` has failed nothing that is not listed in `signoff/pending`. The Python packages
-(numpy, scipy, matplotlib, pytest) are installed by `.ci/run`.
+The project needs the `signoff` command of this machine, with ngspice, xschem, Verilator, Icarus,
+Yosys and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. A run that ends `SIGNOFF OPEN` has failed nothing that is not listed in
+`signoff/pending`. The Python packages (numpy, scipy, matplotlib, pytest) are installed by `.ci/run`.
 
-## 5. Files
+## 6. Files
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells, one xschem schematic and symbol each, sizes explained beside the devices |
 | `spice/` | Hand-written levels above the leaves: `vco`, `divider`, `limtank`, and the coil model `vco_coil` |
-| `benches/` | ngspice decks and command benches, and the measurement code they share |
+| `rtl/` | pll_ctrl in SystemVerilog, its generated trim defaults and its datasheet |
+| `model/` | Real-number SystemVerilog model around pll_ctrl, its driver, and the generated parameter sets of tt, ss and ff |
+| `benches/` | ngspice decks and command benches, the logic testbenches, and the measurement code they share |
 | `signoff/` | Sign-off configuration, locked limits and the list of open items |
-| `tests/` | Unit tests of the measurement code |
+| `tests/` | Unit tests of the measurement code, and the planted faults in `tests/faults/` |
 | `doc/` | Design review table, design failures and plots |
 
-## 6. Bench run times
+## 7. Bench run times
 
-Each bench run is one ngspice thread. The table gives the minutes from the first to the last file of
-each run folder in the run of section 3.
+Each bench runs one ngspice thread, except model and loop, which run two and three side by side. The
+table gives the minutes from the first to the last file of each run folder in the run of section 3,
+on 8 cores shared by every bench.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 32.6 | 34.5 | 34.9 |
-| vco | 5.0 | 6.5 | 6.8 |
-| lock_window | 2.5 | 2.1 | 2.3 |
-| pfd_cp (each of 10 mismatch samples about the same at tt) | 1.4 | 1.4 | 1.5 |
-| divider | 1.3 | 1.3 | 1.2 |
-| vco_bias_start | under 0.1 | under 0.1 | under 0.1 |
+| loop | 29.7 | 25.9 | 36.2 |
+| vco | 12.1 | 13.1 | 23.2 |
+| vco_bias_start | 16.1 | 12.9 | 16.3 |
+| model | 10.7 | 9.9 | 12.7 |
+| lock_window | 5.0 | 4.1 | 4.6 |
+| logic (one run, no corner) | 4.6 | | |
+| vco_noise | 3.0 | 2.9 | 3.9 |
+| divider | 3.6 | 3.2 | 3.8 |
+| pfd_cp (each of 10 mismatch samples at tt, 0.6 to 0.9) | 1.3 | 1.4 | 2.1 |
 
-The whole run took 39 minutes on 8 cores, the loop at ff being the longest path. `.ci/run` prints
-the same times for its own run, from the first to the last file of each run folder.
+The whole `.ci/run` took 62 minutes on 8 cores, faults included, against an aim of about 30. `.ci/run` prints the same times for its
+own run.
