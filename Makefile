@@ -22,14 +22,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # Typical closed-loop run and its plot
 lock: netlist
 	signoff sim signoff/limtank.toml loop --corner tt
-	$(PYTHON) benches/plot_lock.py build/signoff/limtank.sim.loop/spec/loop/tt/transistor/loop.csv doc/lock_transient.png tt
+	$(PYTHON) benches/plot_lock.py build/signoff/limtank.sim.loop/spec/loop/tt/settle.csv doc/lock_transient.png tt
 
 # Plots of the last full sign-off run
 RUN := build/signoff/limtank/spec
 plots:
 	$(PYTHON) benches/plot_tuning.py $(RUN)/vco/tt/tuning_ghz.csv doc/tuning_curves.png \
 	  "Tuning curves, tt, schematic view (vco bench)"
-	$(PYTHON) benches/plot_lock.py $(RUN)/loop/tt/transistor/loop.csv doc/lock_transient.png tt
+	$(PYTHON) benches/plot_lock.py $(RUN)/loop/tt/settle.csv doc/lock_transient.png tt
 
 # Reset test of the logic
 .PHONY: logic-reset

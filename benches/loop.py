@@ -1,6 +1,5 @@
-#!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop.py   Closed loop on transistors from a preset lock point
+# loop.py   Closed loop from a preset lock point, in two runs
 # ------------------------------------------------------------------------------
 
 import re
@@ -34,7 +33,9 @@ GUESS_GAIN     = -300e6        # Hz/V, centres the fine sweep on each band
 TRIM           = 4
 STEP           = 5e-12
 EDGE           = 150e-12
-START_ERROR    = 1e-9          # fb lags ref at the first compared edge
+START_ERROR    = 1e-9          # settling run, fb lags ref at the first compared edge
+LOCKED_ERROR   = 50e-12        # locked run, past the static phase of either sign
+LOCKED_AIM     = 25e-12
 ENABLE_DELAY   = 1e-9          # cp_en after a ref edge, as the logic drives it
 EARLIEST       = 30e-9         # dividers running and vctrl back from the start-up dip
 FROM_EDGE      = 14e-9         # fb edges before the release that give the loop's own frequency
@@ -45,13 +46,13 @@ AIM_BOUND      = 100e-12
 LEVELS         = ("vco.spice", "divider.spice", "limtank.spice")
 NODES          = ["ref", "fb", "vctrl", "clk_p", "clk_n", "supply"]
 
-# Run length, a first look from a linear model of the drawn loop and then pieces
-ICP_R1         = 4.5           # V, pump current at trim 4 times R1
-R1             = 7.2e3
-C1             = 18.8e-12
-C2             = 1.4e-12
-PIECE          = 3             # reference cycles
+# Settling run
+SETTLE_STEP    = 50e-12        # a 10 ps step moves no phase error by more than 8 ps
+SETTLE_FIRST   = 2             # ref edge compared first
 SETTLE_MOST    = 600e-9
+FB_SLOPE       = 47            # tanh gain, about 60 ps 10-90% fb edges at 125 MHz
+FB_OUTPUT      = 500           # ohm, fb drive into the pfd and window
+SETTLE_NODES   = ["ref", "fb", "vctrl"]
 
 
 # ==============================================================================
@@ -74,64 +75,10 @@ def code_sources(band, cp_en_at=None, trim=TRIM):
     return "\n".join(lines)
 
 
-def piece_lines(vdd, first, last):
-    """Control lines that run to first, then on by PIECE cycles until the last CYCLES errors are inside LOCK_BOUND.
-
-    Each check finds the CYCLES latest ref edges with .meas and the fb edge that follows each one's
-    half period before it. A measure that fails leaves its preset and counts as outside. The run
-    stops at last whatever the errors are.
-    """
-    piece, half = PIECE * PERIOD, PERIOD / 2
-    return [
-        f"stop when time > {first:.6g}",
-        f"tran {STEP} {last:.6g} 0 {STEP}",
-        f"let next = {first:.6g}",
-        "let settled = 0",
-        "while settled = 0",
-        f"  let base = time[length(time) - 1] - {half + CYCLES * PERIOD:.6g}",
-        "  let outside = 0",
-        "  let k = 0",
-        f"  while k < {CYCLES}",
-        f"    let from = base + k * {PERIOD:.6g}",
-        "    let ref_edge = 0",
-        "    let fb_edge = 1",
-        f"    meas tran ref_edge when v(xtop.ref)={vdd / 2} rise=1 td=$&from",
-        f"    let back = ref_edge - {half:.6g}",
-        f"    meas tran fb_edge when v(xtop.fb)={vdd / 2} rise=1 td=$&back",
-        f"    if abs(fb_edge - ref_edge) > {LOCK_BOUND:.6g}",
-        "      let outside = outside + 1",
-        "    end",
-        "    let k = k + 1",
-        "  end",
-        "  echo piece to $&next with $&outside cycles outside",
-        "  if outside = 0",
-        "    let settled = 1",
-        "  else",
-        f"    if next >= {last:.6g}",
-        "      let settled = 2",
-        "    else",
-        f"      let next = next + {piece:.6g}",
-        "      delete all",
-        f"      if next < {last - piece / 2:.6g}",
-        "        stop when time > $&next",
-        "      else",
-        f"        let next = {last:.6g}",
-        "      end",
-        "      resume",
-        "    end",
-        "  end",
-        "end",
-    ]
-
-
-def loop_deck(corner, band, vctrl, ref_delay, run, name, cp_en_at=None, probes=(), first_look=None):
-    """The whole loop from the preset. With first_look, the run goes on in pieces from there up to run."""
+def loop_deck(corner, band, vctrl, ref_delay, run, name, cp_en_at=None, probes=()):
+    """The whole loop on transistors from the preset."""
     vectors = " ".join(["v(xtop.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(clk_p)", "v(clk_n)", "i(vdd)", *probes])
-    if first_look is None:
-        analysis = [f"tran {STEP} {run:.6g} 0 {STEP}"]
-    else:
-        analysis = piece_lines(corner.vdd, first_look, run)
-    analysis = "\n".join(analysis)
+    analysis = f"tran {STEP} {run:.6g} 0 {STEP}"
     return f"""* closed loop from a preset lock point
 {corner.includes(*LEVELS)}
 .param vdd={corner.vdd}
@@ -143,6 +90,7 @@ xtop   ref_in bias_en vco_en fast cp_en preset band0 band1 band2 trim0 trim1 tri
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
 {code_sources(band, cp_en_at)}
+{vco.preset_lines({f"xtop.{node}": value for node, value in vco.PRESET.items()})}
 
 * Start-up kick into the tank, as in the oscillator bench
 ikick  xtop.outp xtop.outn pulse(0 10m 10p 20p 20p 100p 1)
@@ -184,7 +132,8 @@ def oscillator(corner, points, stop, window, name):
     control = [".control", "set num_threads=1", "set wr_singlescale=false", "set wr_vecnames=false"]
     for index, (band, vctrl) in enumerate(points):
         control += vco.point_lines(band, vctrl, False, stop, f"{name}_{index}.txt", ["v(outp)", "v(outn)"], corner.vdd)
-    spicerun.run(corner.folder, name, vco.netlist(corner) + "\n".join(control + [".endc", ".end"]) + "\n")
+    deck = vco.netlist(corner) + vco.preset_lines(vco.PRESET) + "\n".join(control + [".endc", ".end"]) + "\n"
+    spicerun.run(corner.folder, name, deck)
     found = []
     for index, (band, vctrl) in enumerate(points):
         table = waveform.read_wrdata(corner.folder / f"{name}_{index}.txt", ["outp", "outn"])
@@ -215,7 +164,7 @@ def fine_grid(middle, target=TARGET):
 
 
 def lock_point(corner, mid_table=None):
-    """Band, vctrl and local gain (Hz/V) that give the target on the oscillator bench's circuit."""
+    """Band, vctrl, local gain (Hz/V) and the band's fine sweep {vctrl: Hz} that give the target."""
     if mid_table is None:
         middle = oscillator(corner, [(band, MIDDLE) for band in BANDS], vco.MEASURE[1], vco.MEASURE, "middle")
         mid_table = dict(zip(BANDS, middle))
@@ -230,15 +179,15 @@ def lock_point(corner, mid_table=None):
     except MeasureError as error:
         raise BenchError(str(error)) from None
     print(f"band {band}: {TARGET / 1e9:.4f} GHz at {vctrl:.4f} V, gain {slope / 1e6:.0f} MHz/V")
-    return band, vctrl, slope
+    return band, vctrl, slope, table[band]
 
 
 # ==============================================================================
-# Start and run length
+# Start
 # ==============================================================================
 
-def start_timing(corner, band, vctrl, gain):
-    """Preset, reference delay, cp_en time and first compared edge, for START_ERROR at that edge.
+def start_timing(corner, band, vctrl, gain, aim):
+    """Preset, reference delay, cp_en time and first compared edge, for the aimed error at that edge.
 
     A run with the pump held off gives the fb edges, the reference buffer's delay and the loop
     deck's own frequency, which differs from the oscillator bench's by some MHz. The preset is
@@ -262,37 +211,10 @@ def start_timing(corner, band, vctrl, gain):
     predicted = fb[0] + (fb - fb[0]) * own / TARGET
 
     buffer_delay = float(ref[-1] % PERIOD)
-    compared = float(predicted[predicted > EARLIEST][0]) - START_ERROR
+    compared = float(predicted[predicted > EARLIEST][0]) - aim
     ref_delay = (compared - buffer_delay) % PERIOD
     return preset, ref_delay, compared - PERIOD + ENABLE_DELAY, compared
 
-
-def settle_estimate(gain, start=START_ERROR, bound=LOCK_BOUND, step=0.5e-9, length=4e-6):
-    """Settling time of the drawn loop's linear model from a phase step, to bound."""
-    if not np.isfinite(gain) or gain == 0:
-        raise BenchError(f"oscillator gain {gain} Hz/V can't give a settling estimate")
-    pump = ICP_R1 / R1
-    error, node, zero = start, 0.0, 0.0
-    last = 0.0
-    for index in range(int(length / step)):
-        current = -pump * error / PERIOD
-        node += step * (current - (node - zero) / R1) / C2
-        zero += step * (node - zero) / R1 / C1
-        error -= step * gain * node / TARGET
-        if abs(error) > bound:
-            last = (index + 1) * step
-    return last
-
-
-def run_span(compared, gain):
-    """First look and last stop of the closed-loop run, from the first compared edge."""
-    tail = (CYCLES + 1) * PERIOD + PERIOD / 2
-    return compared + settle_estimate(gain) + tail, compared + SETTLE_MOST + tail
-
-
-# ==============================================================================
-# Measurements from the release
-# ==============================================================================
 
 def release_index(ref, cp_en_at):
     """Index of the first compared ref edge, the first after cp_en rises.
@@ -305,15 +227,19 @@ def release_index(ref, cp_en_at):
     return int(later[0])
 
 
-def check_start(vctrl, preset, start_error, aim=START_ERROR):
+def check_start(vctrl, preset, start_error, aim=START_ERROR, bound=AIM_BOUND):
     """Raise unless the run starts at its preset vctrl and aimed phase error."""
     if not np.isfinite(vctrl) or abs(vctrl - preset) > PRESET_BOUND:
         raise MeasureError(f"vctrl is {vctrl:.4f} V at the release, {PRESET_BOUND * 1e3:.0f} mV or more "
                            f"from its preset {preset:.4f} V")
-    if not np.isfinite(start_error) or abs(start_error - aim) > AIM_BOUND:
+    if not np.isfinite(start_error) or abs(start_error - aim) > bound:
         raise MeasureError(f"the first compared phase error is {start_error * 1e12:.0f} ps, aimed at "
                            f"{aim * 1e12:.0f} ps")
 
+
+# ==============================================================================
+# Measurements from the release
+# ==============================================================================
 
 def cycle_slips(ref, fb):
     """Reference cycles, centred on each ref edge, that hold other than one fb edge."""
@@ -351,76 +277,245 @@ def response(ref, errors, release, bound=LOCK_BOUND, cycles=CYCLES):
     return {"start_error": start, "settle": settled, "overshoot": overshoot}
 
 
-def measure(corner, table, band, preset, cp_en_at):
+def correction(before, after, start_error, gain):
+    """Change of the mean vctrl from the cycle before the release to the cycles after it.
+
+    The correction must move fb toward ref. fb that lags needs a higher frequency, so vctrl must
+    move with the sign of the gain. The mean over every cycle after the release is taken, because
+    the pump's first pulse after cp_en kicks vctrl by some 20 mV whatever the error's sign.
+    """
+    change = float(after - before)
+    if not np.isfinite(change) or not np.isfinite(start_error) or not np.isfinite(gain):
+        raise MeasureError("the correction needs finite vctrl means, start error and gain")
+    if start_error == 0 or gain == 0:
+        raise MeasureError("a start error or gain of zero gives the correction no sign")
+    if change * np.sign(start_error) * np.sign(gain) <= 0:
+        raise MeasureError(f"the first correction moves vctrl by {change * 1e3:+.2f} mV, which drives fb "
+                           f"away from ref ({'lagging' if start_error > 0 else 'leading'} by "
+                           f"{abs(start_error) * 1e12:.0f} ps, gain {gain / 1e6:.0f} MHz/V)")
+    return change
+
+
+def divide_ratio(time, differential, fb, start, stop):
+    """Output cycles per fb cycle, counted over the fb cycles between start and stop, and the output frequency."""
+    time, differential, fb = np.asarray(time, float), np.asarray(differential, float), np.asarray(fb, float)
+    output = waveform.crossings(time, differential, 0.0)
+    fb = fb[(fb >= start) & (fb <= stop)]
+    if fb.size < 2:
+        raise MeasureError(f"{fb.size} fb edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns, 2 or more are needed")
+    count = int(np.searchsorted(output, fb[-1]) - np.searchsorted(output, fb[0]))
+    ratio = count / (fb.size - 1)
+    if count != RATIO * (fb.size - 1):
+        raise MeasureError(f"the output runs {ratio:.3f} cycles a fb cycle, not {RATIO}")
+    inside = output[(output >= start) & (output <= stop)]
+    return ratio, waveform.frequency(inside)
+
+
+def cycle_means(table, edges):
+    """vctrl averaged over each reference cycle between edges.
+
+    vctrl carries a ripple of some 100 mV at twice the oscillator frequency, so it is read as
+    cycle means. The first cycle given is the one before cp_en rises, which is read as vctrl at
+    the release, because the pump's enable moves about 10 mV onto vctrl at ff in the cycle after.
+    """
+    return waveform.interval_means(table["time"], table["vctrl"], edges)
+
+
+def measure_locked(corner, table, band, preset, cp_en_at, gain):
+    """Figures of the ten cycles on transistors started in lock."""
     vdd = corner.vdd
     ref = waveform.crossings(table["time"], table["ref"], vdd / 2)
     fb = waveform.crossings(table["time"], table["fb"], vdd / 2)
     first = release_index(ref, cp_en_at)
-    if first < 1:
-        raise MeasureError("no whole ref cycle before the release")
+    if first < 2 or ref.size < first + CYCLES + 1:
+        raise MeasureError(f"the locked run holds {ref.size} ref edges, a cycle before cp_en and "
+                           f"{CYCLES} after the release are needed")
+    last = first + CYCLES
     errors = waveform.phase_errors(ref, fb)
+    vctrl = cycle_means(table, ref[first - 2:last + 1])
+    check_start(float(vctrl[0]), preset, float(errors[first]), LOCKED_ERROR, LOCKED_AIM)
+    if not np.all(np.isfinite(errors[first:last + 1])):
+        raise MeasureError("a ref edge of the locked run has no fb edge within half a period")
+    slips = cycle_slips(ref[first:last + 1], fb)
+    if slips:
+        raise MeasureError(f"{slips} reference cycles of the locked run hold other than one fb edge (cycle slip)")
+    change = correction(vctrl[0], float(np.mean(vctrl[2:])), float(errors[first]), gain)
+    ratio, output = divide_ratio(table["time"], table["clk_p"] - table["clk_n"], fb, ref[first], ref[last])
 
-    # vctrl carries a ripple of some 100 mV at twice the oscillator frequency, so it is averaged over each cycle
-    vctrl = waveform.interval_means(table["time"], table["vctrl"], ref[first - 1:])
+    power = waveform.average_power(table["time"], -table["supply"], vdd, ref[first], ref[last])
+    return {
+        "lock_error_ps":   waveform.worst_last(errors[first:last + 1], CYCLES) * 1e12,
+        "power_mw":        power * 1e3,
+        "freq_error_ppm":  (output / TARGET - 1) * 1e6,
+        "divide_ratio":    ratio,
+        "correction_mv":   change * 1e3,
+        "locked_start_ps": float(errors[first]) * 1e12,
+        "vctrl_v":         float(np.mean(vctrl[2:])),
+        "band":            band,
+    }
+
+
+def measure_settling(corner, table, preset, cp_en_at):
+    """Figures and phase-error record of the settling run from its release."""
+    vdd = corner.vdd
+    ref = waveform.crossings(table["time"], table["ref"], vdd / 2)
+    fb = waveform.crossings(table["time"], table["fb"], vdd / 2)
+    first = release_index(ref, cp_en_at)
+    if first < 2:
+        raise MeasureError("no whole ref cycle before cp_en")
+    errors = waveform.phase_errors(ref, fb)
+    vctrl = cycle_means(table, ref[first - 2:])
     check_start(float(vctrl[0]), preset, float(errors[first]))
     slips = cycle_slips(ref[first:], fb)
     if slips:
         raise MeasureError(f"{slips} reference cycles after the release hold other than one fb edge (cycle slip)")
     found = response(ref, errors, first)
-
-    start, stop = ref[-CYCLES - 1], ref[-1]
-    power = waveform.average_power(table["time"], -table["supply"], vdd, start, stop)
-    window = (table["time"] >= start) & (table["time"] <= stop)
-    output = waveform.crossings(table["time"][window], table["clk_p"][window] - table["clk_n"][window], 0.0)
     figures = {
-        "lock_error_ps":   waveform.worst_last(errors, CYCLES) * 1e12,
-        "power_mw":        power * 1e3,
-        "freq_error_ppm":  (waveform.frequency(output) / TARGET - 1) * 1e6,
-        "vctrl_v":         float(np.mean(waveform.interval_means(table["time"], table["vctrl"], ref[-CYCLES - 1:]))),
-        "band":            band,
         "start_error_ps":  found["start_error"] * 1e12,
         "settle_ns":       found["settle"] * 1e9,
         "overshoot_ps":    found["overshoot"] * 1e12,
+        "settled_error_ps": waveform.worst_last(errors, CYCLES) * 1e12,
     }
     record = {
         "ref_edge_s":     ref[first:] - ref[first],
         "phase_error_s":  errors[first:],
-        "vctrl_v":        vctrl,
+        "vctrl_v":        vctrl[1:],
     }
     return figures, record
 
 
 # ==============================================================================
-# Bench
+# Settling run, behavioural oscillator and dividers
 # ==============================================================================
 
-def run(corner, mid_table=None):
-    """The transistor loop from the lock point, as (figures, record)."""
-    band, guess, gain = lock_point(corner, mid_table)
-    vctrl, ref_delay, cp_en_at, compared = start_timing(corner, band, guess, gain)
-    first_look, last = run_span(compared, gain)
-    print(f"preset: band {band}, vctrl {vctrl:.4f} V, first compared edge {compared * 1e9:.2f} ns, "
-          f"first look at {first_look * 1e9:.0f} ns")
-    table = run_loop(corner, "loop", loop_deck(corner, band, vctrl, ref_delay, last, "loop", cp_en_at,
-                                               first_look=first_look))
-    figures, record = measure(corner, table, band, vctrl, cp_en_at)
-    record |= {"band": band, "vctrl": vctrl, "trim": TRIM, "fref": FREF, "start_error_s": START_ERROR,
-               "kvco_hz_per_v": gain}
-    np.savetxt(corner.folder / "loop.csv",
+def falling_curve(points):
+    """vctrl and frequency arrays of a sweep {vctrl: Hz}, ascending in vctrl and falling in frequency."""
+    grid = np.array(sorted(points), float)
+    values = np.array([points[vctrl] for vctrl in sorted(points)], float)
+    if grid.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError("the oscillator curve needs two or more finite, positive points")
+    if np.any(np.diff(values) >= 0):
+        raise BenchError("the oscillator curve must fall with vctrl over the fine sweep")
+    return grid, values
+
+
+def curve_vctrl(grid, values, target):
+    """vctrl at which the piecewise-linear curve gives target, as ngspice's pwl interpolates it."""
+    if not values[-1] <= target <= values[0]:
+        raise BenchError(f"the fine sweep spans {values[-1] / 1e9:.4f} to {values[0] / 1e9:.4f} GHz, "
+                         f"not {target / 1e9:.4f} GHz")
+    return float(np.interp(target, values[::-1], grid[::-1]))
+
+
+def oscillator_lines(grid, values, load):
+    """Oscillator and divider as one behavioural block from vctrl to fb.
+
+    The phase node integrates the fb frequency less the reference's, so it holds a fraction of
+    a cycle and the simulator's relative tolerance stays far below a picosecond. The divider's
+    fixed delay, under 0.5 ns, is left out, since it adds less than a degree at the crossover.
+    """
+    table = ", ".join(f"{vctrl:.6g}, {hertz / RATIO:.9g}" for vctrl, hertz in zip(grid, values))
+    return f"""* Oscillator and dividers, behavioural
+bphase   0  phase  i = pwl(v(vctrl), {table}) - {FREF:.9g}
+cphase   phase  0  1
+bfb      fb_drive  0  v = {{vdd}} / 2 * (1 + tanh({FB_SLOPE} * sin(2 * pi * (v(phase) + {FREF:.9g} * time))))
+rfb      fb_drive  fb  {FB_OUTPUT}
+cosc     vctrl  0  {load:.5g}
+"""
+
+
+def settle_deck(corner, grid, values, load, preset, phase, stop, cp_en_at, vmid):
+    """pfd, pump, filter and reference path on transistors around the behavioural oscillator."""
+    vdd = corner.vdd
+    sources = [f"vl_trim{bit} l_trim{bit} 0 {vdd * ((TRIM >> bit) & 1)}" for bit in range(3)]
+    sources += [f"rl_trim{bit} l_trim{bit} trim{bit} 1k" for bit in range(3)]
+    return f"""* settling run, behavioural oscillator and dividers
+{corner.includes()}
+.param vdd={vdd}
+vdd      vdd      0  {{vdd}}
+vref     ref_src  0  pulse(0 {{vdd}} 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})
+rref     ref_src  ref_in  50
+{chr(10).join(sources)}
+vl_cp_en l_cp_en  0  pwl(0 0 {cp_en_at:.6g} 0 {cp_en_at + 100e-12:.6g} {{vdd}})
+rl_cp_en l_cp_en  cp_en  1k
+vl_pre   l_pre    0  0
+rl_pre   l_pre    preset  1k
+vl_vmid  l_vmid   0  {vmid:.5g}
+rl_vmid  l_vmid   vmid  1k
+
+* Blocks on transistors, wired as in the top level
+xbias    vdd nbias pbias vdd 0                                    bias_cgm
+xrefb    ref_in ref vdd 0                                         ref_buffer
+xclk     ref clk_ctrl clk_ctrl_b vdd 0                            tspc_div2
+xpfd     ref fb cp_en up up_b dn dn_b vdd 0                       pfd
+xwin     ref fb outside vdd 0                                     lock_window
+xcp      up up_b dn dn_b cp_en trim0 trim1 trim2 nbias vctrl vdd 0  charge_pump
+xlf      vctrl vmid preset vdd 0                                  loop_filter
+cw_ref   ref    0  15f
+cw_fb    fb     0  15f
+cw_vctrl vctrl  0  20f
+cw_up    up     0  5f
+cw_dn    dn     0  5f
+cw_nbias nbias  0  50f
+cw_vmid  vmid   0  20f
+
+{oscillator_lines(grid, values, load)}
+.ic v(vctrl)={preset:.5f} v(phase)={phase:.6f}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale=false
+set wr_vecnames=false
+save v(ref) v(fb) v(vctrl)
+tran {SETTLE_STEP} {stop:.6g} 0 {SETTLE_STEP}
+wrdata settle.txt v(ref) v(fb) v(vctrl)
+quit
+.endc
+.end
+"""
+
+
+def settle(corner, lock, params, c2_filter):
+    """The settling run from START_ERROR, as (figures, record).
+
+    lock is the locked run's lock point, whose fine sweep is the oscillator's curve. The
+    oscillator's load on vctrl is the fitted C2 less the filter's own part, since the filter is
+    in the deck.
+    """
+    import loop_analysis
+
+    grid, values = falling_curve(lock["fine"])
+    preset = curve_vctrl(grid, values, TARGET)
+    load = loop_analysis.c2_at(params, preset) - c2_filter
+    if not load > 0:
+        raise BenchError(f"the oscillator's load on vctrl comes out at {load * 1e15:.0f} fF")
+
+    # The ref edge SETTLE_FIRST reaches the pfd at this time, and fb rises START_ERROR later
+    compared = SETTLE_FIRST * PERIOD + EDGE / 2 + params["ref_delay_s"]
+    phase = -((compared + START_ERROR) * FREF % 1.0)
+    cp_en_at = compared - PERIOD + ENABLE_DELAY
+    stop = compared + SETTLE_MOST + (CYCLES + 1) * PERIOD + PERIOD / 2
+    deck = settle_deck(corner, grid, values, load, preset, phase, stop, cp_en_at, params["vmid_v"])
+    spicerun.run(corner.folder, "settle", deck)
+    table = waveform.read_wrdata(corner.folder / "settle.txt", SETTLE_NODES)
+    figures, record = measure_settling(corner, table, preset, cp_en_at)
+    record |= {"band": lock["band"], "vctrl": preset, "trim": TRIM, "fref": FREF, "start_error_s": START_ERROR}
+    np.savetxt(corner.folder / "settle.csv",
                np.column_stack((record["ref_edge_s"], record["phase_error_s"], record["vctrl_v"])),
                delimiter=",", header="ref_edge_s,phase_error_s,vctrl_v", comments="")
     return figures, record
 
 
-def main():
-    figures, _ = run(spicerun.Corner())
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+# ==============================================================================
+# Locked run, every block on transistors
+# ==============================================================================
 
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, MeasureError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+def locked(corner, mid_table=None):
+    """Ten cycles of the whole loop on transistors from LOCKED_ERROR, as (figures, lock)."""
+    band, guess, gain, fine = lock_point(corner, mid_table)
+    vctrl, ref_delay, cp_en_at, compared = start_timing(corner, band, guess, gain, LOCKED_ERROR)
+    stop = compared + (CYCLES + 0.5) * PERIOD
+    print(f"preset: band {band}, vctrl {vctrl:.4f} V, first compared edge {compared * 1e9:.2f} ns")
+    table = run_loop(corner, "loop", loop_deck(corner, band, vctrl, ref_delay, stop, "loop", cp_en_at))
+    figures = measure_locked(corner, table, band, vctrl, cp_en_at, gain)
+    return figures, {"band": band, "vctrl": vctrl, "gain": gain, "fine": fine}

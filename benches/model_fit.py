@@ -176,12 +176,16 @@ def control(lines):
     return "\n".join(head + lines + [".endc", ".end"]) + "\n"
 
 
-def tuning_deck(corner, points, name):
+def oscillator_deck(corner, vctrl, bands, nodes):
+    """Oscillator runs at one vctrl with the pump attached, the charge step first where C2 is taken there."""
     lines = []
-    for band, vctrl in points:
-        lines += vco.point_lines(band, vctrl, False, TUNE_WINDOW[1], f"{name}_{band}_{vctrl:.4f}.txt",
+    if vctrl in C2_VCTRL:
+        lines += vco.point_lines(C2_BAND, vctrl, True, vco.AFTER[1], f"charge_{vctrl:.2f}.txt",
+                                 ["v(vctrl)", "v(outp)", "v(outn)"], corner.vdd)
+    for band in bands:
+        lines += vco.point_lines(band, vctrl, False, TUNE_WINDOW[1], f"tune_{band}_{vctrl:.4f}.txt",
                                  ["v(outp)", "v(outn)"], corner.vdd)
-    return vco.netlist(corner) + pump_attached(corner.vdd) + control(lines)
+    return vco.netlist(corner) + pump_attached(corner.vdd) + nodeset_lines(VCO_PRESET | nodes) + control(lines)
 
 
 def oscillator_frequency(time, outp, outn, window):
@@ -192,14 +196,6 @@ def oscillator_frequency(time, outp, outn, window):
     if edges.size < TUNE_EDGES:
         raise MeasureError(f"{edges.size} rising zero crossings in the window, {TUNE_EDGES} or more are needed")
     return waveform.frequency(edges)
-
-
-def charge_deck(corner):
-    lines = []
-    for vctrl in C2_VCTRL:
-        lines += vco.point_lines(C2_BAND, vctrl, True, vco.AFTER[1], f"charge_{vctrl:.2f}.txt",
-                                 ["v(vctrl)", "v(outp)", "v(outn)"], corner.vdd)
-    return vco.netlist(corner) + pump_attached(corner.vdd) + control(lines)
 
 
 DIVIDER_NODES = ["outp", "outn", "div2_p", "div2_n", "div4_p", "div4_n", "div4", "div8", "div16", "fb"]
@@ -216,7 +212,7 @@ def start_deck(corner, band, vctrl):
               f"tran {START_STEP} {START_RUN} 0 {START_STEP}",
               "wrdata start.txt v(outp) v(outn) v(xdiv.div2_p) v(xdiv.div2_n) v(xdiv.div4_p) v(xdiv.div4_n) "
               "v(xdiv.div4) v(xdiv.div8) v(xdiv.div16) v(fb)"]
-    return vco.netlist(corner) + control(lines)
+    return vco.netlist(corner) + nodeset_lines(VCO_PRESET) + control(lines)
 
 
 def tail_deck(corner):
@@ -309,11 +305,74 @@ def divider_delay(table, vdd, after):
 
 
 # ==============================================================================
+# Operating point presets
+# ==============================================================================
+
+PUMP_NODE = re.compile(r"^\s*(xcp\.[\w.]+)\s*=\s*(\S+)\s*$")
+
+VCO_PRESET = vco.PRESET
+
+
+def pump_bias_deck(corner, levels):
+    """The attached pump alone, its operating point written to pump_bias_J.txt with vctrl held at level J."""
+    lines = ["set numdgt=10"]
+    for index, level in enumerate(levels):
+        lines += [f"alter vlevel dc = {level}", "op", f"print all > pump_bias_{index}.txt", "destroy all"]
+    return f"""* Limtank pump operating points
+{corner.includes()}
+vdd      vdd      0  {corner.vdd}
+xcgm     vdd nbias pbias vdd 0  bias_cgm
+vlevel   vctrl    0  {levels[0]}
+""" + pump_attached(corner.vdd) + control(lines)
+
+
+def pump_nodes(text):
+    """The pump's node voltages from one operating point as ngspice prints it."""
+    nodes = {}
+    for line in text.splitlines():
+        found = PUMP_NODE.match(line)
+        if not found:
+            continue
+        try:
+            value = float(found[2])
+        except ValueError:
+            raise MeasureError(f"pump node {found[1]} reads {found[2]!r}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"pump node {found[1]} is not finite")
+        nodes[found[1]] = value
+    missing = {"xcp.vbn", "xcp.vbp", "xcp.replica"} - set(nodes)
+    if missing:
+        raise MeasureError(f"the pump's operating point lacks {', '.join(sorted(missing))}")
+    return nodes
+
+
+def pump_presets(folder, count):
+    """The pump's node voltages at each level of pump_bias_deck, every level with the same nodes."""
+    found = []
+    for index in range(count):
+        path = Path(folder) / f"pump_bias_{index}.txt"
+        try:
+            found.append(pump_nodes(path.read_text()))
+        except OSError as error:
+            raise MeasureError(f"{path}: can't be read ({error})") from None
+    if any(set(nodes) != set(found[0]) for nodes in found):
+        raise MeasureError("the pump's operating points differ in their nodes")
+    return found
+
+
+def nodeset_lines(nodes):
+    # Newton can't find the attached pump's operating point from scratch, and the gmin stepping
+    # that ngspice falls back on costs about as much as a tuning run. Every pump node is preset
+    # to the pump's own solution at the same vctrl, from which Newton converges at once.
+    return vco.preset_lines(nodes)
+
+
+# ==============================================================================
 # Small blocks
 # ==============================================================================
 
-def clocks_deck(corner):
-    """Reference path and PFD at zero phase error, the PFD loaded by the pump."""
+def clocks_deck(corner, nodes):
+    """Reference path and PFD at zero phase error, the PFD loaded by the pump, its nodes preset at MISMATCH_AT."""
     vdd = corner.vdd
     width = REF_PERIOD / 2 - EDGE
     return f"""* Limtank reference path and PFD
@@ -346,6 +405,7 @@ xcp      up up_b dn dn_b pfd_en trim0 trim1 trim2 nbias cp_out vdd_pump 0  charg
 cw_up    up       0  5f
 cw_dn    dn       0  5f
 vcp_out  cp_out   0  {MISMATCH_AT}
+{nodeset_lines(nodes)}
 .options method=trap
 """ + control([f"tran {CLOCKS_STEP} {CLOCKS_RUN} 0 {CLOCKS_STEP}", "wrdata clocks.txt v(ref_in) v(ref) v(up) v(dn)"])
 
@@ -562,21 +622,31 @@ def shared_points():
 def measure(corner):
     """Every parameter of the model at the corner, from its own simulations."""
     folder = corner.folder
-    points = [(band, vctrl) for band in BANDS for vctrl in VCTRL if (band, vctrl) not in shared_points()]
-    jobs = {
-        "tune_a": tuning_deck(corner, points[0::2], "tune"),
-        "tune_b": tuning_deck(corner, points[1::2], "tune"),
-        "charge": charge_deck(corner),
-        "start": start_deck(corner, C2_BAND, C2_VCTRL[1]),
-        "clocks": clocks_deck(corner),
-        "pump": pump_deck(corner),
-        "window": window_deck(corner),
-        "tail": tail_deck(corner),
-        "bias_fast": bias_deck(corner, True, BIAS_FAST_RUN),
-        "bias_slow": bias_deck(corner, False, BIAS_SLOW_RUN),
-    }
+    levels = sorted(set(VCTRL) | set(C2_VCTRL) | {MISMATCH_AT})
+    shared = shared_points()
+    for index in range(len(levels)):
+        (folder / f"pump_bias_{index}.txt").unlink(missing_ok=True)
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = [pool.submit(run, folder, name, deck) for name, deck in jobs.items()]
+        bias = pool.submit(run, folder, "pump_bias", pump_bias_deck(corner, levels))
+        futures = [pool.submit(run, folder, "start", start_deck(corner, C2_BAND, C2_VCTRL[1]))]
+        bias.result()
+        nodes = pump_presets(folder, len(levels))
+
+        # Oscillator runs grouped by vctrl, each group with the pump's nodes at its level
+        jobs = {}
+        for level, preset in zip(levels, nodes):
+            bands = [band for band in BANDS if level in VCTRL and (band, level) not in shared]
+            if bands or level in C2_VCTRL:
+                jobs[f"oscillator_{level:.4f}"] = oscillator_deck(corner, level, bands, preset)
+        jobs |= {
+            "window": window_deck(corner),
+            "clocks": clocks_deck(corner, nodes[levels.index(MISMATCH_AT)]),
+            "bias_slow": bias_deck(corner, False, BIAS_SLOW_RUN),
+            "bias_fast": bias_deck(corner, True, BIAS_FAST_RUN),
+            "tail": tail_deck(corner),
+            "pump": pump_deck(corner),
+        }
+        futures += [pool.submit(run, folder, name, deck) for name, deck in jobs.items()]
         for future in futures:
             future.result()
     return evaluate(corner)

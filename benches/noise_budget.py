@@ -185,6 +185,36 @@ wrdata slopes.txt v(xrb.mid) v(xdiv.div4_p) v(xdiv.div4_n) v(xdiv.xconvert.stage
 """
 
 
+def filter_and_reference(vctrl, c2_extra, level):
+    return f"""* Filter released, with the rest of C2 beside it
+vmid    vmid 0 dc {vctrl:.4f}
+xlf     vctrl vmid 0 vdd 0 loop_filter
+cextra  vctrl 0 {max(c2_extra, 1e-18):.4g}
+rleak   vctrl vmid 1e12
+iprobe  0 vctrl dc 0 ac 1
+* Reference buffer at its threshold
+vrefin  ref_src 0 dc {level:.5f} ac 1
+rref    ref_src ref_in 50
+xrb     ref_in ref vdd 0 ref_buffer
+cref    ref 0 {REF_LOAD}"""
+
+
+def threshold_deck(corner, loop):
+    """Filter and reference buffer alone, for the filter's own C2 and the buffer's threshold.
+
+    The pump stays out, because every point of the sweep would solve its operating point
+    again, and ngspice finds that only by gmin stepping.
+    """
+    return f"""* filter capacitance and reference threshold
+{corner.includes()}
+vdd     vdd 0 {{vdd}}
+{filter_and_reference(loop["vctrl"], 0.0, 0.9)}
+.control
+set num_threads=1
+set filetype=ascii
+"""
+
+
 def edge_deck(corner, loop, common, c2_extra, sweeps):
     """Pump and filter at the lock point, and the two edge stages held at their thresholds."""
     trim = [(int(loop["trim"]) >> bit) & 1 for bit in range(3)]
@@ -201,17 +231,7 @@ vdn     dn 0 {{vdd}}
 xcp     up 0 dn 0 en {' '.join('vdd' if bit else '0' for bit in trim)} nbias pump_out vdd 0 charge_pump
 vpump   pump_out 0 dc {vctrl:.4f} ac 1
 hpump   pump_noise 0 vpump 1
-* Filter released, with the rest of C2 beside it
-vmid    vmid 0 dc {vctrl:.4f}
-xlf     vctrl vmid 0 vdd 0 loop_filter
-cextra  vctrl 0 {max(c2_extra, 1e-18):.4g}
-rleak   vctrl vmid 1e12
-iprobe  0 vctrl dc 0 ac 1
-* Reference buffer at its threshold
-vrefin  ref_src 0 dc {sweeps.get("ref", 0.9):.5f} ac 1
-rref    ref_src ref_in 50
-xrb     ref_in ref vdd 0 ref_buffer
-cref    ref 0 {REF_LOAD}
+{filter_and_reference(vctrl, c2_extra, sweeps.get("ref", 0.9))}
 * CML to CMOS stage, whose first inverter biases itself at its threshold
 vcommon common 0 dc {common:.4f}
 vdiff   diff 0 dc 0 ac 1
@@ -298,7 +318,7 @@ def budget(corner, loop):
         divider_slope = crossing_slope(time, stage, float(np.mean(stage)))
         ref_slope = crossing_slope(table["time"], table["ref_mid"], work.vdd / 2, "fall")
 
-        log = run(work.folder, "thresholds", edge_deck(work, loop, common, 0.0, {}) + threshold_control(work.vdd))
+        log = run(work.folder, "thresholds", threshold_deck(work, loop) + threshold_control(work.vdd))
         found = [line for line in log.splitlines() if line.strip().startswith("c2own")]
         if len(found) != 1:
             raise MeasureError("the filter's own C2 was not printed")

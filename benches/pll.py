@@ -195,40 +195,51 @@ def model_bench(corner):
     return figures
 
 
+def filter_c2(folder):
+    """The loop filter's own C2, from the filter admittance that the block measurements printed."""
+    log = (Path(folder) / "pump.log").read_text()
+    low, = model_fit.echoed(log, "filter_low", 1)
+    high, = model_fit.echoed(log, "filter_high", 1)
+    return model_fit.filter_elements((2 * np.pi * 1e3, *low), (2 * np.pi * 1e9, *high))[2]
+
+
 def loop_bench(corner):
     import loop
 
-    # The transistor loop runs beside the block measurements in its own folder, and finds its
-    # own lock point, so that the bench takes the longer of the two rather than their sum
+    # Two runs serve in place of one whole settling run on transistors, which takes over
+    # 30 CPU minutes a corner: ten cycles of the whole loop on transistors started in lock,
+    # beside the block measurements in its own folder, and then the settling run with the
+    # behavioural oscillator and dividers fitted at the corner
     transistor_corner = copy.copy(corner)
     transistor_corner.folder = corner.folder / "transistor"
     transistor_corner.folder.mkdir(parents=True, exist_ok=True)
     pool = ThreadPoolExecutor(1)
-    transistor_run = pool.submit(loop.run, transistor_corner, None)
+    transistor_run = pool.submit(loop.locked, transistor_corner, None)
     try:
         params, params_file, trims, results, figures = fitted(corner)
         table = model_fit.tuning_table(params)
-        transistor, record = transistor_run.result()
+        locked, lock = transistor_run.result()
     finally:
         pool.shutdown(wait=False, cancel_futures=True)
+    result = Figures()
+    result.update(locked)
+    settled, record = loop.settle(corner, lock, params, filter_c2(corner.folder))
+    result.update(settled)
 
-    # The model starts in lock at its own vctrl for the band, because the loop deck's
-    # oscillator runs some MHz off the tuning table, and that offset would read as a
-    # difference in the step response
+    # The model starts in lock at its own vctrl for the band, because the settling run's
+    # oscillator follows the fine sweep rather than the tuning table
     grid, values = table[int(record["band"])]
     vctrl = loop_analysis.solve_vctrl(grid, values, loop_analysis.RATIO * record["fref"])
     if vctrl is None:
         raise ModelError(f"band {record['band']} of the model does not reach {record['fref'] * 32 / 1e9:.4f} GHz")
     build_simulator()
     times, model_errors = step_response(corner.folder, params_file, record, vctrl, len(record["phase_error_s"]))
-    transistor_errors = np.asarray(record["phase_error_s"], float)
+    settle_errors = np.asarray(record["phase_error_s"], float)
     np.savetxt(corner.folder / "step_compare.csv",
-               np.column_stack([times[:transistor_errors.size], model_errors[:transistor_errors.size],
-                                transistor_errors[:times.size]]),
-               delimiter=",", header="ref_edge_s,model_phase_error_s,transistor_phase_error_s", comments="")
-    result = Figures()
-    result.update(transistor)
-    result["step_error_pct"] = step_error(model_errors, transistor_errors, record["start_error_s"])
+               np.column_stack([times[:settle_errors.size], model_errors[:settle_errors.size],
+                                settle_errors[:times.size]]),
+               delimiter=",", header="ref_edge_s,model_phase_error_s,settling_run_phase_error_s", comments="")
+    result["step_error_pct"] = step_error(model_errors, settle_errors, record["start_error_s"])
     result["step_vctrl_offset_mv"] = (vctrl - record["vctrl"]) * 1e3
     return result
 

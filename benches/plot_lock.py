@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# plot_lock.py   Lock transient plot from the loop bench
+# plot_lock.py   Lock transient plot from the loop bench's settling run
 # ------------------------------------------------------------------------------
 
 import sys
@@ -32,8 +32,8 @@ def main(source, target, corner, view="schematic"):
     control.set_ylabel("vctrl, cycle mean (V)")
     control.set_xlabel("time from the first compared edge (ns)")
     control.grid(alpha=0.3)
-    figure.suptitle(f"Closed loop on transistors from a 1 ns phase error, loop bench, {corner}, {view} view",
-                    fontsize=9)
+    figure.suptitle(f"Settling run from a 1 ns phase error, loop bench, {corner}, {view} view of pfd, pump and "
+                    f"filter,\nbehavioural oscillator and dividers fitted at the corner", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 

@@ -34,6 +34,12 @@ AFTER        = (4.8e-9, 6.8e-9)
 SWITCHES     = [f"bank{bit}_{side}" for bit in range(3) for side in "pn"]
 SWEEP_NODES  = ["outp", "outn", "band0", "band1", "band2"] + SWITCHES + ["supply"]
 
+# At ff and -40 C Newton can't start the oscillator's bank nodes or the bias block's bypass gate,
+# and the gmin and source stepping that follow cost more than the run. Every bank node is preset
+# to 0 V, as with its switch on, and bypass low, as with fast low, which serves every band code.
+PRESET       = ({f"xvco.xcore.bank{bit}_{side}": 0.0 for bit in range(3) for side in "pn"}
+                | {f"xvco.xcore.bank0_mid_{side}": 0.0 for side in "pn"} | {"xvco.xbias.bypass": 0.0})
+
 
 # ==============================================================================
 # Deck
@@ -87,6 +93,11 @@ ikick   outp outn  pulse(0 10m 10p 20p 20p 100p 1)
 """
 
 
+def preset_lines(nodes):
+    """.nodeset lines for the operating point, one node each."""
+    return "\n* Nodes preset\n" + "".join(f".nodeset v({node})={value:.10g}\n" for node, value in nodes.items())
+
+
 def point_lines(code, vctrl, pulse, stop, file, vectors, vdd):
     # Sources are altered in place, because a reset per point costs more than the run itself
     lines = [f"alter vband{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(3)]
@@ -108,7 +119,7 @@ def deck(corner):
         control += point_lines(POWER_BAND, vctrl, True, AFTER[1], f"charge_{index}.txt",
                                ["v(vctrl)", "v(outp)", "v(outn)"], corner.vdd)
     control += [".endc", ".end"]
-    return netlist(corner) + "\n".join(control) + "\n"
+    return netlist(corner) + preset_lines(PRESET) + "\n".join(control) + "\n"
 
 
 # ==============================================================================

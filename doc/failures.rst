@@ -45,6 +45,16 @@ Oscillator start-up moved vctrl by 40 mV through the 1 Mohm hold, and a line fit
 turned ripple into errors of up to three times. A switched 1 kohm source now holds vctrl until just
 before the charge pulse, and plain window means are compared.
 
+1.6 Bank nodes stalled the operating point at ff
+------------------------------------------------
+
+At ff and -40 C Newton failed on the oscillator's operating point at every band code but 0, and
+ngspice went through dynamic and true gmin stepping to source stepping, about 3500 iterations and
+15 s for each tuning point. Presetting only the nodes of the three banks and the bias block's bypass
+gate to 0 V let Newton converge in 87 iterations at every band code (scratch decks at ff), and the
+model bench now does so in its oscillator and start decks. With the presets of 4.10 as well, the
+bench took 6.9 CPU minutes at ff against 18.3 with those alone (model bench, schematic view).
+
 2. Bias
 =======
 
@@ -287,6 +297,19 @@ static phase of 63.0 ps. At ss every pump row is met, with the spur at -49.4 dBc
 at 39.2 ps (69.1 ps in the mismatch run). At ff the bench gave no figures, because its zero-charge search
 ended 0.56 fC from zero after three runs (tolerance 0.5 fC).
 
+4.10 Pump operating point only by gmin stepping
+-----------------------------------------------
+
+Newton never found the pump's operating point, alone or on vctrl, and ngspice fell back on dynamic
+gmin stepping each time. A start within about 0.1 mV of the solved vbp
+converges, one 1 mV below it does not, and vbp moves by 12 mV over the vctrl window. Each tuning point
+with the pump attached took about 9 s against 4.5 s without it, and the model bench took 11.9 CPU
+minutes at tt. The bench now solves the pump alone at each vctrl level first and presets every pump
+node of its oscillator and clocks decks from that solution, so Newton converges in under 50
+iterations. The noise budget's threshold sweeps, which met the stepping at each of their points,
+run on the filter and reference buffer alone. With the presets of 1.6 as well, the bench took 6.7
+CPU minutes at tt and gave pm_min_deg 50.7762 against 50.7763 (model bench, schematic view).
+
 5. Loop
 =======
 
@@ -341,3 +364,36 @@ loop's zero at 1.12 MHz no trim code gave both 3 MHz at ss and 50 degrees at tt.
 every corner. The loop analysis on the committed parameter sets with only C1 scaled gave a least
 margin of 50.8, 58.8 and 58.1 degrees and a least bandwidth of 3.06, 3.11 and 3.77 MHz at tt, ss and
 ff (model view, before the sets were regenerated on the new filter).
+
+5.5 Whole settling run on transistors over its CPU budget
+---------------------------------------------------------
+
+The loop bench ran the whole loop on transistors from a 1 ns phase error until the error had stayed
+within 100 ps for ten cycles, beside the model's block measurements. The loop deck costs about 4 CPU
+seconds a nanosecond, so the bench took about 33 CPU minutes at tt and more at ff (46 minutes of
+wall time in CI), against 30 a corner. The bench now takes the specification's two-run form at every
+corner. Ten reference cycles of the whole loop on transistors start 50 ps off lock at the corrected
+preset, and show one fb edge a cycle, 32 output cycles a fb cycle and a correction that moves fb
+toward ref. The settling run from 1 ns keeps the pfd, pump, filter, reference path and lock window
+on transistors and puts the oscillator and dividers in one behavioural block, whose tuning curve is
+the bench's own fine sweep of the band and whose load on vctrl is the fitted C2 less the filter's
+part. At tt the bench took 22 CPU minutes, and the settling run gave 112 ns and 139 ps of overshoot
+against 184 ns and 178 ps of the whole transistor run in CI at commit 3410ffa, at the same band.
+
+5.6 Correction read from the first cycle
+----------------------------------------
+
+The first locked run at tt failed its own check, because vctrl's mean over the first compared cycle
+rose by 19 mV while fb lagged by 56 ps, which reads as a correction of the wrong sign. The pump's
+first pulse after cp_en moves vctrl this way whatever the error (4.7), and from the second cycle on
+vctrl fell as it should. The check now compares the mean over the ten cycles after the release with
+the cycle before cp_en rises (5.7), which gave -19.6 mV at tt.
+
+5.7 Enable kick read as the start
+---------------------------------
+
+The first settling run at ff failed its start check with vctrl at 0.8509 V against its preset of
+0.8400 V. The mean was taken over the cycle before the first compared edge, in which cp_en rises,
+and the pump's enable put about 11 mV onto C2 there (4.7), which R1 then shared with C1. vctrl at
+the release is now read over the cycle before cp_en rises, in both runs, so that the check still
+catches a dropped preset and no longer reads the enable as one.

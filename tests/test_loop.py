@@ -172,28 +172,95 @@ def test_fine_sweep_stays_inside_the_window():
     assert loop.fine_grid(3.4e9) == pytest.approx([0.45 + 0.05 * step for step in range(9)])
 
 
-def test_settle_estimate_falls_with_gain():
-    slow = loop.settle_estimate(-200e6)
-    fast = loop.settle_estimate(-400e6)
-    assert 50e-9 < fast < slow < 1e-6
-    assert loop.settle_estimate(-300e6, start=50e-12) == 0.0
+# ==============================================================================
+# Correction sign and divide ratio
+# ==============================================================================
+
+def test_lagging_fb_with_negative_gain_needs_vctrl_to_fall():
+    assert loop.correction(0.85, 0.82, 50e-12, -300e6) == pytest.approx(-0.03)
+    with pytest.raises(MeasureError, match="away from ref"):
+        loop.correction(0.85, 0.88, 50e-12, -300e6)
+
+
+def test_leading_fb_or_positive_gain_turns_the_sign():
+    assert loop.correction(0.85, 0.88, -50e-12, -300e6) == pytest.approx(0.03)
+    assert loop.correction(0.85, 0.88, 50e-12, 300e6) == pytest.approx(0.03)
+    with pytest.raises(MeasureError, match="away from ref"):
+        loop.correction(0.85, 0.82, -50e-12, -300e6)
+
+
+@pytest.mark.parametrize("values", [(0.85, 0.85, 50e-12, -300e6), (0.85, 0.82, 0.0, -300e6),
+                                    (0.85, float("nan"), 50e-12, -300e6), (0.85, 0.82, 50e-12, 0.0)])
+def test_no_correction_or_garbled_input_fails(values):
+    with pytest.raises(MeasureError):
+        loop.correction(*values)
+
+
+def ratio_signals(hertz, cycles=10):
+    time = np.arange(0, cycles * PERIOD, 5e-12)
+    return time, np.sin(2 * np.pi * hertz * time), PERIOD * np.arange(cycles + 1)
+
+
+def test_divide_ratio_of_32_passes():
+    time, differential, fb = ratio_signals(4.0e9)
+    ratio, output = loop.divide_ratio(time, differential, fb, 0.0, time[-1])
+    assert ratio == pytest.approx(32, abs=0.01)
+    assert output == pytest.approx(4.0e9, rel=1e-3)
+
+
+@pytest.mark.parametrize("hertz", [31 * 125e6, 33 * 125e6, 16 * 125e6, 64 * 125e6])
+def test_a_wrong_count_fails(hertz):
+    time, differential, fb = ratio_signals(hertz)
+    with pytest.raises(MeasureError, match="cycles a fb cycle"):
+        loop.divide_ratio(time, differential, fb, 0.0, time[-1])
+
+
+# ==============================================================================
+# Behavioural oscillator curve
+# ==============================================================================
+
+FINE = {0.70: 4.06e9, 0.75: 4.045e9, 0.80: 4.03e9, 0.85: 4.012e9, 0.90: 3.995e9}
+
+
+def test_curve_is_sorted_by_vctrl_whatever_the_order_given():
+    grid, values = loop.falling_curve(dict(reversed(list(FINE.items()))))
+    assert list(grid) == sorted(FINE)
+    assert values[0] == 4.06e9 and values[-1] == 3.995e9
+
+
+def test_vctrl_for_the_target_interpolates_linearly():
+    grid, values = loop.falling_curve(FINE)
+    assert loop.curve_vctrl(grid, values, 4.0e9) == pytest.approx(0.85 + 0.05 * 12 / 17)
+    assert loop.curve_vctrl(grid, values, 4.045e9) == pytest.approx(0.75)
+
+
+def test_target_outside_the_sweep_fails():
+    grid, values = loop.falling_curve(FINE)
     with pytest.raises(BenchError):
-        loop.settle_estimate(0.0)
+        loop.curve_vctrl(grid, values, 4.1e9)
+    with pytest.raises(BenchError):
+        loop.curve_vctrl(grid, values, 3.9e9)
 
 
-def test_first_look_leaves_room_for_the_last_ten_cycles():
-    first, last = loop.run_span(40e-9, -300e6)
-    assert first == pytest.approx(40e-9 + loop.settle_estimate(-300e6) + 11.5 * PERIOD)
-    assert last == pytest.approx(40e-9 + loop.SETTLE_MOST + 11.5 * PERIOD)
-    assert first < last
+@pytest.mark.parametrize("points", [{0.8: 4.0e9}, FINE | {0.95: 4.1e9}, FINE | {0.95: float("nan")}, FINE | {0.95: -1.0}])
+def test_curve_that_does_not_fall_or_is_garbled_fails(points):
+    with pytest.raises(BenchError):
+        loop.falling_curve(points)
+
+
+def test_oscillator_block_holds_the_curve_divided_by_the_ratio():
+    grid, values = loop.falling_curve(FINE)
+    text = loop.oscillator_lines(grid, values, 0.8e-12)
+    assert "pwl(v(vctrl), 0.7, 126875000, 0.75, 126406250" in text
+    assert "- 125000000" in text and "cosc     vctrl  0  8e-13" in text
 
 
 # ==============================================================================
-# Whole measurement on a synthetic run
+# Whole measurements on synthetic runs
 # ==============================================================================
 
-def synthetic(vctrl_start=0.83, start_error=1e-9, cycles=40, release=6):
-    """A run whose fb decays from start_error at edge release, with a 4 GHz output."""
+def synthetic(vctrl_start=0.83, start_error=1e-9, cycles=40, release=6, jump=0.0, hertz=4.0e9, kick=0.0):
+    """A run whose fb decays from start_error at edge release, vctrl kicked in the cycle before and stepped by jump there."""
     time = np.arange(0, (cycles + 0.5) * PERIOD, 5e-12)
     ref_edges = PERIOD * np.arange(cycles + 1) + 2e-9
     errors = np.where(np.arange(ref_edges.size) < release, 0.3e-9,
@@ -209,20 +276,18 @@ def synthetic(vctrl_start=0.83, start_error=1e-9, cycles=40, release=6):
         "time": time,
         "ref": train(ref_edges),
         "fb": train(ref_edges + errors),
-        "vctrl": np.full_like(time, vctrl_start),
-        "clk_p": 0.9 + 0.3 * np.sin(2 * np.pi * 4.0e9 * time),
-        "clk_n": 0.9 - 0.3 * np.sin(2 * np.pi * 4.0e9 * time),
+        "vctrl": (vctrl_start + jump * (time > ref_edges[release])
+                  + kick * ((time > ref_edges[release - 1]) & (time <= ref_edges[release]))),
+        "clk_p": 0.9 + 0.3 * np.sin(2 * np.pi * hertz * time),
+        "clk_n": 0.9 - 0.3 * np.sin(2 * np.pi * hertz * time),
         "supply": np.full_like(time, -10e-3),
     }, ref_edges
 
 
-def test_measure_on_a_synthetic_run():
+def test_settling_run_on_a_synthetic_run():
     table, ref_edges = synthetic()
-    corner = SimpleNamespace(vdd=1.8)
-    figures, record = loop.measure(corner, table, 3, 0.83, ref_edges[5] + 1e-9)
+    figures, record = loop.measure_settling(SimpleNamespace(vdd=1.8), table, 0.83, ref_edges[5] + 1e-9)
     assert figures["start_error_ps"] == pytest.approx(1000, abs=1)
-    assert figures["power_mw"] == pytest.approx(18.0, rel=1e-3)
-    assert figures["freq_error_ppm"] == pytest.approx(0, abs=50)
     assert figures["settle_ns"] == pytest.approx(9 * PERIOD * 1e9, abs=1e-3)
     assert figures["overshoot_ps"] == 0.0
     assert record["ref_edge_s"][0] == 0.0
@@ -230,13 +295,59 @@ def test_measure_on_a_synthetic_run():
     assert record["vctrl_v"].size == record["ref_edge_s"].size == ref_edges.size - 6
 
 
-def test_measure_refuses_a_start_away_from_the_preset():
+def test_settling_run_refuses_a_start_away_from_the_preset():
     table, ref_edges = synthetic(vctrl_start=0.27)
     with pytest.raises(MeasureError, match="preset"):
-        loop.measure(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[5] + 1e-9)
+        loop.measure_settling(SimpleNamespace(vdd=1.8), table, 0.83, ref_edges[5] + 1e-9)
 
 
-def test_measure_refuses_a_start_error_off_its_aim():
+def test_enable_kick_in_the_cycle_before_the_release_is_not_read_as_the_start():
+    table, ref_edges = synthetic(kick=0.015)
+    figures, record = loop.measure_settling(SimpleNamespace(vdd=1.8), table, 0.83, ref_edges[5] + 1e-9)
+    assert record["vctrl_v"][0] == pytest.approx(0.845, abs=1e-3)
+    table, ref_edges = synthetic(vctrl_start=0.815, kick=0.015)
+    with pytest.raises(MeasureError, match="preset"):
+        loop.measure_settling(SimpleNamespace(vdd=1.8), table, 0.83, ref_edges[5] + 1e-9)
+
+
+def test_settling_run_refuses_a_start_error_off_its_aim():
     table, ref_edges = synthetic(start_error=-2e-9)
     with pytest.raises(MeasureError, match="aimed"):
-        loop.measure(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[5] + 1e-9)
+        loop.measure_settling(SimpleNamespace(vdd=1.8), table, 0.83, ref_edges[5] + 1e-9)
+
+
+def locked_run(**changes):
+    settings = dict(start_error=50e-12, cycles=13, release=2, jump=-0.02) | changes
+    return synthetic(**settings)
+
+
+def test_locked_run_on_a_synthetic_run():
+    table, ref_edges = locked_run()
+    figures = loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9, -300e6)
+    assert figures["locked_start_ps"] == pytest.approx(50, abs=0.5)
+    assert figures["lock_error_ps"] == pytest.approx(50 * np.exp(-PERIOD / 30e-9), abs=0.5)
+    assert figures["correction_mv"] == pytest.approx(-20, abs=0.5)
+    assert figures["divide_ratio"] == pytest.approx(32, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(18.0, rel=1e-3)
+    assert figures["vctrl_v"] == pytest.approx(0.81, abs=1e-3)
+
+
+def test_locked_run_with_a_correction_of_the_wrong_sign_fails():
+    table, ref_edges = locked_run(jump=0.02)
+    with pytest.raises(MeasureError, match="away from ref"):
+        loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9, -300e6)
+
+
+def test_locked_run_with_a_wrong_count_fails():
+    table, ref_edges = locked_run(hertz=33 * 125e6)
+    with pytest.raises(MeasureError, match="cycles a fb cycle"):
+        loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9, -300e6)
+
+
+def test_locked_run_off_its_aim_or_too_short_fails():
+    table, ref_edges = locked_run(start_error=120e-12)
+    with pytest.raises(MeasureError, match="aimed"):
+        loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9, -300e6)
+    table, ref_edges = locked_run(cycles=9)
+    with pytest.raises(MeasureError, match="ref edges"):
+        loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9, -300e6)

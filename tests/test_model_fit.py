@@ -165,3 +165,44 @@ def test_tail_turn_on_time():
     assert model_fit.tail_time(table, 1.05e-9) == pytest.approx(20e-9 * np.log(10), rel=0.02)
     with pytest.raises(MeasureError):
         model_fit.tail_time({"time": time, "supply": np.full_like(time, -0.1e-3)}, 1.05e-9)
+
+
+# ==============================================================================
+# Pump operating point
+# ==============================================================================
+
+PUMP_PRINT = """cp_en = 0.0000000000e+00
+m.xcp.xm1.msky130_fd_pr__pfet_01v8#body = 1.8000000000e+00
+xcp.replica = 4.4602513780e-01
+xcp.vbn = 8.9618464527e-01
+xcp.vbp = 5.0126996235e-01
+xcp.xr3.t2 = 8.9852192926e-01
+"""
+
+
+def test_pump_nodes_keeps_only_the_pump():
+    nodes = model_fit.pump_nodes(PUMP_PRINT)
+    assert nodes == {"xcp.replica": 0.4460251378, "xcp.vbn": 0.89618464527, "xcp.vbp": 0.50126996235,
+                     "xcp.xr3.t2": 0.89852192926}
+    assert ".nodeset v(xcp.vbn)=0.8961846453\n" in model_fit.nodeset_lines(nodes)
+
+
+def test_pump_nodes_garbled_or_missing_raises():
+    with pytest.raises(MeasureError):
+        model_fit.pump_nodes(PUMP_PRINT.replace("5.0126996235e-01", "5.0126Note: gmin"))
+    with pytest.raises(MeasureError):
+        model_fit.pump_nodes(PUMP_PRINT.replace("xcp.vbp", "xcp.vbq"))
+    with pytest.raises(MeasureError):
+        model_fit.pump_nodes("")
+
+
+def test_pump_presets_need_every_level_alike(tmp_path):
+    (tmp_path / "pump_bias_0.txt").write_text(PUMP_PRINT)
+    (tmp_path / "pump_bias_1.txt").write_text(PUMP_PRINT.replace("5.0126996235e-01", "4.9590386258e-01"))
+    first, second = model_fit.pump_presets(tmp_path, 2)
+    assert (first["xcp.vbp"], second["xcp.vbp"]) == (0.50126996235, 0.49590386258)
+    with pytest.raises(MeasureError):
+        model_fit.pump_presets(tmp_path, 3)
+    (tmp_path / "pump_bias_1.txt").write_text(PUMP_PRINT.replace("xcp.xr3.t2", "xcp.xr3.t1"))
+    with pytest.raises(MeasureError):
+        model_fit.pump_presets(tmp_path, 2)
