@@ -277,22 +277,20 @@ def response(ref, errors, release, bound=LOCK_BOUND, cycles=CYCLES):
     return {"start_error": start, "settle": settled, "overshoot": overshoot}
 
 
-def correction(before, after, start_error, gain):
-    """Change of the mean vctrl from the cycle before the release to the cycles after it.
+def correction(start_error, end_error):
+    """Change of the phase error over the locked run, which must bring fb toward ref.
 
-    The correction must move fb toward ref. fb that lags needs a higher frequency, so vctrl must
-    move with the sign of the gain. The mean over every cycle after the release is taken, because
-    the pump's first pulse after cp_en kicks vctrl by some 20 mV whatever the error's sign.
+    The locked run starts with fb lagging by more than the static phase error of either sign, so
+    the loop must move the error toward a lead. The pump's first pulse after cp_en kicks vctrl the
+    wrong way for a cycle (failures 5.6), and vctrl returns to its lock value once the phase is
+    made up, so the phase error's own change is the telling sign.
     """
-    change = float(after - before)
-    if not np.isfinite(change) or not np.isfinite(start_error) or not np.isfinite(gain):
-        raise MeasureError("the correction needs finite vctrl means, start error and gain")
-    if start_error == 0 or gain == 0:
-        raise MeasureError("a start error or gain of zero gives the correction no sign")
-    if change * np.sign(start_error) * np.sign(gain) <= 0:
-        raise MeasureError(f"the first correction moves vctrl by {change * 1e3:+.2f} mV, which drives fb "
-                           f"away from ref ({'lagging' if start_error > 0 else 'leading'} by "
-                           f"{abs(start_error) * 1e12:.0f} ps, gain {gain / 1e6:.0f} MHz/V)")
+    if not np.isfinite(start_error) or not np.isfinite(end_error) or start_error == 0:
+        raise MeasureError("the correction needs finite phase errors and a start error other than zero")
+    change = float(end_error - start_error)
+    if change * np.sign(start_error) >= 0:
+        raise MeasureError(f"the phase error moves from {start_error * 1e12:.0f} to {end_error * 1e12:.0f} ps "
+                           f"over the locked run, so fb does not move toward ref")
     return change
 
 
@@ -321,7 +319,7 @@ def cycle_means(table, edges):
     return waveform.interval_means(table["time"], table["vctrl"], edges)
 
 
-def measure_locked(corner, table, band, preset, cp_en_at, gain):
+def measure_locked(corner, table, band, preset, cp_en_at):
     """Figures of the ten cycles on transistors started in lock."""
     vdd = corner.vdd
     ref = waveform.crossings(table["time"], table["ref"], vdd / 2)
@@ -339,7 +337,7 @@ def measure_locked(corner, table, band, preset, cp_en_at, gain):
     slips = cycle_slips(ref[first:last + 1], fb)
     if slips:
         raise MeasureError(f"{slips} reference cycles of the locked run hold other than one fb edge (cycle slip)")
-    change = correction(vctrl[0], float(np.mean(vctrl[2:])), float(errors[first]), gain)
+    change = correction(float(errors[first]), float(errors[last]))
     ratio, output = divide_ratio(table["time"], table["clk_p"] - table["clk_n"], fb, ref[first], ref[last])
 
     power = waveform.average_power(table["time"], -table["supply"], vdd, ref[first], ref[last])
@@ -348,7 +346,7 @@ def measure_locked(corner, table, band, preset, cp_en_at, gain):
         "power_mw":        power * 1e3,
         "freq_error_ppm":  (output / TARGET - 1) * 1e6,
         "divide_ratio":    ratio,
-        "correction_mv":   change * 1e3,
+        "correction_ps":   change * 1e12,
         "locked_start_ps": float(errors[first]) * 1e12,
         "vctrl_v":         float(np.mean(vctrl[2:])),
         "band":            band,
@@ -517,5 +515,5 @@ def locked(corner, mid_table=None):
     stop = compared + (CYCLES + 0.5) * PERIOD
     print(f"preset: band {band}, vctrl {vctrl:.4f} V, first compared edge {compared * 1e9:.2f} ns")
     table = run_loop(corner, "loop", loop_deck(corner, band, vctrl, ref_delay, stop, "loop", cp_en_at))
-    figures = measure_locked(corner, table, band, vctrl, cp_en_at, gain)
+    figures = measure_locked(corner, table, band, vctrl, cp_en_at)
     return figures, {"band": band, "vctrl": vctrl, "gain": gain, "fine": fine}

@@ -213,7 +213,8 @@ worked by hand. Nothing was simulated for the reading itself. The table lists it
        The run lasts the settling time plus ten cycles, and fails when the last ten cycles begin
        before settling.
      - Bench times printed by CI
-     - Lock point and run length fixed. Over 30 CPU minutes at ff, listed (loop_cpu)
+     - Lock point and run length fixed. The bench now takes the two-run form at every corner,
+       17 to 23 CPU minutes a corner in single runs (failures 5.5)
    * - RV6
      - vco_bias_start loaded vco_bias with a stand-in, and the divider bench drove 0.45 V per side
        where the tank gives 0.33 V at ss in band 7.

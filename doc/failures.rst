@@ -386,8 +386,10 @@ against 184 ns and 178 ps of the whole transistor run in CI at commit 3410ffa, a
 The first locked run at tt failed its own check, because vctrl's mean over the first compared cycle
 rose by 19 mV while fb lagged by 56 ps, which reads as a correction of the wrong sign. The pump's
 first pulse after cp_en moves vctrl this way whatever the error (4.7), and from the second cycle on
-vctrl fell as it should. The check now compares the mean over the ten cycles after the release with
-the cycle before cp_en rises (5.7), which gave -19.6 mV at tt.
+vctrl fell as it should. A mean over all ten cycles then gave -14.5, -1.2 and -19.5 mV at tt, ss and
+ff in CI at commit 8739e2b, too close to zero at ss to show a sign, because vctrl returns to its
+lock value once the phase is made up. The check now reads the phase error's own change over the ten
+cycles, which was -99, -48 and -108 ps in the same runs.
 
 5.7 Enable kick read as the start
 ---------------------------------

@@ -176,21 +176,20 @@ def test_fine_sweep_stays_inside_the_window():
 # Correction sign and divide ratio
 # ==============================================================================
 
-def test_lagging_fb_with_negative_gain_needs_vctrl_to_fall():
-    assert loop.correction(0.85, 0.82, 50e-12, -300e6) == pytest.approx(-0.03)
-    with pytest.raises(MeasureError, match="away from ref"):
-        loop.correction(0.85, 0.88, 50e-12, -300e6)
+def test_lagging_fb_must_move_toward_a_lead():
+    assert loop.correction(50e-12, -40e-12) == pytest.approx(-90e-12)
+    assert loop.correction(50e-12, 20e-12) == pytest.approx(-30e-12)
+    with pytest.raises(MeasureError, match="does not move toward ref"):
+        loop.correction(50e-12, 70e-12)
 
 
-def test_leading_fb_or_positive_gain_turns_the_sign():
-    assert loop.correction(0.85, 0.88, -50e-12, -300e6) == pytest.approx(0.03)
-    assert loop.correction(0.85, 0.88, 50e-12, 300e6) == pytest.approx(0.03)
-    with pytest.raises(MeasureError, match="away from ref"):
-        loop.correction(0.85, 0.82, -50e-12, -300e6)
+def test_leading_fb_must_move_toward_a_lag():
+    assert loop.correction(-50e-12, 10e-12) == pytest.approx(60e-12)
+    with pytest.raises(MeasureError, match="does not move toward ref"):
+        loop.correction(-50e-12, -80e-12)
 
 
-@pytest.mark.parametrize("values", [(0.85, 0.85, 50e-12, -300e6), (0.85, 0.82, 0.0, -300e6),
-                                    (0.85, float("nan"), 50e-12, -300e6), (0.85, 0.82, 50e-12, 0.0)])
+@pytest.mark.parametrize("values", [(50e-12, 50e-12), (0.0, -20e-12), (50e-12, float("nan")), (float("nan"), 0.0)])
 def test_no_correction_or_garbled_input_fails(values):
     with pytest.raises(MeasureError):
         loop.correction(*values)
@@ -259,12 +258,12 @@ def test_oscillator_block_holds_the_curve_divided_by_the_ratio():
 # Whole measurements on synthetic runs
 # ==============================================================================
 
-def synthetic(vctrl_start=0.83, start_error=1e-9, cycles=40, release=6, jump=0.0, hertz=4.0e9, kick=0.0):
+def synthetic(vctrl_start=0.83, start_error=1e-9, cycles=40, release=6, jump=0.0, hertz=4.0e9, kick=0.0, tau=30e-9):
     """A run whose fb decays from start_error at edge release, vctrl kicked in the cycle before and stepped by jump there."""
     time = np.arange(0, (cycles + 0.5) * PERIOD, 5e-12)
     ref_edges = PERIOD * np.arange(cycles + 1) + 2e-9
     errors = np.where(np.arange(ref_edges.size) < release, 0.3e-9,
-                      start_error * np.exp(-np.clip(ref_edges - ref_edges[release], 0, None) / 30e-9))
+                      start_error * np.exp(-np.clip(ref_edges - ref_edges[release], 0, None) / tau))
 
     def train(edges):
         value = np.zeros_like(time)
@@ -323,31 +322,32 @@ def locked_run(**changes):
 
 def test_locked_run_on_a_synthetic_run():
     table, ref_edges = locked_run()
-    figures = loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9, -300e6)
+    figures = loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9)
     assert figures["locked_start_ps"] == pytest.approx(50, abs=0.5)
     assert figures["lock_error_ps"] == pytest.approx(50 * np.exp(-PERIOD / 30e-9), abs=0.5)
-    assert figures["correction_mv"] == pytest.approx(-20, abs=0.5)
+    assert figures["correction_ps"] == pytest.approx(50 * (np.exp(-10 * PERIOD / 30e-9) - 1), abs=0.5)
     assert figures["divide_ratio"] == pytest.approx(32, abs=0.01)
     assert figures["power_mw"] == pytest.approx(18.0, rel=1e-3)
     assert figures["vctrl_v"] == pytest.approx(0.81, abs=1e-3)
 
 
 def test_locked_run_with_a_correction_of_the_wrong_sign_fails():
-    table, ref_edges = locked_run(jump=0.02)
-    with pytest.raises(MeasureError, match="away from ref"):
-        loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9, -300e6)
+    # The error grows from 50 ps to about 190 ps over the ten cycles
+    table, ref_edges = locked_run(tau=-60e-9)
+    with pytest.raises(MeasureError, match="does not move toward ref"):
+        loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9)
 
 
 def test_locked_run_with_a_wrong_count_fails():
     table, ref_edges = locked_run(hertz=33 * 125e6)
     with pytest.raises(MeasureError, match="cycles a fb cycle"):
-        loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9, -300e6)
+        loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9)
 
 
 def test_locked_run_off_its_aim_or_too_short_fails():
     table, ref_edges = locked_run(start_error=120e-12)
     with pytest.raises(MeasureError, match="aimed"):
-        loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9, -300e6)
+        loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9)
     table, ref_edges = locked_run(cycles=9)
     with pytest.raises(MeasureError, match="ref edges"):
-        loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9, -300e6)
+        loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9)

@@ -99,8 +99,8 @@ The loop bench makes two runs in place of one whole settling run on transistors,
 whole loop deck gives with the pump held off. The locked run then releases the pump on the whole
 loop on transistors with the feedback edge 50 ps behind the reference at the first edge that the PFD
 compares, which is past the static phase error of either sign, and runs ten reference cycles. It
-fails on a cycle slip, on other than 32 output cycles a feedback cycle, and on a correction that
-moves vctrl away from the lock. The settling run keeps the reference path, PFD, lock window, pump
+fails on a cycle slip, on other than 32 output cycles a feedback cycle, and on a phase error that
+does not move toward a lead over the ten cycles. The settling run keeps the reference path, PFD, lock window, pump
 and filter on transistors and puts the oscillator and dividers in one behavioural block, whose
 tuning curve is the band's fine sweep and whose load on vctrl is the fitted C2 less the filter's own
 part. It starts 1 ns off and fails on a cycle slip and on a run whose last ten cycles begin before
