@@ -69,7 +69,7 @@ xsync3  0 outside3 vdd 0 0 vdd vdd sync3 sky130_fd_sc_hd__dfrtp_1
 xsync4  0 outside4 vdd 0 0 vdd vdd sync4 sky130_fd_sc_hd__dfrtp_1
 
 .options method=trap
-.tran 10p 82n 0 10p
+.tran 5p 82n 0 5p
 
 .control
 set num_threads=1

@@ -4,7 +4,6 @@
 
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -46,7 +45,6 @@ PRESET_BOUND   = 10e-3
 AIM_BOUND      = 100e-12
 LEVELS         = ("vco.spice", "divider.spice", "limtank.spice")
 NODES          = ["ref", "fb", "vctrl", "clk_p", "clk_n", "supply"]
-SIDE_BY_SIDE   = 2             # ngspice runs of the lock-point sweeps
 
 # Settling run
 SETTLE_STEP    = 50e-12        # a 10 ps step moves no phase error by more than 8 ps
@@ -130,22 +128,12 @@ def run_loop(corner, name, deck):
 # ==============================================================================
 
 def oscillator(corner, points, stop, window, name):
-    """Frequency at each (band, vctrl), with the oscillator bench's circuit and loads.
-
-    The points are shared between two decks run side by side, to shorten the serial part of the bench.
-    """
-    def deck(part):
-        control = [".control", "set num_threads=1", "set wr_singlescale=false", "set wr_vecnames=false"]
-        for index in range(part, len(points), SIDE_BY_SIDE):
-            band, vctrl = points[index]
-            control += vco.point_lines(band, vctrl, False, stop, f"{name}_{index}.txt", ["v(outp)", "v(outn)"],
-                                       corner.vdd)
-        return vco.netlist(corner) + vco.preset_lines(vco.PRESET) + "\n".join(control + [".endc", ".end"]) + "\n"
-
-    with ThreadPoolExecutor(SIDE_BY_SIDE) as pool:
-        runs = [pool.submit(spicerun.run, corner.folder, f"{name}_{part}", deck(part)) for part in range(SIDE_BY_SIDE)]
-        for run in runs:
-            run.result()
+    """Frequency at each (band, vctrl), with the oscillator bench's circuit and loads."""
+    control = [".control", "set num_threads=1", "set wr_singlescale=false", "set wr_vecnames=false"]
+    for index, (band, vctrl) in enumerate(points):
+        control += vco.point_lines(band, vctrl, False, stop, f"{name}_{index}.txt", ["v(outp)", "v(outn)"], corner.vdd)
+    deck = vco.netlist(corner) + vco.preset_lines(vco.PRESET) + "\n".join(control + [".endc", ".end"]) + "\n"
+    spicerun.run(corner.folder, name, deck)
     found = []
     for index, (band, vctrl) in enumerate(points):
         table = waveform.read_wrdata(corner.folder / f"{name}_{index}.txt", ["outp", "outn"])

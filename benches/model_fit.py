@@ -26,7 +26,7 @@ TUNE_EDGES      = 5
 CHARGE_WINDOW   = (1.2e-9, 3.3e-9)
 TRIM_NOMINAL    = 4
 MISMATCH_AT     = 0.85
-WORKERS         = 3
+WORKERS         = 2
 
 START_AT        = 1e-9
 KICK_AT         = 0.2e-9
