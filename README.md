@@ -45,18 +45,20 @@ which CI prints. Outside CI, single runs took 17 to 23 CPU minutes a corner for 
 ## 3. Results
 
 The table gives the figures of each corner from the schematic view, in the `signoff run` of
-`.ci/run` on a clean clone of commit 3410ffa. Each figure names its bench in `signoff/limtank.toml`,
-and model figures come from the real-number model fitted at that corner in the same bench run. The
-rows of range and phase noise hold on the extracted oscillator in the specification, and are met here
-on the schematic only, since the core is not drawn yet.
+`.ci/run` on a clean clone of commit 8d4fb75. Each figure names its bench in `signoff/limtank.toml`,
+and the loop bench's figures also name its run, described below the table. Model figures come from
+the real-number model fitted at that corner in the same bench run. The rows of range and phase noise
+hold on the extracted oscillator in the specification, and are met here on the schematic only, since
+the core is not drawn yet.
 
 | Figure | tt | ss | ff | Limit | Bench | Status |
 |---|---|---|---|---|---|---|
-| Largest phase error, last ten reference cycles (ps) | 94.1 | 47.5 | 92.8 | 100 at most | loop | met |
-| Settling to 100 ps and overshoot from a 1 ns start (ns, ps) | 184, 178 | 112, 137 | 288, 213 | | loop | printed |
-| Model against transistors, step response error (% of the step) | 12.1 | 10.1 | 6.6 | 20 at most | loop | met |
-| Supply power of the locked loop (mW) | 18.55 | 17.01 | 20.25 | 35 at most, tt | loop | met |
-| Band and settled vctrl (V) | 3, 0.905 | 1, 0.800 | 6, 0.852 | | loop | printed |
+| Largest phase error, ten cycles on transistors started 50 ps off (ps) | 72.2 | 78.2 | 63.8 | 100 at most | loop, locked run | met |
+| Phase error's change over those ten cycles (ps), output cycles a fb cycle | -99, 32 | -48, 32 | -108, 32 | toward a lead, 32 | loop, locked run | met |
+| Supply power of the locked loop (mW) | 18.56 | 17.03 | 20.25 | 35 at most, tt | loop, locked run | met |
+| Band and mean vctrl of the locked run (V) | 3, 0.888 | 1, 0.792 | 6, 0.830 | | loop, locked run | printed |
+| Settling to 100 ps and overshoot from a 1 ns start (ns, ps) | 112, 139 | 56, 81 | 248, 177 | | loop, settling run | printed |
+| Model against the settling run, step response error (% of the step) | 9.2 | 10.8 | 6.0 | 20 at most | loop, settling run | met |
 | Phase margin, least over the lock points (deg) | 50.8 | 58.8 | 58.2 | 50 at least | model | met |
 | Loop bandwidth, least and greatest (MHz) | 3.06, 6.57 | 3.11, 4.20 | 3.77, 5.27 | 3 to 8 | model | met |
 | Lock from cold start, worst of 168 cases (us) | 7.87 | 7.88 | 7.97 | 10 at most | model | met |
@@ -141,7 +143,7 @@ These commands run on a fresh machine of this kind from the project's root.
 |---|---|
 | `make` | Netlists the leaves from xschem, runs the typical loop bench (`signoff sim signoff/limtank.toml loop --corner tt`, about 16 minutes and 22 CPU minutes) and draws `doc/lock_transient.png` |
 | `make check` | Runs the unit tests of the measurement code and `signoff run` on every configuration in `signoff/`; this is the test command that `.ci/run` calls |
-| `make model-params` | Runs the model bench at tt, ss and ff and writes `model/params/CORNER.txt` (about 9 minutes a corner) |
+| `make model-params` | Runs the model bench at tt, ss and ff and writes `model/params/CORNER.txt` (about 5 minutes a corner) |
 | `make trim-table` | Fits the trim table over the three parameter sets and writes `rtl/pll_ctrl_trim.svh` |
 | `make model-sim` | Builds the model simulator in Verilator |
 | `make logic-reset` | Runs the Icarus reset test of pll_ctrl |
@@ -167,21 +169,24 @@ signed off. A run that ends `SIGNOFF OPEN` has failed nothing that is not listed
 
 ## 7. Bench run times
 
-Each bench runs one ngspice thread, except model and loop, which run two and three side by side. The
-table gives the minutes from the first to the last file of each run folder in the run of section 3,
-on 8 cores shared by every bench.
+Each ngspice run has one thread. The model bench runs two side by side, and the loop bench runs its
+two block runs beside the lock-point sweeps and the locked run. The table gives the minutes from the
+first to the last file of each run folder in the run of section 3, on 8 cores shared by every bench.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 29.7 | 25.9 | 36.2 |
-| vco | 12.1 | 13.1 | 23.2 |
-| vco_bias_start | 16.1 | 12.9 | 16.3 |
-| model | 10.7 | 9.9 | 12.7 |
-| lock_window | 5.0 | 4.1 | 4.6 |
-| logic (one run, no corner) | 4.6 | | |
-| vco_noise | 3.0 | 2.9 | 3.9 |
-| divider | 3.6 | 3.2 | 3.8 |
-| pfd_cp (each of 10 mismatch samples at tt, 0.6 to 0.9) | 1.3 | 1.4 | 2.1 |
+| loop | 22.1 | 21.9 | 19.7 |
+| vco_bias_start | 17.4 | 14.3 | 18.8 |
+| vco | 13.3 | 14.5 | 14.1 |
+| model | 8.8 | 9.8 | 9.3 |
+| logic (one run, no corner) | 5.1 | | |
+| lock_window | 5.6 | 5.1 | 5.0 |
+| vco_noise | 3.4 | 3.3 | 4.2 |
+| divider | 4.0 | 4.0 | 4.2 |
+| pfd_cp (each of 10 mismatch samples at tt, 0.7 to 1.1) | 1.6 | 2.1 | 2.2 |
 
-The whole `.ci/run` took 62 minutes on 8 cores, faults included, against an aim of about 30. `.ci/run` prints the same times for its
-own run.
+The whole `.ci/run` took 44.7 minutes on 8 cores, of which the spec check took 33.3 and the three
+planted faults 11.2, against an aim of about 30. An earlier run of commit 8739e2b, whose benches are
+the same but for the locked run's correction check, took 41.0. A trial with three block runs and two
+lock-point sweeps side by side took 38 minutes for the spec check alone, because the extra runs
+crowded the eight cores, and was reverted. `.ci/run` prints the same times for its own run.
