@@ -377,8 +377,9 @@ preset, and show one fb edge a cycle, 32 output cycles a fb cycle and a correcti
 toward ref. The settling run from 1 ns keeps the pfd, pump, filter, reference path and lock window
 on transistors and puts the oscillator and dividers in one behavioural block, whose tuning curve is
 the bench's own fine sweep of the band and whose load on vctrl is the fitted C2 less the filter's
-part. At tt the bench took 22 CPU minutes, and the settling run gave 112 ns and 139 ps of overshoot
-against 184 ns and 178 ps of the whole transistor run in CI at commit 3410ffa, at the same band.
+part. At tt the bench took 22 CPU minutes in a single run (loop bench, schematic view), and the
+settling run gave 112 ns and 139 ps of overshoot against 184 ns and 178 ps of the whole transistor
+run in CI at commit 3410ffa, at the same band.
 
 5.6 Correction read from the first cycle
 ----------------------------------------
