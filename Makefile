@@ -78,6 +78,25 @@ model-params: netlist
 trim-table: model/params/tt.txt model/params/ss.txt model/params/ff.txt
 	$(PYTHON) benches/fit_trim.py
 
+# ------------------------------------------------------------------------------
+# Drawn oscillator core
+# ------------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { cat build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
+
+layout-plot: build/layout/vco_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/vco_core_layout.png
+
 # Unit tests of the measurement code
 test:
 	$(PYTHON) -m pytest -q tests

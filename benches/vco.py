@@ -108,14 +108,15 @@ def point_lines(code, vctrl, pulse, stop, file, vectors, vdd):
     return lines
 
 
-def deck(corner):
+def deck(corner, charge=True):
+    """The whole bench's deck; without charge, the tuning sweep alone."""
     probes = [f"v(xvco.xcore.{node})" for node in SWITCHES]
     sweep = ["v(outp)", "v(outn)", "v(band0)", "v(band1)", "v(band2)"] + probes + ["i(vvco)"]
     control = [".control", "set num_threads=1", "set wr_singlescale=false", "set wr_vecnames=false"]
     for code in BANDS:
         for index, vctrl in enumerate(VCTRL):
             control += point_lines(code, vctrl, False, MEASURE[1], f"sweep_{code}_{index}.txt", sweep, corner.vdd)
-    for index, vctrl in enumerate((VCTRL[0], CENTRE, VCTRL[-1])):
+    for index, vctrl in enumerate((VCTRL[0], CENTRE, VCTRL[-1]) if charge else ()):
         control += point_lines(POWER_BAND, vctrl, True, AFTER[1], f"charge_{index}.txt",
                                ["v(vctrl)", "v(outp)", "v(outn)"], corner.vdd)
     control += [".endc", ".end"]
@@ -146,13 +147,22 @@ def sweep_point(folder, code, index, vdd):
                 drain_source=drain_source, power=power)
 
 
+def tuning(corner, charge=True):
+    """Run the bench's deck at the corner; return every sweep point and the tuning table in Hz."""
+    run(corner.folder, "vco", deck(corner, charge))
+    points = {(code, index): sweep_point(corner.folder, code, index, corner.vdd)
+              for code in BANDS for index in range(len(VCTRL))}
+    table = {code: {VCTRL[index]: points[code, index]["hertz"] for index in range(len(VCTRL))} for code in BANDS}
+    rows = ["band," + ",".join(f"{vctrl:.2f}" for vctrl in VCTRL)]
+    rows += [f"{code}," + ",".join(f"{table[code][vctrl] / 1e9:.4f}" for vctrl in VCTRL) for code in BANDS]
+    (corner.folder / "tuning_ghz.csv").write_text("\n".join(rows) + "\n")
+    return points, table
+
+
 def main():
     try:
         corner = Corner()
-        run(corner.folder, "vco", deck(corner))
-        points = {(code, index): sweep_point(corner.folder, code, index, corner.vdd)
-                  for code in BANDS for index in range(len(VCTRL))}
-        table = {code: {VCTRL[index]: points[code, index]["hertz"] for index in range(len(VCTRL))} for code in BANDS}
+        points, table = tuning(corner)
         low, high = vco_measure.coverage(table)
         overlap = vco_measure.overlap_min(table)
         gain_band, gain = vco_measure.average_gain(table, TARGET_HZ, CENTRE, VCTRL[0], VCTRL[-1])
@@ -163,10 +173,6 @@ def main():
             capacitance.append(vco_measure.step_capacitance(data["time"], data["vctrl"], CHARGE, BEFORE, AFTER))
     except (BenchError, MeasureError) as error:
         sys.exit(f"vco bench: {error}")
-
-    rows = ["band," + ",".join(f"{vctrl:.2f}" for vctrl in VCTRL)]
-    rows += [f"{code}," + ",".join(f"{table[code][vctrl] / 1e9:.4f}" for vctrl in VCTRL) for code in BANDS]
-    (corner.folder / "tuning_ghz.csv").write_text("\n".join(rows) + "\n")
 
     every = points.values()
     figures = {

@@ -400,3 +400,32 @@ The first settling run at ff failed its start check with vctrl at 0.8509 V again
 and the pump's enable put about 11 mV onto C2 there (4.7), which R1 then shared with C1. vctrl at
 the release is now read over the cycle before cp_en rises, in both runs, so that the check still
 catches a dropped preset and no longer reads the enable as one.
+
+6. Oscillator layout
+====================
+
+6.1 Band switch sources tied to vss through the substrate
+---------------------------------------------------------
+
+The first drawn core failed LVS at the six band switches. Each source was strapped only to its own
+ptap guard ring, so it reached vss through the substrate, which the match does not accept as a
+wire. A met1 vss line now runs between the switches and the hold resistors and joins the switch
+sources, the guard rings of the pull-down resistors and, along the bottom edge, the tail capacitor's
+bottom plate and the pair's guard ring.
+
+6.2 Bit 0 middle node too close to its lower capacitor
+------------------------------------------------------
+
+The bit 0 middle node first went from the lower capacitor's top plate to the upper capacitor's
+bottom plate through a met3 landing pad 0.65 um above the lower capacitor, and Magic's capm.11
+wants 1.34 um from a MIM to any met3 of another net. The lower capacitor is now turned, so that its
+top plate reaches the upper capacitor's bottom-plate strip on met4 and no met3 of the middle node
+comes near it.
+
+6.3 Pair drain strips beside the source strips
+----------------------------------------------
+
+With the kit generator's full-height met1 on every strip, each drain strip of the pair ran 5 um
+beside two source strips, and the extraction gave 30 fF from outp to tail. The drain strips now
+carry their contacts and met1 on the upper 45% of the finger and the source strips on the lower
+45%, which gave 14 fF (signoff extract, extracted view).

@@ -147,21 +147,6 @@ C {devices/lab_pin.sym} 920 -190 0 1 {name=l36 sig_type=std_logic lab=var_n}
 C {devices/lab_pin.sym} 920 -130 0 1 {name=l37 sig_type=std_logic lab=vvar}
 C {devices/lab_pin.sym} 900 -160 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {About 4 kohm, below 5 kohm at ss for the noise budget} 760 -230 0 0 0.16 0.16 {layer=4}
-C {sky130_fd_pr/diode.sym} 1100 -160 0 0 {name=DW1
-model=model__parasitic__diode_pd2nw
-area=200
-perim=60
-spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -130 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1100 -190 0 1 {name=l40 sig_type=std_logic lab=vctrl}
-C {sky130_fd_pr/diode.sym} 1220 -160 0 0 {name=DW2
-model=model__parasitic__diode_pd2nw
-area=200
-perim=60
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -130 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 -190 0 1 {name=l42 sig_type=std_logic lab=vctrl}
-T {Varactor n-wells to the substrate} 1060 -230 0 0 0.16 0.16 {layer=4}
 T {Switched bank} 0 -20 0 0 0.3 0.3 {}
 T {Code 0 is the fastest band. Units are at least 10 um on a side against the MIM edge term.} 0 10 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 100 0 0 {name=C0PA model=cap_mim_m3_1 W=10.9 L=10.9 MF=1 spiceprefix=X}
@@ -423,50 +408,10 @@ C {devices/lab_pin.sym} 900 530 0 1 {name=l123 sig_type=std_logic lab=bank0_n}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l124 sig_type=std_logic lab=vss}
 T {Middle of the series units follows its drain} 760 400 0 0 0.16 0.16 {layer=4}
 T {Fixed capacitance} 0 640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 760 0 0 {name=CFIX model=cap_mim_m3_1 W=15.25 L=15.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 760 0 0 {name=CFIXP model=cap_mim_m3_1 W=10.8 L=10.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 730 0 1 {name=l125 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 60 790 0 1 {name=l126 sig_type=std_logic lab=outn}
-T {Places band 0 near 4.4 GHz at tt} 0 700 0 0 0.16 0.16 {layer=4}
-T {Estimated wire loads} 400 640 0 0 0.3 0.3 {}
-C {devices/capa.sym} 460 760 0 0 {name=Cw1
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 460 730 0 1 {name=l127 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 460 790 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 580 760 0 0 {name=Cw2
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 580 730 0 1 {name=l129 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 580 790 0 1 {name=l130 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 700 760 0 0 {name=Cw3
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 730 0 1 {name=l131 sig_type=std_logic lab=vctrl}
-C {devices/lab_pin.sym} 700 790 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 820 760 0 0 {name=Cw4
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 820 730 0 1 {name=l133 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 820 790 0 1 {name=l134 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 940 760 0 0 {name=Cw5
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 940 730 0 1 {name=l135 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 940 790 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1060 760 0 0 {name=Cw6
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1060 730 0 1 {name=l137 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 1060 790 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 760 0 0 {name=CFIXN model=cap_mim_m3_1 W=10.8 L=10.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 180 730 0 1 {name=l127 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 180 790 0 1 {name=l128 sig_type=std_logic lab=outp}
+T {Places band 0 near 4.4 GHz at tt. Two halves with opposite plates keep the bottom plate's load even} 0 700 0 0 0.16 0.16 {layer=4}

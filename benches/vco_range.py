@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# vco_range.py   Range and band overlap of the drawn oscillator core
+# ------------------------------------------------------------------------------
+
+# The vco bench's tuning sweep (8 bands by 9 vctrl points, the same bias, coil,
+# output buffer and feedback divider as loads) on the core that signoff hands in,
+# which in signoff/vco_core.toml is the extracted layout.
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import vco  # noqa: E402
+import vco_measure  # noqa: E402
+from spicerun import BenchError, Corner  # noqa: E402
+from waveform import MeasureError  # noqa: E402
+
+
+def main():
+    try:
+        corner = Corner()
+        _, table = vco.tuning(corner, charge=False)
+        low, high = vco_measure.coverage(table)
+        overlap = vco_measure.overlap_min(table)
+    except (BenchError, MeasureError) as error:
+        sys.exit(f"vco_range bench: {error}")
+    figures = {"f_low_ghz": low / 1e9, "f_high_ghz": high / 1e9, "overlap_min_mhz": overlap / 1e6}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
