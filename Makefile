@@ -20,7 +20,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
 # Typical closed-loop run and its plot
-lock: netlist
+lock: netlist extract
 	signoff sim signoff/limtank.toml loop --corner tt
 	$(PYTHON) benches/plot_lock.py build/signoff/limtank.sim.loop/spec/loop/tt/settle.csv doc/lock_transient.png tt
 
@@ -66,7 +66,7 @@ phase-noise: $(NOISE_RUN)/phase_noise.csv
 MODEL_RUN     := build/signoff/limtank.sim.model/spec/model
 MODEL_CORNERS ?= tt ss ff
 .PHONY: model-params trim-table
-model-params: netlist
+model-params: netlist extract
 	@mkdir -p model/params
 	@for corner in $(MODEL_CORNERS); do \
 	  signoff sim signoff/limtank.toml model --corner $$corner; \
@@ -97,12 +97,21 @@ build/layout/vco_core.gds: layout/vco_core.tcl
 layout-plot: build/layout/vco_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/vco_core_layout.png
 
+# Extracted core with its parallel fingers merged, the netlist that both
+# configurations simulate
+.PHONY: extract
+extract: build/extracted/vco_core.merged.spice
+
+build/extracted/vco_core.merged.spice: build/layout/vco_core.gds build/xschem/vco_core.spice layout/merge_fingers.py
+	signoff extract -D merged= signoff/vco_core.toml vco_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@
+
 # Unit tests of the measurement code
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off, every configuration
-signoff: netlist
+signoff: netlist layout extract
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || exit $$?; done
 

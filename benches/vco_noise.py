@@ -221,36 +221,98 @@ def device_powers(vectors):
     return parts
 
 
-def xhigh_instances(netlist, placements):
-    """(path, W, L, copies) of every res_xhigh_po in the placed subcircuits of a netlist file."""
+def subcircuit_lines(netlist, cells):
+    """{cell: [instance lines as word lists]} of the named subcircuits of a netlist file, each required."""
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise MeasureError(f"{netlist}: {error}") from None
     text = re.sub(r"\n\+", " ", text)
-    found, cell, seen = [], None, set()
+    found, cell = {}, None
     for line in text.splitlines():
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
             cell = words[1].lower()
-            seen.add(cell)
+            if cell in cells:
+                found[cell] = []
         elif keyword == ".ends":
             cell = None
-        elif cell in placements and any(word.lower() == XHIGH for word in words):
-            values = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
-            try:
-                width, length = float(values["w"]), float(values["l"])
-                copies = float(values.get("mult", 1)) * float(values.get("m", 1))
-            except (KeyError, ValueError):
-                raise MeasureError(f"{netlist}: can't read the size of {words[0]} in {cell}") from None
-            found.append((f"{placements[cell]}.{words[0].lower()}", width, length, copies))
-    missing = set(placements) - seen
+        elif cell in cells and keyword.startswith("x"):
+            found[cell].append(words)
+    missing = set(cells) - set(found)
     if missing:
         raise MeasureError(f"{netlist}: no subcircuit {', '.join(sorted(missing))}")
     return found
+
+
+def xhigh_instances(netlist, placements):
+    """(body path, W, L, copies) of every res_xhigh_po in the placed subcircuits of a netlist file.
+
+    A layout's extraction names the kit's fixed-width wrappers (res_xhigh_po_0p35 and the like), whose
+    body sits one level down, in x0, with the width in the model's name.
+    """
+    found = []
+    for cell, lines in subcircuit_lines(netlist, placements).items():
+        for words in lines:
+            model = next((word.lower() for word in words if word.lower().startswith(XHIGH)), None)
+            if model is None:
+                continue
+            wrapper = re.fullmatch(rf"{XHIGH}_(\d)p(\d+)", model)
+            if model != XHIGH and not wrapper:
+                raise MeasureError(f"{netlist}: unknown resistor model {model} of {words[0]} in {cell}")
+            values = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+            try:
+                width = float(f"{wrapper[1]}.{wrapper[2]}") if wrapper else float(values["w"])
+                length = float(values["l"])
+                copies = float(values.get("mult", 1)) * float(values.get("m", 1))
+            except (KeyError, ValueError):
+                raise MeasureError(f"{netlist}: can't read the size of {words[0]} in {cell}") from None
+            path = f"{placements[cell]}.{words[0].lower()}" + (".x0" if wrapper else "")
+            found.append((path, width, length, copies))
+    return found
+
+
+def core_roles(netlist, cell="vco_core"):
+    """{instance: schematic name} of an extracted core, whose devices are renumbered finger by finger.
+
+    Each device is named after the schematic device that it belongs to, from its kind and nets, so that
+    its noise is filed in the right group and on the right side of the pair. Capacitors are noiseless
+    and left out.
+    """
+    roles = {}
+    for words in subcircuit_lines(netlist, {cell: None})[cell]:
+        name = words[0].lower()
+        at = next((index for index, word in enumerate(words) if word.lower().startswith("sky130_fd_pr__")), None)
+        if at is None:
+            raise MeasureError(f"{netlist}: {words[0]} in {cell} is no kit device")
+        model, nets = words[at].lower(), [net.lower() for net in words[1:at]]
+        bank = next((net for net in nets if re.fullmatch(r"bank\d_[pn]", net)), None)
+        if model.startswith("sky130_fd_pr__cap_mim"):
+            continue
+        if model == "sky130_fd_pr__nfet_01v8" and len(nets) == 4 and nets[1] in ("gate_p", "gate_n"):
+            role = "xm1" if "outp" in nets else "xm2"
+        elif model == "sky130_fd_pr__nfet_01v8" and len(nets) == 4 and re.fullmatch(r"band\d", nets[1]) and bank:
+            role = f"xms{nets[1][-1]}{bank[-1]}"
+        elif model == "sky130_fd_pr__pfet_01v8" and len(nets) == 4 and nets[1] in ("var_p", "var_n"):
+            role = "xmv1" if nets[1] == "var_p" else "xmv2"
+        elif model.startswith(XHIGH) and len(nets) == 3:
+            ends = frozenset(nets[:2])
+            named = {frozenset(("gate_p", "vgate")): "xrg1", frozenset(("gate_n", "vgate")): "xrg2",
+                     frozenset(("var_p", "vvar")): "xrv1", frozenset(("var_n", "vvar")): "xrv2",
+                     frozenset(("bank0_mid_p", "bank0_p")): "xrm0p", frozenset(("bank0_mid_n", "bank0_n")): "xrm0n"}
+            role = named.get(ends)
+            if role is None and bank and ends - {bank} in ({"vdd"}, {"vss"}):
+                role = f"xr{'t' if 'vdd' in ends else 'd'}{bank[4]}{bank[-1]}"
+            if role is None:
+                raise MeasureError(f"{netlist}: resistor {words[0]} in {cell} joins {', '.join(nets[:2])}")
+        else:
+            raise MeasureError(f"{netlist}: {words[0]} ({model} on {', '.join(nets)}) in {cell} has no role")
+        if role != name:
+            roles[name] = role
+    return roles
 
 
 def body_noise(instances):
@@ -265,8 +327,9 @@ def body_noise(instances):
     return lines, names
 
 
-def renamed(parts, names):
-    """Per-source powers with the restored body sources filed under their instances."""
+def renamed(parts, names, roles=None):
+    """Per-source powers with the restored body sources filed under their instances, and each extracted
+    core device under its schematic name (xvco.xcore.x12 becomes xvco.xcore.xm1.x12)."""
     result = {}
     for source, power in parts.items():
         match = re.match(r"(rbody\d+)(.*)$", source)
@@ -274,6 +337,9 @@ def renamed(parts, names):
             if match[1] not in names:
                 raise MeasureError(f"noise source {source} has no instance")
             source = f"{names[match[1]]}.body{match[2]}"
+        device = re.search(r"xvco\.xcore\.(x[^.]*)", source)
+        if roles and device and device[1] in roles:
+            source = source[:device.start(1)] + f"{roles[device[1]]}." + source[device.start(1):]
         result[source] = power
     return result
 
@@ -570,6 +636,7 @@ def band_noise(corner, code, vctrl, base, phases, gamma, slope):
     gains = dict(hertz=base["hertz"], push=base["push"], varactor=abs(slope) / 2)
     name = f"noise_{code}"
     bodies, names = body_noise(xhigh_instances(corner.netlist, OSCILLATOR))
+    roles = core_roles(corner.netlist)
     run(corner.folder, name, noise_deck(corner, code, vctrl, points, means, weights, gains, name, bodies))
 
     bias_points = []
@@ -577,12 +644,12 @@ def band_noise(corner, code, vctrl, base, phases, gamma, slope):
         vectors = noise_vectors(corner.folder / f"{name}_{index}.raw")
         if vectors["frequency"].size != 2:
             raise MeasureError(f"{name}_{index}.raw: expected two frequencies")
-        bias_points.append({source: tuple(power) for source, power in renamed(device_powers(vectors), names).items()})
+        bias_points.append({source: tuple(power) for source, power in renamed(device_powers(vectors), names, roles).items()})
     signs = [np.sign(weight_n - weight_p) for weight_p, weight_n in weights]
     vectors = noise_vectors(corner.folder / f"{name}_fm.raw")
     if vectors["frequency"].size != OFFSETS.size or not np.allclose(vectors["frequency"], OFFSETS, rtol=1e-6):
         raise MeasureError(f"{name}_fm.raw: unexpected frequencies")
-    average = renamed(device_powers(vectors), names)
+    average = renamed(device_powers(vectors), names, roles)
     qmax = tank_charge(base["hertz"], base["amplitude"])
     return band_estimate(bias_points, signs, average, qmax), qmax
 

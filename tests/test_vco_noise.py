@@ -260,3 +260,58 @@ def test_xhigh_bodies_are_found_and_filed(tmp_path):
     netlist.write_text(".subckt vco_core a b vss\nXRV1 a b vss sky130_fd_pr__res_xhigh_po l=1.3\n.ends\n")
     with pytest.raises(MeasureError):
         vco_noise.xhigh_instances(netlist, {"vco_core": "xvco.xcore"})
+
+
+def test_extracted_wrapper_resistors_are_found(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco_core a b vss\nX7 a b vss sky130_fd_pr__res_xhigh_po_0p69 l=1.3\n"
+                       "X8 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=20 m=2\n.ends\n")
+    found = vco_noise.xhigh_instances(netlist, {"vco_core": "xvco.xcore"})
+    assert found == [("xvco.xcore.x7.x0", 0.69, 1.3, 1.0), ("xvco.xcore.x8.x0", 0.35, 20.0, 2.0)]
+    assert vco_noise.body_noise(found)[0][-1] == "fbody1 xvco.xcore.x8.x0.t1 xvco.xcore.x8.x0.t2 vbody1 1"
+    netlist.write_text(".subckt vco_core a b vss\nX7 a b vss sky130_fd_pr__res_xhigh_po_wide l=1.3\n.ends\n")
+    with pytest.raises(MeasureError):
+        vco_noise.xhigh_instances(netlist, {"vco_core": "xvco.xcore"})
+
+
+CORE = """.subckt vco_core outp outn tail vctrl vvar vgate band0 band1 band2 vdd vss
+X0 tail gate_p outp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X1 outn gate_n tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X2 vss band1 bank1_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X3 vctrl var_n vctrl vctrl sky130_fd_pr__pfet_01v8 w=5 l=0.25
+X4 vss bank2_p vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+X5 bank2_p vdd vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+X6 bank0_mid_n bank0_n vss sky130_fd_pr__res_xhigh_po_0p35 l=10
+X7 gate_n vgate vss sky130_fd_pr__res_xhigh_po_0p35 l=8
+X8 outp var_p sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+.ends
+"""
+
+
+def test_extracted_core_devices_get_their_schematic_names(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE)
+    roles = vco_noise.core_roles(netlist)
+    assert roles == {"x0": "xm1", "x1": "xm2", "x2": "xms1n", "x3": "xmv2", "x4": "xrd2p", "x5": "xrt2p",
+                     "x6": "xrm0n", "x7": "xrg2"}
+    parts = vco_noise.renamed({"m.xvco.xcore.x0.msky130_fd_pr__nfet_01v8.id": 1.0,
+                               "m.xvco.xcore.x1.msky130_fd_pr__nfet_01v8.id": 2.0, "rbody0_thermal": 3.0},
+                              {"rbody0": "xvco.xcore.x4.x0"}, roles)
+    assert parts == {"m.xvco.xcore.xm1.x0.msky130_fd_pr__nfet_01v8.id": 1.0,
+                     "m.xvco.xcore.xm2.x1.msky130_fd_pr__nfet_01v8.id": 2.0, "xvco.xcore.xrd2p.x4.x0.body_thermal": 3.0}
+    assert [vco_noise.group_of(source) for source in parts] == ["pair", "pair", "bank"]
+    assert vco_noise.PAIR_P_SIDE.search("m.xvco.xcore.xm1.x0.msky130_fd_pr__nfet_01v8.id")
+    assert not vco_noise.PAIR_P_SIDE.search("m.xvco.xcore.xm2.x1.msky130_fd_pr__nfet_01v8.id")
+
+
+def test_extracted_core_device_of_no_role_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE.replace("X7 gate_n vgate", "X7 gate_n tail"))
+    with pytest.raises(MeasureError):
+        vco_noise.core_roles(netlist)
+    netlist.write_text(CORE.replace("X2 vss band1 bank1_n vss sky130_fd_pr__nfet_01v8", "X2 vss band1 bank1_n vss sky130_fd_pr__nfet_03v3_nvt"))
+    with pytest.raises(MeasureError):
+        vco_noise.core_roles(netlist)
+    netlist.write_text(".subckt other a\n.ends\n")
+    with pytest.raises(MeasureError):
+        vco_noise.core_roles(netlist)

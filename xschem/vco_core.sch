@@ -408,10 +408,10 @@ C {devices/lab_pin.sym} 900 530 0 1 {name=l123 sig_type=std_logic lab=bank0_n}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l124 sig_type=std_logic lab=vss}
 T {Middle of the series units follows its drain} 760 400 0 0 0.16 0.16 {layer=4}
 T {Fixed capacitance} 0 640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 760 0 0 {name=CFIXP model=cap_mim_m3_1 W=10.8 L=10.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 760 0 0 {name=CFIXP model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 730 0 1 {name=l125 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 60 790 0 1 {name=l126 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 180 760 0 0 {name=CFIXN model=cap_mim_m3_1 W=10.8 L=10.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 760 0 0 {name=CFIXN model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 180 730 0 1 {name=l127 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 180 790 0 1 {name=l128 sig_type=std_logic lab=outp}
-T {Places band 0 near 4.4 GHz at tt. Two halves with opposite plates keep the bottom plate's load even} 0 700 0 0 0.16 0.16 {layer=4}
+T {Sized on the extracted core, so the ss top and ff bottom have equal margin. Two halves with opposite plates keep the bottom plate's load even} 0 700 0 0 0.16 0.16 {layer=4}
