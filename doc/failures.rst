@@ -55,6 +55,30 @@ gate to 0 V let Newton converge in 87 iterations at every band code (scratch dec
 model bench now does so in its oscillator and start decks. With the presets of 4.10 as well, the
 bench took 6.9 CPU minutes at ff against 18.3 with those alone (model bench, schematic view).
 
+1.7 Amplitude fell with the band code
+-------------------------------------
+
+With one tail of 90 units (4.3 to 4.5 mA) the amplitude fell from band 0 to band 7, because every
+bank switch that is on adds the loss of its on-resistance to the tank. It reached 0.62 V per side at
+ff in band 0 and 0.32 V at ss in band 7 (scratch decks of the vco bench's circuit, schematic view).
+vco_bias now takes the band code, and each bit adds a tail leg on the same filtered mirror gate
+through a series nfet in the leg's drain. The main leg is cut to 85 units. A first split of 5, 7 and
+9 units read 0.386 V at ss and 0.590 V at ff (scratch decks), and a second of 4, 7 and 10 units
+0.396 V at ss and 0.585 V at ff (vco at ss and ff, schematic view). The second raised code 3, in which the core
+starts, from 90 to 96 units, and the start's swing then moved vmid so far that settle_vmid read
+1200 ns and ref_error 46.0 mV at tt against 201 ns and 35.7 mV with the fixed tail (vco_bias_start
+and a scratch copy, schematic view). The legs are now 2, 3 and 16 units, so codes 0 to 3 stay within
+90 units.
+
+Tail steps alone cannot hold 0.45 to 0.6 V at ss and ff. The switches' loss grows more from ff to ss
+than the coil's, so at one tail current the amplitude at ff is 1.19 times that at ss in band 0 and
+1.54 times in band 7 on the schematic core, against the 1.33 that the window allows, and in band 7 no
+tail from 70 to 150 units meets both limits (scratch decks at ss and ff). The extracted core reads
+higher at ff, from 0.57 to 0.69 V with the final legs, and its drain peak reaches 0.615 V above vdd
+in code 4. Its ratio is about 1.4 even in band 0 (vco at ss and ff, extracted core). The legs were
+sized on the schematic core and are not yet refitted to the extracted one, so vco_amplitude_low,
+vco_amplitude_high and vco_drain_peak stay open.
+
 2. Bias
 =======
 
@@ -429,3 +453,25 @@ With the kit generator's full-height met1 on every strip, each drain strip of th
 beside two source strips, and the extraction gave 30 fF from outp to tail. The drain strips now
 carry their contacts and met1 on the upper 45% of the finger and the source strips on the lower
 45%, which gave 14 fF (signoff extract, extracted view).
+
+6.4 Extracted core three times slower to simulate
+-------------------------------------------------
+
+Magic extracts every finger of a multi-finger transistor as a device of its own, so the core's ten
+transistors became 344. One point of the vco bench's tuning sweep took 24 s on that netlist against
+8.9 s on the schematic, which would have put the loop bench past its 30 minutes. `make extract` now
+merges the parallel fingers of each device into one instance with m set to their count and their
+junction areas averaged (layout/merge_fingers.py), and both configurations simulate that netlist.
+The same point then ran in 8.3 s at the same frequency to six digits (4.40454 GHz, band 0 at
+0.45 V, tt, extracted view).
+
+6.5 Extracted band 0 below the schematic's by 282 MHz
+-----------------------------------------------------
+
+On the first drawn core the vco_range bench gave 3.464 to 4.148 GHz at tt, so the top at ss would
+have fallen near 3.93 GHz, under the 4.10 GHz limit. Besides about 34 fF of wiring on each tank
+node, Magic's extraction adds about 0.087 fF/um2 between the plates over the whole footprint of
+every MIM, on top of the MIM device itself (139 fF across the 40 um series capacitor). The two
+halves of the fixed capacitor were re-sized on the extracted netlist from 10.8 um to 9.0, 9.4 and
+9.6 um, with vco_range at tt, ss and ff for each. At 9.6 um the top at ss is 4.198 GHz and the
+bottom at ff 3.8125 GHz, 98 and 88 MHz inside the limits.

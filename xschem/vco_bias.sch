@@ -17,6 +17,9 @@ C {devices/opin.sym} 560 -620 0 0 {name=p7 lab=vvar}
 C {devices/opin.sym} 660 -620 0 0 {name=p8 lab=vmid}
 C {devices/iopin.sym} 760 -620 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 860 -620 0 0 {name=p10 lab=vss}
+C {devices/ipin.sym} 960 -620 0 0 {name=p11 lab=band0}
+C {devices/ipin.sym} 1060 -620 0 0 {name=p12 lab=band1}
+C {devices/ipin.sym} 1160 -620 0 0 {name=p13 lab=band2}
 T {Control logic} 0 -540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 40 -440 0 0 {name=MI1P
 L=0.15
@@ -666,7 +669,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 700 1040 0 0 {name=MT1
 L=0.5
 W=5
 nf=1
-mult=90
+mult=75
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -679,7 +682,7 @@ C {devices/lab_pin.sym} 720 1010 0 1 {name=l156 sig_type=std_logic lab=tail_drai
 C {devices/lab_pin.sym} 680 1040 0 0 {name=l157 sig_type=std_logic lab=tail_gate}
 C {devices/lab_pin.sym} 720 1070 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 1040 0 1 {name=l159 sig_type=std_logic lab=vss}
-T {90 units give 4.5 mA in the running core at tt, with the tail near 0.6 V} 770 1020 0 0 0.16 0.16 {layer=4}
+T {75 units hold band 0 under 0.6 V per side at ff on the extracted core, 3.7 mA at tt} 770 1020 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 700 880 0 0 {name=MT2
 L=0.15
 W=150
@@ -698,6 +701,111 @@ C {devices/lab_pin.sym} 680 880 0 0 {name=l161 sig_type=std_logic lab=tail_on}
 C {devices/lab_pin.sym} 720 910 0 1 {name=l162 sig_type=std_logic lab=tail_drain}
 C {devices/lab_pin.sym} 720 880 0 1 {name=l163 sig_type=std_logic lab=vss}
 T {Series switch, so the mirror gate never leaves nbias and the line is not disturbed at vco_en} 770 860 0 0 0.16 0.16 {layer=4}
+T {Band steps} 0 1320 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 1440 0 0 {name=MT3
+L=0.15
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 1410 0 1 {name=l176 sig_type=std_logic lab=tail_drain}
+C {devices/lab_pin.sym} 20 1440 0 0 {name=l177 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 60 1470 0 1 {name=l178 sig_type=std_logic lab=leg0_drain}
+C {devices/lab_pin.sym} 60 1440 0 1 {name=l179 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 40 1600 0 0 {name=MT4
+L=0.5
+W=5
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 60 1570 0 1 {name=l180 sig_type=std_logic lab=leg0_drain}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l181 sig_type=std_logic lab=tail_gate}
+C {devices/lab_pin.sym} 60 1630 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 1600 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 440 1440 0 0 {name=MT5
+L=0.15
+W=25
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 460 1410 0 1 {name=l184 sig_type=std_logic lab=tail_drain}
+C {devices/lab_pin.sym} 420 1440 0 0 {name=l185 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 460 1470 0 1 {name=l186 sig_type=std_logic lab=leg1_drain}
+C {devices/lab_pin.sym} 460 1440 0 1 {name=l187 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 440 1600 0 0 {name=MT6
+L=0.5
+W=5
+nf=1
+mult=5
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 460 1570 0 1 {name=l188 sig_type=std_logic lab=leg1_drain}
+C {devices/lab_pin.sym} 420 1600 0 0 {name=l189 sig_type=std_logic lab=tail_gate}
+C {devices/lab_pin.sym} 460 1630 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 1600 0 1 {name=l191 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1440 0 0 {name=MT7
+L=0.15
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 860 1410 0 1 {name=l192 sig_type=std_logic lab=tail_drain}
+C {devices/lab_pin.sym} 820 1440 0 0 {name=l193 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 860 1470 0 1 {name=l194 sig_type=std_logic lab=leg2_drain}
+C {devices/lab_pin.sym} 860 1440 0 1 {name=l195 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1600 0 0 {name=MT8
+L=0.5
+W=5
+nf=1
+mult=11
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 860 1570 0 1 {name=l196 sig_type=std_logic lab=leg2_drain}
+C {devices/lab_pin.sym} 820 1600 0 0 {name=l197 sig_type=std_logic lab=tail_gate}
+C {devices/lab_pin.sym} 860 1630 0 1 {name=l198 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 1600 0 1 {name=l199 sig_type=std_logic lab=vss}
+T {Series switch in each leg's drain, as for MT2, so the band code never reaches the filtered gate} 90 1340 0 0 0.16 0.16 {layer=4}
+T {Legs of 2, 5 and 11 units, each code at what ff allows on the extracted core} 90 1660 0 0 0.16 0.16 {layer=4}
 T {Wiring} 1240 760 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1280 880 0 0 {name=Cw1
 m=1
@@ -727,4 +835,25 @@ footprint=1206
 device=\"ceramic capacitor\"}
 C {devices/lab_pin.sym} 1700 850 0 1 {name=l170 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1700 910 0 1 {name=l171 sig_type=std_logic lab=vss}
-T {Estimated wire loads to the core and the loop filter} 1280 940 0 0 0.16 0.16 {layer=4}
+C {devices/capa.sym} 1840 880 0 0 {name=Cw5
+m=1
+value=5f
+footprint=1206
+device=\"ceramic capacitor\"}
+C {devices/lab_pin.sym} 1840 850 0 1 {name=l200 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 1840 910 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1980 880 0 0 {name=Cw6
+m=1
+value=5f
+footprint=1206
+device=\"ceramic capacitor\"}
+C {devices/lab_pin.sym} 1980 850 0 1 {name=l202 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 1980 910 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2120 880 0 0 {name=Cw7
+m=1
+value=5f
+footprint=1206
+device=\"ceramic capacitor\"}
+C {devices/lab_pin.sym} 2120 850 0 1 {name=l204 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 2120 910 0 1 {name=l205 sig_type=std_logic lab=vss}
+T {Estimated wire loads to the core, the loop filter and the band lines} 1280 940 0 0 0.16 0.16 {layer=4}
