@@ -3,8 +3,9 @@ Limtank design failures
 =========================
 
 Each note gives what failed, its cause and the fix. They are kept so that the same slip is not made
-twice. Figures in the notes come from runs of the schematic view made while the block was designed,
-with its own bench or a scratch deck at the corner named, and are not repeated by CI.
+twice. Figures in the notes come from runs made while the block was designed, with its own bench or
+a scratch deck at the corner named, on the schematic view unless the note names the extracted core,
+and are not repeated by CI.
 
 1. Oscillator
 =============
@@ -75,9 +76,14 @@ than the coil's, so at one tail current the amplitude at ff is 1.19 times that a
 1.54 times in band 7 on the schematic core, against the 1.33 that the window allows, and in band 7 no
 tail from 70 to 150 units meets both limits (scratch decks at ss and ff). The extracted core reads
 higher at ff, from 0.57 to 0.69 V with the final legs, and its drain peak reaches 0.615 V above vdd
-in code 4. Its ratio is about 1.4 even in band 0 (vco at ss and ff, extracted core). The legs were
-sized on the schematic core and are not yet refitted to the extracted one, so vco_amplitude_low,
-vco_amplitude_high and vco_drain_peak stay open.
+in code 4. Its ratio is 1.37 in band 0 and 1.56 in band 7 (vco at ss and ff, extracted core).
+
+The legs were then refitted on the extracted core so that every code stays under 0.6 V at ff, where
+the drain peak and the bank switches' gate-drain voltage carry the stress: a main leg of 75 units and
+legs of 2, 5 and 11. That gives 0.502 to 0.588 V at ff, 0.429 to 0.530 V at tt and 0.353 to 0.491 V
+at ss, with the drain peak at 0.525 V above vdd and the largest switch gate-drain voltage at 1.908 V
+at ff (vco at tt, ss and ff, extracted core). The least amplitude stays under 0.45 V at tt and ss.
+An amplitude loop on the tail, or bank switches of less loss at ss, would be the next step.
 
 2. Bias
 =======
