@@ -28,7 +28,7 @@ lock: netlist extract
 RUN := build/signoff/limtank/spec
 plots:
 	$(PYTHON) benches/plot_tuning.py $(RUN)/vco/tt/tuning_ghz.csv doc/tuning_curves.png \
-	  "Tuning curves, tt, schematic view (vco bench)"
+	  "Tuning curves, tt, extracted core (vco bench)"
 	$(PYTHON) benches/plot_lock.py $(RUN)/loop/tt/settle.csv doc/lock_transient.png tt
 
 # Reset test of the logic
@@ -59,7 +59,7 @@ $(NOISE_RUN)/phase_noise.csv:
 
 phase-noise: $(NOISE_RUN)/phase_noise.csv
 	$(PYTHON) benches/plot_phase_noise.py $(NOISE_RUN)/phase_noise.csv doc/phase_noise.png \
-	  "Phase noise by source, estimate from ISF and .noise, tt, schematic view (vco_noise bench)"
+	  "Phase noise by source, estimate from ISF and .noise, tt, extracted core (vco_noise bench)"
 
 # Model parameter sets, one model bench run a corner. A failing row does not stop
 # the copy, since the parameters are measured before the rows are judged.
@@ -97,6 +97,16 @@ build/layout/vco_core.gds: layout/vco_core.tcl
 layout-plot: build/layout/vco_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/vco_core_layout.png
 
+# Bias and loads around the core in signoff/vco_core.toml, netlisted as subcircuits
+FIXTURE := vco_bias bias_cgm cml_div2 cml_to_cmos tspc_div2 cml_buffer
+.PHONY: fixture
+fixture: $(addprefix build/fixture/,$(addsuffix .spice,$(FIXTURE)))
+
+build/fixture/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/fixture $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/fixture $< >build/fixture/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat build/fixture/$*.log; echo "xschem wrote no subcircuit for $*"; exit 1; }
+
 # Extracted core with its parallel fingers merged, the netlist that both
 # configurations simulate
 .PHONY: extract
@@ -111,7 +121,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Whole sign-off, every configuration
-signoff: netlist layout extract
+signoff: netlist layout extract fixture
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || exit $$?; done
 

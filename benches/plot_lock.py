@@ -33,7 +33,7 @@ def main(source, target, corner, view="schematic"):
     control.set_xlabel("time from the first compared edge (ns)")
     control.grid(alpha=0.3)
     figure.suptitle(f"Settling run from a 1 ns phase error, loop bench, {corner}, {view} view of pfd, pump and "
-                    f"filter,\nbehavioural oscillator and dividers fitted at the corner", fontsize=9)
+                    f"filter,\nbehavioural oscillator and dividers fitted to the extracted core at the corner", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 

@@ -45,9 +45,11 @@ PRESET       = ({f"xvco.xcore.bank{bit}_{side}": 0.0 for bit in range(3) for sid
 # Deck
 # ==============================================================================
 
-def netlist(corner):
+def netlist(corner, fixture=()):
+    fixture_lines = "".join(f'.include "{path}"\n' for path in fixture)
     return f"""* Limtank oscillator bench
 {corner.includes("vco.spice", "divider.spice")}
+{fixture_lines}
 
 * Supplies, the oscillator on its own
 vvco    vdd_vco  0  {{vdd}}
@@ -108,8 +110,9 @@ def point_lines(code, vctrl, pulse, stop, file, vectors, vdd):
     return lines
 
 
-def deck(corner, charge=True):
-    """The whole bench's deck; without charge, the tuning sweep alone."""
+def deck(corner, charge=True, fixture=()):
+    """The whole bench's deck; without charge, the tuning sweep alone. fixture: netlists of blocks that
+    signoff does not hand in."""
     probes = [f"v(xvco.xcore.{node})" for node in SWITCHES]
     sweep = ["v(outp)", "v(outn)", "v(band0)", "v(band1)", "v(band2)"] + probes + ["i(vvco)"]
     control = [".control", "set num_threads=1", "set wr_singlescale=false", "set wr_vecnames=false"]
@@ -120,7 +123,7 @@ def deck(corner, charge=True):
         control += point_lines(POWER_BAND, vctrl, True, AFTER[1], f"charge_{index}.txt",
                                ["v(vctrl)", "v(outp)", "v(outn)"], corner.vdd)
     control += [".endc", ".end"]
-    return netlist(corner) + preset_lines(PRESET) + "\n".join(control) + "\n"
+    return netlist(corner, fixture) + preset_lines(PRESET) + "\n".join(control) + "\n"
 
 
 # ==============================================================================
@@ -147,9 +150,9 @@ def sweep_point(folder, code, index, vdd):
                 drain_source=drain_source, power=power)
 
 
-def tuning(corner, charge=True):
+def tuning(corner, charge=True, fixture=()):
     """Run the bench's deck at the corner; return every sweep point and the tuning table in Hz."""
-    run(corner.folder, "vco", deck(corner, charge))
+    run(corner.folder, "vco", deck(corner, charge, fixture))
     points = {(code, index): sweep_point(corner.folder, code, index, corner.vdd)
               for code in BANDS for index in range(len(VCTRL))}
     table = {code: {VCTRL[index]: points[code, index]["hertz"] for index in range(len(VCTRL))} for code in BANDS}

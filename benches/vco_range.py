@@ -5,7 +5,9 @@
 
 # The vco bench's tuning sweep (8 bands by 9 vctrl points, the same bias, coil,
 # output buffer and feedback divider as loads) on the core that signoff hands in,
-# which in signoff/vco_core.toml is the extracted layout.
+# which in signoff/vco_core.toml is the extracted layout. The bias and the loads
+# are the fixture around the core, simulated from their schematics as make
+# fixture netlists them.
 
 import sys
 from pathlib import Path
@@ -14,14 +16,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import vco  # noqa: E402
 import vco_measure  # noqa: E402
-from spicerun import BenchError, Corner  # noqa: E402
+from spicerun import ROOT, BenchError, Corner  # noqa: E402
 from waveform import MeasureError  # noqa: E402
+
+FIXTURE = [ROOT / "build" / "fixture" / f"{cell}.spice"
+           for cell in ("vco_bias", "bias_cgm", "cml_div2", "cml_to_cmos", "tspc_div2", "cml_buffer")]
 
 
 def main():
     try:
         corner = Corner()
-        _, table = vco.tuning(corner, charge=False)
+        missing = [str(path) for path in FIXTURE if not path.is_file()]
+        if missing:
+            raise BenchError(f"fixture netlists missing (make fixture): {', '.join(missing)}")
+        _, table = vco.tuning(corner, charge=False, fixture=FIXTURE)
         low, high = vco_measure.coverage(table)
         overlap = vco_measure.overlap_min(table)
     except (BenchError, MeasureError) as error:

@@ -15,20 +15,20 @@ clock load.
 Limtank starts itself. From reset, pll_ctrl brings up the bias and the oscillator, searches the band
 by counting the divided oscillator against the reference, sets the pump trim of that band from a
 table, releases the loop and watches the lock window. Every analog block is a transistor circuit of
-kit devices, and nothing ideal stands in or between the blocks (schematic view with junction areas
-and estimated wire loads). At tt, ss and ff the whole loop on transistors holds lock for ten
-reference cycles started 50 ps off, and the loop settles from a 1 ns phase error without a cycle
-slip in a run whose oscillator and dividers are one behavioural block fitted at the corner. The
-real-number model around the logic, fitted at each corner from that corner's own block runs, gives
-the loop dynamics, the cold start and the jitter at every corner, and agrees with the settling run
-on the phase step.
+kit devices, and nothing ideal stands in or between the blocks. The oscillator core is drawn in
+Magic, passes DRC and LVS, and every bench simulates its extracted netlist. The other blocks are
+simulated from their schematics with junction areas and estimated wire loads. At tt, ss and ff the
+whole loop on transistors holds lock for ten reference cycles started 50 ps off, and the loop
+settles from a 1 ns phase error without a cycle slip in a run whose oscillator and dividers are one
+behavioural block fitted at the corner. The real-number model around the logic, fitted at each
+corner from that corner's own block runs, gives the loop dynamics, the cold start and the jitter at
+every corner, and agrees with the settling run on the phase step.
 
-Every row of the specification that has a bench is met at tt, ss and ff on the schematic view. The
-range and phase noise rows are set on the extracted oscillator, which is not drawn yet. The
-oscillator layout, the logic's flow, the corner crossings, the layout's planted fault and the
-datasheet are not built, and stand in `signoff/pending` with the project rows that are missed,
-which CI prints. Outside CI, single runs took 17 to 23 CPU minutes a corner for the loop bench and
-6.7 to 6.9 for the model bench, against 30 and 10.
+Every row of the specification that has a bench is met at tt, ss and ff with the extracted core,
+range and phase noise included. The logic's flow, the corner crossings and the datasheet are not
+built, and stand in `signoff/pending` with the project rows that are missed, which CI prints. The
+least tank amplitude stays under its 0.45 V aim at tt and ss after five recorded attempts, because
+the tail steps that hold ff under 0.6 V cannot also lift ss (section 4).
 
 ## 2. Block diagram
 
@@ -44,38 +44,37 @@ which CI prints. Outside CI, single runs took 17 to 23 CPU minutes a corner for 
 
 ## 3. Results
 
-The table gives the figures of each corner from the schematic view, in the `signoff run` of
-`.ci/run` on a clean clone of commit 8d4fb75. Each figure names its bench in `signoff/limtank.toml`,
-and the loop bench's figures also name its run, described below the table. Model figures come from
-the real-number model fitted at that corner in the same bench run. The rows of range and phase noise
-hold on the extracted oscillator in the specification, and are met here on the schematic only, since
-the core is not drawn yet.
+The table gives the figures of each corner in the `signoff run` of `.ci/run` on a clean clone of
+commit e4d700a. The oscillator core is its extracted layout in every bench, and the other blocks are
+schematics. Each figure names its bench in `signoff/limtank.toml` (the range rows also in
+`signoff/vco_core.toml`), and the loop bench's figures also name its run, described below the
+table. Model figures come from the real-number model fitted at that corner in the same bench run.
 
 | Figure | tt | ss | ff | Limit | Bench | Status |
 |---|---|---|---|---|---|---|
-| Largest phase error, ten cycles on transistors started 50 ps off (ps) | 72.2 | 78.2 | 63.8 | 100 at most | loop, locked run | met |
-| Phase error's change over those ten cycles (ps), output cycles a fb cycle | -99, 32 | -48, 32 | -108, 32 | toward a lead, 32 | loop, locked run | met |
-| Supply power of the locked loop (mW) | 18.56 | 17.03 | 20.25 | 35 at most, tt | loop, locked run | met |
-| Band and mean vctrl of the locked run (V) | 3, 0.888 | 1, 0.792 | 6, 0.830 | | loop, locked run | printed |
-| Settling to 100 ps and overshoot from a 1 ns start (ns, ps) | 112, 139 | 56, 81 | 248, 177 | | loop, settling run | printed |
-| Model against the settling run, step response error (% of the step) | 9.2 | 10.8 | 6.0 | 20 at most | loop, settling run | met |
-| Phase margin, least over the lock points (deg) | 50.8 | 58.8 | 58.2 | 50 at least | model | met |
-| Loop bandwidth, least and greatest (MHz) | 3.06, 6.57 | 3.11, 4.20 | 3.77, 5.27 | 3 to 8 | model | met |
-| Lock from cold start, worst of 168 cases (us) | 7.87 | 7.88 | 7.97 | 10 at most | model | met |
-| Integrated jitter, 10 kHz to 40 MHz, estimate (ps rms) | 0.87 | 1.02 | 0.80 | 1.5 at most (stretch 1.2) | model | met |
-| Oscillator phase noise at 1 MHz, estimate (dBc/Hz) | -111.8 | -113.1 | -110.1 | -106 at most | vco_noise | met |
-| Reference spur (dBc) | -44.7 | -49.4 | -45.6 | -40 at most | pfd_cp | met |
+| Largest phase error, ten cycles on transistors started 50 ps off (ps) | 71.7 | 87.6 | 60.3 | 100 at most | loop, locked run | met |
+| Phase error's change over those ten cycles (ps), output cycles a fb cycle | -95, 32 | -33, 32 | -98, 32 | toward a lead, 32 | loop, locked run | met |
+| Supply power of the locked loop (mW) | 17.85 | 15.81 | 20.40 | 35 at most, tt | loop, locked run | met |
+| Band and mean vctrl of the locked run (V) | 3, 0.867 | 1, 0.810 | 6, 0.743 | | loop, locked run | printed |
+| Settling to 100 ps and overshoot from a 1 ns start (ns, ps) | 120, 145 | 56, 93 | 304, 201 | | loop, settling run | printed |
+| Model against the settling run, step response error (% of the step) | 9.3 | 13.9 | 11.7 | 20 at most | loop, settling run | met |
+| Phase margin, least over the lock points (deg) | 57.2 | 59.6 | 53.3 | 50 at least | model | met |
+| Loop bandwidth, least and greatest (MHz) | 3.16, 5.00 | 3.58, 3.74 | 3.64, 6.10 | 3 to 8 | model | met |
+| Lock from cold start, worst of 168 cases (us) | 7.97 | 7.85 | 7.97 | 10 at most | model | met |
+| Integrated jitter, 10 kHz to 40 MHz, estimate (ps rms) | 0.88 | 1.13 | 0.66 | 1.5 at most (stretch 1.2) | model | met |
+| Oscillator phase noise at 1 MHz, estimate (dBc/Hz) | -111.2 | -113.3 | -110.0 | -106 at most | vco_noise | met |
+| Reference spur (dBc) | -46.0 | -43.0 | -47.4 | -40 at most | pfd_cp | met |
 | Static phase error, worst over the window (ps) | 31.0 | 39.2 | 42.9 | 100 at most | pfd_cp | met |
 | Static phase error, worst of 10 mismatch samples (ps) | 63.0 (tt, 10 samples) | | | 100 at most | pfd_cp | met |
-| Lowest frequency covered (GHz) | 3.583 | 3.403 | 3.795 | 3.90 at most | vco | met |
-| Highest frequency covered (GHz) | 4.400 | 4.173 | 4.628 | 4.10 at least | vco | met |
-| Least overlap of adjacent bands (MHz) | 109.2 | 67.8 | 130.5 | 20 at least | vco | met |
-| Oscillator gain near 4.0 GHz, window average (MHz/V) | -286 | -278 | -262 | -312 to -168 | vco | met |
-| Tank amplitude per side, least to greatest (V) | 0.39 to 0.54 | 0.33 to 0.51 | 0.47 to 0.60 | 0.45 to 0.6 | vco | least missed, listed |
-| Drain peak above vdd (V) | 0.42 | 0.39 | 0.47 | 0.6 at most | vco | met |
-| Bank switch: lowest node, largest gate-drain (V) | -0.03, 1.83 | -0.04, 1.75 | -0.02, 1.91 | -0.25 at least, 1.95 at most | vco | met |
-| Capacitance on vctrl at 0.45, 0.85, 1.25 V (pF) | 0.64, 0.83, 1.01 | 0.70, 0.97, 1.04 | 0.597, 0.78, 0.96 | 0.6 to 1.0 | vco | 1.25 V at tt and ss, 0.45 V at ff missed, listed |
-| Reference settling from enable, vgate, vmid, vctrl (ns) | 163, 202, 583 | 219, 1200, 1200 | 116, 1200, 1200 | 400 at most | vco_bias_start | vgate met, vmid at ss and ff and vctrl missed, listed |
+| Lowest frequency covered (GHz) | 3.599 | 3.426 | 3.802 | 3.90 at most | vco, vco_range | met |
+| Highest frequency covered (GHz) | 4.409 | 4.197 | 4.616 | 4.10 at least | vco, vco_range | met |
+| Least overlap of adjacent bands (MHz) | 99.1 | 62.2 | 111.5 | 20 at least | vco, vco_range | met |
+| Oscillator gain near 4.0 GHz, window average (MHz/V) | -270 | -254 | -237 | -312 to -168 | vco | met |
+| Tank amplitude per side, least to greatest (V) | 0.43 to 0.53 | 0.35 to 0.49 | 0.50 to 0.59 | 0.45 to 0.6 | vco | least missed at tt and ss, listed |
+| Drain peak above vdd (V) | 0.45 | 0.40 | 0.52 | 0.6 at most | vco | met |
+| Bank switch: lowest node, largest gate-drain (V) | -0.03, 1.83 | -0.03, 1.74 | -0.02, 1.91 | -0.25 at least, 1.95 at most | vco | met |
+| Capacitance on vctrl at 0.45, 0.85, 1.25 V (pF) | 0.69, 0.89, 1.06 | 0.73, 0.99, 1.08 | 0.67, 0.88, 1.02 | 0.6 to 1.0 | vco | 1.25 V missed, listed |
+| Reference settling from enable, vgate, vmid, vctrl (ns) | 165, 203, 590 | 220, 269, 612 | 117, 133, 576 | 400 at most | vco_bias_start | vctrl missed, listed |
 | PFD overlap at zero phase error (ns) | 0.36 | 0.51 | 0.27 | 1.3 at most | pfd_cp | met |
 | Pump up/down mismatch at 0.45 and 1.25 V (%) | 0.64, 0.08 | 0.01, 0.88 | 1.27, 0.02 | 4 at most | pfd_cp | met |
 | Pump current times R1 (V) | 4.50 | 4.25 | 4.73 | 4.0 to 5.0 | pfd_cp | met |
@@ -112,9 +111,48 @@ error off its aim (25 ps for the locked run, 100 ps for the settling run). The m
 from the same band, trim and phase error at its own vctrl for the target, and its phase-error record
 is compared with the settling run's cycle by cycle. `doc/lock_transient.png` shows the typical
 settling run, `doc/tuning_curves.png` the typical tuning curves and `doc/phase_noise.png` the
-typical phase noise by source.
+typical phase noise by source, each from the tt run of section 3 with the extracted core.
 
-## 4. Logic and registers
+## 4. Oscillator layout
+
+![vco_core layout](doc/vco_core_layout.png)
+
+vco_core is drawn by `layout/vco_core.tcl`, a Magic batch script that places the kit's device
+generators and draws the wiring at fixed coordinates (`make layout`). The cell measures 245.7 by
+164.3 um (40,370 um2, `vco_core.area_um2`). It is symmetric about the tank's axis, with the outn
+half drawn at positive x and every shape mirrored for outp. The pair and the fixed capacitor sit on
+the axis, the series capacitors and varactors beside them, and the bank with its switches and hold
+resistors at the outer edges. The tank nodes run on met4 and met5 to the outp and outn pins at the
+top edge, where the coil model attaches, and the bias and band lines join both halves along the
+bottom edge. The picture is drawn from the GDS with KLayout (`make layout-plot`).
+
+`signoff/vco_core.toml` (kind analog) signs the drawn core off. In the run of section 3 it passes
+DRC in the kit's KLayout deck and in Magic's full rules, and LVS. Its vco_range bench drives the
+extracted core with the coil model and the bias, band codes and loads of the vco bench, and gives
+the range rows of the table above. The core is the only cell that signoff hands that bench. The bias
+and the loads are its fixture, netlisted from their schematics by `make fixture`. The planted layout fault leaves each varactor's n-well tap off
+its vctrl riser, and LVS catches it.
+
+Magic extracts capacitance only, and extracts every finger as a transistor of its own. `make
+extract` merges the parallel fingers of each device into one instance with their count as m, which
+keeps every total and runs three times faster, and both configurations simulate that netlist. The
+extraction puts 273 fF on each tank node beside the devices. About 34 fF of it is wiring, and most
+of the rest is a capacitance of about 0.087 fF/um2 that Magic places between met3 and met4 over the
+whole footprint of each MIM, beside the MIM itself. Whether the capm plate shields most of it is not
+settled (`signoff/pending`, `mim_plates`), and the core is centred on the extraction as given. With
+the schematic's fixed capacitor the extracted band 0 ran 282 MHz below the schematic's at tt, so the
+two halves of the fixed capacitor were cut from 10.8 to 9.6 um on the extracted netlist. The top at
+ss and the bottom at ff then lie 97 and 98 MHz inside the range limits.
+
+The tail is stepped with the band code (main leg of 75 units, band legs of 2, 5 and 11 units in
+vco_bias), because the bank switches that are on lower the tank's resistance. The legs are sized so
+that every code stays under 0.6 V a side at ff, where the drain peak and the bank switches'
+gate-drain voltage carry the stress. The switches' loss grows from ff to ss, so at one tail current
+the ff amplitude is 1.37 to 1.56 times the ss amplitude against the 1.33 that the 0.45 to 0.6 V
+window allows. The least amplitude is therefore 0.43 V at tt and 0.35 V at ss, which the divider
+still counts at 32 (it is tested at 0.33 V a side).
+
+## 5. Logic and registers
 
 pll_ctrl (`rtl/pll_ctrl.sv`) runs on the reference divided by 2 and holds the start-up sequencer,
 the band search, the per-band pump trim, lock and loss of lock, a reference watchdog clocked by
@@ -135,7 +173,7 @@ The trim table's reset values are generated from the committed model parameter s
 ff (`make trim-table`), so that one table holds the crossover of every band the search can choose
 within 3 to 8 MHz with 50 degrees at every corner.
 
-## 5. Use
+## 6. Use
 
 These commands run on a fresh machine of this kind from the project's root.
 
@@ -148,13 +186,16 @@ These commands run on a fresh machine of this kind from the project's root.
 | `make model-sim` | Builds the model simulator in Verilator |
 | `make logic-reset` | Runs the Icarus reset test of pll_ctrl |
 | `make phase-noise` | Runs vco_noise at tt and draws `doc/phase_noise.png` |
+| `make layout` | Draws the oscillator core with Magic from `layout/vco_core.tcl` into `build/layout/vco_core.gds` |
+| `make extract` | Extracts the core with `signoff extract` and merges its parallel fingers into `build/extracted/vco_core.merged.spice`, the netlist that every bench simulates |
+| `make layout-plot` | Draws `doc/vco_core_layout.png` from the GDS with KLayout's Python module |
 
-The project needs the `signoff` command of this machine, with ngspice, xschem, Verilator, Icarus,
-Yosys and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
+The project needs the `signoff` command of this machine, with ngspice, xschem, Magic, Netgen,
+KLayout, Verilator, Icarus, Yosys and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. A run that ends `SIGNOFF OPEN` has failed nothing that is not listed in
 `signoff/pending`. The Python packages (numpy, scipy, matplotlib, pytest) are installed by `.ci/run`.
 
-## 6. Files
+## 7. Files
 
 | Folder | Contents |
 |---|---|
@@ -163,11 +204,12 @@ signed off. A run that ends `SIGNOFF OPEN` has failed nothing that is not listed
 | `rtl/` | pll_ctrl in SystemVerilog, its generated trim defaults and its datasheet |
 | `model/` | Real-number SystemVerilog model around pll_ctrl, its driver, and the generated parameter sets of tt, ss and ff |
 | `benches/` | ngspice decks and command benches, the logic testbenches, and the measurement code they share |
+| `layout/` | Magic Tcl layout of vco_core, the finger merge of its extraction and the layout plot |
 | `signoff/` | Sign-off configuration, locked limits and the list of open items |
 | `tests/` | Unit tests of the measurement code, and the planted faults in `tests/faults/` |
 | `doc/` | Design review table, design failures and plots |
 
-## 7. Bench run times
+## 8. Bench run times
 
 Each ngspice run has one thread. The model bench runs two side by side, and the loop bench runs its
 two block runs beside the lock-point sweeps and the locked run. The table gives the minutes from the
