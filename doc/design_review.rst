@@ -197,7 +197,8 @@ worked by hand. Nothing was simulated for the reading itself. The table lists it
      - The drawn core pays for its wiring from the fixed tank capacitor and is re-centred on its
        extracted netlist.
      - Range rows of the vco_core configuration on the extracted core
-     - Not built (layout)
+     - Fixed. The fixed capacitor's halves were cut from 10.8 to 9.6 um on the extracted core, which
+       puts the top at ss 97 MHz and the bottom at ff 98 MHz inside the limits (failures 6.5)
    * - RV4
      - The tail mirror's gate filter had its pole at 5.2 MHz, so its noise reached the tail at
        1 MHz, about -108 dBc/Hz by estimate.
@@ -228,7 +229,9 @@ worked by hand. Nothing was simulated for the reading itself. The table lists it
      - Margin
      - The tail is stepped with the band code.
      - vco_amplitude_* and bank_switch_* rows
-     - Not built (comes with the drawn core), listed
+     - Tail stepped. Every code stays under 0.6 V at ff and the switch rows hold, but the least
+       amplitude is 0.43 V at tt and 0.35 V at ss, since the ff to ss ratio exceeds the window's
+       (failures 1.7), listed
    * - RV8
      - The bank-switch stress test passed for any pairing of pin and node, settling counted from
        the start of the run, and the simulator wrapper's error pattern had no test.

@@ -45,7 +45,7 @@ the tail steps that hold ff under 0.6 V cannot also lift ss (section 4).
 ## 3. Results
 
 The table gives the figures of each corner in the `signoff run` of `.ci/run` on a clean clone of
-commit e4d700a. The oscillator core is its extracted layout in every bench, and the other blocks are
+commit 9919696. The oscillator core is its extracted layout in every bench, and the other blocks are
 schematics. Each figure names its bench in `signoff/limtank.toml` (the range rows also in
 `signoff/vco_core.toml`), and the loop bench's figures also name its run, described below the
 table. Model figures come from the real-number model fitted at that corner in the same bench run.
@@ -130,8 +130,8 @@ bottom edge. The picture is drawn from the GDS with KLayout (`make layout-plot`)
 DRC in the kit's KLayout deck and in Magic's full rules, and LVS. Its vco_range bench drives the
 extracted core with the coil model and the bias, band codes and loads of the vco bench, and gives
 the range rows of the table above. The core is the only cell that signoff hands that bench. The bias
-and the loads are its fixture, netlisted from their schematics by `make fixture`. The planted layout fault leaves each varactor's n-well tap off
-its vctrl riser, and LVS catches it.
+and the loads are its fixture, netlisted from their schematics by `make fixture`. The planted layout
+fault leaves each varactor's n-well tap off its vctrl riser, and LVS catches it.
 
 Magic extracts capacitance only, and extracts every finger as a transistor of its own. `make
 extract` merges the parallel fingers of each device into one instance with their count as m, which
@@ -188,6 +188,7 @@ These commands run on a fresh machine of this kind from the project's root.
 | `make phase-noise` | Runs vco_noise at tt and draws `doc/phase_noise.png` |
 | `make layout` | Draws the oscillator core with Magic from `layout/vco_core.tcl` into `build/layout/vco_core.gds` |
 | `make extract` | Extracts the core with `signoff extract` and merges its parallel fingers into `build/extracted/vco_core.merged.spice`, the netlist that every bench simulates |
+| `make fixture` | Netlists the bias and load blocks around the core as subcircuits into `build/fixture/`, for the vco_range bench |
 | `make layout-plot` | Draws `doc/vco_core_layout.png` from the GDS with KLayout's Python module |
 
 The project needs the `signoff` command of this machine, with ngspice, xschem, Magic, Netgen,
@@ -217,18 +218,18 @@ first to the last file of each run folder in the run of section 3, on 8 cores sh
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 22.1 | 21.9 | 19.7 |
-| vco_bias_start | 17.4 | 14.3 | 18.8 |
-| vco | 13.3 | 14.5 | 14.1 |
-| model | 8.8 | 9.8 | 9.3 |
-| logic (one run, no corner) | 5.1 | | |
-| lock_window | 5.6 | 5.1 | 5.0 |
-| vco_noise | 3.4 | 3.3 | 4.2 |
-| divider | 4.0 | 4.0 | 4.2 |
-| pfd_cp (each of 10 mismatch samples at tt, 0.7 to 1.1) | 1.6 | 2.1 | 2.2 |
+| loop | 23.3 | 23.0 | 19.7 |
+| vco | 14.7 | 17.1 | 15.9 |
+| vco_bias_start | 12.7 | 11.5 | 14.4 |
+| model | 9.7 | 10.9 | 9.7 |
+| vco_range (signoff/vco_core.toml, three corners side by side) | 8.2 | | |
+| lock_window | 6.1 | 5.5 | 5.1 |
+| vco_noise | 3.9 | 3.7 | 4.8 |
+| logic (one run, no corner) | 4.3 | | |
+| divider | 3.6 | 3.9 | 3.9 |
+| pfd_cp (each of 10 mismatch samples at tt, 0.9 to 1.2) | 1.7 | 1.6 | 1.9 |
 
-The whole `.ci/run` took 44.7 minutes on 8 cores, of which the spec check took 33.3 and the three
-planted faults 11.2, against an aim of about 30. An earlier run of commit 8739e2b, whose benches are
-the same but for the locked run's correction check, took 41.0. A trial with three block runs and two
-lock-point sweeps side by side took 38 minutes for the spec check alone, because the extra runs
-crowded the eight cores, and was reverted. `.ci/run` prints the same times for its own run.
+The whole `.ci/run` took 51.9 minutes on 8 cores, against an aim of about 30: 34.3 for the spec
+check of `signoff/limtank.toml`, 9.0 for its three planted faults, and about 8.5 for
+`signoff/vco_core.toml` (DRC, LVS, the range rows at three corners and the layout fault), which
+runs after it. `.ci/run` prints the same times for its own run.
