@@ -198,7 +198,7 @@ worked by hand. Nothing was simulated for the reading itself. The table lists it
        extracted netlist.
      - Range rows of the vco_core configuration on the extracted core
      - Fixed. The fixed capacitor's halves were cut from 10.8 to 9.6 um on the extracted core, which
-       puts the top at ss 97 MHz and the bottom at ff 98 MHz inside the limits (failures 6.5)
+       puts the top at ss 97 MHz and the bottom at ff 98 MHz inside the limits (vco_range, README section 3; failures 6.5)
    * - RV4
      - The tail mirror's gate filter had its pole at 5.2 MHz, so its noise reached the tail at
        1 MHz, about -108 dBc/Hz by estimate.

@@ -464,20 +464,34 @@ carry their contacts and met1 on the upper 45% of the finger and the source stri
 -------------------------------------------------
 
 Magic extracts every finger of a multi-finger transistor as a device of its own, so the core's ten
-transistors became 344. One point of the vco bench's tuning sweep took 24 s on that netlist against
-8.9 s on the schematic, which would have put the loop bench past its 30 minutes. `make extract` now
-merges the parallel fingers of each device into one instance with m set to their count and their
-junction areas averaged (layout/merge_fingers.py), and both configurations simulate that netlist.
-The same point then ran in 8.3 s at the same frequency to six digits (4.40454 GHz, band 0 at
-0.45 V, tt, extracted view).
+transistors became 344. One point of the vco bench's tuning sweep (band 0, vctrl 0.45 V, tt, in a
+scratch deck cut from a vco_range run) took 24 s on that netlist against 8.9 s with the schematic
+core, which would have put the loop bench past its 30 minutes. `make extract` now merges the
+parallel fingers of each device into one instance with m set to their count and their junction
+areas averaged (layout/merge_fingers.py), and both configurations simulate that netlist. The same
+scratch point then ran in 8.3 s at the same frequency to six digits (4.40454 GHz against 4.40453 GHz
+on the unmerged extraction).
 
-6.5 Extracted band 0 below the schematic's by 282 MHz
------------------------------------------------------
+6.5 Extracted tank below its schematic
+--------------------------------------
 
-On the first drawn core the vco_range bench gave 3.464 to 4.148 GHz at tt, so the top at ss would
-have fallen near 3.93 GHz, under the 4.10 GHz limit. Besides about 34 fF of wiring on each tank
-node, Magic's extraction adds about 0.087 fF/um2 between the plates over the whole footprint of
-every MIM, on top of the MIM device itself (139 fF across the 40 um series capacitor). The two
-halves of the fixed capacitor were re-sized on the extracted netlist from 10.8 um to 9.0, 9.4 and
-9.6 um, with vco_range at tt, ss and ff for each. At 9.6 um the top at ss is 4.198 GHz and the
-bottom at ff 3.8125 GHz, 98 and 88 MHz inside the limits.
+On the first drawn core, with 10.8 um halves of the fixed capacitor, the vco_range bench gave 3.464
+to 4.148 GHz at tt, so the top at ss would have fallen near 3.93 GHz, under the 4.10 GHz limit.
+signoff extract of that layout put 273 fF on each tank node beside the devices. Extractions of bare
+kit MIMs of the same sizes (scratch runs of Magic) showed that about 240 fF of it is a capacitance of
+about 0.087 fF/um2 that Magic places between met3 and met4 over the whole footprint of every MIM, on
+top of the MIM device itself (139 fF across the 40 um series capacitor), and about 34 fF is wiring.
+The two halves were re-sized on the extracted netlist to 9.0, 9.4 and 9.6 um, with vco_range at tt,
+ss and ff for each, while the tail legs of note 1.7 were still being sized. At 9.6 um the top at ss
+was 4.198 GHz and the bottom at ff 3.8125 GHz, 98 and 88 MHz inside the limits. With the same 9.6 um
+halves, the scratch point of note 6.4 ran at 4.405 GHz on the extracted core against 4.687 GHz on the
+schematic core, 282 MHz lower.
+
+6.6 Range rows not signed off with the bias blocks as cells
+-----------------------------------------------------------
+
+The first vco_range bench in signoff/vco_core.toml listed vco_bias, bias_cgm and the load blocks as
+cells beside the core. signoff then judged the range rows as met on the schematic only, because
+those blocks have no layout. The bench now receives the core alone, and the bias and loads are its
+fixture, netlisted as subcircuits from their schematics by `make fixture`. The range rows hold the
+drawn core on that schematic fixture, which README states.

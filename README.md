@@ -135,14 +135,15 @@ fault leaves each varactor's n-well tap off its vctrl riser, and LVS catches it.
 
 Magic extracts capacitance only, and extracts every finger as a transistor of its own. `make
 extract` merges the parallel fingers of each device into one instance with their count as m, which
-keeps every total and runs three times faster, and both configurations simulate that netlist. The
-extraction puts 273 fF on each tank node beside the devices. About 34 fF of it is wiring, and most
-of the rest is a capacitance of about 0.087 fF/um2 that Magic places between met3 and met4 over the
-whole footprint of each MIM, beside the MIM itself. Whether the capm plate shields most of it is not
-settled (`signoff/pending`, `mim_plates`), and the core is centred on the extraction as given. With
-the schematic's fixed capacitor the extracted band 0 ran 282 MHz below the schematic's at tt, so the
-two halves of the fixed capacitor were cut from 10.8 to 9.6 um on the extracted netlist. The top at
-ss and the bottom at ff then lie 97 and 98 MHz inside the range limits.
+keeps every total and runs three times faster, and both configurations simulate that netlist. On
+the first drawn core (10.8 um halves of the fixed capacitor), signoff extract put 273 fF on each tank
+node beside the devices. Scratch extractions of bare kit MIMs show that about 240 fF of it is a
+capacitance of about 0.087 fF/um2 that Magic places between met3 and met4 over the whole footprint
+of each MIM, beside the MIM itself, and about 34 fF is wiring. Whether the capm plate shields most of
+that plate capacitance is not settled (`signoff/pending`, `mim_plates`), and the core is centred on
+the extraction as given. The first core's vco_range run at tt topped out at 4.148 GHz, so the two
+halves of the fixed capacitor were cut to 9.6 um on the extracted netlist. In the run of section 3
+the top at ss and the bottom at ff lie 97 and 98 MHz inside the range limits.
 
 The tail is stepped with the band code (main leg of 75 units, band legs of 2, 5 and 11 units in
 vco_bias), because the bank switches that are on lower the tank's resistance. The legs are sized so
