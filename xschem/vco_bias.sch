@@ -682,7 +682,7 @@ C {devices/lab_pin.sym} 720 1010 0 1 {name=l156 sig_type=std_logic lab=tail_drai
 C {devices/lab_pin.sym} 680 1040 0 0 {name=l157 sig_type=std_logic lab=tail_gate}
 C {devices/lab_pin.sym} 720 1070 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 1040 0 1 {name=l159 sig_type=std_logic lab=vss}
-T {75 units hold band 0 under 0.6 V per side at ff on the extracted core, 3.7 mA at tt} 770 1020 0 0 0.16 0.16 {layer=4}
+T {75 units hold band 0 under 0.6 V per side at ff on the extracted core} 770 1020 0 0 0.16 0.16 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 700 880 0 0 {name=MT2
 L=0.15
 W=150
