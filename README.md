@@ -111,7 +111,8 @@ error off its aim (25 ps for the locked run, 100 ps for the settling run). The m
 from the same band, trim and phase error at its own vctrl for the target, and its phase-error record
 is compared with the settling run's cycle by cycle. `doc/lock_transient.png` shows the typical
 settling run, `doc/tuning_curves.png` the typical tuning curves and `doc/phase_noise.png` the
-typical phase noise by source, each from the tt run of section 3 with the extracted core.
+typical phase noise by source, each from the tt runs of the clean-clone `.ci/run` of commit
+e4d700a with the extracted core, whose benches gave the same figures as the run of section 3.
 
 ## 4. Oscillator layout
 
