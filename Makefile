@@ -116,6 +116,13 @@ build/extracted/vco_core.merged.spice: build/layout/vco_core.gds build/xschem/vc
 	signoff extract -D merged= signoff/vco_core.toml vco_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@
 
+# Shortest block benches at the crossing corners, outside CI (about 40 minutes
+# on 8 cores); writes doc/crossings.rst
+CROSSING_JOBS ?= 4
+.PHONY: crossings
+crossings: netlist layout extract
+	$(PYTHON) benches/crossings.py --jobs $(CROSSING_JOBS)
+
 # Unit tests of the measurement code
 test:
 	$(PYTHON) -m pytest -q tests
