@@ -97,6 +97,12 @@ build/layout/vco_core.gds: layout/vco_core.tcl
 layout-plot: build/layout/vco_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/vco_core_layout.png
 
+# Area by block: the drawn core measured, the other blocks estimated from
+# their devices
+.PHONY: area
+area: build/layout/vco_core.gds netlist
+	$(PYTHON_EXE) layout/area_estimate.py doc/area.rst
+
 # Bias and loads around the core in signoff/vco_core.toml, netlisted as subcircuits
 FIXTURE := vco_bias bias_cgm cml_div2 cml_to_cmos tspc_div2 cml_buffer
 .PHONY: fixture
@@ -122,6 +128,14 @@ CROSSING_JOBS ?= 4
 .PHONY: crossings
 crossings: netlist layout extract
 	$(PYTHON) benches/crossings.py --jobs $(CROSSING_JOBS)
+
+# Datasheet's table of electrical characteristics from a whole sign-off run,
+# normally the run of a clean clone
+DATASHEET_RUN    ?= build/signoff
+DATASHEET_COMMIT ?= $(shell git rev-parse --short HEAD)
+.PHONY: datasheet-table
+datasheet-table:
+	$(PYTHON) benches/datasheet_table.py $(DATASHEET_RUN) $(DATASHEET_COMMIT) doc/characteristics.rst
 
 # Unit tests of the measurement code
 test:

@@ -33,7 +33,7 @@ CORNER_TEXT = {
     "tt_rc_low":  "tt, 1.8 V, 27 C, low R and C",
 }
 
-ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*) at (\S+)$")
+ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 
 
 # ==============================================================================
@@ -49,8 +49,9 @@ def parse_rows(text):
         match = ROW_LINE.match(line.strip())
         if not match:
             raise ValueError(f"unparsed row line: {line!r}")
-        name, status, figure, _ = match.groups()
-        rows[name] = (status.strip(), figure.strip())
+        name, status, figure = match.groups()
+        figure = re.sub(r" at \S+$", "", figure.strip())
+        rows[name] = (status.strip(), figure)
     return rows
 
 
@@ -59,25 +60,39 @@ def parse_rows(text):
 # ==============================================================================
 
 def run_one(bench, corner, out):
+    """Runs one bench at one crossing and keeps its output, exit code and time."""
     folder = out / f"{bench}.{corner}"
-    log = out / f"{bench}.{corner}.log"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(folder)]
     start = time.time()
     result = subprocess.run(command, capture_output=True, text=True)
     minutes = (time.time() - start) / 60
-    log.write_text(result.stdout + result.stderr)
+    (out / f"{bench}.{corner}.log").write_text(
+        f"exit {result.returncode} minutes {minutes:.2f}\n" + result.stdout + result.stderr)
+    return bench, corner
+
+
+def read_one(bench, corner, out):
+    """Rows, the failure if any, and the minutes of one kept run."""
+    log = out / f"{bench}.{corner}.log"
+    if not log.exists():
+        return {}, "not run", 0.0
+    header, _, text = log.read_text().partition("\n")
+    match = re.match(r"exit (-?\d+) minutes ([\d.]+)$", header)
+    if not match:
+        return {}, f"garbled log header {header!r}", 0.0
+    code, minutes = int(match.group(1)), float(match.group(2))
     try:
-        rows = parse_rows(result.stdout)
-        problem = None
+        rows = parse_rows(text)
     except ValueError as error:
-        rows, problem = {}, str(error)
-    if result.returncode != 0 and not rows:
-        tail = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()][-3:]
-        problem = problem or "signoff sim exited %d: %s" % (result.returncode, " / ".join(tail))
+        return {}, str(error), minutes
+    problem = None
+    if code != 0:
+        tail = [line for line in text.splitlines() if line.strip() and not line.startswith("row ")][-2:]
+        problem = "signoff sim exited %d: %s" % (code, " / ".join(tail))
     elif not rows:
-        problem = problem or "no row line in the output"
-    return bench, corner, rows, problem, minutes
+        problem = "no row line in the output"
+    return rows, problem, minutes
 
 
 # ==============================================================================
@@ -148,21 +163,17 @@ def main():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     commit = commit_text()
-    jobs = [(bench, corner) for bench in args.bench for corner in CROSSINGS]
 
     # Longest benches first, so the pool ends together
     order = ["model", "vco", "vco_bias_start", "lock_window", "vco_noise", "divider", "pfd_cp"]
+    jobs = [(bench, corner) for bench in args.bench for corner in CROSSINGS]
     jobs.sort(key=lambda job: order.index(job[0]) if job[0] in order else len(order))
-    results = {}
     with ThreadPoolExecutor(args.jobs) as pool:
-        for bench, corner, rows, problem, minutes in pool.map(lambda job: run_one(*job, out), jobs):
-            results[(bench, corner)] = (rows, problem, minutes)
-            print(f"{bench} {corner}: {len(rows)} rows" + (f", {problem}" if problem else ""), flush=True)
+        for bench, corner in pool.map(lambda job: run_one(*job, out), jobs):
+            print(f"{bench} {corner} done", flush=True)
 
-    missing = [bench for bench in BENCHES if bench not in args.bench]
-    for bench in missing:
-        for corner in CROSSINGS:
-            results[(bench, corner)] = ({}, "not run in this invocation", 0.0)
+    # Every kept run goes in the table, also those of an earlier invocation
+    results = {(bench, corner): read_one(bench, corner, out) for bench in BENCHES for corner in CROSSINGS}
     write_table(results, Path(args.table), "make crossings", commit)
     failed = [job for job, result in results.items() if result[1]]
     return 1 if failed else 0

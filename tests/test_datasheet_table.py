@@ -1,0 +1,81 @@
+# ------------------------------------------------------------------------------
+# test_datasheet_table.py   Worst values and reading the run's tables
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import datasheet_table  # noqa: E402
+from datasheet_table import TableError  # noqa: E402
+
+VALUES = """row,where,value,unit,netlist
+static_phase,tt,30.9768,ps,schematic
+static_phase_mismatch,tt sample 1,43.5689,ps,schematic
+static_phase_mismatch,tt sample 2,52.3739,ps,schematic
+static_phase_mismatch,ss sample 1,61.0,ps,schematic
+pump_icp_r1,ss temp=-40.0 vdd=1.71,4.25355,V,schematic
+"""
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Static phase error, no trim | at most 100 | 30.977 | ps | tt | 30.977 | 30.977 | met on the schematic |
+| Mismatch run | at most 100 | 61.0 | ps | ss sample 1 | 43.569 | 61.0 | met on the schematic |
+"""
+
+
+def test_worst_is_the_least_margin_in_either_order():
+    high = {"max": 100}
+    low = {"min": 4.1}
+    window = {"min": 4.0, "max": 5.0}
+    assert datasheet_table.worst([30.0, 60.0], high) == 60.0
+    assert datasheet_table.worst([60.0, 30.0], high) == 60.0
+    assert datasheet_table.worst([4.4, 4.2], low) == 4.2
+    assert datasheet_table.worst([4.2, 4.4], low) == 4.2
+    assert datasheet_table.worst([4.3, 4.9], window) == 4.9
+    assert datasheet_table.worst([4.9, 4.3], window) == 4.9
+    assert datasheet_table.worst([], high) is None
+
+
+def test_values_by_row_and_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    values = datasheet_table.read_values(path)
+    assert values["static_phase_mismatch"] == [("tt", 43.5689, "schematic"), ("tt", 52.3739, "schematic"),
+                                               ("ss", 61.0, "schematic")]
+    assert values["pump_icp_r1"][0][0] == "ss"
+
+
+def test_table_lines_give_the_worst_sample_of_each_corner(tmp_path):
+    rows = [{"name": "static_phase_mismatch", "figure": "pfd_cp.static_phase_ps", "max": 100, "unit": "ps",
+             "about": "Mismatch run"}]
+    (tmp_path / "values.csv").write_text(VALUES)
+    (tmp_path / "table.md").write_text(TABLE)
+    lines = datasheet_table.table_lines("limtank", rows, datasheet_table.read_values(tmp_path / "values.csv"),
+                                        datasheet_table.read_statuses(tmp_path / "table.md"))
+    assert lines[1] == "     - 52.37 (worst of 2)"
+    assert lines[2] == "     - 61"
+    assert lines[3] == "     - "
+    assert lines[4] == "     - 100 ps at most"
+    assert lines[5] == "     - met on the schematic"
+    assert lines[6] == "     - limtank pfd_cp, schematic"
+
+
+def test_missing_or_garbled_run_tables_fail(tmp_path):
+    with pytest.raises(TableError):
+        datasheet_table.read_values(tmp_path / "absent.csv")
+    (tmp_path / "bad.csv").write_text(VALUES.replace("30.9768", "thirty"))
+    with pytest.raises(TableError):
+        datasheet_table.read_values(tmp_path / "bad.csv")
+    (tmp_path / "other.csv").write_text("a,b\n1,2\n")
+    with pytest.raises(TableError):
+        datasheet_table.read_values(tmp_path / "other.csv")
+    with pytest.raises(TableError):
+        datasheet_table.read_statuses(tmp_path / "absent.md")
+    (tmp_path / "empty.md").write_text("| Row | Limit |\n|---|---|\n")
+    with pytest.raises(TableError):
+        datasheet_table.read_statuses(tmp_path / "empty.md")
+    with pytest.raises(TableError):
+        datasheet_table.main(["datasheet_table.py", str(tmp_path), "not-a-commit", str(tmp_path / "out.rst")])
