@@ -86,12 +86,14 @@ def read_one(bench, corner, out):
         rows = parse_rows(text)
     except ValueError as error:
         return {}, str(error), minutes
+    # signoff sim exits 1 on a missed row too, so a run fails only where a row has no value
+    unmeasured = [figure for status, figure in rows.values() if status == "not measured"]
     problem = None
-    if code != 0:
-        tail = [line for line in text.splitlines() if line.strip() and not line.startswith("row ")][-2:]
-        problem = "signoff sim exited %d: %s" % (code, " / ".join(tail))
+    if unmeasured:
+        problem = "the bench gave no value: " + unmeasured[0]
     elif not rows:
-        problem = "no row line in the output"
+        tail = [line for line in text.splitlines() if line.strip()][-2:]
+        problem = "signoff sim exited %d with no row line: %s" % (code, " / ".join(tail))
     return rows, problem, minutes
 
 

@@ -28,6 +28,7 @@ FREF_EXTRA    = (125.78e6, 123.25e6)
 SWEEP_COUNT   = 40
 PHASES        = 4
 NEVER_US      = 1000.0
+SPARE_MHZ     = 20.0
 
 
 class ModelError(Exception):
@@ -89,7 +90,8 @@ def parse_sweep(text, count, phases):
     if len(cases) != count * phases or len(summaries) != 1 or int(summaries[0][0]) != len(cases):
         raise ModelError(f"the sweep gave {len(cases)} cases and {len(summaries)} summary lines, "
                          f"{count * phases} and 1 expected")
-    failures = sum(not case["lock"] or case["cal_fail"] for case in cases)
+    # The model also fails a locked case whose band reaches less than SPARE_MHZ past the target
+    failures = sum(not case["lock"] or case["cal_fail"] or case["reach_mhz"] < SPARE_MHZ for case in cases)
     if int(summaries[0][1]) != failures:
         raise ModelError(f"the sweep counts {summaries[0][1]} failures, its cases show {failures}")
     return cases
@@ -188,7 +190,9 @@ def model_bench(corner):
     with ThreadPoolExecutor(1) as pool:
         noise_run = pool.submit(noise_budget.budget, corner, nominal_loop(params, trims))
         build_simulator()
-        figures["lock_time_us"] = lock_time(cold_start(corner.folder, params_file))
+        cases = cold_start(corner.folder, params_file)
+        figures["lock_time_us"] = lock_time(cases)
+        figures["short_reach_cases"] = sum(case["reach_mhz"] < SPARE_MHZ for case in cases)
         noise = noise_run.result()
     figures["jitter_ps"] = noise["jitter_ps"]
     figures.update({name: value for name, value in noise.items() if name.startswith("share_")})

@@ -42,5 +42,12 @@ def test_missing_garbled_or_failed_run_is_a_failure(tmp_path):
     rows, problem, _ = crossings.read_one("vco", "ss_cold", tmp_path)
     assert rows == {} and "exited 1" in problem and "ngspice crashed" in problem
 
-    (tmp_path / "vco.tt_rc_low.log").write_text("exit 0 minutes 2.00\nnothing printed\n")
-    assert crossings.read_one("vco", "tt_rc_low", tmp_path)[1] == "no row line in the output"
+    (tmp_path / "model.ss_cold.log").write_text(
+        "exit 1 minutes 5.00\nrow lock_time, not measured: 1 of 1 runs gave no value: at ss_cold, bench failed\n")
+    assert "no value" in crossings.read_one("model", "ss_cold", tmp_path)[1]
+
+
+def test_missed_row_alone_is_no_run_failure(tmp_path):
+    (tmp_path / "pfd_cp.ss_cold.log").write_text("exit 1 minutes 1.00\n" + MISSED + "\n")
+    rows, problem, _ = crossings.read_one("pfd_cp", "ss_cold", tmp_path)
+    assert problem is None and rows["pump_mismatch_low"][0].startswith("missed")

@@ -43,6 +43,15 @@ def test_calibration_failure_counts_as_never():
     assert pll.lock_time(pll.parse_sweep(text, 2, 1)) == pll.NEVER_US
 
 
+def test_short_reach_counts_as_a_model_failure():
+    text = sweep_text([6.1, 7.0]).replace("reach_mhz=90.5", "reach_mhz=12.0", 1)
+    with pytest.raises(ModelError):
+        pll.parse_sweep(text, 2, 1)
+    cases = pll.parse_sweep(text.replace("failures=0", "failures=1"), 2, 1)
+    assert pll.lock_time(cases) == pytest.approx(7.0)
+    assert [case["reach_mhz"] < pll.SPARE_MHZ for case in cases] == [True, False]
+
+
 @pytest.mark.parametrize("text", [
     sweep_text([6.1, 8.4, 7.2]),
     sweep_text([6.1, 8.4, 7.2, 5.0]).replace("lock=1", "lock=yes", 1),
