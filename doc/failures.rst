@@ -495,3 +495,16 @@ cells beside the core. signoff then judged the range rows as met on the schemati
 those blocks have no layout. The bench now receives the core alone, and the bias and loads are its
 fixture, netlisted as subcircuits from their schematics by `make fixture`. The range rows hold the
 drawn core on that schematic fixture, which README states.
+
+7. Crossings
+============
+
+7.1 Model bench stopped on a short reach
+----------------------------------------
+
+At ss and -40 C (model bench, crossing run of make crossings) the model's cold-start sweep counted
+30 failed cases where the bench read 2, so the bench stopped on the mismatch and gave no figure. The
+model fails a locked case whose band reaches less than 20 MHz past the target, and the bench counted
+only cases that did not lock or raised cal_fail. The bench now counts a short reach as the model
+does and prints the number of such cases as short_reach_cases. The lock time still counts only lock
+and cal_fail.
