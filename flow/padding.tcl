@@ -1,0 +1,5 @@
+# ------------------------------------------------------------------------------
+# padding.tcl   Placement padding of the tie cell
+# ------------------------------------------------------------------------------
+
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
