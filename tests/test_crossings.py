@@ -26,9 +26,9 @@ def test_garbled_row_line_fails():
 
 
 def test_kept_log_with_exit_and_minutes(tmp_path):
-    (tmp_path / "pfd_cp.ss_cold.log").write_text("exit 0 minutes 1.50\n" + MISSED + "\n")
-    rows, problem, minutes = crossings.read_one("pfd_cp", "ss_cold", tmp_path)
-    assert problem is None and minutes == pytest.approx(1.5)
+    (tmp_path / "pfd_cp.ss_cold.log").write_text("exit 0 minutes 1.50 commit 0f98a1f\n" + MISSED + "\n")
+    rows, problem, minutes, commit = crossings.read_one("pfd_cp", "ss_cold", tmp_path)
+    assert problem is None and minutes == pytest.approx(1.5) and commit == "0f98a1f"
     assert rows["pump_mismatch_low"][0].startswith("missed")
 
 
@@ -38,16 +38,16 @@ def test_missing_garbled_or_failed_run_is_a_failure(tmp_path):
     (tmp_path / "vco.ff_hot.log").write_text("minutes 3\n" + MET + "\n")
     assert "garbled" in crossings.read_one("vco", "ff_hot", tmp_path)[1]
 
-    (tmp_path / "vco.ss_cold.log").write_text("exit 1 minutes 2.00\nTraceback\nngspice crashed\n")
-    rows, problem, _ = crossings.read_one("vco", "ss_cold", tmp_path)
+    (tmp_path / "vco.ss_cold.log").write_text("exit 1 minutes 2.00 commit 0f98a1f\nTraceback\nngspice crashed\n")
+    rows, problem, _, _ = crossings.read_one("vco", "ss_cold", tmp_path)
     assert rows == {} and "exited 1" in problem and "ngspice crashed" in problem
 
     (tmp_path / "model.ss_cold.log").write_text(
-        "exit 1 minutes 5.00\nrow lock_time, not measured: 1 of 1 runs gave no value: at ss_cold, bench failed\n")
+        "exit 1 minutes 5.00 commit 0f98a1f\nrow lock_time, not measured: 1 of 1 runs gave no value: at ss_cold, bench failed\n")
     assert "no value" in crossings.read_one("model", "ss_cold", tmp_path)[1]
 
 
 def test_missed_row_alone_is_no_run_failure(tmp_path):
-    (tmp_path / "pfd_cp.ss_cold.log").write_text("exit 1 minutes 1.00\n" + MISSED + "\n")
-    rows, problem, _ = crossings.read_one("pfd_cp", "ss_cold", tmp_path)
+    (tmp_path / "pfd_cp.ss_cold.log").write_text("exit 1 minutes 1.00 commit 0f98a1f\n" + MISSED + "\n")
+    rows, problem, _, _ = crossings.read_one("pfd_cp", "ss_cold", tmp_path)
     assert problem is None and rows["pump_mismatch_low"][0].startswith("missed")
