@@ -192,9 +192,13 @@ These commands run on a fresh machine of this kind from the project's root.
 | `make extract` | Extracts the core with `signoff extract` and merges its parallel fingers into `build/extracted/vco_core.merged.spice`, the netlist that every bench simulates |
 | `make fixture` | Netlists the bias and load blocks around the core as subcircuits into `build/fixture/`, for the vco_range bench |
 | `make layout-plot` | Draws `doc/vco_core_layout.png` from the GDS with KLayout's Python module |
+| `make area` | Writes `doc/area.rst`, the area by block: the drawn core measured, the other blocks estimated from their devices |
+| `make crossings` | Runs each block's shortest bench at the four crossing corners of `benches/crossings.toml` and writes `doc/crossings.rst` (about 40 minutes on 8 cores, outside CI) |
+| `make datasheet-table` | Writes `doc/characteristics.rst`, the datasheet's table of every row, from a whole `signoff run` (`DATASHEET_RUN`, `DATASHEET_COMMIT`) |
 
 The project needs the `signoff` command of this machine, with ngspice, xschem, Magic, Netgen,
-KLayout, Verilator, Icarus, Yosys and the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
+KLayout, Verilator, Icarus, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME` and the SKY130 kit
+under `$PDK_ROOT`. The flow's own `make lvs` fails as installed, so it is not run. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. A run that ends `SIGNOFF OPEN` has failed nothing that is not listed in
 `signoff/pending`. The Python packages (numpy, scipy, matplotlib, pytest) are installed by `.ci/run`.
 
@@ -207,10 +211,11 @@ signed off. A run that ends `SIGNOFF OPEN` has failed nothing that is not listed
 | `rtl/` | pll_ctrl in SystemVerilog, its generated trim defaults and its datasheet |
 | `model/` | Real-number SystemVerilog model around pll_ctrl, its driver, and the generated parameter sets of tt, ss and ff |
 | `benches/` | ngspice decks and command benches, the logic testbenches, and the measurement code they share |
-| `layout/` | Magic Tcl layout of vco_core, the finger merge of its extraction and the layout plot |
+| `layout/` | Magic Tcl layout of vco_core, the finger merge of its extraction, the layout plot and the area estimate |
+| `flow/` | Stock OpenROAD flow of pll_ctrl on sky130hd: its script, configuration, constraints and hooks |
 | `signoff/` | Sign-off configuration, locked limits and the list of open items |
 | `tests/` | Unit tests of the measurement code, and the planted faults in `tests/faults/` |
-| `doc/` | Design review table, design failures and plots |
+| `doc/` | Datasheet, design review table, design failures, crossing results and plots |
 
 ## 8. Bench run times
 

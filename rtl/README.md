@@ -111,5 +111,8 @@ The table lists what was run on this version.
 | `iverilog -g2012 -Wall -I rtl` | Clean |
 | `yosys -p 'read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat'` | 1046 generic cells, 248 of them flip-flops, no latches |
 | `make logic-reset` (Icarus) | reset_unknowns = 0 |
+| `python3 flow/run_flow.py` (the flow bench) | Stock OpenROAD flow on sky130hd, clk at 15.6 ns and fb_count at 13.9 ns, slow and fast corners with a 5% derate: 0 routing violations, setup slack 1.11 ns (slow), hold slack 0.20 ns (fast), 1478 cells (taps included), 13,673 um2 of cells in a die of 29,964 um2 |
+
+The flow figures come from `signoff sim signoff/limtank.toml flow` at commit b3b752f. The flow's own `make lvs` fails as installed, so it is not run. clk is constrained for a 128.1 MHz reference and fb_count for a 4.6 GHz oscillator, the top of the band search. The SPI pins, outside and rst_n pass synchronisers, so each is bounded by a maximum delay and has no hold check, and each crossing between clk and fb_count is bounded to 10 ns, under one fb_count period.
 
 The reset test checks the 14 output bits at every clk cycle for 64 cycles after reset, with every input driven and fb_count running. With the reset of a single register removed in a copy (the search code, or spi_miso), it reported 196 and 3 unknown bits. The search, lock, time-out, watchdog, auto_recal, manual and register paths were exercised in Icarus and Verilator with a behavioural oscillator of 85 MHz bands at references of 121.9 to 128.1 MHz. That testbench is not kept, and the loop with the real-number model is judged by the logic bench.
