@@ -25,9 +25,11 @@ corner from that corner's own block runs, gives the loop dynamics, the cold star
 every corner, and agrees with the settling run on the phase step.
 
 Every row of the specification that has a bench is met at tt, ss and ff with the extracted core,
-range and phase noise included. The logic's flow, the corner crossings and the datasheet are not
-built, and stand in `signoff/pending` with the project rows that are missed, which CI prints. The
-least tank amplitude stays under its 0.45 V aim at tt and ss after five recorded attempts, because
+range and phase noise included, and pll_ctrl passes the kit's stock OpenROAD flow with no routing
+violation and no negative slack at the slow and fast corners. Each block's shortest bench was run
+once outside CI at the crossing corners (`doc/crossings.rst`), and the rows missed there stand in
+`signoff/pending` with the project rows that are missed, which CI prints. The datasheet is not
+written yet. The least tank amplitude stays under its 0.45 V aim at tt and ss after five recorded attempts, because
 the tail steps that hold ff under 0.6 V cannot also lift ss (section 4).
 
 ## 2. Block diagram
