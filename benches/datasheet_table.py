@@ -35,6 +35,43 @@ def read_rows(config):
     return rows + data.get("spec", [])
 
 
+def read_extracted(config):
+    """Bench name to the cells that it simulates from their extraction."""
+    data = tomllib.loads(Path(config).read_text())
+    extracted = {cell["name"] for cell in data.get("cell", []) if cell.get("extracted")}
+    benches = {}
+    for bench in data.get("bench", []):
+        if "deck" in bench:
+            text = deck_text(Path(bench["deck"]))
+            cells = [cell for cell in extracted if re.search(rf"\b{cell}\b", text)]
+        else:
+            cells = bench.get("cell", [])
+            cells = [cells] if isinstance(cells, str) else cells
+        benches[bench["name"]] = [cell for cell in cells if cell in extracted]
+    return benches
+
+
+def deck_text(path, seen=()):
+    """A deck with the project files that it includes, which name the cells it instantiates."""
+    if not path.is_file():
+        raise TableError(f"{path}: no such deck")
+    text = path.read_text()
+    for included in re.findall(r"^\.include\s+\"?([^\s\"]+)", text, flags=re.MULTILINE | re.IGNORECASE):
+        child = Path(included)
+        if child.is_file() and child not in seen:
+            text += deck_text(child, seen + (path,))
+    return text
+
+
+def view_text(bench, extracted, netlists):
+    """Model, logic, or the netlists that a circuit bench simulated."""
+    if bench in VIEWS:
+        return VIEWS[bench]
+    if extracted.get(bench):
+        return "extracted " + ", ".join(extracted[bench]) + ", other blocks schematic"
+    return ", ".join(sorted(netlists)) or ""
+
+
 def read_values(path):
     """Row name to a list of (corner, value, view)."""
     if not Path(path).is_file():
@@ -104,7 +141,7 @@ def figure_text(value):
     return f"{value:.4g}"
 
 
-def table_lines(config, rows, values, statuses):
+def table_lines(config, rows, values, statuses, extracted=None):
     lines = []
     for row in rows:
         bench = row["figure"].split(".")[0]
@@ -118,7 +155,7 @@ def table_lines(config, rows, values, statuses):
                 text += f" (worst of {count})"
             cells.append(text)
             views |= {view for where, _, view in found if where == corner}
-        view = VIEWS.get(bench, ", ".join(sorted(views)) or "")
+        view = view_text(bench, extracted or {}, views)
         status = statuses.get(row.get("about", ""), "not measured")
         if row.get("stretch"):
             status += ", stretch"
@@ -139,7 +176,8 @@ def main(argv):
         "",
         f"The table gives every row at tt, ss and ff from ``signoff run`` on a clean clone of commit"
         f" {commit}. A row with mismatch samples gives the worst sample of each corner. Status is the"
-        " one that signoff gave the row over all its corners, and the last column names the"
+        " one that signoff gave the row over all its corners, in its own words (a run in which any"
+        " block is a schematic reads as on the schematic), and the last column names the"
         " configuration, the bench and the view that made the figure.",
         "",
         ".. list-table::",
@@ -151,7 +189,7 @@ def main(argv):
         rows = read_rows(f"signoff/{config}.toml")
         values = read_values(run / config / "spec" / "values.csv")
         statuses = read_statuses(run / config / "spec" / "table.md")
-        lines += table_lines(config, rows, values, statuses)
+        lines += table_lines(config, rows, values, statuses, read_extracted(f"signoff/{config}.toml"))
     out.write_text("\n".join(lines) + "\n")
     print(f"written {out}")
 

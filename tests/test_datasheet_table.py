@@ -79,3 +79,39 @@ def test_missing_or_garbled_run_tables_fail(tmp_path):
         datasheet_table.read_statuses(tmp_path / "empty.md")
     with pytest.raises(TableError):
         datasheet_table.main(["datasheet_table.py", str(tmp_path), "not-a-commit", str(tmp_path / "out.rst")])
+
+
+def test_view_names_the_extracted_cells_of_a_circuit_bench():
+    extracted = {"vco": ["vco_core"], "divider": []}
+    assert datasheet_table.view_text("vco", extracted, {"schematic"}) == "extracted vco_core, other blocks schematic"
+    assert datasheet_table.view_text("divider", extracted, {"schematic"}) == "schematic"
+    assert datasheet_table.view_text("model", extracted, {"schematic"}) == "model"
+
+
+def test_extracted_cells_read_from_the_configuration(tmp_path):
+    config = tmp_path / "design.toml"
+    config.write_text('''[[cell]]
+name = "vco_core"
+extracted = "build/core.spice"
+
+[[bench]]
+name = "vco"
+cell = ["vco_core", "vco_bias"]
+
+[[bench]]
+name = "range"
+cell = "vco_core"
+
+[[bench]]
+name = "divider"
+deck = "DIVIDER"
+
+[[bench]]
+name = "start"
+deck = "START"
+'''.replace("DIVIDER", str(tmp_path / "divider.sp")).replace("START", str(tmp_path / "start.sp")))
+    (tmp_path / "divider.sp").write_text("* divider bench\nxdiv inp inn fb fb_count nbias vdd 0 divider\n")
+    (tmp_path / "level.spice").write_text(".subckt vco a b\nxcore a b vco_core\n.ends\n")
+    (tmp_path / "start.sp").write_text(f"* start bench\n.include {tmp_path / 'level.spice'}\nxvco a b vco\n")
+    assert datasheet_table.read_extracted(config) == {"vco": ["vco_core"], "range": ["vco_core"], "divider": [],
+                                                      "start": ["vco_core"]}

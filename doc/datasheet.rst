@@ -1,0 +1,444 @@
+=========================
+Limtank datasheet
+=========================
+
+1. Design
+=========
+
+Limtank is a 4.0 GHz integer-N charge-pump PLL on SKY130 at 1.8 V, the sampling clock of a
+high-speed ADC. It multiplies a reference of 121.9 to 128.1 MHz by 32 to 3.90 to 4.10 GHz, with a
+loop bandwidth of 3 to 8 MHz, and drives a differential CML clock into the ADC's clock load of 150 fF
+a side. It carries the capacitive-feedback cross-coupled LC oscillator of a published 76 GHz BiCMOS
+imaging synthesizer ("A 76GHz PLL for mm-Wave Imaging Applications", Nguyen, Kim and Sodini, IEEE
+MTT-S IMS 2010, section III) down to this process. The pair's gates are AC-coupled to the opposite
+drains through MIM feedback capacitors and biased through resistors, and each varactor is an
+inversion-mode pfet_01v8 in series with a cap_mim_m3_1 whose middle node is biased through a
+resistor, so the varactor bias is set apart from the pump's swing.
+
+The PLL starts itself. From reset the controller pll_ctrl brings up the bias and the oscillator,
+searches the 3-bit bank by counting the divided oscillator against the reference, sets the pump trim
+of the chosen band from a table, releases the loop and asserts lock. No register write is needed.
+
+2. Block diagram
+================
+
+The figure shows the blocks and the signals between them. Every analog block is a transistor circuit
+of kit devices, and pll_ctrl is synthesisable SystemVerilog.
+
+::
+
+  ref_in --50R--> ref_buffer --ref--+---------------------> pfd --up,dn--> charge_pump --> loop_filter --vctrl--+
+                                    +---------------------> lock_window --> outside       ^ trim, en   ^ preset     |
+                                    +--> tspc_div2 --clk--> pll_ctrl --band, trim, en, preset, fast--+          v
+                                                               ^       bias_cgm --nbias--> vco_bias --> vco_core <--> vco_coil
+                                                      fb_count |                                        |
+          fb (125 MHz) <-- tspc_div2 x3 <-- cml_to_cmos <-- cml_div2 <-- cml_div2 <--------------------+
+             +--> tspc_div2 --> fb_count (fvco/64)                                                      +--> cml_buffer --> clk_p, clk_n
+
+The blocks are listed below with their function.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - vco_core
+     - nfet_01v8 cross-coupled pair with MIM feedback capacitors, two series MOS-MIM varactors on
+       vctrl, and a binary MIM bank of three bits. Drawn in Magic
+   * - vco_coil
+     - Pi model of a 1.5 nH differential coil with its centre tap at vdd, Q of 10 at 4 GHz and 27 C.
+       Not drawn
+   * - vco_bias
+     - Tail mirror with a main leg and legs stepped by the band code, vgate, vvar and vmid references
+       filtered below 100 kHz, and bypass switches for fast settling
+   * - bias_cgm
+     - Constant-gm reference for the oscillator, divider and buffer tails
+   * - cml_div2, cml_to_cmos, tspc_div2
+     - Divider by 32 for the PFD and by 64 for the band search, two CML stages and three TSPC stages
+   * - ref_buffer
+     - Inverter chain that squares the reference from its 50 ohm source
+   * - pfd
+     - Tri-state PFD of two kit flip-flops with a delayed reset, held clear until the pump is enabled
+   * - lock_window
+     - Two kit flip-flops that read whether ref and fb lie more than 0.5 ns apart
+   * - charge_pump
+     - Single-ended cascoded pump with its switches at the current-source sources, 300 + 75 x trim uA
+   * - loop_filter
+     - R1 of 7.5 kohm with C1 of 19 pF, C2 largely the varactors, and a preset gate to vmid
+   * - cml_buffer
+     - CML output stage into 150 fF a side
+   * - pll_ctrl
+     - Start-up sequencer, band search, per-band pump trim, lock and loss of lock, reference watchdog
+       and SPI register port
+
+3. Pins
+=======
+
+The IP is the analog macro (spice/limtank.spice with its leaves) and the controller pll_ctrl. The
+pins that the chip sees are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ref_in
+     - in
+     - Reference, 121.9 to 128.1 MHz, square wave through a 50 ohm source
+   * - clk_p, clk_n
+     - out
+     - Differential CML clock, 32 times the reference, into 150 fF a side
+   * - rst_n
+     - in
+     - Asynchronous reset of pll_ctrl, active low, released on clk
+   * - spi_sclk, spi_csn, spi_mosi
+     - in
+     - Register port, SPI mode 0, sclk up to 4 MHz
+   * - spi_miso
+     - out
+     - Register port read data, low outside a read
+   * - lock
+     - out
+     - Loop locked
+   * - cal_fail
+     - out
+     - Calibration failed after a repeated search
+   * - vdd, vss
+     - supply
+     - 1.8 V plus or minus 5%, and ground
+
+The macro and the controller are joined by the signals below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - From
+     - To
+     - Function
+   * - clk
+     - tspc_div2 on ref
+     - pll_ctrl
+     - Reference divided by 2, the controller's clock
+   * - fb_count
+     - divider
+     - pll_ctrl
+     - Oscillator divided by 64, counted on both edges by the band search
+   * - outside
+     - lock_window
+     - pll_ctrl
+     - ref and fb more than 0.5 ns apart
+   * - bias_en, fast, vco_en
+     - pll_ctrl
+     - vco_bias, bias_cgm
+     - Bias on, filter bypass, oscillator tail on
+   * - preset, cp_en
+     - pll_ctrl
+     - loop_filter, charge_pump, pfd
+     - vctrl held at vmid, pump enabled
+   * - band[2:0], trim[2:0]
+     - pll_ctrl
+     - vco_core and vco_bias, charge_pump
+     - Bank code (0 fastest, 7 slowest) and pump trim
+
+4. Operation
+============
+
+After reset the sequencer settles the bias for 32 clk cycles (fast high for the first 24), starts
+the oscillator with vctrl preset to vmid for 16 cycles, and holds preset and fast for 64 cycles
+before the search. The search decides the band code from the most significant bit down. Each
+decision counts both edges of fb_count over 96 clk cycles, whose target is 192 and whose one count
+is about 21 MHz, and sets its bit when the count exceeds 194. The pump trim of the chosen band comes
+from the trim table, preset is released, the pump is enabled, and lock is asserted after 16 clk
+samples in a row with outside low. Lock is dropped after 4 outside samples within 16 cycles. When no
+lock comes within 256 cycles of the release, the search is repeated once, and a second failure
+asserts cal_fail with the pump off. A reference watchdog clocked by fb_count clears lock and the
+pump when clk stops for 8 of its periods. rtl/README.md gives the sequence, timing and frame in
+full.
+
+The registers are listed below. Reset enables the PLL with auto_recal set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Contents
+   * - 0x00
+     - CTRL
+     - read/write
+     - 0x0003
+     - enable (bit 0), auto_recal (1), manual band (2), manual trim (3), restart (4, write 1)
+   * - 0x01
+     - BAND
+     - read/write
+     - 0
+     - Manual band code (2:0)
+   * - 0x02
+     - TRIM
+     - read/write
+     - 4
+     - Manual pump trim (2:0)
+   * - 0x04
+     - STATUS
+     - read
+     - 0
+     - lock (15), cal_fail (14), repeated search (13), state (11:8), trim (6:4), band (2:0)
+   * - 0x05
+     - COUNT
+     - read
+     - 0
+     - Count of the last band decision (8:0), 192 at the target
+   * - 0x08 to 0x0F
+     - TRIM_TABLE
+     - read/write
+     - fitted
+     - Pump trim of bands 0 to 7 (2:0), defaults fitted over the tt, ss and ff parameter sets
+
+5. Electrical characteristics
+=============================
+
+The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and
+C). The oscillator core is its extracted layout in every bench, and the other blocks are schematics
+with junction areas and estimated wire loads. Model figures come from the real-number model fitted
+at that corner from that corner's own block runs in the same bench run. Phase noise and jitter are
+estimates from simulated sensitivities and device noise, because ngspice has no periodic noise
+analysis and its devices are silent in transient.
+
+.. include:: characteristics.rst
+
+The rows of signoff/limtank.toml that are not the specification's own are the covers of the design
+review (doc/design_review.rst). The closed loop on transistors is judged in two runs, because a whole
+settling run on transistors takes over 30 CPU minutes a corner. The locked run releases the pump on
+the whole loop on transistors 50 ps off and runs ten reference cycles. The settling run keeps the
+reference path, PFD, lock window, pump and filter on transistors with a behavioural oscillator and
+divider fitted at the corner, starts 1 ns off and runs until the error has settled. README section 3
+describes both.
+
+6. Power and area
+=================
+
+The table gives the supply power at tt from the benches of the run of section 5. The locked loop's
+total comes from the locked run on transistors. The parts come from each block's own bench under
+that bench's conditions, so they are an approximate split of the total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power (mW)
+     - Bench and condition
+   * - Whole locked loop
+     - 17.85
+     - loop, locked run, band 3 at 4.0 GHz
+   * - Oscillator (vco_core, coil and vco_bias)
+     - 7.64
+     - vco, band 4 at vctrl 0.85 V
+   * - Divider chain
+     - 3.41
+     - divider, tank at 4.6 GHz and 0.33 V a side
+   * - Output buffer
+     - 6.31
+     - divider, into 150 fF a side
+   * - Charge pump, both halves off
+     - 0.49
+     - pfd_cp
+
+The four parts add to 17.85 mW, although the divider runs at 4.6 GHz in its bench against 4.0 GHz in
+the loop and the oscillator in band 4 against band 3. The remaining blocks (bias_cgm, reference
+buffer, clk divider, PFD and lock window) were not measured on their own, and pll_ctrl's power was
+not simulated.
+
+.. include:: area.rst
+
+pll_ctrl, placed and routed by the stock OpenROAD flow on sky130hd (the flow bench of the run of
+section 5), has 1478 cells with the tap cells, covering 13,673 um2 of a die of 29,964 um2 at 40%
+core utilisation.
+
+7. Plots
+========
+
+The plots below are small PNGs drawn from named runs. The first three were drawn from the tt runs of
+the run of section 5 (clean clone of d47c86c), which gave files identical to those committed from
+the clean-clone run of e4d700a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Run
+   * - Tuning curves (tuning_curves.png)
+     - vco bench at tt, extracted core, drawn by ``make plots``
+   * - Lock transient (lock_transient.png)
+     - Settling run of the loop bench at tt, transistors with a behavioural oscillator and divider
+       fitted at tt on the extracted core, drawn by ``make plots``
+   * - Phase noise by source (phase_noise.png)
+     - vco_noise bench at tt, extracted core, estimate from the ISF and ``.noise``, drawn by
+       ``plot_phase_noise.py`` as ``make phase-noise`` does
+   * - Layout (vco_core_layout.png)
+     - GDS of ``make layout`` at commit 8ef04b9 (fixed capacitor halves of 9.6 um), drawn by
+       ``make layout-plot``. The layout has not changed since
+
+.. image:: tuning_curves.png
+   :width: 600
+
+.. image:: lock_transient.png
+   :width: 600
+
+.. image:: phase_noise.png
+   :width: 600
+
+.. image:: vco_core_layout.png
+   :width: 600
+
+8. Changes from the published design
+====================================
+
+The table gives what changed from the published 76 GHz synthesizer and why. The published figures
+are those of "A 76GHz PLL for mm-Wave Imaging Applications", sections III to V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Published design
+     - Limtank
+     - Reason
+   * - Bipolar cross-coupled pair with capacitive feedback, 0.13 um SiGe BiCMOS at 2.5 V
+     - nfet_01v8 cross-coupled pair with MIM feedback capacitors, SKY130 at 1.8 V
+     - SKY130 has no fast bipolar device. The capacitive divider keeps its purpose, a gate swing
+       below the drain swing, so the pair stays out of triode at a larger tank swing
+   * - 76 GHz output, 72.7 to 76.4 GHz simulated tuning range
+     - 4.0 GHz output, 3.90 to 4.10 GHz at every corner
+     - The ADC's sampling clock sets the output. 76 GHz lies far beyond the kit's MOS devices, while
+       at 4 GHz an LC tank of a 1.5 nH coil and MIM capacitors is practical
+   * - Accumulation-mode MOS varactor in series with a MIM capacitor, middle node biased by a
+       resistor
+     - Inversion-mode pfet_01v8 varactor in series with a cap_mim_m3_1, middle node biased by a
+       resistor
+     - The technique is kept. The kit's pfet with source, drain and body tied gives the inversion
+       varactor
+   * - ECL static dividers, seven stages and two CMOS stages
+     - Two CML divide-by-2 stages, a CML to CMOS converter and three TSPC stages
+     - CML is the MOS form of ECL. At 2 GHz and below the TSPC stages divide at far less power
+   * - Divide ratio of 512 from a 148 MHz reference
+     - Divide ratio of 32 from a 121.9 to 128.1 MHz reference
+     - The output is 25 times lower, and a ratio of 32 keeps the reference near the published one
+       with less noise multiplication
+   * - Transmission lines as the tank inductance
+     - A 1.5 nH coil as a pi model with Q of 10 at 4 GHz, outside the drawn core
+     - Lines are short of a quarter wave at 76 GHz but far too long at 4 GHz. The kit has no
+       inductor model, so the coil is a model of its own
+   * - One band, the varactor alone covering the range
+     - A 3-bit switched MIM bank with a binary band search in the logic
+     - The range must hold over process corners that move the tank frequency by up to 6%, far wider
+       than the varactor's fine range, and the search picks the band in under 6 us
+   * - Loop bandwidth of 15 MHz
+     - Loop bandwidth of 3 to 8 MHz, per-band pump trim
+     - The reference is 125 MHz, so a bandwidth near a tenth of it keeps the PFD's sampling delay
+       and the reference spur in bounds. The trim holds the bandwidth over bands of unequal gain
+
+9. Verification
+===============
+
+Two configurations sign the design off with the machine's ``signoff`` command, which CI runs whole
+on a clean clone (``make check``). signoff/limtank.toml (kind models) holds every row of the
+specification and the project's own rows at tt, ss and ff. signoff/vco_core.toml (kind analog) holds
+the drawn core alone, with DRC in the kit's KLayout deck and in Magic, LVS against the schematic,
+and the range rows on the extracted netlist. The logic's benches run in signoff/limtank.toml:
+a self-checking Verilator bench closes pll_ctrl around the model with every corner's parameter set,
+an Icarus test fails on any unknown output after reset, and the flow bench takes pll_ctrl through
+the stock OpenROAD flow on sky130hd (flow/) with the slow and fast corners and a 5% derate, and
+reads its routing violations and slack. The flow's own ``make lvs`` fails as installed, so it is
+not run.
+
+The planted faults are listed below. Each is a patch that the check applies to a copy, and each must
+fail its check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Block
+     - Configuration
+     - Fails
+   * - Lock window delay lines without their delay cells
+     - lock_window (circuit)
+     - limtank
+     - window_lead_0p3
+   * - Pump trim leg left open
+     - charge_pump (circuit, moves a model row)
+     - limtank
+     - bandwidth_low
+   * - Band decision of the wrong sign
+     - pll_ctrl (logic)
+     - limtank
+     - logic_bench
+   * - Varactor n-well tap left off its vctrl riser
+     - vco_core (layout)
+     - vco_core
+     - lvs
+
+Each block's shortest bench was also run once outside CI at the crossings that the specification's
+ranges allow, ss at -40 C and 1.71 V, ff at 125 C and 1.71 V, and tt transistors with high and with
+low resistors and capacitors. doc/crossings.rst gives the results, failures included.
+
+10. Not run or not met
+======================
+
+The rows below are missed at tt, ss or ff in the run of section 5, and stand in signoff/pending
+with their reasons.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Reason
+   * - vco_amplitude_low
+     - 0.429 V at tt and 0.353 V at ss, against 0.45 V at least
+     - At one tail current the ff amplitude is 1.37 to 1.56 times the ss amplitude, because the bank
+       switches' loss grows from ff to ss, while the 0.45 to 0.6 V window allows 1.33. Five tail
+       sizings were tried (doc/failures.rst, note 1.7). The divider still divides by 32 at 0.33 V a
+       side. A digital amplitude calibration is the planned fix
+   * - c2_window_high
+     - 1.062, 1.084 and 1.024 pF at tt, ss and ff, against 1.0 pF at most
+     - The drawn n-well and vctrl wiring add to the varactors' own capacitance where they are fully
+       inverted. The model takes C2 as measured, so the loop rows include it
+   * - settle_vctrl
+     - 590, 612 and 576 ns at tt, ss and ff, against 400 ns at most
+     - The core's start after vco_en pulls vctrl down, and the varactor charge that follows the
+       settling amplitude moves vctrl and vmid through the 100 kHz vmid filter. The sequencer's
+       second preset of 64 cycles before the first decision is not in the bench
+   * - ref_error
+     - 33.6, 21.1 and 42.6 mV at tt, ss and ff, against 5 mV at most
+     - The same start-up of the running core
+
+Each block's shortest bench was run once outside CI at the crossing corners (doc/crossings.rst,
+``make crossings`` at commit 183b04d). The design is not closed there. At ss and -40 C the tank
+swings only 0.26 V a side, the pump's up and down differ by 4.27% at 0.45 V, and the model's cold
+start ends in cal_fail at 126.59 MHz for two of four counter phases, where the band that the search
+chooses falls 3.8 MHz short. At ff, 125 C and 1.71 V the tank swings 0.79 V a side with the drain
+0.69 V over vdd, and the least loop bandwidth is 2.38 MHz. With tt transistors and low resistors and
+capacitors the least bandwidth is 2.998 MHz and the output buffer draws 7.42 mW. The vctrl preset
+misses 400 ns at every crossing, and C2 at 1.25 V misses 1.0 pF at every crossing. Each crossing's
+misses are listed in signoff/pending.
+
+The following were not run or are not part of the design as signed off:
+
+- Only vco_core is drawn. Every other block is simulated from its schematic with junction areas and
+  estimated wire loads, and its area is an estimate.
+- The coil is a pi model with a fixed series resistance, which does not follow the metal corner or
+  the temperature.
+- Whether the capm plate shields the met3 to met4 capacitance that Magic places over each MIM is not
+  settled, and the core is centred on the extraction as given.
+- Phase noise and jitter are estimates from the ISF and ``.noise``, because ngspice has no periodic
+  noise analysis.
+- The closed loop was not run on transistors as one settling run, but as the locked and settling
+  runs of section 5.
+- At the crossings the loop bench and the mismatch samples were not run.
+- The flow's own ``make lvs`` fails as installed, so the routed logic has no LVS. The logic's power
+  was not simulated.
+- The settling run writes the top level's wiring again beside spice/limtank.spice.

@@ -28,9 +28,10 @@ Every row of the specification that has a bench is met at tt, ss and ff with the
 range and phase noise included, and pll_ctrl passes the kit's stock OpenROAD flow with no routing
 violation and no negative slack at the slow and fast corners. Each block's shortest bench was run
 once outside CI at the crossing corners (`doc/crossings.rst`), and the rows missed there stand in
-`signoff/pending` with the project rows that are missed, which CI prints. The datasheet is not
-written yet. The least tank amplitude stays under its 0.45 V aim at tt and ss after five recorded attempts, because
-the tail steps that hold ff under 0.6 V cannot also lift ss (section 4).
+`signoff/pending` with the project rows that are missed, which CI prints. The least tank amplitude stays under its 0.45 V aim at tt and ss after five recorded attempts, because
+the tail steps that hold ff under 0.6 V cannot also lift ss (section 4). The datasheet,
+`doc/datasheet.rst`, gives the pins, registers, every row at every corner with the run that made it,
+power and area by block, and what changed from the published design.
 
 ## 2. Block diagram
 
@@ -47,7 +48,7 @@ the tail steps that hold ff under 0.6 V cannot also lift ss (section 4).
 ## 3. Results
 
 The table gives the figures of each corner in the `signoff run` of `.ci/run` on a clean clone of
-commit 9919696. The oscillator core is its extracted layout in every bench, and the other blocks are
+commit d47c86c. The oscillator core is its extracted layout in every bench, and the other blocks are
 schematics. Each figure names its bench in `signoff/limtank.toml` (the range rows also in
 `signoff/vco_core.toml`), and the loop bench's figures also name its run, described below the
 table. Model figures come from the real-number model fitted at that corner in the same bench run.
@@ -67,7 +68,7 @@ table. Model figures come from the real-number model fitted at that corner in th
 | Oscillator phase noise at 1 MHz, estimate (dBc/Hz) | -111.2 | -113.3 | -110.0 | -106 at most | vco_noise | met |
 | Reference spur (dBc) | -46.0 | -43.0 | -47.4 | -40 at most | pfd_cp | met |
 | Static phase error, worst over the window (ps) | 31.0 | 39.2 | 42.9 | 100 at most | pfd_cp | met |
-| Static phase error, worst of 10 mismatch samples (ps) | 63.0 (tt, 10 samples) | | | 100 at most | pfd_cp | met |
+| Static phase error, worst of 10 mismatch samples (ps) | 63.0 | 69.1 | 61.2 | 100 at most | pfd_cp | met |
 | Lowest frequency covered (GHz) | 3.599 | 3.426 | 3.802 | 3.90 at most | vco, vco_range | met |
 | Highest frequency covered (GHz) | 4.409 | 4.197 | 4.616 | 4.10 at least | vco, vco_range | met |
 | Least overlap of adjacent bands (MHz) | 99.1 | 62.2 | 111.5 | 20 at least | vco, vco_range | met |
@@ -85,9 +86,12 @@ table. Model figures come from the real-number model fitted at that corner in th
 | Lock window flag at 0, 0.3, 0.8 ns each way | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | lock_window | met |
 | Logic bench failures, of 570 cases | 0 | | | 0 | logic | met |
 | Outputs unknown after reset (Icarus) | 0 | | | 0 | logic | met |
+| Routing violations of the stock flow | 0 | | | 0 | flow | met |
+| Worst setup and hold slack, slow and fast corners with a 5% derate (ns) | 1.11, 0.20 | | | 0 at least | flow | met |
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and
-C). The logic bench runs once, with the model parameter sets of all three corners. Phase noise and
+C). The logic bench runs once, with the model parameter sets of all three corners, and the flow
+bench once, with the slow and fast corners of the standard cells. Phase noise and
 jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient. The oscillator's figure comes from its
 impulse sensitivity, taken from 20 charge kicks in one transient, and `.noise` at six points of the
@@ -113,8 +117,9 @@ error off its aim (25 ps for the locked run, 100 ps for the settling run). The m
 from the same band, trim and phase error at its own vctrl for the target, and its phase-error record
 is compared with the settling run's cycle by cycle. `doc/lock_transient.png` shows the typical
 settling run, `doc/tuning_curves.png` the typical tuning curves and `doc/phase_noise.png` the
-typical phase noise by source, each from the tt runs of the clean-clone `.ci/run` of commit
-e4d700a with the extracted core, whose benches gave the same figures as the run of section 3.
+typical phase noise by source, each from the tt runs of the run of section 3 with the extracted
+core. Drawn again from that run, they equal the files first drawn from the clean-clone run of
+e4d700a.
 
 ## 4. Oscillator layout
 
@@ -227,18 +232,20 @@ first to the last file of each run folder in the run of section 3, on 8 cores sh
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 23.3 | 23.0 | 19.7 |
-| vco | 14.7 | 17.1 | 15.9 |
-| vco_bias_start | 12.7 | 11.5 | 14.4 |
-| model | 9.7 | 10.9 | 9.7 |
-| vco_range (signoff/vco_core.toml, three corners side by side) | 8.2 | | |
-| lock_window | 6.1 | 5.5 | 5.1 |
-| vco_noise | 3.9 | 3.7 | 4.8 |
-| logic (one run, no corner) | 4.3 | | |
-| divider | 3.6 | 3.9 | 3.9 |
-| pfd_cp (each of 10 mismatch samples at tt, 0.9 to 1.2) | 1.7 | 1.6 | 1.9 |
+| loop | 20.2 | 19.7 | 21.3 |
+| vco | 8.9 | 10.7 | 9.9 |
+| flow (one run, no corner, 2 cores) | 10.3 | | |
+| model | 8.3 | 9.3 | 8.7 |
+| vco_bias_start | 7.5 | 7.0 | 9.1 |
+| vco_range (signoff/vco_core.toml, the whole spec check, three corners side by side) | 7.6 | | |
+| logic (one run, no corner) | 6.1 | | |
+| lock_window | 5.7 | 5.1 | 5.5 |
+| vco_noise | 3.0 | 3.0 | 3.4 |
+| divider | 3.3 | 3.1 | 3.4 |
+| pfd_cp | 1.6 | 1.3 | 1.4 |
+| pfd_cp, each of 10 mismatch samples | 0.5 to 0.8 | 0.5 to 0.6 | 0.7 to 0.9 |
 
-The whole `.ci/run` took 51.9 minutes on 8 cores, against an aim of about 30: 34.3 for the spec
-check of `signoff/limtank.toml`, 9.0 for its three planted faults, and about 8.5 for
-`signoff/vco_core.toml` (DRC, LVS, the range rows at three corners and the layout fault), which
+The whole `.ci/run` took 50.1 minutes on 8 cores, against an aim of about 30: 30.3 for the spec
+check of `signoff/limtank.toml`, 11.7 for its three planted faults, and about 8 for the unit tests
+and `signoff/vco_core.toml` (DRC, LVS, the range rows at three corners and the layout fault), which
 runs after it. `.ci/run` prints the same times for its own run.
