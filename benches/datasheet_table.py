@@ -156,7 +156,9 @@ def table_lines(config, rows, values, statuses, extracted=None):
             cells.append(text)
             views |= {view for where, _, view in found if where == corner}
         view = view_text(bench, extracted or {}, views)
-        status = statuses.get(row.get("about", ""), "not measured")
+        if row.get("about", "") not in statuses:
+            raise TableError(f"{row['name']}: the run's table gives no status for the row")
+        status = statuses[row["about"]]
         if row.get("stretch"):
             status += ", stretch"
         lines += [f"   * - {row['name']}"] + [f"     - {cell}" for cell in cells]

@@ -502,7 +502,7 @@ drawn core on that schematic fixture, which README states.
 7.1 Model bench stopped on a short reach
 ----------------------------------------
 
-At ss and -40 C (model bench, crossing run of make crossings) the model's cold-start sweep counted
+At ss and -40 C (model bench, first crossing run of make crossings at ddbe300) the model's cold-start sweep counted
 30 failed cases where the bench read 2, so the bench stopped on the mismatch and gave no figure. The
 model fails a locked case whose band reaches less than 20 MHz past the target, and the bench counted
 only cases that did not lock or raised cal_fail. The bench now counts a short reach as the model

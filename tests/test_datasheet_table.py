@@ -115,3 +115,12 @@ deck = "START"
     (tmp_path / "start.sp").write_text(f"* start bench\n.include {tmp_path / 'level.spice'}\nxvco a b vco\n")
     assert datasheet_table.read_extracted(config) == {"vco": ["vco_core"], "range": ["vco_core"], "divider": [],
                                                       "start": ["vco_core"]}
+
+
+def test_row_without_a_status_in_the_run_fails(tmp_path):
+    rows = [{"name": "static_phase", "figure": "pfd_cp.static_phase_ps", "max": 100, "about": "Absent row"}]
+    (tmp_path / "values.csv").write_text(VALUES)
+    (tmp_path / "table.md").write_text(TABLE)
+    with pytest.raises(TableError):
+        datasheet_table.table_lines("limtank", rows, datasheet_table.read_values(tmp_path / "values.csv"),
+                                    datasheet_table.read_statuses(tmp_path / "table.md"))
