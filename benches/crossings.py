@@ -24,7 +24,13 @@ BENCHES = {
     "vco":            "vco_core (extracted), vco_coil",
     "vco_noise":      "vco_core (extracted), vco_bias",
     "model":          "every block, through the fitted model",
+    "loop":           "every block on transistors, and the settling run",
 }
+
+# The loop bench runs at the two crossings of process and temperature alone, and the pump's
+# mismatch samples with it
+BENCH_CORNERS = {"loop": ["ss_cold", "ff_hot"]}
+SAMPLES       = {"pfd_cp": 10}
 
 CORNER_TEXT = {
     "ss_cold":    "ss, 1.71 V, -40 C, high R and C",
@@ -62,7 +68,8 @@ def parse_rows(text):
 def run_one(bench, corner, out, commit):
     """Runs one bench at one crossing and keeps its output, exit code, time and commit."""
     folder = out / f"{bench}.{corner}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+    samples = str(SAMPLES.get(bench, 0))
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", samples, "-j", "1",
                "--out", str(folder)]
     start = time.time()
     result = subprocess.run(command, capture_output=True, text=True)
@@ -108,6 +115,10 @@ def commit_text():
     return head + (" with uncommitted changes" if dirty else "")
 
 
+def corners_of(bench):
+    return BENCH_CORNERS.get(bench, CROSSINGS)
+
+
 def write_table(results, path, command):
     commits = sorted({result[3] for result in results.values() if result[3]})
     commit = " and ".join(commits) if commits else "no commit"
@@ -118,9 +129,10 @@ def write_table(results, path, command):
         "================",
         "",
         f"Each block's shortest bench was run once with ``signoff sim`` at the four crossing corners"
-        f" by ``{command}`` on commit {commit}. The oscillator core is its extracted layout and the"
-        " other blocks are schematics. Mismatch samples were not run (``--samples 0``), and the loop"
-        " bench was not run. Status is the one that signoff printed for the row.",
+        f" by ``{command}`` on commit {commit}, and the loop bench at ss_cold and ff_hot. The"
+        " oscillator core is its extracted layout and the other blocks are schematics. Mismatch"
+        " samples were run for pfd_cp alone (10 at each crossing). Status is the one that signoff"
+        " printed for the row.",
         "",
     ]
     lines += ["The crossing corners are listed below.", "", ".. list-table::", "   :header-rows: 1", "",
@@ -132,15 +144,16 @@ def write_table(results, path, command):
     for bench, blocks in BENCHES.items():
         lines += [bench, "-" * len(bench), "",
                   f"The {bench} bench ({blocks}) gave these rows.", ""]
+        corners = corners_of(bench)
         names = []
-        for corner in CROSSINGS:
+        for corner in corners:
             rows = results[(bench, corner)][0]
             names += [name for name in rows if name not in names]
         lines += [".. list-table::", "   :header-rows: 1", "", "   * - Row"]
-        lines += [f"     - {corner}" for corner in CROSSINGS]
+        lines += [f"     - {corner}" for corner in corners]
         for name in names:
             lines.append(f"   * - {name}")
-            for corner in CROSSINGS:
+            for corner in corners:
                 rows = results[(bench, corner)][0]
                 if name in rows:
                     status, figure = rows[name]
@@ -148,10 +161,10 @@ def write_table(results, path, command):
                 else:
                     lines.append("     - no figure")
         lines.append("")
-        failures = [(corner, results[(bench, corner)][1]) for corner in CROSSINGS if results[(bench, corner)][1]]
+        failures = [(corner, results[(bench, corner)][1]) for corner in corners if results[(bench, corner)][1]]
         for corner, problem in failures:
             lines += [f"The run at {corner} failed: {problem}", ""]
-        times = ", ".join(f"{corner} {results[(bench, corner)][2]:.1f}" for corner in CROSSINGS)
+        times = ", ".join(f"{corner} {results[(bench, corner)][2]:.1f}" for corner in corners)
         lines += [f"Run minutes: {times}.", ""]
     path.write_text("\n".join(lines))
 
@@ -169,15 +182,15 @@ def main():
     commit = commit_text()
 
     # Longest benches first, so the pool ends together
-    order = ["model", "vco", "vco_bias_start", "lock_window", "vco_noise", "divider", "pfd_cp"]
-    jobs = [(bench, corner) for bench in args.bench for corner in CROSSINGS]
+    order = ["loop", "model", "vco", "pfd_cp", "vco_bias_start", "lock_window", "vco_noise", "divider"]
+    jobs = [(bench, corner) for bench in args.bench for corner in corners_of(bench)]
     jobs.sort(key=lambda job: order.index(job[0]) if job[0] in order else len(order))
     with ThreadPoolExecutor(args.jobs) as pool:
         for bench, corner in pool.map(lambda job: run_one(*job, out, commit), jobs):
             print(f"{bench} {corner} done", flush=True)
 
     # Every kept run goes in the table, also those of an earlier invocation
-    results = {(bench, corner): read_one(bench, corner, out) for bench in BENCHES for corner in CROSSINGS}
+    results = {(bench, corner): read_one(bench, corner, out) for bench in BENCHES for corner in corners_of(bench)}
     write_table(results, Path(args.table), "make crossings")
     failed = [job for job, result in results.items() if result[1]]
     return 1 if failed else 0

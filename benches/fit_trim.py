@@ -13,28 +13,33 @@ from loop_analysis import LoopError  # noqa: E402
 from model_fit import ParameterError  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parents[1]
-CORNERS = ("tt", "ss", "ff")
+MAIN    = ("tt", "ss", "ff")
+CROSS   = ("ss_cold", "ff_hot", "tt_rc_high", "tt_rc_low")
+CORNERS = MAIN + CROSS
 OUTPUT  = ROOT / "rtl" / "pll_ctrl_trim.svh"
 
 
 def main():
     try:
         sets = [model_fit.read_params(ROOT / "model" / "params" / f"{corner}.txt") for corner in CORNERS]
-        trims = loop_analysis.fit_trims(sets)
+        trims = loop_analysis.fit_trims(sets[:len(MAIN)], sets[len(MAIN):])
         loop_analysis.write_trims(OUTPUT, trims, "benches/fit_trim.py (make trim-table)")
-        print("band  trim  " + "  ".join(f"{corner} MHz".rjust(18) for corner in CORNERS))
-        for band, trim in enumerate(trims):
-            spans = []
-            for corner in CORNERS:
-                found = [loop_analysis.analyse_point(params, point, trim)["bw_hz"] / 1e6
-                         for params, point in loop_analysis.band_points(sets, band) if params["corner"] == corner]
-                spans.append(f"{min(found):.2f} to {max(found):.2f}" if found else "not chosen")
-            print(f"{band:>4}  {trim:>4}  " + "  ".join(span.rjust(18) for span in spans))
-        results = [loop_analysis.analyse(params, trims)[1] for params in sets]
+        analysed = [loop_analysis.analyse(params, trims) for params in sets]
     except (LoopError, ParameterError) as error:
         sys.exit(f"fit_trim: {error}")
-    for corner, figures in zip(CORNERS, results):
-        print(f"{corner}: pm_min {figures['pm_min_deg']:.1f} deg, bandwidth {figures['bw_min_mhz']:.2f} "
+
+    # Crossover span of each band where the search chooses it
+    print("band  trim  " + "  ".join(corner.rjust(13) for corner in CORNERS))
+    for band, trim in enumerate(trims):
+        spans = []
+        for results, _, _ in analysed:
+            found = [result["bw_hz"] / 1e6 for result in results if result["band"] == band]
+            spans.append(f"{min(found):.2f}-{max(found):.2f}" if found else "-")
+        print(f"{band:>4}  {trim:>4}  " + "  ".join(span.rjust(13) for span in spans))
+
+    for corner, (results, figures, unreached) in zip(CORNERS, analysed):
+        print(f"{corner}: {len(results)} lock points, {len(unreached)} chosen bands short of their target, "
+              f"margin {figures['pm_min_deg']:.1f} deg, crossover {figures['bw_min_mhz']:.2f} "
               f"to {figures['bw_max_mhz']:.2f} MHz")
 
 

@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
-# loop.py   Closed loop from a preset lock point, in two runs
+# loop.py   Settling run, locked run and its pump-off twin
 # ------------------------------------------------------------------------------
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,12 +31,12 @@ BANDS          = range(8)
 FINE_STEP      = 0.05
 FINE_POINTS    = 9
 GUESS_GAIN     = -300e6        # Hz/V, centres the fine sweep on each band
-TRIM           = 4
 STEP           = 5e-12
 EDGE           = 150e-12
 START_ERROR    = 1e-9          # settling run, fb lags ref at the first compared edge
-LOCKED_ERROR   = 50e-12        # locked run, past the static phase of either sign
+LOCKED_ERROR   = 50e-12        # locked run, fb behind the settling run's static phase error
 LOCKED_AIM     = 25e-12
+TWIN_SHARE     = 0.25          # of the start offset, pump-on end nearer the static phase than pump-off
 ENABLE_DELAY   = 1e-9          # cp_en after a ref edge, as the logic drives it
 EARLIEST       = 30e-9         # dividers running and vctrl back from the start-up dip
 FROM_EDGE      = 14e-9         # fb edges before the release that give the loop's own frequency
@@ -45,6 +46,7 @@ PRESET_BOUND   = 10e-3
 AIM_BOUND      = 100e-12
 LEVELS         = ("vco.spice", "divider.spice", "limtank.spice")
 NODES          = ["ref", "fb", "vctrl", "clk_p", "clk_n", "supply"]
+LOOP_VECTORS   = ["v(xtop.xcore.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(clk_p)", "v(clk_n)", "i(vdd)"]
 
 # Settling run
 SETTLE_STEP    = 50e-12        # a 10 ps step moves no phase error by more than 8 ps
@@ -53,19 +55,17 @@ SETTLE_MOST    = 600e-9
 FB_SLOPE       = 47            # tanh gain, about 60 ps 10-90% fb edges at 125 MHz
 FB_OUTPUT      = 500           # ohm, fb drive into the pfd and window
 SETTLE_NODES   = ["ref", "fb", "vctrl"]
+LINE_IMPEDANCE = 1e3           # ohm, the matched line that delays the phase
 
 
 # ==============================================================================
 # Decks
 # ==============================================================================
 
-def code_sources(band, cp_en_at=None, trim=TRIM):
-    """Bench levels for the control pins, each through 1 kohm."""
-    bits = {f"band{index}": (band >> index) & 1 for index in range(3)}
-    bits |= {f"trim{index}": (trim >> index) & 1 for index in range(3)}
-    bits |= {"bias_en": 1, "vco_en": 1, "fast": 0, "preset": 0}
+def pin_sources(levels, cp_en_at=None):
+    """Bench levels for the control pins {pin: 0 or 1}, each through 1 kohm, and cp_en from cp_en_at (None: held low)."""
     lines = []
-    for pin, level in bits.items():
+    for pin, level in levels.items():
         lines += [f"vl_{pin} l_{pin} 0 {{{level}*vdd}}", f"rl_{pin} l_{pin} {pin} 1k"]
     if cp_en_at is None:
         lines += ["vl_cp_en l_cp_en 0 0"]
@@ -75,9 +75,30 @@ def code_sources(band, cp_en_at=None, trim=TRIM):
     return "\n".join(lines)
 
 
+def band_trim(band):
+    """The pump trim that pll_ctrl's default table sets for the band."""
+    import loop_analysis
+
+    try:
+        return loop_analysis.read_trims()[band]
+    except loop_analysis.LoopError as error:
+        raise BenchError(str(error)) from None
+
+
+def trim_levels(trim):
+    return {f"trim{index}": (trim >> index) & 1 for index in range(3)}
+
+
+def code_sources(band, cp_en_at, trim):
+    """Control pins of the top level at the band and trim, preset low."""
+    levels = {f"band{index}": (band >> index) & 1 for index in range(3)} | trim_levels(trim)
+    levels |= {"bias_en": 1, "vco_en": 1, "fast": 0, "preset": 0}
+    return pin_sources(levels, cp_en_at)
+
+
 def loop_deck(corner, band, vctrl, ref_delay, run, name, cp_en_at=None, probes=()):
-    """The whole loop on transistors from the preset."""
-    vectors = " ".join(["v(xtop.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(clk_p)", "v(clk_n)", "i(vdd)", *probes])
+    """The whole loop on transistors from the preset, with the pump held off where cp_en_at is None."""
+    vectors = " ".join([*LOOP_VECTORS, *probes])
     analysis = f"tran {STEP} {run:.6g} 0 {STEP}"
     return f"""* closed loop from a preset lock point
 {corner.includes(*LEVELS)}
@@ -89,7 +110,7 @@ xtop   ref_in bias_en vco_en fast cp_en preset band0 band1 band2 trim0 trim1 tri
 +      clk_p clk_n clk_ctrl fb_count outside vdd 0 limtank
 cload_p clk_p 0 150f
 cload_n clk_n 0 150f
-{code_sources(band, cp_en_at)}
+{code_sources(band, cp_en_at, band_trim(band))}
 {vco.preset_lines({f"xtop.{node}": value for node, value in vco.PRESET.items()})}
 
 * Start-up kick into the tank, as in the oscillator bench
@@ -111,16 +132,27 @@ quit
 """
 
 
-def run_loop(corner, name, deck):
-    """Run a loop deck and refuse a start whose operating point fell back to a transient ramp.
+def check_operating_point(log, name, log_path):
+    """Raise when the log shows an operating point that fell back to a transient ramp.
 
     That fallback drops the .ic, so the run would start far from its preset.
     """
-    log = spicerun.run(corner.folder, name, deck)
+    if not isinstance(log, str) or not log.strip():
+        raise BenchError(f"{name}: the ngspice log is empty, so its operating point can't be checked")
     if re.search(r"(?i)transient op started|source stepping failed", log):
         raise BenchError(f"{name}: the operating point did not converge, so the vctrl preset was dropped "
-                         f"(log in {corner.folder / (name + '.log')})")
-    return waveform.read_wrdata(corner.folder / f"{name}.txt", NODES)
+                         f"(log in {log_path})")
+
+
+def run_checked(corner, name, deck, nodes):
+    """Run a deck from a preset and read its table, refusing a start whose operating point fell back."""
+    log = spicerun.run(corner.folder, name, deck)
+    check_operating_point(log, name, corner.folder / f"{name}.log")
+    return waveform.read_wrdata(corner.folder / f"{name}.txt", nodes)
+
+
+def run_loop(corner, name, deck):
+    return run_checked(corner, name, deck, NODES)
 
 
 # ==============================================================================
@@ -186,14 +218,13 @@ def lock_point(corner, mid_table=None):
 # Start
 # ==============================================================================
 
-def start_timing(corner, band, vctrl, gain, aim):
-    """Preset, reference delay, cp_en time and first compared edge, for the aimed error at that edge.
+def free_run(corner, band, vctrl, gain):
+    """Preset and predicted fb edges from a run of the whole loop deck with the pump held off.
 
-    A run with the pump held off gives the fb edges, the reference buffer's delay and the loop
-    deck's own frequency, which differs from the oscillator bench's by some MHz. The preset is
-    corrected by that difference, and the fb edges of the run at the corrected preset are
-    predicted by scaling their times from the first edge. The pfd takes cp_en on ref's falling
-    edge, so cp_en rises just after the ref edge ahead of the compared one.
+    The run gives the fb edges, the reference buffer's delay and the loop deck's own frequency,
+    which differs from the oscillator bench's by some MHz. The preset is corrected by that
+    difference, and the fb edges of the run at the corrected preset are predicted by scaling
+    their times from the first edge.
     """
     stop = EARLIEST + PERIOD + 2e-9
     table = run_loop(corner, "phase", loop_deck(corner, band, vctrl, 0, stop, "phase"))
@@ -208,12 +239,22 @@ def start_timing(corner, band, vctrl, gain, aim):
     own = RATIO * waveform.frequency(recent)
     preset = float(np.clip(vctrl + (TARGET - own) / gain, *WINDOW))
     print(f"loop deck runs at {own / 1e9:.4f} GHz at {vctrl:.4f} V, preset {preset:.4f} V")
-    predicted = fb[0] + (fb - fb[0]) * own / TARGET
+    return {"preset": preset, "fb": fb[0] + (fb - fb[0]) * own / TARGET, "buffer_delay": float(ref[-1] % PERIOD)}
 
-    buffer_delay = float(ref[-1] % PERIOD)
-    compared = float(predicted[predicted > EARLIEST][0]) - aim
-    ref_delay = (compared - buffer_delay) % PERIOD
-    return preset, ref_delay, compared - PERIOD + ENABLE_DELAY, compared
+
+def start_timing(free, aim):
+    """Reference delay, cp_en time and first compared edge, for the aimed error at that edge.
+
+    The pfd takes cp_en on ref's falling edge, so cp_en rises just after the ref edge ahead of
+    the compared one.
+    """
+    predicted = np.asarray(free["fb"], float)
+    later = predicted[predicted > EARLIEST]
+    if later.size == 0 or not np.isfinite(aim):
+        raise BenchError("the free run predicts no fb edge to aim at")
+    compared = float(later[0]) - aim
+    ref_delay = (compared - free["buffer_delay"]) % PERIOD
+    return ref_delay, compared - PERIOD + ENABLE_DELAY, compared
 
 
 def release_index(ref, cp_en_at):
@@ -277,21 +318,69 @@ def response(ref, errors, release, bound=LOCK_BOUND, cycles=CYCLES):
     return {"start_error": start, "settle": settled, "overshoot": overshoot}
 
 
-def correction(start_error, end_error):
-    """Change of the phase error over the locked run, which must bring fb toward ref.
+def correction(start_error, end_error, static=0.0):
+    """Change of the phase error over the locked run, which must bring fb toward the static phase error.
 
-    The locked run starts with fb lagging by more than the static phase error of either sign, so
-    the loop must move the error toward a lead. The pump's first pulse after cp_en kicks vctrl the
-    wrong way for a cycle (failures 5.6), and vctrl returns to its lock value once the phase is
-    made up, so the phase error's own change is the telling sign.
+    The locked run starts with fb behind the static phase error, so the loop must move the error
+    toward a lead. The pump's first pulse after cp_en can kick vctrl the wrong way for a cycle
+    (failures 5.6), and vctrl returns to its lock value once the phase is made up, so the phase
+    error's own change is the telling sign.
     """
-    if not np.isfinite(start_error) or not np.isfinite(end_error) or start_error == 0:
-        raise MeasureError("the correction needs finite phase errors and a start error other than zero")
+    values = (start_error, end_error, static)
+    if not all(np.isfinite(values)) or start_error == static:
+        raise MeasureError("the correction needs finite phase errors and a start away from the static phase error")
     change = float(end_error - start_error)
-    if change * np.sign(start_error) >= 0:
+    if change * np.sign(start_error - static) >= 0:
         raise MeasureError(f"the phase error moves from {start_error * 1e12:.0f} to {end_error * 1e12:.0f} ps "
                            f"over the locked run, so fb does not move toward ref")
     return change
+
+
+def static_error(errors, cycles=CYCLES):
+    """Mean phase error over the last cycles edges of a settled run."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < cycles:
+        raise MeasureError(f"the static phase error needs {cycles} edges, {errors.size} were measured")
+    last = errors[-cycles:]
+    if not np.all(np.isfinite(last)):
+        raise MeasureError("a ref edge among the last cycles has no fb edge within half a period")
+    return float(np.mean(last))
+
+
+def twin_margin(static, start, pump_on_end, pump_off_end, share=TWIN_SHARE):
+    """How much nearer the static phase error the pump-on run ends than its pump-off twin, less share of the start offset.
+
+    A dead pump ends both runs alike, so its margin is minus share of the start offset.
+    """
+    values = (static, start, pump_on_end, pump_off_end)
+    if not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value) for value in values):
+        raise MeasureError(f"the pump-off comparison needs four finite phase errors, not {values}")
+    if start == static:
+        raise MeasureError("the locked run starts at the static phase error, so the pump has nothing to correct")
+    return float(abs(pump_off_end - static) - abs(pump_on_end - static) - share * abs(start - static))
+
+
+def check_twin(static, start, pump_on_end, pump_off_end, share=TWIN_SHARE):
+    """Raise unless the pump-on run ends nearer the static phase error than its twin by share of the start offset."""
+    margin = twin_margin(static, start, pump_on_end, pump_off_end, share)
+    if margin < 0:
+        raise MeasureError(f"the pump-on run ends {abs(pump_on_end - static) * 1e12:.1f} ps from the static phase "
+                           f"error and its pump-off twin {abs(pump_off_end - static) * 1e12:.1f} ps, which differ by less than "
+                           f"{share * abs(start - static) * 1e12:.1f} ps, so the correction is not the pump's "
+                           f"(margin {margin * 1e12:.1f} ps)")
+    return margin
+
+
+def first_step(means):
+    """Magnitude of vctrl's step from the cycle before cp_en to the first whole cycle after it.
+
+    means are cycle means from the cycle before cp_en rises, so the cycle that holds the rise of
+    cp_en (means[1]) is skipped and the enable's charge and the first pump pulse are both read.
+    """
+    means = np.asarray(means, float)
+    if means.ndim != 1 or means.size < 3 or not np.all(np.isfinite(means[:3])):
+        raise MeasureError("the first step needs finite vctrl means of the cycle before cp_en and the two after")
+    return float(abs(means[2] - means[0]))
 
 
 def divide_ratio(time, differential, fb, start, stop):
@@ -319,25 +408,31 @@ def cycle_means(table, edges):
     return waveform.interval_means(table["time"], table["vctrl"], edges)
 
 
-def measure_locked(corner, table, band, preset, cp_en_at):
-    """Figures of the ten cycles on transistors started in lock."""
-    vdd = corner.vdd
-    ref = waveform.crossings(table["time"], table["ref"], vdd / 2)
-    fb = waveform.crossings(table["time"], table["fb"], vdd / 2)
+def locked_edges(corner, table, cp_en_at):
+    """ref edges, phase errors, the release index and the last compared index of a locked run or its twin."""
+    ref = waveform.crossings(table["time"], table["ref"], corner.vdd / 2)
+    fb = waveform.crossings(table["time"], table["fb"], corner.vdd / 2)
     first = release_index(ref, cp_en_at)
     if first < 2 or ref.size < first + CYCLES + 1:
         raise MeasureError(f"the locked run holds {ref.size} ref edges, a cycle before cp_en and "
                            f"{CYCLES} after the release are needed")
     last = first + CYCLES
     errors = waveform.phase_errors(ref, fb)
-    vctrl = cycle_means(table, ref[first - 2:last + 1])
-    check_start(float(vctrl[0]), preset, float(errors[first]), LOCKED_ERROR, LOCKED_AIM)
     if not np.all(np.isfinite(errors[first:last + 1])):
         raise MeasureError("a ref edge of the locked run has no fb edge within half a period")
+    return ref, fb, errors, first, last
+
+
+def measure_locked(corner, table, band, preset, cp_en_at, static=0.0):
+    """Figures of the ten cycles on transistors started LOCKED_ERROR behind the static phase error."""
+    vdd = corner.vdd
+    ref, fb, errors, first, last = locked_edges(corner, table, cp_en_at)
+    vctrl = cycle_means(table, ref[first - 2:last + 1])
+    check_start(float(vctrl[0]), preset, float(errors[first]), static + LOCKED_ERROR, LOCKED_AIM)
     slips = cycle_slips(ref[first:last + 1], fb)
     if slips:
         raise MeasureError(f"{slips} reference cycles of the locked run hold other than one fb edge (cycle slip)")
-    change = correction(float(errors[first]), float(errors[last]))
+    change = correction(float(errors[first]), float(errors[last]), static)
     ratio, output = divide_ratio(table["time"], table["clk_p"] - table["clk_n"], fb, ref[first], ref[last])
 
     power = waveform.average_power(table["time"], -table["supply"], vdd, ref[first], ref[last])
@@ -348,9 +443,22 @@ def measure_locked(corner, table, band, preset, cp_en_at):
         "divide_ratio":    ratio,
         "correction_ps":   change * 1e12,
         "locked_start_ps": float(errors[first]) * 1e12,
+        "locked_end_ps":   float(errors[last]) * 1e12,
+        "first_step_mv":   first_step(vctrl) * 1e3,
         "vctrl_v":         float(np.mean(vctrl[2:])),
         "band":            band,
     }
+
+
+def measure_twin(corner, table, preset, cp_en_at, static=0.0):
+    """Phase error at the last compared edge of the pump-off twin, which must share the locked run's start."""
+    ref, fb, errors, first, last = locked_edges(corner, table, cp_en_at)
+    before = cycle_means(table, ref[first - 2:first])
+    check_start(float(before[0]), preset, float(errors[first]), static + LOCKED_ERROR, LOCKED_AIM)
+    slips = cycle_slips(ref[first:last + 1], fb)
+    if slips:
+        raise MeasureError(f"{slips} reference cycles of the pump-off twin hold other than one fb edge (cycle slip)")
+    return float(errors[last])
 
 
 def measure_settling(corner, table, preset, cp_en_at):
@@ -368,16 +476,20 @@ def measure_settling(corner, table, preset, cp_en_at):
     if slips:
         raise MeasureError(f"{slips} reference cycles after the release hold other than one fb edge (cycle slip)")
     found = response(ref, errors, first)
+    static = static_error(errors[first:])
     figures = {
-        "start_error_ps":  found["start_error"] * 1e12,
-        "settle_ns":       found["settle"] * 1e9,
-        "overshoot_ps":    found["overshoot"] * 1e12,
+        "start_error_ps":   found["start_error"] * 1e12,
+        "settle_ns":        found["settle"] * 1e9,
+        "overshoot_ps":     found["overshoot"] * 1e12,
         "settled_error_ps": waveform.worst_last(errors, CYCLES) * 1e12,
+        "static_error_ps":  static * 1e12,
     }
     record = {
         "ref_edge_s":     ref[first:] - ref[first],
         "phase_error_s":  errors[first:],
         "vctrl_v":        vctrl[1:],
+        "start_error_s":  found["start_error"],
+        "static_error_s": static,
     }
     return figures, record
 
@@ -405,72 +517,110 @@ def curve_vctrl(grid, values, target):
     return float(np.interp(target, values[::-1], grid[::-1]))
 
 
-def oscillator_lines(grid, values, load):
-    """Oscillator and divider as one behavioural block from vctrl to fb.
+def oscillator_lines(grid, values, load, delay):
+    """Oscillator and divider as one behavioural block from vctrl to fb, fb delay seconds behind the phase.
 
     The phase node integrates the fb frequency less the reference's, so it holds a fraction of
     a cycle and the simulator's relative tolerance stays far below a picosecond. The divider's
-    fixed delay, under 0.5 ns, is left out, since it adds less than a degree at the crossover.
+    fixed delay is a matched line on that slow node rather than on fb, so the line's own time
+    step control never meets an edge.
     """
+    if not 0 < delay < PERIOD / 2:
+        raise BenchError(f"the divider delay is {delay * 1e9:.3g} ns, not between 0 and half a reference period")
     table = ", ".join(f"{vctrl:.6g}, {hertz / RATIO:.9g}" for vctrl, hertz in zip(grid, values))
     return f"""* Oscillator and dividers, behavioural
 bphase   0  phase  i = pwl(v(vctrl), {table}) - {FREF:.9g}
 cphase   phase  0  1
-bfb      fb_drive  0  v = {{vdd}} / 2 * (1 + tanh({FB_SLOPE} * sin(2 * pi * (v(phase) + {FREF:.9g} * time))))
+
+* Divider delay
+ephase   phase_tap   0  phase  0  1
+tdivider phase_tap   0  phase_late  0  z0={LINE_IMPEDANCE:g} td={delay:.6g}
+rlate    phase_late  0  {LINE_IMPEDANCE:g}
+
+bfb      fb_drive  0  v = {{vdd}} / 2 * (1 + tanh({FB_SLOPE} * sin(2 * pi * (v(phase_late) + {FREF:.9g} * (time - {delay:.6g})))))
 rfb      fb_drive  fb  {FB_OUTPUT}
 cosc     vctrl  0  {load:.5g}
 """
 
 
-def settle_deck(corner, grid, values, load, preset, phase, stop, cp_en_at, vmid):
-    """pfd, pump, filter and reference path on transistors around the behavioural oscillator."""
-    vdd = corner.vdd
-    sources = [f"vl_trim{bit} l_trim{bit} 0 {vdd * ((TRIM >> bit) & 1)}" for bit in range(3)]
-    sources += [f"rl_trim{bit} l_trim{bit} trim{bit} 1k" for bit in range(3)]
+def start_phase(edge, delay):
+    """Initial phase node voltage that puts a rising fb edge at time edge, delay behind the phase."""
+    return -((edge - delay) * FREF % 1.0)
+
+
+def settle_deck(corner, oscillator, preset, phase, stop, cp_en_at, vmid, trim):
+    """The top level's analog core on transistors around the behavioural oscillator."""
+    levels = {"bias_en": 1, "preset": 0} | trim_levels(trim)
     return f"""* settling run, behavioural oscillator and dividers
-{corner.includes()}
-.param vdd={vdd}
+{corner.includes(*LEVELS)}
+.param vdd={corner.vdd}
 vdd      vdd      0  {{vdd}}
 vref     ref_src  0  pulse(0 {{vdd}} 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})
 rref     ref_src  ref_in  50
-{chr(10).join(sources)}
-vl_cp_en l_cp_en  0  pwl(0 0 {cp_en_at:.6g} 0 {cp_en_at + 100e-12:.6g} {{vdd}})
-rl_cp_en l_cp_en  cp_en  1k
-vl_pre   l_pre    0  0
-rl_pre   l_pre    preset  1k
+{pin_sources(levels, cp_en_at)}
 vl_vmid  l_vmid   0  {vmid:.5g}
 rl_vmid  l_vmid   vmid  1k
 
-* Blocks on transistors, wired as in the top level
-xbias    vdd nbias pbias vdd 0                                    bias_cgm
-xrefb    ref_in ref vdd 0                                         ref_buffer
-xclk     ref clk_ctrl clk_ctrl_b vdd 0                            tspc_div2
-xpfd     ref fb cp_en up up_b dn dn_b vdd 0                       pfd
-xwin     ref fb outside vdd 0                                     lock_window
-xcp      up up_b dn dn_b cp_en trim0 trim1 trim2 nbias vctrl vdd 0  charge_pump
-xlf      vctrl vmid preset vdd 0                                  loop_filter
-cw_ref   ref    0  15f
-cw_fb    fb     0  15f
-cw_vctrl vctrl  0  20f
-cw_up    up     0  5f
-cw_dn    dn     0  5f
-cw_nbias nbias  0  50f
-cw_vmid  vmid   0  20f
+* Analog core of the top level
+xcore    ref_in bias_en cp_en preset trim0 trim1 trim2 fb vctrl vmid nbias
++        clk_ctrl outside vdd 0  limtank_core
 
-{oscillator_lines(grid, values, load)}
+{oscillator}
 .ic v(vctrl)={preset:.5f} v(phase)={phase:.6f}
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale=false
 set wr_vecnames=false
-save v(ref) v(fb) v(vctrl)
+save v(xcore.ref) v(fb) v(vctrl)
 tran {SETTLE_STEP} {stop:.6g} 0 {SETTLE_STEP}
-wrdata settle.txt v(ref) v(fb) v(vctrl)
+wrdata settle.txt v(xcore.ref) v(fb) v(vctrl)
 quit
 .endc
 .end
 """
+
+
+ATTACHED_AT = 100e6
+
+
+def attached_deck(corner, vctrl):
+    """The pump switched off and the wire load on vctrl, as the C2 runs had them attached, under AC."""
+    import model_fit
+
+    return f"""* capacitance that the C2 runs had attached to vctrl
+{corner.includes()}
+vdd      vdd    0  {corner.vdd}
+xcgm     vdd nbias pbias vdd 0  bias_cgm
+vprobe   probe  0  dc {vctrl:.5f} ac 1
+vsense   probe  vctrl  0
+{model_fit.pump_attached(corner.vdd)}
+.control
+set num_threads=1
+ac lin 1 {ATTACHED_AT:g} {ATTACHED_AT:g}
+let farads = imag(i(vsense)) / (2 * pi * {ATTACHED_AT:g})
+print farads
+quit
+.endc
+.end
+"""
+
+
+def attached_capacitance(corner, vctrl):
+    """Capacitance (F) that the pump's output and the wire load put on vctrl, from an AC run.
+
+    C2 is measured with both attached, and the settling deck holds both again, so the
+    behavioural oscillator's load is C2 less this and less the filter's own part.
+    """
+    log = spicerun.run(corner.folder, "attached", attached_deck(corner, vctrl))
+    found = re.findall(r"(?m)^farads\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise BenchError(f"the attached-capacitance run printed {len(found)} values (log in {corner.folder})")
+    farads = float(found[0])
+    if not 0 < farads < 1e-12:
+        raise BenchError(f"the pump and wire load on vctrl come out at {farads * 1e15:.1f} fF")
+    print(f"pump and wire on vctrl: {farads * 1e15:.1f} fF")
+    return farads
 
 
 def settle(corner, lock, params, c2_filter):
@@ -484,20 +634,22 @@ def settle(corner, lock, params, c2_filter):
 
     grid, values = falling_curve(lock["fine"])
     preset = curve_vctrl(grid, values, TARGET)
-    load = loop_analysis.c2_at(params, preset) - c2_filter
+    load = loop_analysis.c2_at(params, preset) - c2_filter - attached_capacitance(corner, preset)
     if not load > 0:
         raise BenchError(f"the oscillator's load on vctrl comes out at {load * 1e15:.0f} fF")
+    delay = params["divider_delay_s"]
+    oscillator = oscillator_lines(grid, values, load, delay)
 
     # The ref edge SETTLE_FIRST reaches the pfd at this time, and fb rises START_ERROR later
     compared = SETTLE_FIRST * PERIOD + EDGE / 2 + params["ref_delay_s"]
-    phase = -((compared + START_ERROR) * FREF % 1.0)
+    phase = start_phase(compared + START_ERROR, delay)
     cp_en_at = compared - PERIOD + ENABLE_DELAY
     stop = compared + SETTLE_MOST + (CYCLES + 1) * PERIOD + PERIOD / 2
-    deck = settle_deck(corner, grid, values, load, preset, phase, stop, cp_en_at, params["vmid_v"])
-    spicerun.run(corner.folder, "settle", deck)
-    table = waveform.read_wrdata(corner.folder / "settle.txt", SETTLE_NODES)
+    trim = band_trim(lock["band"])
+    deck = settle_deck(corner, oscillator, preset, phase, stop, cp_en_at, params["vmid_v"], trim)
+    table = run_checked(corner, "settle", deck, SETTLE_NODES)
     figures, record = measure_settling(corner, table, preset, cp_en_at)
-    record |= {"band": lock["band"], "vctrl": preset, "trim": TRIM, "fref": FREF, "start_error_s": START_ERROR}
+    record |= {"band": lock["band"], "vctrl": preset, "trim": trim, "fref": FREF}
     np.savetxt(corner.folder / "settle.csv",
                np.column_stack((record["ref_edge_s"], record["phase_error_s"], record["vctrl_v"])),
                delimiter=",", header="ref_edge_s,phase_error_s,vctrl_v", comments="")
@@ -505,15 +657,36 @@ def settle(corner, lock, params, c2_filter):
 
 
 # ==============================================================================
-# Locked run, every block on transistors
+# Locked run and its pump-off twin, every block on transistors
 # ==============================================================================
 
-def locked(corner, mid_table=None):
-    """Ten cycles of the whole loop on transistors from LOCKED_ERROR, as (figures, lock)."""
+def prepare(corner, mid_table=None):
+    """Lock point and free-running fb edges of the whole loop deck, as the locked run's lock."""
     band, guess, gain, fine = lock_point(corner, mid_table)
-    vctrl, ref_delay, cp_en_at, compared = start_timing(corner, band, guess, gain, LOCKED_ERROR)
+    free = free_run(corner, band, guess, gain)
+    return {"band": band, "vctrl": free["preset"], "gain": gain, "fine": fine, "free": free}
+
+
+def locked(corner, lock, static, figures):
+    """Ten cycles from LOCKED_ERROR behind static, and the same with the pump held off, into figures.
+
+    Both runs start from the same preset and ref delay and run side by side.
+    """
+    band, preset = lock["band"], lock["vctrl"]
+    ref_delay, cp_en_at, compared = start_timing(lock["free"], static + LOCKED_ERROR)
     stop = compared + (CYCLES + 0.5) * PERIOD
-    print(f"preset: band {band}, vctrl {vctrl:.4f} V, first compared edge {compared * 1e9:.2f} ns")
-    table = run_loop(corner, "loop", loop_deck(corner, band, vctrl, ref_delay, stop, "loop", cp_en_at))
-    figures = measure_locked(corner, table, band, vctrl, cp_en_at)
-    return figures, {"band": band, "vctrl": vctrl, "gain": gain, "fine": fine}
+    print(f"preset: band {band}, vctrl {preset:.4f} V, first compared edge {compared * 1e9:.2f} ns")
+    decks = {"loop": loop_deck(corner, band, preset, ref_delay, stop, "loop", cp_en_at),
+             "twin": loop_deck(corner, band, preset, ref_delay, stop, "twin")}
+    with ThreadPoolExecutor(len(decks)) as pool:
+        runs = {name: pool.submit(run_loop, corner, name, deck) for name, deck in decks.items()}
+        tables = {name: run.result() for name, run in runs.items()}
+
+    found = measure_locked(corner, tables["loop"], band, preset, cp_en_at, static)
+    figures.update(found)
+    pump_off_end = measure_twin(corner, tables["twin"], preset, cp_en_at, static)
+    figures["pump_off_end_ps"] = pump_off_end * 1e12
+    start, end = found["locked_start_ps"] * 1e-12, found["locked_end_ps"] * 1e-12
+    figures["twin_margin_ps"] = twin_margin(static, start, end, pump_off_end) * 1e12
+    check_twin(static, start, end, pump_off_end)
+    return figures

@@ -14,6 +14,10 @@ from model_fit import C2_NAMES, C2_VCTRL, tuning_table  # noqa: E402
 RATIO        = 32
 FREF_ENDS    = (121.9e6, 128.1e6)
 FREF_MIDDLE  = 125e6
+FREF_STEP    = 0.05e6
+COUNT_RATIO  = 6               # edges of fvco/64 counted over 96 clk cycles, per fvco/fref
+FAST_LIMIT   = 194             # a decision sets its bit above this count
+SEARCH_BITS  = 3
 WINDOW       = (0.45, 1.25)
 CENTRE       = 0.85
 AIM_HZ       = 4.0e6
@@ -56,13 +60,13 @@ def crossover(icp, r1, c1, c2, kvco, delay, n=RATIO):
             raise LoopError(f"{name} must be positive, not {value!r}")
     if not (np.isfinite(c2) and c2 >= 0 and np.isfinite(delay) and delay >= 0 and np.isfinite(kvco) and kvco != 0):
         raise LoopError(f"C2 {c2!r}, delay {delay!r} and kvco {kvco!r} must be finite, kvco not zero")
-    grid = np.geomspace(*SEARCH, 4001)
+    grid = np.geomspace(*SEARCH, 601)
     magnitude = np.abs(open_loop(grid, icp, r1, c1, c2, kvco, 0.0, n))
     above = np.nonzero(magnitude >= 1)[0]
     if above.size == 0 or above[-1] == grid.size - 1 or magnitude[0] < 1:
         raise LoopError("the loop gain does not cross unity inside 10 kHz to 1 GHz")
     low, high = grid[above[-1]], grid[above[-1] + 1]
-    for _ in range(80):
+    for _ in range(50):
         middle = np.sqrt(low * high)
         if abs(open_loop(middle, icp, r1, c1, c2, kvco, 0.0, n)) >= 1:
             low = middle
@@ -96,12 +100,7 @@ def _slopes(grid, values):
     return slopes
 
 
-def curve(grid, values, vctrl):
-    """Frequency and local slope (Hz/V) of the tuning curve at vctrl, by monotone cubic interpolation."""
-    grid, values = np.asarray(grid, float), np.asarray(values, float)
-    if not grid[0] <= vctrl <= grid[-1]:
-        raise LoopError(f"vctrl {vctrl:.3f} V is outside the table's {grid[0]:.3f} to {grid[-1]:.3f} V")
-    slopes = _slopes(grid, values)
+def _cubic(grid, values, slopes, vctrl):
     index = min(int(np.searchsorted(grid, vctrl, side="right")) - 1, grid.size - 2)
     step = grid[index + 1] - grid[index]
     t = (vctrl - grid[index]) / step
@@ -113,16 +112,28 @@ def curve(grid, values, vctrl):
     return float(hertz), float(slope)
 
 
+def curve(grid, values, vctrl):
+    """Frequency and local slope (Hz/V) of the tuning curve at vctrl, by monotone cubic interpolation."""
+    grid, values = np.asarray(grid, float), np.asarray(values, float)
+    if not grid[0] <= vctrl <= grid[-1]:
+        raise LoopError(f"vctrl {vctrl:.3f} V is outside the table's {grid[0]:.3f} to {grid[-1]:.3f} V")
+    return _cubic(grid, values, _slopes(grid, values), vctrl)
+
+
 def solve_vctrl(grid, values, target):
     """vctrl inside the window at which the curve gives target, or None when it does not reach it."""
-    ends = [curve(grid, values, edge)[0] for edge in WINDOW]
+    grid, values = np.asarray(grid, float), np.asarray(values, float)
+    if not (grid[0] <= WINDOW[0] and WINDOW[1] <= grid[-1]):
+        raise LoopError(f"the table's {grid[0]:.3f} to {grid[-1]:.3f} V does not span the window")
+    slopes = _slopes(grid, values)
+    ends = [_cubic(grid, values, slopes, edge)[0] for edge in WINDOW]
     if not min(ends) <= target <= max(ends):
         return None
     low, high = WINDOW
     rising = ends[1] > ends[0]
-    for _ in range(60):
+    for _ in range(50):
         middle = (low + high) / 2
-        if (curve(grid, values, middle)[0] < target) == rising:
+        if (_cubic(grid, values, slopes, middle)[0] < target) == rising:
             low = middle
         else:
             high = middle
@@ -134,23 +145,66 @@ def c2_at(params, vctrl):
     return float(np.interp(vctrl, C2_VCTRL, [params[name] for name in C2_NAMES]))
 
 
+def reference_grid(step=FREF_STEP, ends=FREF_ENDS):
+    """Reference frequencies from one end of the range to the other, both ends included."""
+    count = int(round((ends[1] - ends[0]) / step))
+    return list(np.linspace(ends[0], ends[1], count + 1))
+
+
+def counts(ratio):
+    """Counts that one search window can return for an exact ratio, by the counter's phase."""
+    if not np.isfinite(ratio) or ratio <= 0:
+        raise LoopError(f"a count ratio of {ratio!r}")
+    low = int(np.floor(ratio))
+    return {low, low + 1} if ratio - low > 1e-9 else {low - 1, low, low + 1}
+
+
+def search_outcomes(params, fref):
+    """Every (band, last count) that the band search can end on at fref.
+
+    Each decision counts the trial band (bit clear, lower bits set) with vctrl held at vmid,
+    and sets its bit when the count exceeds FAST_LIMIT. A count can land on either whole
+    number around its ratio, so each decision near the limit branches both ways.
+    """
+    table = tuning_table(params)
+    middle = {band: curve(*table[band], params["vmid_v"])[0] for band in table}
+    found = set()
+
+    def decide(code, bit, last):
+        if bit < 0:
+            found.add((code, last))
+            return
+        trial = code | ((1 << bit) - 1)
+        for count in counts(COUNT_RATIO * middle[trial] / fref):
+            decide(code | ((1 << bit) if count > FAST_LIMIT else 0), bit - 1, count)
+
+    decide(0, SEARCH_BITS - 1, None)
+    return found
+
+
 def lock_points(params, fref):
-    """The bands the search can choose at fref: the nearest at vmid, and each neighbour that reaches 32 fref."""
+    """Lock point of every band that the search can choose at fref, with the last count that led there.
+
+    A chosen band that does not reach 32 fref inside the window gives a point with vctrl None.
+    """
     target = RATIO * fref
     table = tuning_table(params)
-    nearest = min(table, key=lambda band: (abs(curve(*table[band], params["vmid_v"])[0] - target), band))
     found = []
-    for band in (nearest - 1, nearest, nearest + 1):
-        if band not in table:
-            continue
+    for band, last in sorted(search_outcomes(params, fref)):
         vctrl = solve_vctrl(*table[band], target)
-        if vctrl is None:
-            if band == nearest:
-                raise LoopError(f"band {band}, the nearest to {target / 1e9:.4f} GHz, does not reach it "
-                                f"inside {WINDOW[0]} to {WINDOW[1]} V")
-            continue
-        found.append({"band": band, "vctrl": vctrl, "kvco": curve(*table[band], vctrl)[1], "fref": fref})
+        point = {"band": band, "count": last, "fref": fref, "vctrl": vctrl, "kvco": None}
+        if vctrl is not None:
+            point["kvco"] = curve(*table[band], vctrl)[1]
+        found.append(point)
     return found
+
+
+def dense_points(params, frefs=None):
+    """Lock points over the reference grid, (reaching, unreached)."""
+    points = [point for fref in (reference_grid() if frefs is None else frefs)
+              for point in lock_points(params, fref)]
+    return [point for point in points if point["vctrl"] is not None], \
+           [point for point in points if point["vctrl"] is None]
 
 
 def loop_values(params, point, trim):
@@ -161,20 +215,41 @@ def loop_values(params, point, trim):
             "delay": params["divider_delay_s"] + 0.5 / point["fref"]}
 
 
+def trim_for(trims, point):
+    """The trim code of a lock point from a per-band table, or a per-band and count table."""
+    entry = trims[point["band"]]
+    if isinstance(entry, dict):
+        if point["count"] not in entry:
+            raise LoopError(f"the trim table gives band {point['band']} no code for count {point['count']}")
+        return entry[point["count"]]
+    return entry
+
+
 def analyse_point(params, point, trim):
     values = loop_values(params, point, trim)
     frequency, margin = crossover(values["icp"], values["r1"], values["c1"], values["c2"], values["kvco"],
                                   values["delay"])
-    return dict(values, bw_hz=frequency, pm_deg=margin)
+    return dict(values, bw_hz=frequency, pm_deg=margin, count=point.get("count"))
 
 
-def analyse(params, trims, frefs=FREF_ENDS):
-    """Every lock point at both reference ends with its band's trim, and the worst figures."""
-    if len(trims) != 8 or any(trim not in range(8) for trim in trims):
-        raise LoopError(f"the trim table must hold 8 codes from 0 to 7, not {trims!r}")
-    results = [analyse_point(params, point, trims[point["band"]]) for fref in frefs
-               for point in lock_points(params, fref)]
-    return results, worst(results)
+def check_trims(trims):
+    if len(trims) != 8:
+        raise LoopError(f"the trim table must hold 8 bands, not {trims!r}")
+    codes = [code for entry in trims for code in (entry.values() if isinstance(entry, dict) else [entry])]
+    if any(not isinstance(code, (int, np.integer)) or code not in range(8) for code in codes):
+        raise LoopError(f"trim codes must lie from 0 to 7, not {trims!r}")
+
+
+def analyse(params, trims, frefs=None):
+    """Every lock point that the search can reach over the reference grid with its trim, and the worst figures.
+
+    Returns (results, worst, unreached), unreached being the chosen bands that cannot reach
+    their target inside the window.
+    """
+    check_trims(trims)
+    points, unreached = dense_points(params, frefs)
+    results = [analyse_point(params, point, trim_for(trims, point)) for point in points]
+    return results, worst(results), unreached
 
 
 def worst(results):
@@ -217,36 +292,51 @@ def read_trims(path=TRIM_FILE):
     return trims
 
 
-def band_points(param_sets, band):
-    """(params, point) at every lock point of one band over the sets, or at its window centre
-    in every set when the search never picks it."""
-    points = [(params, point) for params in param_sets for fref in FREF_ENDS
-              for point in lock_points(params, fref) if point["band"] == band]
+def band_points(param_sets, band, dense=None):
+    """(params, point) at every lock point of one band over the sets and the reference grid, or
+    at its window centre in every set when the search never picks it. dense holds each set's
+    reaching lock points where they are known already."""
+    if dense is None:
+        dense = [dense_points(params)[0] for params in param_sets]
+    points = [(params, point) for params, found in zip(param_sets, dense) for point in found
+              if point["band"] == band]
     if points:
         return points
-    return [(params, {"band": band, "vctrl": CENTRE, "kvco": curve(*tuning_table(params)[band], CENTRE)[1],
-                      "fref": fref}) for params in param_sets for fref in FREF_ENDS]
+    return [(params, {"band": band, "count": None, "vctrl": CENTRE, "fref": FREF_MIDDLE,
+                      "kvco": curve(*tuning_table(params)[band], CENTRE)[1]}) for params in param_sets]
 
 
-def fit_trims(param_sets):
-    """For each band, the code whose crossovers over every set and reference end stay nearest AIM_HZ.
+def score(found):
+    """Rank of one code over its lock points: rows missed, then points outside AIM_SPAN, then the
+    largest ratio to AIM_HZ."""
+    spans = [result["bw_hz"] for result in found]
+    missed = sum(not ROW_SPAN[0] <= result["bw_hz"] <= ROW_SPAN[1] or result["pm_deg"] < ROW_MARGIN
+                 for result in found)
+    outside = sum(not AIM_SPAN[0] <= span <= AIM_SPAN[1] for span in spans)
+    return missed, outside, max(abs(np.log(span / AIM_HZ)) for span in spans)
 
-    Codes are ranked by the lock points that miss the bandwidth or margin rows, then by whether
-    any falls outside AIM_SPAN, then by the largest ratio to AIM_HZ.
+
+def fit_trims(param_sets, crossing_sets=()):
+    """For each band, the code whose crossovers over every set and the reference grid stay nearest AIM_HZ.
+
+    The corners' lock points rank first and the crossings' second, so a crossing whose tuning
+    curve flattens beyond any trim does not pull the corners off their aim.
     """
+    dense = [dense_points(params)[0] for params in param_sets]
+    crossing_dense = [dense_points(params)[0] for params in crossing_sets]
     trims = []
     for band in range(8):
-        points = band_points(param_sets, band)
+        points = band_points(param_sets, band, dense)
+        crossing = [(params, point) for params, found in zip(crossing_sets, crossing_dense) for point in found
+                    if point["band"] == band]
 
-        def score(trim):
-            found = [analyse_point(params, point, trim) for params, point in points]
-            spans = [result["bw_hz"] for result in found]
-            missed = sum(not ROW_SPAN[0] <= result["bw_hz"] <= ROW_SPAN[1] or result["pm_deg"] < ROW_MARGIN
-                         for result in found)
-            outside = any(not AIM_SPAN[0] <= span <= AIM_SPAN[1] for span in spans)
-            return missed, outside, max(abs(np.log(span / AIM_HZ)) for span in spans), trim
+        def rank(trim):
+            main = score([analyse_point(params, point, trim) for params, point in points])
+            other = score([analyse_point(params, point, trim) for params, point in crossing]) if crossing \
+                else (0, 0, 0.0)
+            return main[0], other[0], main[1], other[1], main[2], trim
 
-        trims.append(min(range(8), key=score))
+        trims.append(min(range(8), key=rank))
     return trims
 
 

@@ -17,7 +17,7 @@ from spicerun import ROOT, BenchError, run  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 BANDS           = range(8)
-VCTRL           = [0.45, 0.7167, 0.9833, 1.25]
+VCTRL           = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25]
 C2_VCTRL        = [0.45, 0.85, 1.25]
 C2_NAMES        = ["filter_c2_045_f", "filter_c2_085_f", "filter_c2_125_f"]
 C2_BAND         = vco.POWER_BAND

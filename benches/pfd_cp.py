@@ -48,7 +48,12 @@ STEP          = 20e-12
 TMAX          = 50e-12
 OPTIONS       = "method=trap trtol=1"
 
-CURRENTS      = ("updn_mismatch_045_pct", "updn_mismatch_125_pct", "icp_ua", "icp_r1_v", "cp_power_mw")
+TRIMS         = range(8)
+NOMINAL_TRIM  = 4
+WINDOW_ENDS   = (0.45, 1.25)
+SWEEP         = "dc vhold 0.45 1.26 0.4"   # the window ends and its centre
+R1_TEST       = 10e-6         # current through R1 for its measurement (A)
+PUMP_FIGURES  = ("icp_ua", "cp_power_mw", "r1_ohm")
 PUMP_NODES    = ["ref", "fb", "up", "dn", "current", "vctrl"]
 
 
@@ -56,8 +61,50 @@ PUMP_NODES    = ["ref", "fb", "up", "dn", "current", "vctrl"]
 # Decks
 # ==============================================================================
 
+def mismatch_name(level, trim):
+    return f"updn_mismatch_{round(level * 100):03d}_trim{trim}_pct"
+
+
+def filter_r1_lines():
+    """R1 of the loop_filter as netlisted, with preset on so that C1's plate has a DC path to vmid."""
+    return [f"ir1     0 r1_top  {R1_TEST:.6g}",
+            "vr1mid  r1_mid    0  0.85",
+            "xlf     r1_top r1_mid vdd vdd 0  loop_filter"]
+
+
+def filter_r1_deck(includes):
+    """R1 alone, on the netlist that includes gives, for a check away from the corners."""
+    return "\n".join(["* loop filter R1", includes, "vdd     vdd       0  1.8"] + filter_r1_lines() + [
+        ".control", "set num_threads=1", "op", f"let r1_ohm = (v(r1_top) - v(xlf.zero)) / {R1_TEST:.6g}",
+        "print r1_ohm", ".endc", ".end"]) + "\n"
+
+
 def currents_deck(corner):
-    """Static currents at the window ends, R1 and the standing power of the pump."""
+    """Static currents at the window ends at every trim code, R1 and the standing power of the pump."""
+    control = []
+    sweeps = 0
+    for trim in TRIMS:
+        control += ["setplot op1"] + [f"alter vtrim{bit} dc={'level' if trim >> bit & 1 else 0}" for bit in range(3)]
+        control += ["alter vup dc=level", "alter vupb dc=0", "alter vdn dc=0", "alter vdnb dc=level",
+                    SWEEP, "let isink = i(vout)", "setplot op1",
+                    "alter vup dc=0", "alter vupb dc=level", "alter vdn dc=level", "alter vdnb dc=0",
+                    SWEEP, "let isource = -i(vout)",
+                    "if length(isource) <> 3",
+                    f"  echo \"pfd_cp: the hold sweep at trim {trim} did not give three points\"",
+                    "  quit 1",
+                    "end"]
+        sweeps += 2
+        sink, source = f"dc{sweeps - 1}.isink", f"dc{sweeps}.isource"
+        control.append(f"let mismatch = 200 * ({source} - {sink}) / ({source} + {sink})")
+        for index, level in zip((0, 2), WINDOW_ENDS):
+            control += [f"let {mismatch_name(level, trim)} = mismatch[{index}]", f"print {mismatch_name(level, trim)}"]
+        if trim == NOMINAL_TRIM:
+            nominal = sink
+    control += ["setplot op1", f"let icp_ua = {nominal}[1] * 1e6",
+                f"let r1_ohm = (v(r1_top) - v(xlf.zero)) / {R1_TEST:.6g}",
+                "let cp_power_mw = -i(vidle) * v(vdd_idle) * 1e3",
+                f"print {' '.join(PUMP_FIGURES)}"]
+    filter_r1 = "\n".join(filter_r1_lines())
     return f"""* pump currents
 {corner.includes()}
 vlogic  vdd       0  {{vdd}}
@@ -71,15 +118,17 @@ vup     up_hold   0  0
 vupb    upb_hold  0  {{vdd}}
 vdn     dn_hold   0  0
 vdnb    dnb_hold  0  {{vdd}}
-xhold   up_hold upb_hold dn_hold dnb_hold vdd 0 0 vdd nbias out_hold vdd 0  charge_pump
+vtrim0  trim0     0  0
+vtrim1  trim1     0  0
+vtrim2  trim2     0  {{vdd}}
+xhold   up_hold upb_hold dn_hold dnb_hold vdd trim0 trim1 trim2 nbias out_hold vdd 0  charge_pump
 
 * Both halves off, for the standing power
 xidle   0 vdd 0 vdd  vdd 0 0 vdd nbias out_idle vdd_idle 0  charge_pump
 vidle_out out_idle 0  0.85
 
-* R1 of the filter, measured with 10 uA
-itest   0 rtest  10u
-xr1     rtest 0 0  sky130_fd_pr__res_xhigh_po  W=1.41  L=5.06  mult=1 m=1
+* The loop filter's own R1
+{filter_r1}
 .options method=trap
 .control
 set num_threads=1
@@ -87,32 +136,7 @@ op
 let level = v(vdd)
 
 * One instance for both halves, so that a mismatch sample compares its own halves
-alter vup dc=level
-alter vupb dc=0
-dc vhold 0.45 1.26 0.4
-let isink = i(vout)
-setplot op1
-alter vup dc=0
-alter vupb dc=level
-alter vdn dc=level
-alter vdnb dc=0
-dc vhold 0.45 1.26 0.4
-let isource = -i(vout)
-if length(isource) <> 3
-  echo "pfd_cp: the hold sweep did not give three points"
-  quit 1
-end
-
-let cp_power_mw = -op1.i(vidle) * op1.v(vdd_idle) * 1e3
-let r1_ohm = op1.v(rtest) / 10e-6
-let isink = dc1.isink
-let isource = dc2.isource
-let mismatch = 200 * abs(isink - isource) / (isink + isource)
-let updn_mismatch_045_pct = mismatch[0]
-let updn_mismatch_125_pct = mismatch[2]
-let icp_ua = isink[1] * 1e6
-let icp_r1_v = isink[1] * r1_ohm
-print {" ".join(CURRENTS)}
+{chr(10).join(control)}
 .endc
 .end
 """
@@ -337,18 +361,50 @@ def ripple(corner, phase, vctrl, capacitance):
 # Figures
 # ==============================================================================
 
-def currents(corner):
-    log = spicerun.run(corner.folder, "currents", currents_deck(corner))
+def printed(log, names):
+    """Values that an ngspice log printed as "name = value", one for each name."""
     found = {}
-    for name in CURRENTS:
+    for name in names:
         values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
         if len(values) != 1:
-            raise BenchError(f"the currents deck printed {len(values)} values of {name}")
+            raise BenchError(f"the deck printed {len(values)} values of {name}")
         try:
             found[name] = float(values[0])
         except ValueError:
-            raise BenchError(f"the currents deck printed {name} = {values[0]}") from None
+            raise BenchError(f"the deck printed {name} = {values[0]}") from None
+        if not np.isfinite(found[name]):
+            raise BenchError(f"the deck printed {name} = {values[0]}")
     return found
+
+
+def filter_r1(folder, includes):
+    """R1 (ohm) of the loop_filter in the netlist that includes gives."""
+    return printed(spicerun.run(folder, "filter_r1", filter_r1_deck(includes)), ["r1_ohm"])["r1_ohm"]
+
+
+def icp_r1(icp, r1):
+    """Pump current (A) times R1 (ohm), in V."""
+    if not (np.isfinite(icp) and np.isfinite(r1) and icp > 0 and r1 > 0):
+        raise MeasureError(f"Icp x R1 needs a positive current and resistance, not {icp} A and {r1} ohm")
+    return float(icp * r1)
+
+
+def currents(corner):
+    names = [mismatch_name(level, trim) for trim in TRIMS for level in WINDOW_ENDS]
+    found = printed(spicerun.run(corner.folder, "currents", currents_deck(corner)), names + list(PUMP_FIGURES))
+    figures = {name: found[name] for name in names}
+
+    # Each row reads the worst trim at its window end
+    for level in WINDOW_ENDS:
+        trim, worst = pump_measure.worst_code({trim: found[mismatch_name(level, trim)] for trim in TRIMS}, TRIMS)
+        figures[f"updn_mismatch_{round(level * 100):03d}_pct"] = worst
+        figures[f"updn_mismatch_{round(level * 100):03d}_worst_trim"] = trim
+
+    figures["icp_ua"] = found["icp_ua"]
+    figures["r1_ohm"] = found["r1_ohm"]
+    figures["icp_r1_v"] = icp_r1(found["icp_ua"] * 1e-6, found["r1_ohm"])
+    figures["cp_power_mw"] = found["cp_power_mw"]
+    return figures
 
 
 def main():

@@ -119,6 +119,14 @@ def cold_start(folder, params_file):
     return cases
 
 
+def unanalysed(params, cases):
+    """Cold-start cases whose band is not among those that the loop analysis visits at their reference."""
+    if not cases:
+        raise ModelError("no sweep case to compare with the loop analysis")
+    return [case for case in cases
+            if case["band"] not in {band for band, _ in loop_analysis.search_outcomes(params, case["fref"])}]
+
+
 def step_response(folder, params_file, record, vctrl, cycles):
     """The model's phase error at each reference cycle from the transistor loop's start."""
     out = Path(folder) / "step.txt"
@@ -152,29 +160,33 @@ def step_error(model_errors, transistor_errors, step):
 # ==============================================================================
 
 def fitted(corner):
-    """Block measurements, the parameter file and the loop analysis at the corner."""
+    """Block measurements, the parameter file and the loop analysis over the reference grid at the corner."""
     params = model_fit.measure(corner)
     params_file = corner.folder / "params.txt"
     model_fit.write_params(params_file, params, "benches/pll.py (model bench)")
     model_fit.read_params(params_file)
     trims = loop_analysis.read_trims()
-    results, worst = loop_analysis.analyse(params, trims)
+    results, worst, unreached = loop_analysis.analyse(params, trims)
     figures = Figures()
     figures.update(worst)
-    rows = ["fref_hz,band,trim,vctrl_v,kvco_hz_per_v,c2_f,icp_a,bw_hz,pm_deg"]
-    rows += [f"{r['fref']:.6g},{r['band']},{r['trim']},{r['vctrl']:.4f},{r['kvco']:.5g},{r['c2']:.5g},"
+    figures["lock_points"] = len(results)
+    figures["unreached_points"] = len(unreached)
+    rows = ["fref_hz,band,count,trim,vctrl_v,kvco_hz_per_v,c2_f,icp_a,bw_hz,pm_deg"]
+    rows += [f"{r['fref']:.6g},{r['band']},{r['count']},{r['trim']},{r['vctrl']:.4f},{r['kvco']:.5g},{r['c2']:.5g},"
              f"{r['icp']:.5g},{r['bw_hz']:.5g},{r['pm_deg']:.4f}" for r in results]
+    rows += [f"{point['fref']:.6g},{point['band']},{point['count']},,,,,,," for point in unreached]
     (corner.folder / "lock_points.csv").write_text("\n".join(rows) + "\n")
     return params, params_file, trims, results, figures
 
 
 def nominal_loop(params, trims):
-    """The loop at the nearest band's lock point for a 125 MHz reference."""
-    points = loop_analysis.lock_points(params, loop_analysis.FREF_MIDDLE)
-    table = model_fit.tuning_table(params)
-    nearest = min(points, key=lambda point: abs(loop_analysis.curve(*table[point["band"]], params["vmid_v"])[0]
-                                                 - loop_analysis.RATIO * point["fref"]))
-    values = loop_analysis.loop_values(params, nearest, trims[nearest["band"]])
+    """The loop at the lock point nearest mid window for a 125 MHz reference."""
+    points = [point for point in loop_analysis.lock_points(params, loop_analysis.FREF_MIDDLE)
+              if point["vctrl"] is not None]
+    if not points:
+        raise ModelError("no band that the search can choose at 125 MHz reaches 4.0 GHz")
+    nearest = min(points, key=lambda point: (abs(point["vctrl"] - params["vmid_v"]), point["band"]))
+    values = loop_analysis.loop_values(params, nearest, loop_analysis.trim_for(trims, nearest))
     values |= {"divider_delay_s": params["divider_delay_s"], "pfd_reset_s": params["pfd_reset_s"]}
     return values
 
@@ -193,6 +205,7 @@ def model_bench(corner):
         cases = cold_start(corner.folder, params_file)
         figures["lock_time_us"] = lock_time(cases)
         figures["short_reach_cases"] = sum(case["reach_mhz"] < SPARE_MHZ for case in cases)
+        figures["unanalysed_bands"] = len(unanalysed(params, cases))
         noise = noise_run.result()
     figures["jitter_ps"] = noise["jitter_ps"]
     figures.update({name: value for name, value in noise.items() if name.startswith("share_")})
@@ -210,41 +223,44 @@ def filter_c2(folder):
 def loop_bench(corner):
     import loop
 
-    # Two runs serve in place of one whole settling run on transistors, which takes over
-    # 30 CPU minutes a corner: ten cycles of the whole loop on transistors started in lock,
-    # beside the block measurements in its own folder, and then the settling run with the
-    # behavioural oscillator and dividers fitted at the corner
+    # Two runs serve in place of one whole settling run on transistors, which takes over 30 CPU
+    # minutes a corner. The lock point sweeps on transistors run beside the block measurements,
+    # in their own folder. The settling run with the behavioural oscillator and dividers fitted at
+    # the corner then gives the static phase error, from which the ten locked cycles on
+    # transistors and their pump-off twin start, side by side with the model's step response.
     transistor_corner = copy.copy(corner)
     transistor_corner.folder = corner.folder / "transistor"
     transistor_corner.folder.mkdir(parents=True, exist_ok=True)
     pool = ThreadPoolExecutor(1)
-    transistor_run = pool.submit(loop.locked, transistor_corner, None)
     try:
+        lock_run = pool.submit(loop.prepare, transistor_corner, None)
         params, params_file, trims, results, figures = fitted(corner)
         table = model_fit.tuning_table(params)
-        locked, lock = transistor_run.result()
+        lock = lock_run.result()
+
+        result = Figures()
+        settled, record = loop.settle(corner, lock, params, filter_c2(corner.folder))
+        result.update(settled)
+        locked_run = pool.submit(loop.locked, transistor_corner, lock, record["static_error_s"], result)
+
+        # The model starts in lock at its own vctrl for the band, because the settling run's
+        # oscillator follows the fine sweep rather than the tuning table
+        grid, values = table[int(record["band"])]
+        vctrl = loop_analysis.solve_vctrl(grid, values, loop_analysis.RATIO * record["fref"])
+        if vctrl is None:
+            raise ModelError(f"band {record['band']} of the model does not reach {record['fref'] * 32 / 1e9:.4f} GHz")
+        build_simulator()
+        times, model_errors = step_response(corner.folder, params_file, record, vctrl, len(record["phase_error_s"]))
+        settle_errors = np.asarray(record["phase_error_s"], float)
+        np.savetxt(corner.folder / "step_compare.csv",
+                   np.column_stack([times[:settle_errors.size], model_errors[:settle_errors.size],
+                                    settle_errors[:times.size]]),
+                   delimiter=",", header="ref_edge_s,model_phase_error_s,settling_run_phase_error_s", comments="")
+        result["step_error_pct"] = step_error(model_errors, settle_errors, record["start_error_s"])
+        result["step_vctrl_offset_mv"] = (vctrl - record["vctrl"]) * 1e3
+        locked_run.result()
     finally:
         pool.shutdown(wait=False, cancel_futures=True)
-    result = Figures()
-    result.update(locked)
-    settled, record = loop.settle(corner, lock, params, filter_c2(corner.folder))
-    result.update(settled)
-
-    # The model starts in lock at its own vctrl for the band, because the settling run's
-    # oscillator follows the fine sweep rather than the tuning table
-    grid, values = table[int(record["band"])]
-    vctrl = loop_analysis.solve_vctrl(grid, values, loop_analysis.RATIO * record["fref"])
-    if vctrl is None:
-        raise ModelError(f"band {record['band']} of the model does not reach {record['fref'] * 32 / 1e9:.4f} GHz")
-    build_simulator()
-    times, model_errors = step_response(corner.folder, params_file, record, vctrl, len(record["phase_error_s"]))
-    settle_errors = np.asarray(record["phase_error_s"], float)
-    np.savetxt(corner.folder / "step_compare.csv",
-               np.column_stack([times[:settle_errors.size], model_errors[:settle_errors.size],
-                                settle_errors[:times.size]]),
-               delimiter=",", header="ref_edge_s,model_phase_error_s,settling_run_phase_error_s", comments="")
-    result["step_error_pct"] = step_error(model_errors, settle_errors, record["start_error_s"])
-    result["step_vctrl_offset_mv"] = (vctrl - record["vctrl"]) * 1e3
     return result
 
 

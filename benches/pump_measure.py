@@ -117,6 +117,29 @@ def worst_magnitude(values):
     return float(np.max(np.abs(values)))
 
 
+def worst_code(values, codes):
+    """Code and magnitude of the largest of a set of signed values, one for each of the codes.
+
+    A code missing from values, one that is not among codes, or a value that is not a finite number
+    is an error, so a trim that the run skipped can never leave the worst out.
+    """
+    codes = list(codes)
+    if not codes or not values:
+        raise MeasureError("the worst code needs one value for each of one or more codes")
+    if sorted(values) != sorted(codes):
+        raise MeasureError(f"values for codes {sorted(values)}, expected {sorted(codes)}")
+    magnitudes = {}
+    for code in codes:
+        try:
+            magnitudes[code] = abs(float(values[code]))
+        except (TypeError, ValueError):
+            raise MeasureError(f"code {code} has the value {values[code]!r}, not a number") from None
+        if not np.isfinite(magnitudes[code]):
+            raise MeasureError(f"code {code} has the value {values[code]}, not a finite number")
+    code = max(codes, key=lambda key: (magnitudes[key], -codes.index(key)))
+    return code, magnitudes[code]
+
+
 # ==============================================================================
 # Ripple and spur
 # ==============================================================================

@@ -508,3 +508,27 @@ model fails a locked case whose band reaches less than 20 MHz past the target, a
 only cases that did not lock or raised cal_fail. The bench now counts a short reach as the model
 does and prints the number of such cases as short_reach_cases. The lock time still counts only lock
 and cal_fail.
+
+8. Loop over the reference range
+================================
+
+8.1 Loop analysed at the reference ends only
+--------------------------------------------
+
+The loop analysis and the trim fit visited 121.9 and 128.1 MHz alone, with the nearest band at
+vmid and the neighbours that reach, on a tuning table of four points a band. The search picks
+other bands between the ends. Run over the whole range in 0.05 MHz steps with every band and last
+count that the search can end on (model bench at tt, nine-point table, the trim table of the
+previous fit), band 4 locks at 0.65 to 0.89 V with slopes down to -227 MHz/V, and the least
+crossover was 2.53 MHz against 3. The analysis now covers that grid, the tuning table holds nine
+points a band, and the trim table was fitted again over it.
+
+8.2 Trim from the band and the last count gave no gain
+------------------------------------------------------
+
+The lock point within a band follows the search's last count, so a trim chosen from the band and
+that count was fitted over the same grid and parameter sets (tt, ss and ff first, then the four
+crossings). It kept the corners within 3.2 to 7.3 MHz and 50 degrees, as one trim a band does, and
+left the same crossing points short (25 under 3 MHz at ss_cold, 6 at ff_hot), because there the
+tuning curve flattens at lock points whose count matches steep points at the corners. The design
+keeps one trim a band.

@@ -1,19 +1,17 @@
 *------------------------------------------------------------------------------
-* limtank.spice   Limtank PLL top level, analog part
+* limtank.spice   Limtank PLL top level and its analog core
 *------------------------------------------------------------------------------
-.subckt limtank ref_in bias_en vco_en fast cp_en preset band0 band1 band2
-+ trim0 trim1 trim2 clk_p clk_n clk_ctrl fb_count outside vdd vss
+
+*==============================================================================
+* Analog core around the oscillator and divider
+*==============================================================================
+* The loop bench's settling run instantiates this core around its behavioural
+* oscillator, so every block and wire load between them is written here alone.
+.subckt limtank_core ref_in bias_en cp_en preset trim0 trim1 trim2 fb vctrl
++ vmid nbias clk_ctrl outside vdd vss
 
 * Bias
 xbias   bias_en nbias pbias vdd vss                                     bias_cgm
-
-* Oscillator and output
-xvco    outp outn vctrl band0 band1 band2 bias_en vco_en fast nbias vmid
-+       vdd vss                                                         vco
-xbuf    outp outn clk_p clk_n nbias vdd vss                             cml_buffer
-
-* Feedback divider
-xdiv    outp outn fb fb_count nbias vdd vss                             divider
 
 * Reference path
 xrefb   ref_in ref vdd vss                                              ref_buffer
@@ -35,4 +33,23 @@ cw_up     up     vss  5f
 cw_dn     dn     vss  5f
 cw_nbias  nbias  vss  50f
 cw_vmid   vmid   vss  20f
+.ends limtank_core
+
+*==============================================================================
+* Top level, analog part
+*==============================================================================
+.subckt limtank ref_in bias_en vco_en fast cp_en preset band0 band1 band2
++ trim0 trim1 trim2 clk_p clk_n clk_ctrl fb_count outside vdd vss
+
+* Core
+xcore   ref_in bias_en cp_en preset trim0 trim1 trim2 fb vctrl vmid nbias
++       clk_ctrl outside vdd vss                                        limtank_core
+
+* Oscillator and output
+xvco    outp outn vctrl band0 band1 band2 bias_en vco_en fast nbias vmid
++       vdd vss                                                         vco
+xbuf    outp outn clk_p clk_n nbias vdd vss                             cml_buffer
+
+* Feedback divider
+xdiv    outp outn fb fb_count nbias vdd vss                             divider
 .ends limtank

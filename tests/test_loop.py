@@ -249,21 +249,56 @@ def test_curve_that_does_not_fall_or_is_garbled_fails(points):
 
 def test_oscillator_block_holds_the_curve_divided_by_the_ratio():
     grid, values = loop.falling_curve(FINE)
-    text = loop.oscillator_lines(grid, values, 0.8e-12)
+    text = loop.oscillator_lines(grid, values, 0.8e-12, 0.62e-9)
     assert "pwl(v(vctrl), 0.7, 126875000, 0.75, 126406250" in text
     assert "- 125000000" in text and "cosc     vctrl  0  8e-13" in text
+
+
+def test_oscillator_block_delays_fb_by_the_divider_delay():
+    grid, values = loop.falling_curve(FINE)
+    text = loop.oscillator_lines(grid, values, 0.8e-12, 0.62e-9)
+    assert "tdivider phase_tap   0  phase_late  0  z0=1000 td=6.2e-10" in text
+    assert "rlate    phase_late  0  1000" in text
+    assert "v(phase_late) + 125000000 * (time - 6.2e-10)" in text
+
+
+@pytest.mark.parametrize("delay", [0.0, -0.3e-9, 4.5e-9, float("nan")])
+def test_divider_delay_outside_half_a_period_fails(delay):
+    grid, values = loop.falling_curve(FINE)
+    with pytest.raises(BenchError, match="divider delay"):
+        loop.oscillator_lines(grid, values, 0.8e-12, delay)
+
+
+@pytest.mark.parametrize("delay", [0.3e-9, 0.9e-9])
+def test_start_phase_puts_fb_at_the_edge_after_the_delay(delay):
+    edge = 20.37e-9
+    phase = loop.start_phase(edge, delay)
+
+    def cycles(time):
+        return (phase + loop.FREF * (time - delay)) % 1.0
+
+    assert -1 < phase <= 0
+    assert min(cycles(edge), 1 - cycles(edge)) == pytest.approx(0, abs=1e-9)
+    assert min(cycles(edge + delay), 1 - cycles(edge + delay)) > 0.03
+    assert min(cycles(edge - delay), 1 - cycles(edge - delay)) > 0.03
 
 
 # ==============================================================================
 # Whole measurements on synthetic runs
 # ==============================================================================
 
-def synthetic(vctrl_start=0.83, start_error=1e-9, cycles=40, release=6, jump=0.0, hertz=4.0e9, kick=0.0, tau=30e-9):
-    """A run whose fb decays from start_error at edge release, vctrl kicked in the cycle before and stepped by jump there."""
+def synthetic(vctrl_start=0.83, start_error=1e-9, cycles=40, release=6, jump=0.0, hertz=4.0e9, kick=0.0, tau=30e-9,
+              static=0.0, drift=None):
+    """A run whose fb decays from start_error toward static at edge release, vctrl kicked in the cycle before and
+    stepped by jump there. With drift given, fb moves by drift a cycle from start_error instead."""
     time = np.arange(0, (cycles + 0.5) * PERIOD, 5e-12)
     ref_edges = PERIOD * np.arange(cycles + 1) + 2e-9
-    errors = np.where(np.arange(ref_edges.size) < release, 0.3e-9,
-                      start_error * np.exp(-np.clip(ref_edges - ref_edges[release], 0, None) / tau))
+    after = np.clip(ref_edges - ref_edges[release], 0, None)
+    if drift is None:
+        moved = static + (start_error - static) * np.exp(-after / tau)
+    else:
+        moved = start_error + drift * np.round(after / PERIOD)
+    errors = np.where(np.arange(ref_edges.size) < release, 0.3e-9, moved)
 
     def train(edges):
         value = np.zeros_like(time)
@@ -351,3 +386,233 @@ def test_locked_run_off_its_aim_or_too_short_fails():
     table, ref_edges = locked_run(cycles=9)
     with pytest.raises(MeasureError, match="ref edges"):
         loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9)
+
+
+def test_settling_run_gives_its_measured_start_and_static_phase_error():
+    # fb settles on 40 ps behind ref from a start of 0.96 ns
+    table, ref_edges = synthetic(start_error=0.96e-9, static=40e-12)
+    figures, record = loop.measure_settling(SimpleNamespace(vdd=1.8), table, 0.83, ref_edges[5] + 1e-9)
+    assert record["start_error_s"] == pytest.approx(0.96e-9, abs=1e-12)
+    assert figures["start_error_ps"] == pytest.approx(960, abs=1)
+    last = 40e-12 + 0.92e-9 * np.exp(-PERIOD * np.arange(25, 35) / 30e-9)
+    assert record["static_error_s"] == pytest.approx(np.mean(last), abs=0.2e-12)
+    assert figures["static_error_ps"] == pytest.approx(np.mean(last) * 1e12, abs=0.2)
+
+
+# ==============================================================================
+# Static phase error and the first cycle's step
+# ==============================================================================
+
+def test_static_error_is_the_mean_of_the_last_cycles():
+    errors = np.concatenate([np.full(5, 300e-12), np.linspace(-30e-12, -50e-12, 10)])
+    assert loop.static_error(errors) == pytest.approx(-40e-12)
+    assert loop.static_error(errors[::-1][:12], 2) == pytest.approx(300e-12)
+
+
+@pytest.mark.parametrize("errors", [np.zeros(9), np.append(np.zeros(12), np.nan), np.zeros((2, 10))])
+def test_static_error_of_a_short_or_garbled_record_fails(errors):
+    with pytest.raises(MeasureError):
+        loop.static_error(errors)
+
+
+@pytest.mark.parametrize("jump", [-0.02, 0.02])
+def test_first_step_is_the_magnitude_against_the_cycle_before_cp_en(jump):
+    table, ref_edges = synthetic(jump=jump, kick=0.045)
+    means = loop.cycle_means(table, ref_edges[4:9])
+    # The kick sits in the cycle that holds cp_en, which the step skips
+    assert loop.first_step(means) == pytest.approx(0.02, abs=2e-4)
+
+
+def test_first_step_reads_an_enable_step_that_persists():
+    assert loop.first_step([0.830, 0.848, 0.848, 0.840]) == pytest.approx(0.018)
+    assert loop.first_step([0.848, 0.830, 0.830, 0.840]) == pytest.approx(0.018)
+
+
+@pytest.mark.parametrize("means", [[0.83, 0.84], [0.83, 0.84, float("nan")], [float("nan"), 0.84, 0.83], []])
+def test_first_step_of_garbled_means_fails(means):
+    with pytest.raises(MeasureError):
+        loop.first_step(means)
+
+
+# ==============================================================================
+# Start timing and the operating point check
+# ==============================================================================
+
+FREE = {"preset": 0.86, "fb": 3.1e-9 + PERIOD * np.arange(6), "buffer_delay": 0.4e-9}
+
+
+@pytest.mark.parametrize("aim", [70e-12, -20e-12])
+def test_start_timing_puts_the_compared_ref_edge_aim_ahead_of_fb(aim):
+    ref_delay, cp_en_at, compared = loop.start_timing(FREE, aim)
+    fb = FREE["fb"][FREE["fb"] > loop.EARLIEST][0]
+    assert fb - compared == pytest.approx(aim, abs=1e-15)
+    assert (ref_delay + FREE["buffer_delay"] - compared) / PERIOD == pytest.approx(
+        round((ref_delay + FREE["buffer_delay"] - compared) / PERIOD), abs=1e-9)
+    assert cp_en_at == pytest.approx(compared - PERIOD + loop.ENABLE_DELAY)
+
+
+@pytest.mark.parametrize("aim", [float("nan"), None])
+def test_start_timing_without_an_aim_or_edge_fails(aim):
+    with pytest.raises((BenchError, TypeError)):
+        loop.start_timing(FREE, aim)
+    with pytest.raises(BenchError):
+        loop.start_timing(FREE | {"fb": FREE["fb"][:3]}, 50e-12)
+
+
+CLEAN_LOG = """Circuit: * closed loop from a preset lock point
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Initial Transient Solution
+"""
+
+
+def test_a_converged_operating_point_passes():
+    loop.check_operating_point(CLEAN_LOG, "settle", "settle.log")
+
+
+@pytest.mark.parametrize("line", ["Warning: Dynamic gmin stepping failed\nWarning: source stepping failed",
+                                  "Note: Transient op started", "note: transient OP started"])
+def test_an_operating_point_that_fell_back_fails(line):
+    with pytest.raises(BenchError, match="preset was dropped"):
+        loop.check_operating_point(CLEAN_LOG + line + "\n", "settle", "settle.log")
+
+
+@pytest.mark.parametrize("log", ["", "   \n", None])
+def test_a_missing_log_fails(log):
+    with pytest.raises(BenchError, match="log"):
+        loop.check_operating_point(log, "settle", "settle.log")
+
+
+# ==============================================================================
+# Pump-off twin
+# ==============================================================================
+
+def test_a_working_pump_passes_the_twin():
+    # From 50 ps behind a static phase of 10 ps, pump on ends at 13.5 ps, pump off stays at 60 ps
+    margin = loop.check_twin(10e-12, 60e-12, 13.5e-12, 60e-12)
+    assert margin == pytest.approx((50 - 3.5 - 12.5) * 1e-12)
+
+
+def test_a_dead_pump_fails_the_twin():
+    with pytest.raises(MeasureError, match="not the pump's"):
+        loop.check_twin(10e-12, 60e-12, 20e-12, 20e-12)
+    assert loop.twin_margin(10e-12, 60e-12, 20e-12, 20e-12) == pytest.approx(-12.5e-12)
+
+
+def test_twin_in_both_orders():
+    assert loop.twin_margin(0.0, 50e-12, 5e-12, 45e-12) == pytest.approx(27.5e-12)
+    with pytest.raises(MeasureError):
+        loop.check_twin(0.0, 50e-12, 45e-12, 5e-12)
+
+
+def test_twin_measures_from_the_static_phase_on_either_side():
+    # Static at -70 ps and start at -20 ps: pump on ends at -65 ps, pump off at -24 ps
+    assert loop.check_twin(-70e-12, -20e-12, -65e-12, -24e-12) == pytest.approx((46 - 5 - 12.5) * 1e-12)
+    # Measured from zero the same ends would read as a worse pump
+    with pytest.raises(MeasureError):
+        loop.check_twin(0.0, -20e-12, -65e-12, -24e-12)
+
+
+def test_overshoot_past_the_static_phase_counts_by_distance():
+    assert loop.twin_margin(0.0, 50e-12, -30e-12, 50e-12) == pytest.approx(7.5e-12)
+    with pytest.raises(MeasureError):
+        loop.check_twin(0.0, 50e-12, -40e-12, 50e-12)
+
+
+@pytest.mark.parametrize("values", [(float("nan"), 50e-12, 5e-12, 45e-12), (0.0, 50e-12, None, 45e-12),
+                                    (0.0, 50e-12, 5e-12, float("inf")), (20e-12, 20e-12, 5e-12, 45e-12)])
+def test_twin_with_garbled_input_fails(values):
+    with pytest.raises(MeasureError):
+        loop.twin_margin(*values)
+
+
+def twin_pair(pump_on, pump_off, static=0.0):
+    on, edges = locked_run(static=static, start_error=static + 50e-12, **pump_on)
+    off, _ = locked_run(static=static, start_error=static + 50e-12, **pump_off)
+    return on, off, edges
+
+
+def judge_pair(on, off, edges, static=0.0):
+    corner = SimpleNamespace(vdd=1.8)
+    cp_en_at = edges[1] + 1e-9
+    figures = loop.measure_locked(corner, on, 3, 0.83, cp_en_at, static)
+    off_end = loop.measure_twin(corner, off, 0.83, cp_en_at, static)
+    return loop.check_twin(static, figures["locked_start_ps"] * 1e-12, figures["locked_end_ps"] * 1e-12, off_end)
+
+
+def test_synthetic_working_pump_passes_against_its_twin():
+    on, off, edges = twin_pair({}, {"drift": 0.0, "jump": 0.0})
+    assert judge_pair(on, off, edges) == pytest.approx((50 - 50 * np.exp(-10 * PERIOD / 30e-9) - 12.5) * 1e-12,
+                                                       abs=0.5e-12)
+
+
+def test_synthetic_dead_pump_passes_the_sign_check_and_fails_the_twin():
+    # vctrl flat and fb gaining 4 ps a cycle in both runs
+    on, off, edges = twin_pair({"drift": -4e-12, "jump": 0.0}, {"drift": -4e-12, "jump": 0.0})
+    figures = loop.measure_locked(SimpleNamespace(vdd=1.8), on, 3, 0.83, edges[1] + 1e-9)
+    assert figures["correction_ps"] == pytest.approx(-40, abs=0.5)
+    with pytest.raises(MeasureError, match="not the pump's"):
+        judge_pair(on, off, edges)
+
+
+def test_synthetic_twin_around_a_negative_static_phase():
+    on, off, edges = twin_pair({}, {"drift": 0.0, "jump": 0.0}, static=-70e-12)
+    assert judge_pair(on, off, edges, -70e-12) > 30e-12
+    with pytest.raises(MeasureError, match="aimed"):
+        judge_pair(on, off, edges, 0.0)
+
+
+def test_twin_off_the_locked_start_fails():
+    on, _, edges = twin_pair({}, {})
+    off, _ = locked_run(start_error=110e-12, drift=0.0, jump=0.0)
+    with pytest.raises(MeasureError, match="aimed"):
+        judge_pair(on, off, edges)
+
+
+def test_locked_run_prints_its_first_step():
+    table, ref_edges = locked_run(jump=-0.02, kick=0.03)
+    figures = loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9)
+    assert figures["first_step_mv"] == pytest.approx(20, abs=0.2)
+    assert figures["locked_end_ps"] == pytest.approx(50 * np.exp(-10 * PERIOD / 30e-9), abs=0.5)
+
+
+def test_lagging_fb_must_move_toward_the_static_phase():
+    assert loop.correction(-20e-12, -60e-12, -70e-12) == pytest.approx(-40e-12)
+    with pytest.raises(MeasureError, match="does not move toward ref"):
+        loop.correction(-20e-12, 10e-12, -70e-12)
+    with pytest.raises(MeasureError):
+        loop.correction(-20e-12, -60e-12, float("nan"))
+
+
+# ==============================================================================
+# Capacitance attached to vctrl
+# ==============================================================================
+
+class StandInCorner:
+    """A corner whose cells are stand-ins: a pump with 50 fF on its output, and no kit."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.vdd = 1.8
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.header.write_text("* no kit\n")
+        self.netlist.write_text(
+            ".subckt bias_cgm en nbias pbias vdd vss\nrn nbias vss 10k\nrp pbias vss 10k\n.ends\n"
+            ".subckt charge_pump up up_b dn dn_b en trim0 trim1 trim2 nbias out vdd vss\n"
+            "cout out vss 50f\nrleak out vss 1g\n.ends\n")
+
+    def includes(self, *levels):
+        return f'.include "{self.header}"\n.include "{self.netlist}"'
+
+
+def test_attached_capacitance_is_the_pump_and_the_wire(tmp_path):
+    # 50 fF of the stand-in pump and the top level's 20 fF wire load on vctrl
+    farads = loop.attached_capacitance(StandInCorner(tmp_path), 0.85)
+    assert farads == pytest.approx(70e-15, rel=0.02)
+
+
+def test_attached_capacitance_fails_without_a_value(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.spicerun, "run", lambda folder, name, deck: "no value printed\n")
+    with pytest.raises(BenchError):
+        loop.attached_capacitance(StandInCorner(tmp_path), 0.85)

@@ -115,30 +115,98 @@ def test_curve_follows_local_slope():
     assert slope == pytest.approx(-200e6 - 300e6 * 0.65, rel=0.02)
 
 
-def test_lock_points_are_the_nearest_band_and_reaching_neighbours():
+def test_counts_are_the_whole_numbers_around_the_ratio():
+    assert loop_analysis.counts(193.4) == {193, 194}
+    assert loop_analysis.counts(192.0) == {191, 192, 193}
+    for garbled in (float("nan"), -1.0, 0.0):
+        with pytest.raises(LoopError):
+            loop_analysis.counts(garbled)
+
+
+def test_search_ends_on_the_band_below_the_fast_limit():
+    # Bands at vmid: 4.30 - 0.085 k GHz. At 125 MHz band 3 (4.045 GHz) counts 194.16, so the
+    # first decision goes either way. Seen slow, bands 1 (202.3) and 2 (198.2) are fast and the
+    # search ends on band 3 with band 2's count; seen fast, band 5 (186.0) and band 4 (190.1)
+    # are slow and it ends on band 4 with its own count
     params = parameters()
-    # Band 3 gives 4.045 GHz at 0.85 V, band 4 3.960 GHz; 32 x 125 MHz = 4.0 GHz
+    assert loop_analysis.search_outcomes(params, 125e6) == {(3, 198), (3, 199), (4, 190), (4, 191)}
+    # At 126 MHz band 3 counts 192.6 and band 2 196.7, so only band 3 is chosen
+    assert loop_analysis.search_outcomes(params, 126e6) == {(3, 196), (3, 197)}
+
+
+def test_search_outcomes_follow_the_counts_of_each_decision():
+    # A search that sees band 3 fast always ends one band slower than one that sees it slow
+    params = parameters()
+    for fref in loop_analysis.reference_grid():
+        for band, last in loop_analysis.search_outcomes(params, fref):
+            assert (band & 1) == (last > loop_analysis.FAST_LIMIT)
+
+
+def test_lock_points_carry_band_count_and_local_gain():
+    params = parameters()
     points = loop_analysis.lock_points(params, 125e6)
-    assert sorted(point["band"] for point in points) == [3, 4]
+    assert sorted((point["band"], point["count"]) for point in points) == [(3, 198), (3, 199), (4, 190), (4, 191)]
     for point in points:
         expected = 0.85 + (4.30e9 - point["band"] * 85e6 - 4.0e9) / 300e6
         assert point["vctrl"] == pytest.approx(expected, abs=1e-4)
         assert point["kvco"] == pytest.approx(-300e6)
 
 
-def test_lock_point_outside_the_window_raises():
+def test_chosen_band_that_cannot_reach_is_reported():
     params = parameters(slope=-30e6, step=300e6, top=4.15e9)
-    with pytest.raises(LoopError):
-        loop_analysis.lock_points(params, 125e6)
+    points = loop_analysis.lock_points(params, 125e6)
+    assert points and all(point["vctrl"] is None for point in points)
+    _, unreached = loop_analysis.dense_points(params, [125e6])
+    assert len(unreached) == len(points)
+
+
+def test_reference_grid_is_dense_and_holds_both_ends():
+    grid = loop_analysis.reference_grid()
+    assert grid[0] == 121.9e6 and grid[-1] == pytest.approx(128.1e6)
+    assert np.max(np.diff(grid)) <= 0.05e6 * (1 + 1e-9)
+
+
+def test_analysis_visits_the_band_between_the_ends():
+    # The ends alone pick bands 2 and 3 (and 4, 5 as neighbours); band 4 at 124 MHz must be visited
+    # at its own lock point, where this table locks away from the window centre
+    params = parameters()
+    results, _, _ = loop_analysis.analyse(params, [4] * 8)
+    visited = {(result["band"], round(result["fref"] / 1e6, 2)) for result in results}
+    assert (4, 124.0) in visited
+    ends = {result["band"] for result in results if result["fref"] in (121.9e6, 128.1e6)}
+    middle = {result["band"] for result in results}
+    assert middle >= ends
+
+
+def test_analysis_fails_a_trim_table_that_leaves_a_point_under_three_megahertz():
+    params = parameters()
+    _, good, _ = loop_analysis.analyse(params, loop_analysis.fit_trims([params]))
+    _, low, _ = loop_analysis.analyse(parameters(icp=200e-6), [0] * 8)
+    assert good["bw_min_mhz"] >= 3.0
+    assert low["bw_min_mhz"] < 3.0
 
 
 def test_analyse_uses_the_band_trim():
     params = parameters()
-    low, _ = loop_analysis.analyse(params, [0] * 8)
-    high, _ = loop_analysis.analyse(params, [7] * 8)
+    low, _, _ = loop_analysis.analyse(params, [0] * 8)
+    high, _, _ = loop_analysis.analyse(params, [7] * 8)
     assert all(b["bw_hz"] > a["bw_hz"] for a, b in zip(low, high))
     with pytest.raises(LoopError):
         loop_analysis.analyse(params, [4] * 7)
+    with pytest.raises(LoopError):
+        loop_analysis.analyse(params, [4] * 7 + [8])
+
+
+def test_trim_by_band_and_count():
+    params = parameters()
+    by_count = [{count: 0 for count in range(180, 210)} for _ in range(8)]
+    by_count[3][198] = 7
+    results, _, _ = loop_analysis.analyse(params, by_count, [125e6])
+    trims = {(result["band"], result["count"]): result["trim"] for result in results}
+    assert trims == {(3, 198): 7, (3, 199): 0, (4, 190): 0, (4, 191): 0}
+    del by_count[4][191]
+    with pytest.raises(LoopError, match="no code for count 191"):
+        loop_analysis.analyse(params, by_count, [125e6])
 
 
 def test_fit_picks_trim_nearest_four_megahertz():

@@ -94,3 +94,39 @@ def test_step_error_needs_records():
         pll.step_error(np.zeros(20), np.full(20, np.nan), 1e-9)
     with pytest.raises(ModelError):
         pll.step_error(np.zeros(20), np.zeros(20), 0.0)
+
+
+def test_step_error_divides_by_the_measured_start():
+    transistor = 0.96e-9 * np.exp(-np.arange(40) / 8.0)
+    model = transistor.copy()
+    model[5] -= 0.12e-9
+    assert pll.step_error(model, transistor, transistor[0]) == pytest.approx(12.5)
+    assert pll.step_error(transistor, model, transistor[0]) == pytest.approx(12.5)
+
+
+def test_step_response_starts_from_the_measured_start(tmp_path, monkeypatch):
+    given = {}
+
+    def simulate(folder, name, arguments):
+        given["arguments"] = arguments
+        rows = [f"{8e-9 * index:.6e} {0.96e-9 * np.exp(-index / 8):.6e} 0.85" for index in range(12)]
+        (Path(folder) / "step.txt").write_text("# ref_edge_s phase_error_s vctrl_v\n" + "\n".join(rows) + "\n")
+        return ""
+
+    monkeypatch.setattr(pll, "simulate", simulate)
+    record = {"fref": 125e6, "band": 3, "trim": 4, "start_error_s": 0.9612e-9}
+    times, errors = pll.step_response(tmp_path, tmp_path / "params.txt", record, 0.85, 12)
+    assert "+start_error=9.612e-10" in given["arguments"]
+    assert times[0] == 0.0 and times[1] == pytest.approx(8e-9)
+    assert errors[0] == pytest.approx(0.96e-9)
+
+
+def test_step_response_of_a_short_record_fails(tmp_path, monkeypatch):
+    def simulate(folder, name, arguments):
+        (Path(folder) / "step.txt").write_text("0 1e-9 0.85\n8e-9 nan 0.85\n")
+        return ""
+
+    monkeypatch.setattr(pll, "simulate", simulate)
+    record = {"fref": 125e6, "band": 3, "trim": 4, "start_error_s": 1e-9}
+    with pytest.raises(ModelError):
+        pll.step_response(tmp_path, tmp_path / "params.txt", record, 0.85, 12)

@@ -2,6 +2,8 @@
 # test_pump_measure.py   Known answers for the pump measurements
 # ------------------------------------------------------------------------------
 
+import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -9,7 +11,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import pfd_cp  # noqa: E402
 import pump_measure  # noqa: E402
+from spicerun import BenchError  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 FREF    = 125e6
@@ -132,6 +136,32 @@ def test_worst_magnitude_needs_values():
         pump_measure.worst_magnitude([10.0, np.nan])
 
 
+@pytest.mark.parametrize("order", [range(8), range(7, -1, -1)])
+def test_worst_code_in_either_order(order):
+    mismatch = {0: 0.9, 1: -0.8, 2: 0.7, 3: 1.1, 4: 0.6, 5: -2.8, 6: 5.8, 7: -9.3}
+    values = {code: mismatch[code] for code in order}
+    assert pump_measure.worst_code(values, order) == (7, 9.3)
+    values[6] = 12.0
+    assert pump_measure.worst_code(values, order) == (6, 12.0)
+
+
+def test_worst_code_rejects_a_missing_or_garbled_set():
+    codes = range(8)
+    full = {code: float(code) for code in codes}
+    with pytest.raises(MeasureError):
+        pump_measure.worst_code({}, codes)
+    with pytest.raises(MeasureError):
+        pump_measure.worst_code(full, [])
+    with pytest.raises(MeasureError, match="expected"):
+        pump_measure.worst_code({code: full[code] for code in range(7)}, codes)
+    with pytest.raises(MeasureError, match="expected"):
+        pump_measure.worst_code(full | {8: 1.0}, codes)
+    with pytest.raises(MeasureError, match="finite"):
+        pump_measure.worst_code(full | {3: np.nan}, codes)
+    with pytest.raises(MeasureError, match="not a number"):
+        pump_measure.worst_code(full | {3: "1.2.3"}, codes)
+
+
 # ==============================================================================
 # Ripple and spur
 # ==============================================================================
@@ -210,3 +240,64 @@ def test_local_gain_and_lock_point():
         pump_measure.local_gain([(0.8, 3.98e9), (0.8, 4.02e9)], 4.0e9)
     with pytest.raises(MeasureError):
         pump_measure.local_gain([(0.8, 3.98e9)], 4.0e9)
+
+
+# ==============================================================================
+# Pump bench: trims and the filter's own R1
+# ==============================================================================
+
+FILTER = """* loop filter for the R1 test
+.subckt loop_filter vctrl vmid preset vdd vss
+r1   zero vctrl  {r1}
+c1   zero vss    19p
+c2   vctrl vss   1p
+rsw  vmid zero   150
+.ends loop_filter
+"""
+
+
+class FakeCorner:
+    def includes(self):
+        return ".include filter.spice"
+
+
+def filter_r1(tmp_path, r1):
+    (tmp_path / "filter.spice").write_text(FILTER.format(r1=r1))
+    return pfd_cp.filter_r1(tmp_path, FakeCorner().includes())
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_icp_r1_follows_the_filter_netlist(tmp_path):
+    nominal = filter_r1(tmp_path, 7500)
+    assert nominal == pytest.approx(7500, rel=1e-6)
+    raised = filter_r1(tmp_path, 15000)
+    assert raised == pytest.approx(15000, rel=1e-6)
+    assert pfd_cp.icp_r1(600e-6, nominal) == pytest.approx(4.5, rel=1e-6)
+    assert pfd_cp.icp_r1(600e-6, raised) == pytest.approx(9.0, rel=1e-6)
+
+
+def test_icp_r1_rejects_bad_inputs():
+    for icp, r1 in ((0.0, 7500.0), (600e-6, -1.0), (np.nan, 7500.0), (600e-6, np.inf)):
+        with pytest.raises(MeasureError):
+            pfd_cp.icp_r1(icp, r1)
+
+
+def test_currents_deck_sets_every_trim_code():
+    deck = pfd_cp.currents_deck(type("Corner", (), {"includes": lambda self: "* models"})())
+    blocks = deck.split("alter vtrim0")[1:]
+    assert len(blocks) == 8
+    for trim, block in enumerate(blocks):
+        block = "alter vtrim0" + block
+        bits = re.findall(r"alter vtrim(\d) dc=(\S+)", block)
+        assert bits == [(str(bit), "level" if trim >> bit & 1 else "0") for bit in range(3)]
+        for level in (45, 125):
+            assert f"let updn_mismatch_{level:03d}_trim{trim}_pct" in block
+    assert "loop_filter" in deck and "xlf.zero" in deck
+
+
+def test_printed_figures_must_be_there_once_and_finite():
+    log = "a = 1.5\nb = 2e-3\n"
+    assert pfd_cp.printed(log, ["a", "b"]) == {"a": 1.5, "b": 2e-3}
+    for garbled in ("a = 1.5\n", "a = 1.5\nb = 2\nb = 3\n", "a = 1.5\nb = nan\n", "a = 1.5\nb = x\n"):
+        with pytest.raises(BenchError):
+            pfd_cp.printed(garbled, ["a", "b"])

@@ -1,0 +1,38 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py   Cold-start bands against the loop analysis
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pll  # noqa: E402
+from pll import ModelError  # noqa: E402
+from test_loop_analysis import parameters  # noqa: E402
+
+
+def case(fref, band):
+    return {"fref": fref, "phase": 0, "band": band, "lock": True, "cal_fail": False,
+            "lock_time_us": 8.0, "reach_mhz": 60.0}
+
+
+def test_bands_that_the_search_can_end_on_are_analysed():
+    # At 125 MHz the straight-line table can end on band 3 or 4, at 126 MHz on band 3 alone
+    params = parameters()
+    cases = [case(125e6, 3), case(125e6, 4), case(126e6, 3)]
+    assert pll.unanalysed(params, cases) == []
+
+
+def test_a_band_the_analysis_never_visits_is_reported():
+    params = parameters()
+    cases = [case(126e6, 4), case(125e6, 3), case(125e6, 2)]
+    missed = pll.unanalysed(params, cases)
+    assert [(found["fref"], found["band"]) for found in missed] == [(126e6, 4), (125e6, 2)]
+
+
+def test_no_case_raises():
+    with pytest.raises(ModelError):
+        pll.unanalysed(parameters(), [])

@@ -101,21 +101,28 @@ buffer and dividers from `.noise` and their edge slopes, each shaped by the loop
 body, so both noise benches add it back beside each such resistor.
 
 The loop bench makes two runs in place of one whole settling run on transistors, which costs about
-4 CPU seconds a nanosecond and took over 30 CPU minutes a corner. It finds the two bands nearest
-4.0 GHz at mid window, sweeps them finely, and corrects the preset vctrl by the frequency that the
-whole loop deck gives with the pump held off. The locked run then releases the pump on the whole
-loop on transistors with the feedback edge 50 ps behind the reference at the first edge that the PFD
-compares, which is past the static phase error of either sign, and runs ten reference cycles. It
-fails on a cycle slip, on other than 32 output cycles a feedback cycle, and on a phase error that
-does not move toward a lead over the ten cycles. The settling run keeps the reference path, PFD, lock window, pump
-and filter on transistors and puts the oscillator and dividers in one behavioural block, whose
-tuning curve is the band's fine sweep and whose load on vctrl is the fitted C2 less the filter's own
-part. It starts 1 ns off and fails on a cycle slip and on a run whose last ten cycles begin before
-the error has settled within 100 ps. Both runs fail on an operating point that fell back to a
-transient ramp, on vctrl more than 10 mV from its preset at the release, and on a first phase
-error off its aim (25 ps for the locked run, 100 ps for the settling run). The model then starts
-from the same band, trim and phase error at its own vctrl for the target, and its phase-error record
-is compared with the settling run's cycle by cycle. `doc/lock_transient.png` shows the typical
+4 CPU seconds a nanosecond and took over 30 CPU minutes a corner. Beside the block measurements it
+finds the two bands nearest 4.0 GHz at mid window, sweeps them finely, and corrects the preset vctrl
+by the frequency that the whole loop deck gives with the pump held off. The settling run keeps the
+top level's analog core (the limtank_core subcircuit, which the top level also instantiates) on
+transistors and puts the oscillator and dividers in one behavioural block. Its tuning curve is the
+band's fine sweep, its load on vctrl is the fitted C2 less the filter's own part, and fb follows its
+phase by the measured divider delay. It starts 1 ns off and fails on a cycle slip and on a run whose
+last ten cycles begin before the error has settled within 100 ps. The mean phase error of those ten
+cycles is the static phase error. The locked run then releases the pump on the whole loop on
+transistors with the feedback edge 50 ps behind that static phase error at the first edge that the
+PFD compares, and runs ten reference cycles. Its twin runs the same cycles from the same preset and
+reference delay with cp_en held low. The locked run fails on a cycle slip, on other than 32 output
+cycles a feedback cycle, on a phase error that does not move toward a lead, and on an error at the
+last edge that does not lie nearer the static phase error than the twin's by at least a quarter of
+the start offset (the margin is the row pump_at_work). It also prints the mean vctrl over the first
+whole reference cycle after cp_en less the mean over the cycle before cp_en (the row first_step).
+All three runs fail on an operating point that fell back to a transient ramp, on vctrl more than
+10 mV from its preset at the release, and on a first phase error off its aim (25 ps for the locked
+run and its twin, 100 ps for the settling run). The model starts from the same band and trim and
+from the settling run's measured first phase error, at its own vctrl for the target. Its
+phase-error record is compared with the settling run's cycle by cycle, as a share of that measured
+start. `doc/lock_transient.png` shows the typical
 settling run, `doc/tuning_curves.png` the typical tuning curves and `doc/phase_noise.png` the
 typical phase noise by source, each from the tt runs of the run of section 3 with the extracted
 core. Drawn again from that run, they equal the files first drawn from the clean-clone run of
@@ -227,7 +234,8 @@ signed off. A run that ends `SIGNOFF OPEN` has failed nothing that is not listed
 ## 8. Bench run times
 
 Each ngspice run has one thread. The model bench runs two side by side, and the loop bench runs its
-two block runs beside the lock-point sweeps and the locked run. The table gives the minutes from the
+two block runs beside the lock-point sweeps, then the settling run, then the locked run and its
+pump-off twin side by side beside the model's step response. The table gives the minutes from the
 first to the last file of each run folder in the run of section 3, on 8 cores shared by every bench.
 
 | Bench | tt | ss | ff |
