@@ -162,6 +162,19 @@ def tuning(corner, charge=True, fixture=()):
     return points, table
 
 
+def worst_cases(points):
+    """Swing and stress figures, each the worst over every sweep point."""
+    every = list(points.values())
+    return {
+        "amp_min_v":         vco_measure.amplitude_least(every),
+        "amp_max_v":         vco_measure.amplitude_greatest(every),
+        "drain_over_vdd_v":  vco_measure.drain_over_vdd(every),
+        "switch_min_v":      vco_measure.switch_least(every),
+        "switch_vgd_max_v":  vco_measure.switch_gate_drain(every),
+        "switch_vds_max_v":  vco_measure.switch_drain_source(every),
+    }
+
+
 def main():
     try:
         corner = Corner()
@@ -174,22 +187,17 @@ def main():
             data = read_wrdata(corner.folder / f"charge_{index}.txt", ["vctrl", "outp", "outn"])
             vco_measure.check_running(data["time"], data["outp"], data["outn"], *MEASURE)
             capacitance.append(vco_measure.step_capacitance(data["time"], data["vctrl"], CHARGE, BEFORE, AFTER))
+        worst = worst_cases(points)
     except (BenchError, MeasureError) as error:
         sys.exit(f"vco bench: {error}")
 
-    every = points.values()
     figures = {
         "f_low_ghz":         low / 1e9,
         "f_high_ghz":        high / 1e9,
         "overlap_min_mhz":   overlap / 1e6,
         "kvco_mhz_per_v":    gain / 1e6,
         "kvco_band":         gain_band,
-        "amp_min_v":         min(min(point["swings"]) for point in every),
-        "amp_max_v":         max(max(point["swings"]) for point in every),
-        "drain_over_vdd_v":  max(point["peak"] for point in every),
-        "switch_min_v":      min(point["switch_low"] for point in every),
-        "switch_vgd_max_v":  max(point["gate_drain"] for point in every),
-        "switch_vds_max_v":  max(point["drain_source"] for point in every),
+        **worst,
         "c2_045_pf":         capacitance[0] * 1e12,
         "c2_085_pf":         capacitance[1] * 1e12,
         "c2_125_pf":         capacitance[2] * 1e12,

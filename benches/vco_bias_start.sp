@@ -1,116 +1,177 @@
-vco_bias_start: reference and tail start-up of vco_bias
+vco_bias_start: oscillator bias and vctrl preset in the sequencer's start-up
 * ------------------------------------------------------------------------------
-* vco_bias_start.sp   Start-up of the oscillator bias references
+* vco_bias_start.sp   Bias and preset start-up in the sequencer's timing
 * ------------------------------------------------------------------------------
 
 .include spice/vco.spice
 
 * ==============================================================================
-* Supplies and band code
+* Sequencer timing
 * ==============================================================================
-Vdut    vdd_dut  0 {vdd}
-Vtwin   vdd_twin 0 {vdd}
-Vband0  band0    0 {vdd}
-Vband1  band1    0 {vdd}
-Vband2  band2    0 0
+* pll_ctrl runs on the 121.9 MHz reference divided by 2. Its outputs are
+* registered, so every edge below falls on a clock edge, counted from bias_en:
+*
+*   cycle    0   bias_en, fast and preset rise (bias settling)
+*   cycle   24   fast falls
+*   cycle   32   vco_en rises (oscillator start)
+*   cycle   48   fast rises again with preset still high (search start)
+*   cycle  124   fast falls and the first count begins
+*   cycle  148   end of the run, 24 cycles into the count
+.param tclk     = {2/121.9e6}
+.param tedge    = 100p
+.param fast_off = {24*tclk}
+.param vco_on   = {32*tclk}
+.param fast_on  = {48*tclk}
+.param count_on = {124*tclk}
+.param tstop    = {148*tclk}
+.csparam vco_on   = {vco_on}
+.csparam count_on = {count_on}
+.csparam tstop    = {tstop}
 
 * ==============================================================================
-* Sequencer levels through 50 ohm, 100 ps edges
+* Supplies and sequencer outputs
 * ==============================================================================
-Ven     en_src     0 pwl(0 0  0.1n {vdd})
-Vfast   fast_src   0 pwl(0 0  0.1n {vdd}  384n {vdd}  384.1n 0)
-Vvco    vco_en_src 0 pwl(0 0  512n 0      512.1n {vdd})
-Vpreset preset_src 0 {vdd}
-Ren     en_src     en      50
-Rfast   fast_src   fast    50
-Rvco    vco_en_src vco_en  50
-Rpreset preset_src preset  50
+Vdd      vdd       0 {vdd}
+Vtwin    vdd_twin  0 {vdd}
+
+Vbias_en bias_en   0 pwl(0 0  {tedge} {vdd})
+Vfast    fast      0 pwl(0 0  {tedge} {vdd}  {fast_off} {vdd}  {fast_off+tedge} 0
++                            {fast_on} 0  {fast_on+tedge} {vdd}  {count_on} {vdd}  {count_on+tedge} 0)
+Vvco_en  vco_en    0 pwl(0 0  {vco_on} 0  {vco_on+tedge} {vdd})
+Vpreset  preset    0 pwl(0 0  {tedge} {vdd})
+
+* First trial band 3, set with bias_en and held through the first count
+Vband0   band0     0 {vdd}
+Vband1   band1     0 {vdd}
+Vband2   band2     0 0
 
 * ==============================================================================
-* Device under test, inside the oscillator level with the loop filter
+* Oscillator, loop filter and output buffer
 * ==============================================================================
-xcgm    en nbias pbias vdd_dut 0 bias_cgm
-xvco    outp outn vctrl band0 band1 band2 en vco_en fast nbias vmid vdd_dut 0 vco
-xfilter vctrl vmid preset vdd_dut 0 loop_filter
+* The feedback divider and the reference path are left out, because with them
+* the run takes over 30 minutes. Without the divider's load the tank swings
+* higher and moves more varactor charge onto vctrl.
+xcgm     bias_en nbias pbias vdd 0 bias_cgm
+xvco     outp outn vctrl band0 band1 band2 bias_en vco_en fast nbias vmid vdd 0 vco
+xfilter  vctrl vmid preset vdd 0 loop_filter
+xbuf     outp outn clk_p clk_n nbias vdd 0 cml_buffer
+Cclk_p   clk_p     0 150f
+Cclk_n   clk_n     0 150f
 
-* Start-up kick after vco_en, a short differential current into the tank,
-* because the symmetric core has no noise to start from
-Ikick   outp outn pulse(0 10m 513n 20p 20p 100p 1)
+* Start-up kick, a short differential current into the tank in place of the
+* noise that starts the symmetric core. It comes 100 ns after vco_en, once the
+* tail's slow switch conducts, because a kick before that dies out and the core
+* then starts from the simulator's residue alone, 500 ns late at ss.
+Ikick    outp outn pulse(0 10m {vco_on+100n} 20p 20p 100p 1)
 
 * ==============================================================================
-* Settled twin, enabled from the operating point
+* Settled references
 * ==============================================================================
-* Its core is kicked at once, and fast stays high for 300 ns so that the charge
-* that the starting core moves onto vctrl is returned through the bypasses.
-Vpreset_twin preset_twin   0 {vdd}
-Vfast_twin   fast_twin_src 0 pwl(0 {vdd}  300n {vdd}  300.1n 0)
-Rfast_twin   fast_twin_src fast_twin 50
-xcgm_twin    vdd_twin nbias_twin pbias_twin vdd_twin 0 bias_cgm
-xvco_twin    outp_twin outn_twin vctrl_twin band0 band1 band2 vdd_twin vdd_twin fast_twin
-+            nbias_twin vmid_twin vdd_twin 0 vco
-xfilter_twin vctrl_twin vmid_twin preset_twin vdd_twin 0 loop_filter
-Ikick_twin   outp_twin outn_twin pulse(0 10m 10p 20p 20p 100p 1)
+* A second bias block, enabled from its operating point with fast low, gives
+* the settled vgate and vmid. Neither has a DC load, so the running core does
+* not move their settled values.
+Vtail_twin tail_twin 0 0.6
+xcgm_twin  vdd_twin nbias_twin pbias_twin vdd_twin 0 bias_cgm
+xbias_twin vdd_twin vdd_twin 0 band0 band1 band2 nbias_twin tail_twin vgate_twin
++          vvar_twin vmid_twin vdd_twin 0 vco_bias
+
+* vctrl and C1 float while preset is low in reset, so they start discharged
+.ic v(vctrl)=0
 
 .options method=trap
-.tran 0.1n 1200n 0 1n
+.tran 0.1n {tstop} 0 1n
 
 .control
 set num_threads=1
 run
 
 * ==============================================================================
-* Settling to within 5 mV of the twin
+* Errors as 10 ns means
 * ==============================================================================
 * The running core puts about 0.3 V of ripple at twice its frequency on vctrl,
-* so each error is compared as its mean over the 10 ns before each point.
-* The integral is taken on the simulator's own steps, before resampling.
-let ierr_vgate = integ(v(xvco.vgate) - v(xvco_twin.vgate))
-let ierr_vmid  = integ(v(vmid) - v(vmid_twin))
-let ierr_vctrl = integ(v(vctrl) - v(vctrl_twin))
-linearize ierr_vgate ierr_vmid ierr_vctrl
+* so every error is judged as its mean over the 10 ns that end at each point.
+* The integrals are taken on the simulator's own steps, before resampling.
+let ierr_vgate  = integ(v(xvco.vgate) - v(vgate_twin))
+let ierr_vmid   = integ(v(vmid) - v(vmid_twin))
+let ierr_vctrl  = integ(v(vctrl) - v(vmid))
+let ierr_preset = integ(v(vctrl) - v(vmid_twin))
+linearize ierr_vgate ierr_vmid ierr_vctrl ierr_preset
 let span  = 100
 let count = length(time)
 let ends  = time[span, count-1]
 let index = vector(count-span)
-let tstop = 1200e-9
+let width = time[span] - time[0]
+foreach ref vgate vmid vctrl preset
+  let mean_$ref = (ierr_{$ref}[span, count-1] - ierr_{$ref}[0, count-1-span])/width
+end
+
+* ==============================================================================
+* Settling times
+* ==============================================================================
+* settle_vgate_ns   from bias_en to the end of the last mean of vgate more than
+*                   5 mV from its settled value before the first count begins
+* settle_vmid_ns    the same for vmid
+* settle_vctrl_ns   from vco_en, whose core start pulls vctrl, to the end of the
+*                   last mean of vctrl more than 5 mV from vmid before the first
+*                   count begins
+* A reference still out at the count reads the whole span, and one never out
+* after its start reads 0. A non-finite mean counts as out.
+let start_vgate = 0
+let start_vmid  = 0
+let start_vctrl = vco_on
 foreach ref vgate vmid vctrl
-  let mean_$ref = (ierr_{$ref}[span, count-1] - ierr_{$ref}[0, count-1-span])/(time[span] - time[0])
-  let over_$ref = abs(mean_$ref) gt 5m
-  let last_$ref = vecmax(over_$ref * index)
-  let final_$ref = abs(mean_{$ref}[count-span-1])
-  let late_$ref = vecmax(abs(mean_$ref) * (ends ge 400n))
-  if final_$ref > 5m
-    let settle_{$ref}_ns = tstop*1e9
-  else
-    let settle_{$ref}_ns = ends[last_$ref]*1e9
+  let out_$ref = 1 - (abs(mean_$ref) le 5m)
+  let judged_$ref = (ends ge start_$ref) * (ends le count_on)
+  let last_$ref = vecmax(out_$ref * judged_$ref * index)
+  let settle_{$ref}_ns = (ends[last_$ref] - start_$ref)*1e9
+  if vecmax(out_$ref * judged_$ref) eq 0
+    let settle_{$ref}_ns = 0
   end
-  print settle_{$ref}_ns
 end
 
 * ==============================================================================
-* Worst error after 400 ns
+* Reference error in the first count
 * ==============================================================================
-let ref_error_mv = late_vgate
-if late_vmid > ref_error_mv
-  let ref_error_mv = late_vmid
+* ref_error_mv      largest mean error of vgate and vmid from their settled
+*                   values and of vctrl from the settled vmid, over the means
+*                   that lie wholly inside the run's part of the first count
+let inside = (ends ge count_on + 10n) * (ends le tstop)
+let ref_error_mv = 0
+foreach ref vgate vmid preset
+  let error_$ref = vecmax(abs(mean_$ref) * inside)*1e3
+  if error_$ref > ref_error_mv
+    let ref_error_mv = error_$ref
+  end
 end
-if late_vctrl > ref_error_mv
-  let ref_error_mv = late_vctrl
+
+* vctrl's largest departure from vmid after the core start, for the record
+let vctrl_kick_mv = vecmax(abs(mean_vctrl) * (ends ge vco_on))*1e3
+
+* One line, so that a missing error leaves finite undefined and nothing printed
+let finite = vecmin(abs(mean_vgate) lt 1e3) * vecmin(abs(mean_vmid) lt 1e3) * vecmin(abs(mean_vctrl) lt 1e3) * vecmin(abs(mean_preset) lt 1e3)
+if finite
+  print settle_vgate_ns
+  print settle_vmid_ns
+  print settle_vctrl_ns
+  print ref_error_mv
+  print error_vgate
+  print error_vmid
+  print error_preset
+  print vctrl_kick_mv
+else
+  echo "vco_bias_start: an error mean is not finite, so no figure is printed"
 end
-let ref_error_mv = ref_error_mv*1e3
-print ref_error_mv
 
 * ==============================================================================
-* Tail and tank after the sequence
+* Tail and tank in the first count
 * ==============================================================================
 setplot tran1
-meas tran tail_volts avg v(xvco.tail) from=1100n to=1200n
-meas tran dut_amps avg i(vdut) from=1100n to=1200n
-meas tran swing pp v(outp) from=1100n to=1200n
+meas tran tail_volts avg v(xvco.tail) from=$&count_on to=$&tstop
+meas tran swing pp v(outp) from=$&count_on to=$&tstop
 let tail_v = tail_volts
-let dut_supply_ma = -dut_amps*1e3
 let amplitude_v = swing/2
-print tail_v dut_supply_ma amplitude_v
+print tail_v
+print amplitude_v
 .endc
 
 .end

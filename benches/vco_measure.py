@@ -57,6 +57,57 @@ def check_running(time, outp, outn, start, stop, least=0.05, decay=0.8):
 
 
 # ==============================================================================
+# Worst cases over the sweep
+# ==============================================================================
+
+def _gathered(points, key):
+    """Every value of key over the sweep points as one finite array."""
+    points = list(points)
+    if not points:
+        raise MeasureError("there are no sweep points")
+    values = []
+    for number, point in enumerate(points):
+        try:
+            value = np.atleast_1d(np.asarray(point[key], float))
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"sweep point {number} has no numeric {key}") from None
+        if value.size == 0 or not np.all(np.isfinite(value)):
+            raise MeasureError(f"sweep point {number} has an empty or non-finite {key}")
+        values.append(value.ravel())
+    return np.concatenate(values)
+
+
+def amplitude_least(points):
+    """Least swing of either drain over every point."""
+    return float(_gathered(points, "swings").min())
+
+
+def amplitude_greatest(points):
+    """Greatest swing of either drain over every point."""
+    return float(_gathered(points, "swings").max())
+
+
+def drain_over_vdd(points):
+    """Greatest drain peak above vdd over every point."""
+    return float(_gathered(points, "peak").max())
+
+
+def switch_least(points):
+    """Lowest bank switch node voltage over every point."""
+    return float(_gathered(points, "switch_low").min())
+
+
+def switch_gate_drain(points):
+    """Greatest bank switch gate-drain voltage over every point."""
+    return float(_gathered(points, "gate_drain").max())
+
+
+def switch_drain_source(points):
+    """Greatest bank switch drain-source voltage over every point."""
+    return float(_gathered(points, "drain_source").max())
+
+
+# ==============================================================================
 # Tuning table
 # ==============================================================================
 

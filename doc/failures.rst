@@ -532,3 +532,62 @@ crossings). It kept the corners within 3.2 to 7.3 MHz and 50 degrees, as one tri
 left the same crossing points short (25 under 3 MHz at ss_cold, 6 at ff_hot), because there the
 tuning curve flattens at lock points whose count matches steep points at the corners. The design
 keeps one trim a band.
+
+8.3 Pump trims above 5 without headroom
+---------------------------------------
+
+With pfd_cp reading every trim code (pfd_cp at tt, ss and ff and at the crossings, schematic pump,
+samples off), up and down differ at 1.25 V by 5.24% at tt, 9.72% at ss and 7.11% at ff, and at
+the crossings by 22.67% at ss, 1.71 V and -40 C and 15.07% at ff, 1.71 V and 125 C, all at trim 7.
+At 0.45 V the worst is 4.30% at ff and 16.63% at ss and -40 C. The trims that the table uses (1 to
+3) stay within 1%. An .op of the pump at 1.71 V over every trim, window end and corner gives the
+cause. The cascode gate vcp comes from a diode at about ten times the cascode's current density,
+so it sits at 0.27 to 0.37 V whatever the trim and temperature. The source switch M43 drops up to
+290 mV at 670 uA at ss, and the enable switch M4 adds 28 to 50 mV. The source cascode M45 is left
+233 mV short of saturation at ss, trim 7 and 1.25 V. Three changes were tried on netlist copies,
+and none was taken into the schematic:
+
+1. A wider source switch with a denser diode for vcp, fed from nbias or from a copy of the
+   replica's sink leg. Every cascode then had 43 mV or more, but the source mirror M44 went into
+   triode, so the output current followed M4's drop, and up and down differed by 7 to 18% at
+   0.45 V.
+2. The enable switches moved to the supply and ground ends of the stacks, the output stack resized
+   (source switch 10/0.15, mirror 80/0.15 and cascode 64/0.15 um a unit, eight units), and vcp and
+   vcn taken from diodes fed by half-unit copies of the opposite mirror, so that both follow trim
+   and temperature. Up and down stayed within 2.1% except at ff, where the replica amplifier's
+   input pair left its range with the wider mirror and the replica latched near 1.55 V (45 to 57%
+   at 1.25 V), and at ff, 1.71 V and 125 C the source cascode kept only 45 mV and the sink cascode
+   7 mV.
+3. A res_xhigh_po drop in the vcp leg beside a weaker diode, for a bias flat over temperature. The
+   operating points came out unphysical at every corner, and the cause was not found.
+
+The rows pump_mismatch_low and pump_mismatch_high stand in signoff/pending with these figures. A
+source half that keeps two devices at saturation plus 50 mV inside about 460 mV at 125 C needs its
+devices near weak inversion and its switch drop shrunk further, which the next pump must do.
+
+8.4 Bias start-up bench past its time limit
+-------------------------------------------
+
+The vco_bias_start bench was rebuilt to drive bias_en, fast, vco_en and preset in pll_ctrl's own
+sequence at 121.9 MHz and to judge the references where the first count begins. Run on the whole
+top level to the end of the first count (3.6 us with the divider chain and reference path), it
+passed signoff's 30-minute limit at tt and ss and gave no figures. The bench now holds the
+oscillator, loop filter, bias and output buffer, and ends 24 cycles into the first count. Without
+the divider's load the tank swings a little higher, which moves more varactor charge onto vctrl,
+so the bench errs on the safe side.
+
+8.5 Floating vctrl at the operating point
+-----------------------------------------
+
+With preset low in reset, vctrl and C1 float, and the operating point of the rebuilt bench put
+vctrl at 7.3 V and vmid at -1.74 V with 172 mA in the supply. The bench now starts vctrl
+discharged by an initial condition, as the die does from power-up.
+
+8.6 Start-up kick before the tail conducts
+------------------------------------------
+
+The bench's start-up kick 1 ns after vco_en came before the tail's slow switch conducted (about
+50 ns after vco_en), so it died out. The core then grew from the simulator's residue on 1 ns steps
+and started 525 ns after vco_en at ss, where settle_vctrl read 524.9 ns (297.6 ns at tt). The kick
+now comes 100 ns after vco_en, and settle_vctrl reads 128.5, 123.7 and 127.7 ns at tt, ss and ff
+(vco_bias_start, extracted core), and ref_error 1.54, 1.63 and 1.65 mV.

@@ -220,3 +220,42 @@ def test_lock_point_out_of_reach_fails():
         vco_measure.lock_point({0: {0.45: 4.2e9, 1.25: 4.1e9}}, 4.0e9, 0.85)
     with pytest.raises(MeasureError):
         vco_measure.lock_point({}, 4.0e9, 0.85)
+
+
+# ==============================================================================
+# Worst cases over the sweep
+# ==============================================================================
+
+# Each worst case lies in a different point and on a different drain, so a minimum taken for a
+# maximum, one drain for both or one point for all gives another answer.
+FIRST  = dict(swings=[0.45, 0.52], peak=0.41, switch_low=-0.02, gate_drain=1.80, drain_source=1.20)
+SECOND = dict(swings=[0.50, 0.43], peak=0.47, switch_low=-0.04, gate_drain=1.75, drain_source=1.26)
+WORST  = {"amp_min_v": 0.43, "amp_max_v": 0.52, "drain_over_vdd_v": 0.47, "switch_min_v": -0.04,
+          "switch_vgd_max_v": 1.80, "switch_vds_max_v": 1.26}
+PICKS  = [vco_measure.amplitude_least, vco_measure.amplitude_greatest, vco_measure.drain_over_vdd,
+          vco_measure.switch_least, vco_measure.switch_gate_drain, vco_measure.switch_drain_source]
+
+
+@pytest.mark.parametrize("order", [(FIRST, SECOND), (SECOND, FIRST)])
+def test_worst_picks_in_either_order(order):
+    found = [pick(list(order)) for pick in PICKS]
+    assert found == pytest.approx(list(WORST.values()))
+    points = {(3, index): point for index, point in enumerate(order)}
+    assert vco.worst_cases(points) == pytest.approx(WORST)
+
+
+@pytest.mark.parametrize("pick", PICKS)
+def test_worst_picks_reject_empty_or_garbled_points(pick):
+    key = {"amplitude_least": "swings", "amplitude_greatest": "swings", "drain_over_vdd": "peak",
+           "switch_least": "switch_low", "switch_gate_drain": "gate_drain",
+           "switch_drain_source": "drain_source"}[pick.__name__]
+    with pytest.raises(MeasureError):
+        pick([])
+    missing = {name: value for name, value in SECOND.items() if name != key}
+    garbled = [{**SECOND, key: value} for value in (float("nan"), [], [0.5, float("nan")], None, "0.5 V")]
+    for bad in [missing] + garbled:
+        for points in ([FIRST, bad], [bad, FIRST]):
+            with pytest.raises(MeasureError):
+                pick(points)
+    with pytest.raises(MeasureError):
+        vco.worst_cases({})
