@@ -316,11 +316,17 @@ def score(found):
     return missed, outside, max(abs(np.log(span / AIM_HZ)) for span in spans)
 
 
+def meets_rows_somewhere(params, point):
+    """Whether some trim code holds the lock point within the bandwidth and margin rows."""
+    return any(score([analyse_point(params, point, trim)])[0] == 0 for trim in range(8))
+
+
 def fit_trims(param_sets, crossing_sets=()):
     """For each band, the code whose crossovers over every set and the reference grid stay nearest AIM_HZ.
 
-    The corners' lock points rank first and the crossings' second, so a crossing whose tuning
-    curve flattens beyond any trim does not pull the corners off their aim.
+    The corners' lock points rank first and the crossings' second. A crossing's lock point that
+    no trim code can bring inside the rows is left out, so a tuning curve that flattens beyond
+    any trim does not pull the others off their aim.
     """
     dense = [dense_points(params)[0] for params in param_sets]
     crossing_dense = [dense_points(params)[0] for params in crossing_sets]
@@ -328,7 +334,7 @@ def fit_trims(param_sets, crossing_sets=()):
     for band in range(8):
         points = band_points(param_sets, band, dense)
         crossing = [(params, point) for params, found in zip(crossing_sets, crossing_dense) for point in found
-                    if point["band"] == band]
+                    if point["band"] == band and meets_rows_somewhere(params, point)]
 
         def rank(trim):
             main = score([analyse_point(params, point, trim) for params, point in points])
