@@ -591,3 +591,27 @@ The bench's start-up kick 1 ns after vco_en came before the tail's slow switch c
 and started 525 ns after vco_en at ss, where settle_vctrl read 524.9 ns (297.6 ns at tt). The kick
 now comes 100 ns after vco_en, and settle_vctrl reads 128.5, 123.7 and 127.7 ns at tt, ss and ff
 (vco_bias_start, extracted core), and ref_error 1.54, 1.63 and 1.65 mV.
+
+8.7 First cycle after cp_en
+---------------------------
+
+In the locked run at tt (loop bench, schematic blocks) fb started 37.7 ps behind ref, 54.6 ps
+behind the settling run's static phase error of -16.9 ps, and mean vctrl rose 26.9 mV over the
+first whole cycle after the release against the cycle before cp_en. That is the wrong way for a
+lagging fb, and the error grew to 56.6 ps before the loop turned it. A short deck of the pfd,
+pump, filter, bias and reference buffer with fb 50 ps behind ref gave the charge per cycle into
+vctrl: the enable edge alone left +10.7 fC, and the first pulse +43 fC where a settled pulse sinks
+37 fC. Node voltages at the start of each pulse gave two causes. The sink cascode keeps conducting
+after each pulse, so while the pump idles its source node climbs to vcn less a threshold (0.78 V
+at tt against 0.45 V between running pulses), and the first sink pulse spends 34 to 45 fC
+discharging it. When dn falls, the source cascode's gate draws its charge from source_cp, which
+its slow keeper restores only in part within a cycle, so running pulses start about 0.1 V lower
+than the first, and the first source pulse gives 29 to 44 fC more. A small idle current from vbn
+on the sink cascode's source, turned off by en (M67, M68), and half-size dummies of the enable
+switches on out, switched on the opposite edge (M69, M70), now leave the enable edge within 5 fC and
+the first sink pulse within 1.5 fC of a settled one at tt, ss and ff, with every pfd_cp row as it
+was. The source half is open: a stiff keeper on source_cp brought the first pulse within 3 fC but
+drew about 60 fC a cycle from the replica leg and moved the zero-charge offset by about 50 ps, and
+tying the cascode gate to the switch node instead shifted the settled charge by 14 fC. The first
+source pulse still gives 30 to 53 fC more than a settled one, and first_step stands in
+signoff/pending.
