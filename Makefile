@@ -127,8 +127,8 @@ build/extracted/vco_core.merged.spice: build/layout/vco_core.gds build/xschem/vc
 	signoff extract -D merged= signoff/vco_core.toml vco_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@
 
-# Shortest block benches at the crossing corners, outside CI (about 40 minutes
-# on 8 cores); writes doc/crossings.rst
+# Shortest block benches, the model and pfd_cp benches and the loop bench at the
+# crossing corners, outside CI; writes doc/crossings.rst
 CROSSING_JOBS ?= 4
 .PHONY: crossings
 crossings: netlist layout extract

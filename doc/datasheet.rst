@@ -196,7 +196,7 @@ The registers are listed below. Reset enables the PLL with auto_recal set.
      - TRIM_TABLE
      - read/write
      - fitted
-     - Pump trim of bands 0 to 7 (2:0), defaults fitted over the tt, ss and ff parameter sets
+     - Pump trim of bands 0 to 7 (2:0), defaults fitted over the reference range at tt, ss, ff and the four crossings
 
 5. Electrical characteristics
 =============================
@@ -416,15 +416,17 @@ with their reasons.
      - 33.6, 21.1 and 42.6 mV at tt, ss and ff, against 5 mV at most
      - The same start-up of the running core
 
-Each block's shortest bench was run once outside CI at the crossing corners (doc/crossings.rst,
-``make crossings`` at commit 183b04d). The design is not closed there. At ss and -40 C the tank
-swings only 0.26 V a side, the pump's up and down differ by 4.27% at 0.45 V, and the model's cold
-start ends in cal_fail at 126.59 MHz for two of four counter phases, where the band that the search
-chooses falls 3.8 MHz short. At ff, 125 C and 1.71 V the tank swings 0.79 V a side with the drain
-0.69 V over vdd, and the least loop bandwidth is 2.38 MHz. With tt transistors and low resistors and
-capacitors the least bandwidth is 2.998 MHz and the output buffer draws 7.42 mW. The vctrl preset
-misses 400 ns at every crossing, and C2 at 1.25 V misses 1.0 pF at every crossing. Each crossing's
-misses are listed in signoff/pending.
+Each block's shortest bench was run once outside CI at the crossing corners, and the model, pfd_cp
+and vco_bias_start benches and the loop bench at ss and -40 C and at ff and 125 C (doc/crossings.rst,
+``make crossings``, the block benches at commit 183b04d and the others at e73353b). The design is not
+closed there. At ss, 1.71 V and -40 C the tank swings only 0.26 V a side, the tuning curve flattens
+to about -60 MHz/V at the lowest lock points, so the loop crosses at 0.99 MHz, and the model's cold
+start ends in cal_fail or short reach. The pump's up and down differ by 16.6% at 0.45 V and 22.7% at
+1.25 V at trim 7, and some mismatch samples find no zero-charge phase within the offsets tried. At
+ff, 1.71 V and 125 C the tank swings 0.79 V a side with the drain 0.69 V over vdd, the least loop
+bandwidth is 2.82 MHz, the static phase error is 92.6 ps without mismatch, and the locked run
+reaches 103 ps. With tt transistors and high resistors and capacitors the least phase margin is
+49.6 degrees. Each crossing's misses are listed in signoff/pending.
 
 The following were not run or are not part of the design as signed off:
 
@@ -432,13 +434,15 @@ The following were not run or are not part of the design as signed off:
   estimated wire loads, and its area is an estimate.
 - The coil is a pi model with a fixed series resistance, which does not follow the metal corner or
   the temperature.
+- The pump's output stack loses headroom at trims 6 and 7, which the TRIM register reaches, and its
+  source half still gives its first pulse after enable more charge than a settled one.
 - Whether the capm plate shields the met3 to met4 capacitance that Magic places over each MIM is not
   settled, and the core is centred on the extraction as given.
 - Phase noise and jitter are estimates from the ISF and ``.noise``, because ngspice has no periodic
   noise analysis.
 - The closed loop was not run on transistors as one settling run, but as the locked and settling
   runs of section 5.
-- At the crossings the loop bench and the mismatch samples were not run.
+- At the crossings the loop bench ran at ss and -40 C and at ff and 125 C only, and the mismatch
+  samples for pfd_cp alone.
 - The flow's own ``make lvs`` fails as installed, so the routed logic has no LVS. The logic's power
   was not simulated.
-- The settling run writes the top level's wiring again beside spice/limtank.spice.

@@ -294,3 +294,171 @@ Four findings held, each worked by hand.
      - en is retimed by a kit flip-flop on ref's falling edge inside pfd.
      - The model's cold start over counter phases; the loop bench's start
      - Fixed in pfd. The loop bench checks its first compared error, and the model sweeps 4 counter phases
+
+5. Review of the calibrating loop and the drawn core
+====================================================
+
+The calibrating loop and the drawn core were reviewed against the clean-clone CI runs, and the
+crossings were run once outside CI. The table lists the findings, with the cover of each and its
+status on main. A finding that a later part of the plan covers stays open with that part named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Status
+   * - CL1
+     - The analysis and the trim fit visited only the reference ends, with four tuning points a
+       band, and missed band 4 at tt near 124 MHz, which crosses at about 2.3 MHz.
+     - Serious
+     - The analysis and the fit run over 121.9 to 128.1 MHz in 0.05 MHz steps, at every band and
+       last count that the search can end on, on a tuning table of nine points a band.
+     - phase_margin, bandwidth_low and bandwidth_high at every corner; analysis_bands (every
+       band of the model's cold starts visited by the analysis); unit tests of the search's
+       outcomes and of a trim table that leaves a point under 3 MHz
+     - Met at every corner. Margins of 51.2, 54.8 and 50.8 degrees and crossovers of 4.18 to 6.17,
+       3.21 to 4.71 and 3.54 to 6.79 MHz at tt, ss and ff (loop bench fits at dbf03b7, model view).
+       analysis_bands reads 0 at every corner and crossing
+   * - CL2
+     - The locked run's correction check passed with a dead pump.
+     - Serious
+     - The locked run is twinned by the same ten cycles with the pump held off.
+     - pump_at_work at every corner (loop bench, the twin with cp_en low), and a unit test in
+       which a dead pump fails
+     - Runs in CI
+   * - CL3
+     - The first cycle after cp_en lifted mean vctrl by 35 mV at ss and 18 mV at tt while fb lagged.
+     - Serious
+     - Cancel at its cause the charge that the enable and the first pulse leave on vctrl. Measured
+       at tt, the enable edge leaves 10.7 fC and the first pulse about 78 fC more source charge
+       than a settled pulse
+     - first_step row at every corner (loop bench)
+     - Open in part. The enable edge and the sink half's first pulse are cancelled in the pump
+       (M67 to M70), the source half's first pulse is not (failures, note 8.7). first_step is
+       listed
+   * - CL4
+     - Lock was asserted with no sense of frequency, and a false lock never ended in cal_fail.
+     - Serious
+     - Lock needs 48 samples with outside low and vctrl inside 0.5 to 1.2 V from vctrl_window, and
+       a lock lost soon after the release counts as a failed attempt.
+     - Logic bench cases with shifted tuning tables
+     - Open. Built with the lock rules of the next part of the plan (vctrl_window is listed in
+       signoff/pending)
+   * - CL5
+     - A restart on the last cycle of a count kept the aborted search.
+     - Serious
+     - A new search takes priority over the decision update.
+     - Logic bench restarts on every cycle of one search
+     - Open, with CL4
+   * - CL6
+     - The coil's loss did not move with process or temperature.
+     - Serious
+     - The coil's series resistance becomes the kit's met5 resistor.
+     - Every oscillator, noise and loop row with that coil
+     - Open, with the amplitude calibration
+   * - CL7
+     - The core is centred on an extraction that places met3 to met4 capacitance over each MIM.
+     - Serious
+     - The range rows also run with that capacitance taken out of each MIM.
+     - Own range rows on the second reading in signoff/vco_core.toml
+     - Open (mim_plates in signoff/pending)
+   * - CL8
+     - Pump trims 5 to 7 lost the source cascode's headroom at ss, up to 9.3% mismatch at trim 7.
+     - Margin
+     - Bias the cascodes so that each keeps its saturation voltage plus 50 mV at 0.45 and 1.25 V
+       and 1.71 V
+     - pump_mismatch_low and pump_mismatch_high, worst over every trim code at every corner
+     - Open. Three changes of the output stack did not hold every corner (failures, note 8.3).
+       pump_mismatch_low and pump_mismatch_high are listed
+   * - CL9
+     - Tail steps alone cannot hold the tank amplitude within 0.45 to 0.6 V.
+     - Serious
+     - A digital amplitude calibration with a peak detector and a tail code.
+     - Amplitude rows after calibration at every corner and band
+     - Open (vco_amplitude_low in signoff/pending)
+   * - CL10
+     - Bench figures that were not the design's own: the model's start, Icp x R1, the vco bench's
+       worst-picks, the settling run's divider delay and top level, vco_bias_start's sequence, and
+       the mismatch samples at tt alone.
+     - Margin
+     - Each figure is taken from the design and the run that it names.
+     - Unit tests of each worst-pick in both orders, a changed R1 moving pump_icp_r1, the
+       settling run on the top level's own core subcircuit, vco_bias_start with pll_ctrl's
+       sequence, the mismatch samples at every corner
+     - Fixed. settle_vctrl and ref_error are met with the sequencer's timing, and the settling run
+       instantiates the top level's core
+   * - CL11
+     - At the crossings (ss, 1.71 V, -40 C and ff, 1.71 V, 125 C) the tank swings 0.26 V and
+       0.79 V a side, the pump differs by 4.27%, the static phase error reaches 84 and 93 ps
+       without mismatch, the locked run starts 56 ps behind zero while the static phase is near
+       -70 ps, and the loop crosses at 2.38 MHz at ff and 125 C.
+     - Serious
+     - The loop, model and pfd_cp benches also run at both crossings, the trim table is fitted
+       over the corners and the crossings, and the locked run starts 50 ps behind the static
+       phase error of its own settling run.
+     - make crossings (doc/crossings.rst); misses as rows or in signoff/pending
+     - Open. The locked run starts from its settling run's static phase and the trim table is
+       fitted over the crossings. The crossing results are recorded (doc/crossings.rst, loop,
+       model, pfd_cp and vco_bias_start at e73353b, before the pump's first-cycle change), and
+       each miss is listed as crossing_* in signoff/pending
+   * - CL12
+     - The oscillator's pushing is read 0.6 to 2.3 ns after a tail step, 18.0 against 23.4
+       MHz/mA settled, which puts the tail term 2.3 dB low.
+     - Margin
+     - Pushing read settled against an unstepped run, and the pump's flicker at the square of its
+       duty.
+     - vco_noise and jitter at every corner
+     - Open. Not changed in this version; the jitter row holds with 0.6 ps of margin at ss
+
+6. Review of the plan changed by section 5
+==========================================
+
+The plan as changed for CL1 to CL10 was read once more by hand arithmetic. The table lists the four
+findings that held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Status
+   * - CP1
+     - A count of fb_count cannot see the false locks of CL4, since one count of a 96-cycle
+       window is 21 MHz.
+     - Serious
+     - 48 clk samples in a row with outside low, and vctrl inside 0.5 to 1.2 V from a clocked
+       window comparator.
+     - The shifted-table cases of CL4, and the lock time at 121.9 MHz within 9.5 us
+     - Open, with CL4
+   * - CP2
+     - One amplitude calibration does not hold over the temperature range, because a
+       constant-gm tail rises 2.2 times from -40 to 125 C while the coil's parallel resistance
+       falls 1.75 times.
+     - Serious
+     - A tail whose hot-to-cold ratio is near 1.7, or a second comparator threshold near 0.55 V.
+     - The amplitude drift case
+     - Open, with the amplitude calibration
+   * - CP3
+     - The coil's loss moves a band by 39 MHz at ss over the temperature range, against 20 MHz of
+       drift budget.
+     - Serious
+     - The reach left after the search error covers the measured drift, or the search error is
+       narrowed.
+     - The band drift case at every process corner
+     - Open, with the range on both extraction readings
+   * - CP4
+     - A split varactor flattens the slope only by giving up fine range.
+     - Margin
+     - The trim is chosen from the band and the last count before a split varactor is tried.
+     - The dense-grid rows of CL1
+     - The trim from the band and the last count was fitted and gave no gain (failures, note
+       8.2), so one trim a band stands. The split varactor was not tried

@@ -186,8 +186,10 @@ register write. The registers are listed below.
 | 0x08 to 0x0F | TRIM_TABLE | read/write | fitted | Pump trim of bands 0 to 7 (2:0) |
 
 The trim table's reset values are generated from the committed model parameter sets of tt, ss and
-ff (`make trim-table`), so that one table holds the crossover of every band the search can choose
-within 3 to 8 MHz with 50 degrees at every corner.
+ff and of the four crossings (`make trim-table`). The fit visits the reference range in 0.05 MHz
+steps with every band and last count that the search can end on, and holds each band's crossover
+within 3 to 8 MHz with 50 degrees at every corner first, then at as many of the crossings' lock
+points as one code can serve.
 
 ## 6. Use
 
@@ -197,8 +199,8 @@ These commands run on a fresh machine of this kind from the project's root.
 |---|---|
 | `make` | Netlists the leaves from xschem, runs the typical loop bench (`signoff sim signoff/limtank.toml loop --corner tt`, about 16 minutes and 22 CPU minutes) and draws `doc/lock_transient.png` |
 | `make check` | Runs the unit tests of the measurement code and `signoff run` on every configuration in `signoff/`; this is the test command that `.ci/run` calls |
-| `make model-params` | Runs the model bench at tt, ss and ff and writes `model/params/CORNER.txt` (about 5 minutes a corner) |
-| `make trim-table` | Fits the trim table over the three parameter sets and writes `rtl/pll_ctrl_trim.svh` |
+| `make model-params` | Runs the model bench at tt, ss and ff and at the four crossings of `benches/crossings.toml`, and writes `model/params/CORNER.txt` (about 6 minutes a corner alone; `make -j4` runs four side by side) |
+| `make trim-table` | Fits the trim table over the seven parameter sets and writes `rtl/pll_ctrl_trim.svh` |
 | `make model-sim` | Builds the model simulator in Verilator |
 | `make logic-reset` | Runs the Icarus reset test of pll_ctrl |
 | `make phase-noise` | Runs vco_noise at tt and draws `doc/phase_noise.png` |
@@ -207,7 +209,7 @@ These commands run on a fresh machine of this kind from the project's root.
 | `make fixture` | Netlists the bias and load blocks around the core as subcircuits into `build/fixture/`, for the vco_range bench |
 | `make layout-plot` | Draws `doc/vco_core_layout.png` from the GDS with KLayout's Python module |
 | `make area` | Writes `doc/area.rst`, the area by block: the drawn core measured, the other blocks estimated from their devices |
-| `make crossings` | Runs each block's shortest bench at the four crossing corners of `benches/crossings.toml` and writes `doc/crossings.rst` (about 40 minutes on 8 cores, outside CI) |
+| `make crossings` | Runs each block's shortest bench and the model and pfd_cp benches at the four crossing corners of `benches/crossings.toml`, and the loop bench at ss_cold and ff_hot, and writes `doc/crossings.rst` (outside CI) |
 | `make datasheet-table` | Writes `doc/characteristics.rst`, the datasheet's table of every row, from a whole `signoff run` (`DATASHEET_RUN`, `DATASHEET_COMMIT`) |
 
 The project needs the `signoff` command of this machine, with ngspice, xschem, Magic, Netgen,
