@@ -232,7 +232,7 @@ that bench's conditions, so they are an approximate split of the total.
      - Power (mW)
      - Bench and condition
    * - Whole locked loop
-     - 17.85
+     - 17.81
      - loop, locked run, band 3 at 4.0 GHz
    * - Oscillator (vco_core, coil and vco_bias)
      - 7.64
@@ -247,7 +247,7 @@ that bench's conditions, so they are an approximate split of the total.
      - 0.49
      - pfd_cp
 
-The four parts add to 17.85 mW, although the divider runs at 4.6 GHz in its bench against 4.0 GHz in
+The four parts add to 17.85 mW against the whole loop's 17.81 mW, although the divider runs at 4.6 GHz in its bench against 4.0 GHz in
 the loop and the oscillator in band 4 against band 3. The remaining blocks (bias_cgm, reference
 buffer, clk divider, PFD and lock window) were not measured on their own, and pll_ctrl's power was
 not simulated.
@@ -255,15 +255,16 @@ not simulated.
 .. include:: area.rst
 
 pll_ctrl, placed and routed by the stock OpenROAD flow on sky130hd (the flow bench of the run of
-section 5), has 1478 cells with the tap cells, covering 13,673 um2 of a die of 29,964 um2 at 40%
+section 5), has 1477 cells with the tap cells, covering 13,726 um2 of a die of 29,976 um2 at 40%
 core utilisation.
 
 7. Plots
 ========
 
 The plots below are small PNGs drawn from named runs. The first three were drawn from the tt runs of
-the run of section 5 (clean clone of d47c86c), which gave files identical to those committed from
-the clean-clone run of e4d700a.
+the run of section 5 (clean clone of 3effeb3). The tuning curves and phase noise gave files identical
+to those committed from the clean-clone run of e4d700a, and the lock transient is new, because the
+settling run now keeps the divider delay and the band's own trim.
 
 .. list-table::
    :header-rows: 1
@@ -381,9 +382,10 @@ fail its check.
      - vco_core
      - lvs
 
-Each block's shortest bench was also run once outside CI at the crossings that the specification's
-ranges allow, ss at -40 C and 1.71 V, ff at 125 C and 1.71 V, and tt transistors with high and with
-low resistors and capacitors. doc/crossings.rst gives the results, failures included.
+Each block's shortest bench and the model and pfd_cp benches were also run once outside CI at the
+crossings that the specification's ranges allow, ss at -40 C and 1.71 V, ff at 125 C and 1.71 V,
+and tt transistors with high and with low resistors and capacitors, and the loop bench at the first
+two. doc/crossings.rst gives the results, failures included.
 
 10. Not run or not met
 ======================
@@ -407,14 +409,19 @@ with their reasons.
      - 1.062, 1.084 and 1.024 pF at tt, ss and ff, against 1.0 pF at most
      - The drawn n-well and vctrl wiring add to the varactors' own capacitance where they are fully
        inverted. The model takes C2 as measured, so the loop rows include it
-   * - settle_vctrl
-     - 590, 612 and 576 ns at tt, ss and ff, against 400 ns at most
-     - The core's start after vco_en pulls vctrl down, and the varactor charge that follows the
-       settling amplitude moves vctrl and vmid through the 100 kHz vmid filter. The sequencer's
-       second preset of 64 cycles before the first decision is not in the bench
-   * - ref_error
-     - 33.6, 21.1 and 42.6 mV at tt, ss and ff, against 5 mV at most
-     - The same start-up of the running core
+   * - pump_mismatch_high
+     - 5.24, 9.72 and 7.11% at tt, ss and ff, each at trim 7, against 4% at most
+     - The cascode gate comes from a diode of fixed density, and the source and enable switches drop
+       up to 340 mV at ss, so the source stack loses saturation at the high trims. The trims that
+       the table sets (1 to 3) stay within 1.6%. Three changes of the output stack were tried
+       (doc/failures.rst, note 8.3)
+   * - pump_mismatch_low
+     - 4.30% at ff at trim 7, against 4% at most
+     - The same cause as pump_mismatch_high
+   * - first_step
+     - 1.8, 7.9 and 10.7 mV at tt, ss and ff, against 5 mV at most
+     - The pump's enable edge and its sink half's first pulse are cancelled, but the source half's
+       first pulse still gives 30 to 53 fC more than a settled one (doc/failures.rst, note 8.7)
 
 Each block's shortest bench was run once outside CI at the crossing corners, and the model, pfd_cp
 and vco_bias_start benches and the loop bench at ss and -40 C and at ff and 125 C (doc/crossings.rst,
@@ -434,8 +441,9 @@ The following were not run or are not part of the design as signed off:
   estimated wire loads, and its area is an estimate.
 - The coil is a pi model with a fixed series resistance, which does not follow the metal corner or
   the temperature.
-- The pump's output stack loses headroom at trims 6 and 7, which the TRIM register reaches, and its
-  source half still gives its first pulse after enable more charge than a settled one.
+- The pump's output stack loses headroom at the top trims, which the TRIM register reaches (up and
+  down more than 4% apart at trim 7, and at ss also at trim 6), and its source half still gives its
+  first pulse after enable more charge than a settled one.
 - Whether the capm plate shields the met3 to met4 capacitance that Magic places over each MIM is not
   settled, and the core is centred on the extraction as given.
 - Phase noise and jitter are estimates from the ISF and ``.noise``, because ngspice has no periodic

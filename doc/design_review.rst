@@ -322,8 +322,8 @@ status on main. A finding that a later part of the plan covers stays open with t
        band of the model's cold starts visited by the analysis); unit tests of the search's
        outcomes and of a trim table that leaves a point under 3 MHz
      - Met at every corner. Margins of 51.2, 54.8 and 50.8 degrees and crossovers of 4.18 to 6.17,
-       3.21 to 4.71 and 3.54 to 6.79 MHz at tt, ss and ff (loop bench fits at dbf03b7, model view).
-       analysis_bands reads 0 at every corner and crossing
+       3.21 to 4.71 and 3.54 to 6.79 MHz at tt, ss and ff (model bench, clean-clone CI run of
+       3effeb3, model view). analysis_bands reads 0 at every corner and crossing
    * - CL2
      - The locked run's correction check passed with a dead pump.
      - Serious

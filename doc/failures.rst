@@ -540,8 +540,8 @@ With pfd_cp reading every trim code (pfd_cp at tt, ss and ff and at the crossing
 samples off), up and down differ at 1.25 V by 5.24% at tt, 9.72% at ss and 7.11% at ff, and at
 the crossings by 22.67% at ss, 1.71 V and -40 C and 15.07% at ff, 1.71 V and 125 C, all at trim 7.
 At 0.45 V the worst is 4.30% at ff and 16.63% at ss and -40 C. The trims that the table uses (1 to
-3) stay within 1%. An .op of the pump at 1.71 V over every trim, window end and corner gives the
-cause. The cascode gate vcp comes from a diode at about ten times the cascode's current density,
+3) stay within 1.6% (pfd_cp in the clean-clone CI run of 3effeb3). An .op of the pump at 1.71 V
+over every trim, window end and corner gives the cause. The cascode gate vcp comes from a diode at about ten times the cascode's current density,
 so it sits at 0.27 to 0.37 V whatever the trim and temperature. The source switch M43 drops up to
 290 mV at 670 uA at ss, and the enable switch M4 adds 28 to 50 mV. The source cascode M45 is left
 233 mV short of saturation at ss, trim 7 and 1.25 V. Three changes were tried on netlist copies,

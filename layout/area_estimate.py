@@ -122,10 +122,15 @@ def block_area(name, circuits, standard_cells, skip=()):
     return total
 
 
-def top_counts(circuits):
-    counts = {}
-    for model, _ in circuits["limtank"]:
-        counts[model] = counts.get(model, 0) + 1
+def top_counts(circuits, level="limtank", times=1, counts=None):
+    """Instances of each block under the top level, through levels that are not blocks themselves
+    (limtank_core)."""
+    counts = {} if counts is None else counts
+    for model, _ in circuits[level]:
+        if model not in TOP_BLOCKS and model in circuits:
+            top_counts(circuits, model, times, counts)
+        else:
+            counts[model] = counts.get(model, 0) + times
     return counts
 
 

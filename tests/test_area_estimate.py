@@ -63,3 +63,18 @@ def test_missing_size_unknown_device_or_netlist_fails():
 def test_cell_sizes_from_lef():
     lef = "MACRO sky130_fd_sc_hd__inv_2\n  SIZE 1.380 BY 2.720 ;\nEND sky130_fd_sc_hd__inv_2\n"
     assert area_estimate.cell_sizes(lef) == {"sky130_fd_sc_hd__inv_2": pytest.approx(1.38 * 2.72)}
+
+
+def test_top_counts_look_through_a_level_that_is_not_a_block():
+    text = """.subckt limtank a vss
+xcore a vss limtank_core
+xvco a vss vco
+.ends limtank
+.subckt limtank_core a vss
+xpfd a vss pfd
+xcp1 a vss charge_pump
+xcp2 a vss charge_pump
+.ends limtank_core
+"""
+    circuits = area_estimate.parse_subcircuits(text)
+    assert area_estimate.top_counts(circuits) == {"pfd": 1, "charge_pump": 2, "vco": 1}

@@ -18,18 +18,25 @@ table, releases the loop and watches the lock window. Every analog block is a tr
 kit devices, and nothing ideal stands in or between the blocks. The oscillator core is drawn in
 Magic, passes DRC and LVS, and every bench simulates its extracted netlist. The other blocks are
 simulated from their schematics with junction areas and estimated wire loads. At tt, ss and ff the
-whole loop on transistors holds lock for ten reference cycles started 50 ps off, and the loop
-settles from a 1 ns phase error without a cycle slip in a run whose oscillator and dividers are one
-behavioural block fitted at the corner. The real-number model around the logic, fitted at each
-corner from that corner's own block runs, gives the loop dynamics, the cold start and the jitter at
-every corner, and agrees with the settling run on the phase step.
+whole loop on transistors holds lock for ten reference cycles started 50 ps behind its own static
+phase error, and the same cycles with the pump held off show that the correction is the pump's. The
+loop settles from a 1 ns phase error without a cycle slip in a run whose oscillator and dividers are
+one behavioural block fitted at the corner. The real-number model around the logic, fitted at each
+corner from that corner's own block runs, gives the loop dynamics over the whole reference range at
+every band and count that the search can end on, the cold start and the jitter at every corner, and
+agrees with the settling run on the phase step.
 
 Every row of the specification that has a bench is met at tt, ss and ff with the extracted core,
 range and phase noise included, and pll_ctrl passes the kit's stock OpenROAD flow with no routing
-violation and no negative slack at the slow and fast corners. Each block's shortest bench was run
-once outside CI at the crossing corners (`doc/crossings.rst`), and the rows missed there stand in
-`signoff/pending` with the project rows that are missed, which CI prints. The least tank amplitude stays under its 0.45 V aim at tt and ss after five recorded attempts, because
-the tail steps that hold ff under 0.6 V cannot also lift ss (section 4). The datasheet,
+violation and no negative slack at the slow and fast corners. Some project rows are not met. The least
+tank amplitude stays under its 0.45 V aim at tt and ss after five recorded attempts, because the
+tail steps that hold ff under 0.6 V cannot also lift ss (section 4). The pump's up and down differ
+by more than 4% at trim 7, and at ss also at trim 6, which the TRIM register reaches but the trim
+table does not use.
+The pump's first pulse after enable still moves vctrl by 7.9 and 10.7 mV at ss and ff, and C2 at
+1.25 V stays over its 1.0 pF budget. The shortest block benches and the model, pfd_cp and loop
+benches were run once outside CI at the crossing corners (`doc/crossings.rst`), where the design is
+not closed. Every miss stands in `signoff/pending`, which CI prints. The datasheet,
 `doc/datasheet.rst`, gives the pins, registers, every row at every corner with the run that made it,
 power and area by block, and what changed from the published design.
 
@@ -48,27 +55,31 @@ power and area by block, and what changed from the published design.
 ## 3. Results
 
 The table gives the figures of each corner in the `signoff run` of `.ci/run` on a clean clone of
-commit d47c86c. The oscillator core is its extracted layout in every bench, and the other blocks are
+commit 3effeb3. The oscillator core is its extracted layout in every bench, and the other blocks are
 schematics. Each figure names its bench in `signoff/limtank.toml` (the range rows also in
 `signoff/vco_core.toml`), and the loop bench's figures also name its run, described below the
 table. Model figures come from the real-number model fitted at that corner in the same bench run.
 
 | Figure | tt | ss | ff | Limit | Bench | Status |
 |---|---|---|---|---|---|---|
-| Largest phase error, ten cycles on transistors started 50 ps off (ps) | 71.7 | 87.6 | 60.3 | 100 at most | loop, locked run | met |
-| Phase error's change over those ten cycles (ps), output cycles a fb cycle | -95, 32 | -33, 32 | -98, 32 | toward a lead, 32 | loop, locked run | met |
-| Supply power of the locked loop (mW) | 17.85 | 15.81 | 20.40 | 35 at most, tt | loop, locked run | met |
-| Band and mean vctrl of the locked run (V) | 3, 0.867 | 1, 0.810 | 6, 0.743 | | loop, locked run | printed |
-| Settling to 100 ps and overshoot from a 1 ns start (ns, ps) | 120, 145 | 56, 93 | 304, 201 | | loop, settling run | printed |
-| Model against the settling run, step response error (% of the step) | 9.3 | 13.9 | 11.7 | 20 at most | loop, settling run | met |
-| Phase margin, least over the lock points (deg) | 57.2 | 59.6 | 53.3 | 50 at least | model | met |
-| Loop bandwidth, least and greatest (MHz) | 3.16, 5.00 | 3.58, 3.74 | 3.64, 6.10 | 3 to 8 | model | met |
-| Lock from cold start, worst of 168 cases (us) | 7.97 | 7.85 | 7.97 | 10 at most | model | met |
-| Integrated jitter, 10 kHz to 40 MHz, estimate (ps rms) | 0.88 | 1.13 | 0.66 | 1.5 at most (stretch 1.2) | model | met |
+| Static phase error of the settling run, mean of its last ten cycles (ps) | -29.4 | 27.8 | -58.7 | | loop, settling run | printed |
+| Largest phase error, ten cycles on transistors started 50 ps behind that static phase error (ps) | 46.3 | 87.7 | 60.8 | 100 at most | loop, locked run | met |
+| Phase error's change over those ten cycles (ps), output cycles a fb cycle | -69, 32 | -68, 32 | -55, 32 | toward a lead, 32 | loop, locked run | met |
+| Phase error at the last edge with the pump held off (ps), and the locked run's margin over a quarter of the start offset (ps) | 43.4, 42.7 | 87.6, 32.4 | 4.8, 48.1 | margin 0 at least | loop, locked run and twin | met |
+| Mean vctrl step in the first cycle after cp_en (mV) | 1.8 | 7.9 | 10.7 | 5 at most | loop, locked run | missed at ss and ff, listed |
+| Supply power of the locked loop (mW) | 17.81 | 15.75 | 20.31 | 35 at most, tt | loop, locked run | met |
+| Band and mean vctrl of the locked run (V) | 3, 0.872 | 1, 0.806 | 6, 0.752 | | loop, locked run | printed |
+| Settling to 100 ps and overshoot from a 1 ns start (ns, ps) | 192, 148 | 64, 77 | 448, 274 | | loop, settling run | printed |
+| Model against the settling run, step response error (% of the measured start) | 7.6 | 14.1 | 8.6 | 20 at most | loop, settling run | met |
+| Phase margin, least over the reference grid (deg) | 51.2 | 54.8 | 50.8 | 50 at least | model | met |
+| Loop bandwidth over the reference grid, least and greatest (MHz) | 4.18, 6.17 | 3.21, 4.71 | 3.54, 6.79 | 3 to 8 | model | met |
+| Cold-start bands that the loop analysis does not visit | 0 | 0 | 0 | 0 | model | met |
+| Lock from cold start, worst of 160 cases (us) | 7.83 | 7.80 | 7.95 | 10 at most | model | met |
+| Integrated jitter, 10 kHz to 40 MHz, estimate (ps rms) | 0.82 | 1.05 | 0.58 | 1.5 at most (stretch 1.2) | model | met |
 | Oscillator phase noise at 1 MHz, estimate (dBc/Hz) | -111.2 | -113.3 | -110.0 | -106 at most | vco_noise | met |
-| Reference spur (dBc) | -46.0 | -43.0 | -47.4 | -40 at most | pfd_cp | met |
-| Static phase error, worst over the window (ps) | 31.0 | 39.2 | 42.9 | 100 at most | pfd_cp | met |
-| Static phase error, worst of 10 mismatch samples (ps) | 63.0 | 69.1 | 61.2 | 100 at most | pfd_cp | met |
+| Reference spur (dBc) | -46.2 | -43.4 | -47.8 | -40 at most | pfd_cp | met |
+| Static phase error, worst over the window (ps) | 30.8 | 39.6 | 42.9 | 100 at most | pfd_cp | met |
+| Static phase error, worst of 10 mismatch samples (ps) | 59.0 | 67.3 | 59.0 | 100 at most | pfd_cp | met |
 | Lowest frequency covered (GHz) | 3.599 | 3.426 | 3.802 | 3.90 at most | vco, vco_range | met |
 | Highest frequency covered (GHz) | 4.409 | 4.197 | 4.616 | 4.10 at least | vco, vco_range | met |
 | Least overlap of adjacent bands (MHz) | 99.1 | 62.2 | 111.5 | 20 at least | vco, vco_range | met |
@@ -77,17 +88,18 @@ table. Model figures come from the real-number model fitted at that corner in th
 | Drain peak above vdd (V) | 0.45 | 0.40 | 0.52 | 0.6 at most | vco | met |
 | Bank switch: lowest node, largest gate-drain (V) | -0.03, 1.83 | -0.03, 1.74 | -0.02, 1.91 | -0.25 at least, 1.95 at most | vco | met |
 | Capacitance on vctrl at 0.45, 0.85, 1.25 V (pF) | 0.69, 0.89, 1.06 | 0.73, 0.99, 1.08 | 0.67, 0.88, 1.02 | 0.6 to 1.0 | vco | 1.25 V missed, listed |
-| Reference settling from enable, vgate, vmid, vctrl (ns) | 165, 203, 590 | 220, 269, 612 | 117, 133, 576 | 400 at most | vco_bias_start | vctrl missed, listed |
+| Reference settling in pll_ctrl's sequence at 121.9 MHz, vgate, vmid, vctrl (ns) | 164, 202, 128 | 218, 266, 124 | 117, 133, 128 | 400 at most | vco_bias_start | met |
+| Largest reference error in the first count (mV) | 1.54 | 1.63 | 1.65 | 5 at most | vco_bias_start | met |
 | PFD overlap at zero phase error (ns) | 0.36 | 0.51 | 0.27 | 1.3 at most | pfd_cp | met |
-| Pump up/down mismatch at 0.45 and 1.25 V (%) | 0.64, 0.08 | 0.01, 0.88 | 1.27, 0.02 | 4 at most | pfd_cp | met |
-| Pump current times R1 (V) | 4.50 | 4.25 | 4.73 | 4.0 to 5.0 | pfd_cp | met |
+| Pump up/down mismatch at 0.45 and 1.25 V, worst of trim codes 0 to 7 (%) | 1.40, 5.24 | 0.86, 9.72 | 4.30, 7.11 | 4 at most | pfd_cp | 1.25 V missed, 0.45 V at ff, listed |
+| Pump current at trim 4 times the filter's own R1 (V) | 4.50 | 4.25 | 4.73 | 4.0 to 5.0 | pfd_cp | met |
 | Division ratio at 3.4 and 4.6 GHz, tank at 0.33 V a side | 32.00, 32.00 | 32.00, 32.01 | 32.00, 32.00 | 31.9 to 32.1 | divider | met |
 | Divider chain and output buffer power (mW) | 3.41, 6.31 | 3.21, 5.24 | 3.69, 6.97 | 5.4, 7.2 at most | divider | met |
 | Lock window flag at 0, 0.3, 0.8 ns each way | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | lock_window | met |
 | Logic bench failures, of 570 cases | 0 | | | 0 | logic | met |
 | Outputs unknown after reset (Icarus) | 0 | | | 0 | logic | met |
 | Routing violations of the stock flow | 0 | | | 0 | flow | met |
-| Worst setup and hold slack, slow and fast corners with a 5% derate (ns) | 1.11, 0.20 | | | 0 at least | flow | met |
+| Worst setup and hold slack, slow and fast corners with a 5% derate (ns) | 1.22, 0.17 | | | 0 at least | flow | met |
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and
 C). The logic bench runs once, with the model parameter sets of all three corners, and the flow
@@ -125,8 +137,9 @@ phase-error record is compared with the settling run's cycle by cycle, as a shar
 start. `doc/lock_transient.png` shows the typical
 settling run, `doc/tuning_curves.png` the typical tuning curves and `doc/phase_noise.png` the
 typical phase noise by source, each from the tt runs of the run of section 3 with the extracted
-core. Drawn again from that run, they equal the files first drawn from the clean-clone run of
-e4d700a.
+core. The tuning curves and phase noise drawn again from that run equal the files first drawn from
+the clean-clone run of e4d700a, and the lock transient is new, because the settling run now keeps
+the divider delay and the band's own trim.
 
 ## 4. Oscillator layout
 
@@ -197,7 +210,7 @@ These commands run on a fresh machine of this kind from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaves from xschem, runs the typical loop bench (`signoff sim signoff/limtank.toml loop --corner tt`, about 16 minutes and 22 CPU minutes) and draws `doc/lock_transient.png` |
+| `make` | Netlists the leaves from xschem, runs the typical loop bench (`signoff sim signoff/limtank.toml loop --corner tt`, about 19 minutes alone and 38 CPU minutes) and draws `doc/lock_transient.png` |
 | `make check` | Runs the unit tests of the measurement code and `signoff run` on every configuration in `signoff/`; this is the test command that `.ci/run` calls |
 | `make model-params` | Runs the model bench at tt, ss and ff and at the four crossings of `benches/crossings.toml`, and writes `model/params/CORNER.txt` (about 6 minutes a corner alone; `make -j4` runs four side by side) |
 | `make trim-table` | Fits the trim table over the seven parameter sets and writes `rtl/pll_ctrl_trim.svh` |
@@ -242,20 +255,22 @@ first to the last file of each run folder in the run of section 3, on 8 cores sh
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 20.2 | 19.7 | 21.3 |
-| vco | 8.9 | 10.7 | 9.9 |
-| flow (one run, no corner, 2 cores) | 10.3 | | |
-| model | 8.3 | 9.3 | 8.7 |
-| vco_bias_start | 7.5 | 7.0 | 9.1 |
-| vco_range (signoff/vco_core.toml, the whole spec check, three corners side by side) | 7.6 | | |
-| logic (one run, no corner) | 6.1 | | |
-| lock_window | 5.7 | 5.1 | 5.5 |
-| vco_noise | 3.0 | 3.0 | 3.4 |
-| divider | 3.3 | 3.1 | 3.4 |
-| pfd_cp | 1.6 | 1.3 | 1.4 |
-| pfd_cp, each of 10 mismatch samples | 0.5 to 0.8 | 0.5 to 0.6 | 0.7 to 0.9 |
+| loop | 30.7 | 31.0 | 31.0 |
+| model | 17.6 | 19.1 | 17.9 |
+| flow (one run, no corner, 2 cores) | 18.1 | | |
+| vco_bias_start | 14.5 | 9.7 | 12.1 |
+| vco | 10.6 | 11.8 | 11.9 |
+| logic (one run, no corner) | 9.5 | | |
+| lock_window | 6.7 | 6.3 | 5.6 |
+| divider | 5.0 | 4.7 | 5.6 |
+| vco_noise | 4.4 | 4.0 | 4.8 |
+| pfd_cp | 2.3 | 2.2 | 2.1 |
+| pfd_cp, each of 10 mismatch samples | 1.0 to 1.8 | 1.1 to 1.4 | 1.3 to 2.1 |
+| vco_range (signoff/vco_core.toml, the whole spec check, three corners side by side) | 12.2 | | |
 
-The whole `.ci/run` took 50.1 minutes on 8 cores, against an aim of about 30: 30.3 for the spec
-check of `signoff/limtank.toml`, 11.7 for its three planted faults, and about 8 for the unit tests
-and `signoff/vco_core.toml` (DRC, LVS, the range rows at three corners and the layout fault), which
-runs after it. `.ci/run` prints the same times for its own run.
+The whole `.ci/run` took 59.9 minutes on 8 cores, against an aim of about 30 and a ceiling of 45:
+43.9 for the spec check of `signoff/limtank.toml`, 15.3 for its three planted faults, and under a
+minute for the unit tests. `signoff/vco_core.toml` (DRC, LVS, the range rows at three corners and
+the layout fault) now runs beside it. The nine-point tuning table, the loop bench's pump-off twin
+and the pump's mismatch at every trim code added about a third to the CPU time of the last run,
+and the loop bench's serial settling run now lies on the longest path. `.ci/run` prints the same times for its own run.
