@@ -444,6 +444,8 @@ The following were not run or are not part of the design as signed off:
 - The pump's output stack loses headroom at the top trims, which the TRIM register reaches (up and
   down more than 4% apart at trim 7, and at ss also at trim 6), and its source half still gives its
   first pulse after enable more charge than a settled one.
+- pfd_cp takes the static phase error, its mismatch samples and the reference spur with the pump at
+  trim 4, while the trim table sets trims 1 to 3 at the bands where the benches lock.
 - Whether the capm plate shields the met3 to met4 capacitance that Magic places over each MIM is not
   settled, and the core is centred on the extraction as given.
 - Phase noise and jitter are estimates from the ISF and ``.noise``, because ngspice has no periodic

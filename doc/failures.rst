@@ -615,3 +615,15 @@ drew about 60 fC a cycle from the replica leg and moved the zero-charge offset b
 tying the cascode gate to the switch node instead shifted the settled charge by 14 fC. The first
 source pulse still gives 30 to 53 fC more than a settled one, and first_step stands in
 signoff/pending.
+
+8.8 Loop bench figures away from the product's trim and load
+------------------------------------------------------------
+
+The loop bench's locked and settling runs held the pump at trim 4, while pll_ctrl's table sets the
+band's own trim (1 to 3 at the bands that the locked runs use), and the settling run's behavioural
+oscillator loaded vctrl with the fitted C2 less the filter's part, although C2 is measured with the
+pump's output and the wire load attached and the settling deck holds both again. Both runs now set
+the band's trim from the table, and the settling run subtracts the pump and wire capacitance that an
+AC run measures (about 103 fF at tt), with a unit test on a stand-in pump of 50 fF. The pfd_cp
+bench still runs its static phase, mismatch samples and ripple at trim 4, which stands in
+signoff/pending.
