@@ -30,6 +30,7 @@ MIDDLE         = 0.85
 BANDS          = range(8)
 FINE_STEP      = 0.05
 FINE_POINTS    = 9
+SWEEP_DECKS    = 3             # decks of a lock sweep run side by side
 GUESS_GAIN     = -300e6        # Hz/V, centres the fine sweep on each band
 STEP           = 5e-12
 EDGE           = 150e-12
@@ -159,13 +160,23 @@ def run_loop(corner, name, deck):
 # Lock point
 # ==============================================================================
 
-def oscillator(corner, points, stop, window, name):
-    """Frequency at each (band, vctrl), with the oscillator bench's circuit and loads."""
-    control = [".control", "set num_threads=1", "set wr_singlescale=false", "set wr_vecnames=false"]
+def oscillator(corner, points, stop, window, name, decks=SWEEP_DECKS):
+    """Frequency at each (band, vctrl), with the oscillator bench's circuit and loads.
+
+    The points are shared out over a few decks that run side by side, because the lock sweep
+    lies on the loop bench's longest path.
+    """
+    head = [".control", "set num_threads=1", "set wr_singlescale=false", "set wr_vecnames=false"]
+    parts = {}
     for index, (band, vctrl) in enumerate(points):
-        control += vco.point_lines(band, vctrl, False, stop, f"{name}_{index}.txt", ["v(outp)", "v(outn)"], corner.vdd)
-    deck = vco.netlist(corner) + vco.preset_lines(vco.PRESET) + "\n".join(control + [".endc", ".end"]) + "\n"
-    spicerun.run(corner.folder, name, deck)
+        lines = parts.setdefault(f"{name}_deck{index % decks}", list(head))
+        lines += vco.point_lines(band, vctrl, False, stop, f"{name}_{index}.txt", ["v(outp)", "v(outn)"], corner.vdd)
+    with ThreadPoolExecutor(len(parts)) as pool:
+        runs = [pool.submit(spicerun.run, corner.folder, part,
+                            vco.netlist(corner) + vco.preset_lines(vco.PRESET) + "\n".join(lines + [".endc", ".end"]) + "\n")
+                for part, lines in parts.items()]
+        for run in runs:
+            run.result()
     found = []
     for index, (band, vctrl) in enumerate(points):
         table = waveform.read_wrdata(corner.folder / f"{name}_{index}.txt", ["outp", "outn"])
@@ -196,10 +207,13 @@ def fine_grid(middle, target=TARGET):
 
 
 def lock_point(corner, mid_table=None):
-    """Band, vctrl, local gain (Hz/V) and the band's fine sweep {vctrl: Hz} that give the target."""
+    """Band, vctrl, local gain (Hz/V) and the band's fine sweep {vctrl: Hz} that give the target.
+
+    Without a mid-window table, the oscillator bench's tuning sweep gives it.
+    """
     if mid_table is None:
-        middle = oscillator(corner, [(band, MIDDLE) for band in BANDS], vco.MEASURE[1], vco.MEASURE, "middle")
-        mid_table = dict(zip(BANDS, middle))
+        _, table = vco.tuning(corner, charge=False)
+        mid_table = {band: table[band][MIDDLE] for band in BANDS}
     bands = nearest_bands(mid_table, TARGET)
 
     grid = [(band, vctrl) for band in bands for vctrl in fine_grid(mid_table[band])]
@@ -659,13 +673,6 @@ def settle(corner, lock, params, c2_filter):
 # ==============================================================================
 # Locked run and its pump-off twin, every block on transistors
 # ==============================================================================
-
-def prepare(corner, mid_table=None):
-    """Lock point and free-running fb edges of the whole loop deck, as the locked run's lock."""
-    band, guess, gain, fine = lock_point(corner, mid_table)
-    free = free_run(corner, band, guess, gain)
-    return {"band": band, "vctrl": free["preset"], "gain": gain, "fine": fine, "free": free}
-
 
 def locked(corner, lock, static, figures):
     """Ten cycles from LOCKED_ERROR behind static, and the same with the pump held off, into figures.

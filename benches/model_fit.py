@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import vco  # noqa: E402
 import vco_measure  # noqa: E402
 import waveform  # noqa: E402
-from spicerun import ROOT, BenchError, run  # noqa: E402
+from spicerun import ROOT, BenchError, run_stored  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 BANDS           = range(8)
@@ -26,7 +26,7 @@ TUNE_EDGES      = 5
 CHARGE_WINDOW   = (1.2e-9, 3.3e-9)
 TRIM_NOMINAL    = 4
 MISMATCH_AT     = 0.85
-WORKERS         = 2
+WORKERS         = 4
 
 START_AT        = 1e-9
 KICK_AT         = 0.2e-9
@@ -620,15 +620,19 @@ def shared_points():
 
 
 def measure(corner):
-    """Every parameter of the model at the corner, from its own simulations."""
+    """Every parameter of the model at the corner, from its own simulations.
+
+    The model and loop benches take the same measurements at a corner, so every deck goes
+    through the run store, and the second bench copies the first one's files.
+    """
     folder = corner.folder
     levels = sorted(set(VCTRL) | set(C2_VCTRL) | {MISMATCH_AT})
     shared = shared_points()
     for index in range(len(levels)):
         (folder / f"pump_bias_{index}.txt").unlink(missing_ok=True)
     with ThreadPoolExecutor(WORKERS) as pool:
-        bias = pool.submit(run, folder, "pump_bias", pump_bias_deck(corner, levels))
-        futures = [pool.submit(run, folder, "start", start_deck(corner, C2_BAND, C2_VCTRL[1]))]
+        bias = pool.submit(run_stored, folder, "pump_bias", pump_bias_deck(corner, levels))
+        futures = [pool.submit(run_stored, folder, "start", start_deck(corner, C2_BAND, C2_VCTRL[1]))]
         bias.result()
         nodes = pump_presets(folder, len(levels))
 
@@ -646,7 +650,7 @@ def measure(corner):
             "tail": tail_deck(corner),
             "pump": pump_deck(corner),
         }
-        futures += [pool.submit(run, folder, name, deck) for name, deck in jobs.items()]
+        futures += [pool.submit(run_stored, folder, name, deck) for name, deck in jobs.items()]
         for future in futures:
             future.result()
     return evaluate(corner)

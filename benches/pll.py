@@ -224,23 +224,27 @@ def loop_bench(corner):
     import loop
 
     # Two runs serve in place of one whole settling run on transistors, which takes over 30 CPU
-    # minutes a corner. The lock point sweeps on transistors run beside the block measurements,
-    # in their own folder. The settling run with the behavioural oscillator and dividers fitted at
-    # the corner then gives the static phase error, from which the ten locked cycles on
-    # transistors and their pump-off twin start, side by side with the model's step response.
+    # minutes a corner. The lock point sweep on transistors runs beside the block measurements,
+    # in its own folder. The settling run with the behavioural oscillator and dividers fitted at
+    # the corner then gives the static phase error, beside the free run of the whole loop deck,
+    # and the ten locked cycles on transistors and their pump-off twin start from both, side by
+    # side with the model's step response.
     transistor_corner = copy.copy(corner)
     transistor_corner.folder = corner.folder / "transistor"
     transistor_corner.folder.mkdir(parents=True, exist_ok=True)
-    pool = ThreadPoolExecutor(1)
+    pool = ThreadPoolExecutor(2)
     try:
-        lock_run = pool.submit(loop.prepare, transistor_corner, None)
+        sweep = pool.submit(loop.lock_point, transistor_corner)
+        free_run = pool.submit(lambda: loop.free_run(transistor_corner, *sweep.result()[:3]))
         params, params_file, trims, results, figures = fitted(corner)
         table = model_fit.tuning_table(params)
-        lock = lock_run.result()
+        band, guess, gain, fine = sweep.result()
 
         result = Figures()
-        settled, record = loop.settle(corner, lock, params, filter_c2(corner.folder))
+        settled, record = loop.settle(corner, {"band": band, "fine": fine}, params, filter_c2(corner.folder))
         result.update(settled)
+        free = free_run.result()
+        lock = {"band": band, "vctrl": free["preset"], "gain": gain, "fine": fine, "free": free}
         locked_run = pool.submit(loop.locked, transistor_corner, lock, record["static_error_s"], result)
 
         # The model starts in lock at its own vctrl for the band, because the settling run's

@@ -4,18 +4,20 @@
 # ------------------------------------------------------------------------------
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import vco_measure  # noqa: E402
-from spicerun import BenchError, Corner, run  # noqa: E402
+from spicerun import BenchError, Corner, run, run_stored  # noqa: E402
 from waveform import MeasureError, average_power, read_wrdata  # noqa: E402
 
 BANDS        = range(8)
 VCTRL        = [round(0.45 + 0.1 * step, 2) for step in range(9)]
 CENTRE       = 0.85
 POWER_BAND   = 4
+SWEEP_PARTS  = ((0, 1, 2), (3, 4, 5), (6, 7))
 TARGET_HZ    = 4.0e9
 
 STEP         = 5e-12
@@ -110,20 +112,39 @@ def point_lines(code, vctrl, pulse, stop, file, vectors, vdd):
     return lines
 
 
-def deck(corner, charge=True, fixture=()):
-    """The whole bench's deck; without charge, the tuning sweep alone. fixture: netlists of blocks that
-    signoff does not hand in."""
+def sweep_decks(corner, fixture=()):
+    """{name: deck} of the tuning sweep, one deck for each group of bands. fixture: netlists of
+    blocks that signoff does not hand in."""
     probes = [f"v(xvco.xcore.{node})" for node in SWITCHES]
-    sweep = ["v(outp)", "v(outn)", "v(band0)", "v(band1)", "v(band2)"] + probes + ["i(vvco)"]
+    vectors = ["v(outp)", "v(outn)", "v(band0)", "v(band1)", "v(band2)"] + probes + ["i(vvco)"]
+    decks = {}
+    for part, codes in enumerate(SWEEP_PARTS):
+        control = [".control", "set num_threads=1", "set wr_singlescale=false", "set wr_vecnames=false"]
+        for code in codes:
+            for index, vctrl in enumerate(VCTRL):
+                control += point_lines(code, vctrl, False, MEASURE[1], f"sweep_{code}_{index}.txt", vectors, corner.vdd)
+        control += [".endc", ".end"]
+        decks[f"sweep_{part}"] = netlist(corner, fixture) + preset_lines(PRESET) + "\n".join(control) + "\n"
+    return decks
+
+
+def charge_deck(corner, fixture=()):
+    """Charge steps into vctrl at the window ends and centre, for C2."""
     control = [".control", "set num_threads=1", "set wr_singlescale=false", "set wr_vecnames=false"]
-    for code in BANDS:
-        for index, vctrl in enumerate(VCTRL):
-            control += point_lines(code, vctrl, False, MEASURE[1], f"sweep_{code}_{index}.txt", sweep, corner.vdd)
-    for index, vctrl in enumerate((VCTRL[0], CENTRE, VCTRL[-1]) if charge else ()):
+    for index, vctrl in enumerate((VCTRL[0], CENTRE, VCTRL[-1])):
         control += point_lines(POWER_BAND, vctrl, True, AFTER[1], f"charge_{index}.txt",
                                ["v(vctrl)", "v(outp)", "v(outn)"], corner.vdd)
     control += [".endc", ".end"]
     return netlist(corner, fixture) + preset_lines(PRESET) + "\n".join(control) + "\n"
+
+
+def sweep_jobs(corner, fixture=()):
+    """(function, arguments) of each sweep deck's run.
+
+    The sweep goes through the run store, because the vco, vco_range, model and loop benches
+    all take it at each corner on the same circuit.
+    """
+    return [(run_stored, (corner.folder, name, deck)) for name, deck in sweep_decks(corner, fixture).items()]
 
 
 # ==============================================================================
@@ -151,8 +172,14 @@ def sweep_point(folder, code, index, vdd):
 
 
 def tuning(corner, charge=True, fixture=()):
-    """Run the bench's deck at the corner; return every sweep point and the tuning table in Hz."""
-    run(corner.folder, "vco", deck(corner, charge, fixture))
+    """Run the sweep, and the charge steps where asked, at the corner; return every sweep point and
+    the tuning table in Hz."""
+    jobs = sweep_jobs(corner, fixture)
+    if charge:
+        jobs.append((run, (corner.folder, "charge", charge_deck(corner, fixture))))
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        for future in [pool.submit(function, *arguments) for function, arguments in jobs]:
+            future.result()
     points = {(code, index): sweep_point(corner.folder, code, index, corner.vdd)
               for code in BANDS for index in range(len(VCTRL))}
     table = {code: {VCTRL[index]: points[code, index]["hertz"] for index in range(len(VCTRL))} for code in BANDS}
