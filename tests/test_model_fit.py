@@ -206,4 +206,3 @@ def test_pump_presets_need_every_level_alike(tmp_path):
     (tmp_path / "pump_bias_1.txt").write_text(PUMP_PRINT.replace("xcp.xr3.t2", "xcp.xr3.t1"))
     with pytest.raises(MeasureError):
         model_fit.pump_presets(tmp_path, 2)
-
