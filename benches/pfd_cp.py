@@ -30,8 +30,8 @@ LEVELS        = (0.45, 0.85, 1.25)
 CENTRE        = 0.85
 BANDS         = 8
 
-SETTLE        = 8             # cycles at zero offset before the first measured one
-LADDER        = (50e-12,)
+SETTLE        = 7             # cycles at zero offset, the last one measured
+LADDER        = (-100e-12,)   # fb leads, toward the zero of the low trims (near -100 ps at trim 1)
 STEPS         = 2             # cycles at each later offset, the last one measured
 RIPPLE        = 10            # cycles of a ripple run
 FIT           = 3             # last cycles of the ripple projection
@@ -48,8 +48,13 @@ STEP          = 20e-12
 TMAX          = 50e-12
 OPTIONS       = "method=trap trtol=1"
 
+# The search runs one transient for each trim and level, with steps of up to 400 ps between the pulses and
+# seven settling cycles to hold its time. Against 50 ps steps and eight cycles, every zero-charge offset of
+# trims 1 to 3 at tt moved by under 1.5 ps.
+SEARCH_TMAX   = 400e-12
+
 TRIMS         = range(8)
-NOMINAL_TRIM  = 4
+NOMINAL_TRIM  = 4             # Icp x R1 is specified here
 WINDOW_ENDS   = (0.45, 1.25)
 SWEEP         = "dc vhold 0.45 1.26 0.4"   # the window ends and its centre
 R1_TEST       = 10e-6         # current through R1 for its measurement (A)
@@ -151,7 +156,11 @@ def edges_pwl(offsets):
     return "pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
 
 
-def pump_deck(corner, offsets, output, control):
+def trim_sources(trim):
+    return "\n".join(f"vtrim{bit}  trim{bit}     0  {'{vdd}' if trim >> bit & 1 else 0}" for bit in range(3))
+
+
+def pump_deck(corner, offsets, trim, output, control):
     """PFD and pump driven by ref and fb through their buffers, the pump's output as the caller wires it."""
     return f"""* phase detector and pump
 {corner.includes()}
@@ -172,7 +181,8 @@ cw_fb   fb        0  15f
 xpfd    ref fb vdd up up_b dn dn_b vdd 0  pfd
 cw_up   up        0  5f
 cw_dn   dn        0  5f
-xcp     up up_b dn dn_b vdd 0 0 vdd nbias out vdd_pump 0  charge_pump
+xcp     up up_b dn dn_b vdd trim0 trim1 trim2 nbias out vdd_pump 0  charge_pump
+{trim_sources(trim)}
 vsense  out       vctrl  0
 cw_vctrl vctrl    0  20f
 {output}
@@ -187,26 +197,45 @@ set wr_vecnames=false
 """
 
 
-def transient(stop, file):
-    return [f"tran {STEP:.6g} {stop:.6g} 0 {TMAX:.6g}",
+def transient(stop, file, tmax=TMAX):
+    return [f"tran {STEP:.6g} {stop:.6g} 0 {tmax:.6g}",
             f"wrdata {file} v(ref) v(fb) v(up) v(dn) i(vsense) v(vctrl)", "destroy all"]
 
 
-def search_deck(corner, offsets):
+def search_offsets():
+    """fb offsets of a search run and the cycles measured, SETTLE cycles at zero and then along the ladder."""
+    offsets = [0.0] * SETTLE
+    measured = [SETTLE - 1]
+    for step in LADDER:
+        offsets += [offsets[-1] + step] * STEPS
+        measured.append(len(offsets) - 1)
+    return offsets, measured
+
+
+def search_deck(corner, trims):
+    """One transient for each trim and level, the pump's trim pins altered between them."""
+    trims = list(trims)
+    if not trims or len(set(trims)) != len(trims) or not set(trims) <= set(TRIMS):
+        raise BenchError(f"the search needs distinct trim codes from 0 to 7, not {trims}")
+    offsets, _ = search_offsets()
     output = "vhold   vctrl     0  0.85"
     control = []
-    for index, level in enumerate(LEVELS):
-        control += [f"alter vhold dc = {level}"] + transient(FIRST + len(offsets) * PERIOD, f"search_{index}.txt")
-    return pump_deck(corner, offsets, output, "\n".join(control))
+    for trim in trims:
+        control += [f"alter vtrim{bit} dc = {corner.vdd if trim >> bit & 1 else 0:.6g}" for bit in range(3)]
+        for index, level in enumerate(LEVELS):
+            control += [f"alter vhold dc = {level}"]
+            control += transient(FIRST + len(offsets) * PERIOD, f"search_{trim}_{index}.txt", SEARCH_TMAX)
+    return pump_deck(corner, offsets, trims[0], output, "\n".join(control))
 
 
-def ripple_deck(corner, offset, vctrl, capacitance):
+def ripple_deck(corner, offset, vctrl, capacitance, trim):
     # Preset holds C1 and vctrl at the lock point for the operating point, and lets go before the first edge
     output = f"""xlf     vctrl vmid preset vdd 0  loop_filter
 cvco    vctrl     0  {capacitance:.6g}
 vmid    vmid      0  {vctrl:.6f}
 vpreset preset    0  pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0)"""
-    return pump_deck(corner, [offset] * RIPPLE, output, "\n".join(transient(FIRST + RIPPLE * PERIOD, "ripple.txt")))
+    return pump_deck(corner, [offset] * RIPPLE, trim, output,
+                     "\n".join(transient(FIRST + RIPPLE * PERIOD, "ripple.txt")))
 
 
 # ==============================================================================
@@ -229,36 +258,62 @@ def cycle(table, ref, offsets, index):
     return float(offsets[index]), float(charge)
 
 
-def static_phase(corner):
-    """Zero-charge offset at each level, the skew of the two input paths, the overlap and the local slope."""
-    offsets = [0.0] * SETTLE
-    measured = [SETTLE - 1]
-    for step in LADDER:
-        offsets += [step] * STEPS
-        measured.append(len(offsets) - 1)
-    spicerun.run(corner.folder, "search", search_deck(corner, offsets))
+def static_phase(corner, trims):
+    """Zero-charge offset at each trim and level, the skew of the two input paths, the overlap and the local slope.
 
-    found = {}
-    for index, level in enumerate(LEVELS):
-        table, ref, pins = pump_run(corner, f"search_{index}.txt", corner.vdd)
-        if ref.size != len(offsets):
-            raise MeasureError(f"vctrl {level} V: {ref.size} ref edges in a run of {len(offsets)} cycles")
-        points = [cycle(table, ref, pins, number) for number in measured]
-        steps = np.diff([point[0] for point in points])
-        if np.any(np.abs(steps - np.array(LADDER)) > LADDER_ERROR):
-            raise MeasureError(f"vctrl {level} V: the fb edges moved by {steps * 1e12} ps, not by the ladder's steps")
+    Returns {trim: {level: {zero, slope, skew}}} and the widest overlap over the trims.
+    """
+    offsets, measured = search_offsets()
+    spicerun.run(corner.folder, "search", search_deck(corner, trims))
+
+    found = {trim: {} for trim in trims}
+    overlaps = []
+    for trim in trims:
+        for index, level in enumerate(LEVELS):
+            where = f"vctrl {level} V, trim {trim}"
+            table, ref, pins = pump_run(corner, f"search_{trim}_{index}.txt", corner.vdd)
+            if ref.size != len(offsets):
+                raise MeasureError(f"{where}: {ref.size} ref edges in a run of {len(offsets)} cycles")
+            points = [cycle(table, ref, pins, number) for number in measured]
+            steps = np.diff([point[0] for point in points])
+            if np.any(np.abs(steps - np.array(LADDER)) > LADDER_ERROR):
+                raise MeasureError(f"{where}: the fb edges moved by {steps * 1e12} ps, not by the ladder's steps")
+            try:
+                zero = pump_measure.zero_offset(*zip(*points))
+            except MeasureError as error:
+                raise MeasureError(f"{where}: {error}") from None
+            ordered = sorted(points)
+            slope = (ordered[-1][1] - ordered[0][1]) / (ordered[-1][0] - ordered[0][0])
+            found[trim][level] = dict(zero=zero, slope=slope, skew=points[0][0])
+            if level == CENTRE:
+                edge = ref[SETTLE - 1]
+                overlaps.append(pump_measure.overlap(table["time"], table["up"], table["dn"], corner.vdd / 2,
+                                                     edge - PERIOD / 4, edge + PERIOD / 4))
+    return found, pump_measure.worst_magnitude(overlaps)
+
+
+def static_phase_figures(phase, trims):
+    """Signed zero-charge offsets (ps) at every level and trim, the worst of each trim and the worst of all.
+
+    The worst is picked over exactly the trims given, so a trim that the run left out is an error.
+    """
+    figures = {}
+    worst = {}
+    for trim in trims:
+        if trim not in phase:
+            raise MeasureError(f"trim {trim} has no static phase")
         try:
-            zero = pump_measure.zero_offset(*zip(*points))
-        except MeasureError as error:
-            raise MeasureError(f"vctrl {level} V: {error}") from None
-        ordered = sorted(points)
-        slope = (ordered[-1][1] - ordered[0][1]) / (ordered[-1][0] - ordered[0][0])
-        found[level] = dict(zero=zero, slope=slope, skew=points[0][0])
-        if level == CENTRE:
-            edge = ref[SETTLE - 1]
-            found[level]["overlap"] = pump_measure.overlap(table["time"], table["up"], table["dn"], corner.vdd / 2,
-                                                           edge - PERIOD / 4, edge + PERIOD / 4)
-    return found
+            zeros = [phase[trim][level]["zero"] for level in LEVELS]
+        except (KeyError, TypeError):
+            raise MeasureError(f"trim {trim} lacks a zero-charge offset at one of {LEVELS} V") from None
+        for level, zero in zip(LEVELS, zeros):
+            figures[f"static_phase_{round(level * 100):03d}_trim{trim}_ps"] = zero * 1e12
+        worst[trim] = pump_measure.worst_magnitude(zeros)
+        figures[f"static_phase_trim{trim}_ps"] = worst[trim] * 1e12
+    trim, magnitude = pump_measure.worst_code(worst, trims)
+    figures["static_phase_ps"] = magnitude * 1e12
+    figures["static_phase_worst_trim"] = trim
+    return figures
 
 
 # ==============================================================================
@@ -331,7 +386,7 @@ def lock_point(corner):
 # Ripple at the lock point
 # ==============================================================================
 
-def ripple(corner, phase, vctrl, capacitance):
+def ripple(corner, phase, vctrl, capacitance, trim):
     """Zero-charge offset at the lock point found again in the real filter, and the ripple there.
 
     A residue of 2 fC a cycle is a ramp of about 70 uV a cycle on C1, which the projection removes,
@@ -343,7 +398,7 @@ def ripple(corner, phase, vctrl, capacitance):
     skew = phase[CENTRE]["skew"]
 
     def charge(aim):
-        spicerun.run(corner.folder, "ripple", ripple_deck(corner, aim - skew, vctrl, capacitance))
+        spicerun.run(corner.folder, "ripple", ripple_deck(corner, aim - skew, vctrl, capacitance, trim))
         table, ref, pins = pump_run(corner, "ripple.txt", corner.vdd)
         return (*cycle(table, ref, pins, RIPPLE - 1), table)
 
@@ -360,6 +415,16 @@ def ripple(corner, phase, vctrl, capacitance):
 # ==============================================================================
 # Figures
 # ==============================================================================
+
+def table_trims():
+    """pll_ctrl's default pump trim of every band, band 0 first."""
+    import loop_analysis
+
+    try:
+        return loop_analysis.read_trims()
+    except loop_analysis.LoopError as error:
+        raise BenchError(str(error)) from None
+
 
 def printed(log, names):
     """Values that an ngspice log printed as "name = value", one for each name."""
@@ -409,30 +474,31 @@ def currents(corner):
 
 def main():
     corner = spicerun.Corner()
+    table = table_trims()
+    trims = sorted(set(table))
 
-    # A mismatch sample feeds the static phase row alone, so it skips the oscillator and the ripple
+    # A mismatch sample feeds the static phase row alone, so it skips the currents, the oscillator and the ripple
     sample = bool(os.environ.get("SIGNOFF_SEED"))
 
     # Pump and oscillator side by side, two simulations at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
-        pump = pool.submit(lambda: (currents(corner), static_phase(corner)))
+        pump = pool.submit(lambda: ({} if sample else currents(corner), static_phase(corner, trims)))
         lock = None if sample else pool.submit(lock_point, corner)
-        found, phase = pump.result()
+        found, (phase, overlap) = pump.result()
         if lock is not None:
             band, vctrl, gain, capacitance = lock.result()
 
     # Static phase is signed, positive where the fb edge comes after the ref edge at the PFD's pins
-    figures = {"overlap_ns": phase[CENTRE]["overlap"] * 1e9} | found
-    for level in LEVELS:
-        figures[f"static_phase_{round(level * 100):03d}_ps"] = phase[level]["zero"] * 1e12
-    figures["static_phase_ps"] = pump_measure.worst_magnitude(phase[level]["zero"] for level in LEVELS) * 1e12
+    figures = {"overlap_ns": overlap * 1e9} | found | static_phase_figures(phase, trims)
 
     if not sample:
-        offset, residue, amplitude, mean = ripple(corner, phase, vctrl, capacitance)
+        trim = table[band]
+        offset, residue, amplitude, mean = ripple(corner, phase[trim], vctrl, capacitance, trim)
         figures |= {
             "spur_dbc":        pump_measure.spur_dbc(gain, amplitude, FREF),
             "kvco_mhz_per_v":  gain / 1e6,
             "lock_band":       band,
+            "lock_trim":       trim,
             "lock_vctrl_v":    vctrl,
             "vco_cap_pf":      capacitance * 1e12,
             "ripple_uv":       amplitude * 1e6,

@@ -444,8 +444,10 @@ The following were not run or are not part of the design as signed off:
 - The pump's output stack loses headroom at the top trims, which the TRIM register reaches (up and
   down more than 4% apart at trim 7, and at ss also at trim 6), and its source half still gives its
   first pulse after enable more charge than a settled one.
-- pfd_cp takes the static phase error, its mismatch samples and the reference spur with the pump at
-  trim 4, while the trim table sets trims 1 to 3 at the bands where the benches lock.
+- The static phase error at trim 1, which the table sets for band 0, exceeds 100 ps at ff and in
+  the mismatch samples at 1.25 V, and its cause is not confirmed (doc/failures.rst, note 8.11).
+- The vco and vco_range benches hold vctrl through 1 kohm without the pump or the loop filter on it,
+  and read band 0 up to 0.55% lower than the model bench's tuning runs with the pump attached.
 - Whether the capm plate shields the met3 to met4 capacitance that Magic places over each MIM is not
   settled, and the core is centred on the extraction as given.
 - Phase noise and jitter are estimates from the ISF and ``.noise``, because ngspice has no periodic

@@ -339,8 +339,8 @@ status on main. A finding that a later part of the plan covers stays open with t
        than a settled pulse
      - first_step row at every corner (loop bench)
      - Open in part. The enable edge and the sink half's first pulse are cancelled in the pump
-       (M67 to M70), the source half's first pulse is not (failures, note 8.7). first_step is
-       listed
+       (M67 to M70), the source half's first pulse is not. Three attempts on the source half are
+       recorded (failures, notes 8.7 and 8.12), and first_step is listed
    * - CL4
      - Lock was asserted with no sense of frequency, and a false lock never ended in cal_fail.
      - Serious
@@ -383,15 +383,19 @@ status on main. A finding that a later part of the plan covers stays open with t
      - Open (vco_amplitude_low in signoff/pending)
    * - CL10
      - Bench figures that were not the design's own: the model's start, Icp x R1, the vco bench's
-       worst-picks, the settling run's divider delay and top level, vco_bias_start's sequence, and
-       the mismatch samples at tt alone.
+       worst-picks, the settling run's divider delay and top level, vco_bias_start's sequence, the
+       mismatch samples at tt alone, and pfd_cp's static phase, samples and spur at trim 4, which
+       the table never sets.
      - Margin
      - Each figure is taken from the design and the run that it names.
      - Unit tests of each worst-pick in both orders, a changed R1 moving pump_icp_r1, the
        settling run on the top level's own core subcircuit, vco_bias_start with pll_ctrl's
-       sequence, the mismatch samples at every corner
-     - Fixed. settle_vctrl and ref_error are met with the sequencer's timing, and the settling run
-       instantiates the top level's core
+       sequence, the mismatch samples at every corner, pfd_cp's search at every trim of the table
+       and its ripple at the lock band's trim
+     - Fixed in the benches. settle_vctrl and ref_error are met with the sequencer's timing, and
+       the settling run instantiates the top level's core. At the table's trims the static phase
+       error reaches 115.5 ps at ff and the mismatch samples 123 to 156 ps, at trim 1 and 1.25 V,
+       so static_phase and static_phase_mismatch are listed (failures, note 8.11)
    * - CL11
      - At the crossings (ss, 1.71 V, -40 C and ff, 1.71 V, 125 C) the tank swings 0.26 V and
        0.79 V a side, the pump differs by 4.27%, the static phase error reaches 84 and 93 ps

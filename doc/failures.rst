@@ -627,3 +627,53 @@ the band's trim from the table, and the settling run subtracts the pump and wire
 AC run measures (about 103 fF at tt), with a unit test on a stand-in pump of 50 fF. The pfd_cp
 bench still runs its static phase, mismatch samples and ripple at trim 4, which stands in
 signoff/pending.
+
+8.9 Trim steps inside one search transient
+------------------------------------------
+
+The pfd_cp search first stepped the table's trims inside one transient per vctrl level, with the
+trim bits driven by PWL sources after the last measured cycle. After each step the pump's charge per
+cycle rang for more than eight cycles (trim 2 after trim 1: -36.8, -38.1, -32.2, -29.5, -29.6,
+-31.0, -32.4 and -33.5 fC against -35.2 fC in its own run), so the zero-charge offsets lay up to
+33 ps from separate runs with two settling cycles, 14 ps with five and 4.2 ps with eight (scratch
+runs at tt). The search now runs one transient for each trim and level in one deck, with the trim
+pins altered between them. Steps of up to 400 ps between the pulses and seven settling cycles hold
+its time, and they move every offset by under 1.5 ps against 50 ps steps and eight cycles.
+
+8.10 Search ladder short of the zero at trim 1
+----------------------------------------------
+
+With fb lagging by 50 ps on the ladder, the zero-charge fit reached only about 100 ps on the leading
+side. At trim 1 a tt mismatch sample put the zero at -109.8 ps at 1.25 V, and the bench stopped. A
+ladder step of 50 ps with fb leading reached -150 ps, but two of ten ss samples still lay beyond it
+(-169.8 and -162.9 ps at trim 1 and 1.25 V). A sample that gives no value is an error of the sign-off
+that no pending row covers (signoff run of static_phase_mismatch alone). The step is now 100 ps with
+fb leading, so the fit reaches -300 ps, and both samples read about -160 ps. Against the 50 ps step,
+the nominal zeros at trim 1 moved by under 2.2 ps at tt.
+
+8.11 Static phase error at the table's lowest trim
+--------------------------------------------------
+
+Measured at the trims that pll_ctrl's table sets, the static phase error is worst at trim 1 and
+1.25 V: 91.9 ps at tt, 98.1 ps at ss and 115.5 ps at ff, against 30.8 ps at trim 4 at tt, and the
+worst mismatch samples reach 123 to 156 ps. At 0.85 V and tt the offset times the pump current is
+27, 22, 17 and 14 fC at trims 1 to 4, which fits a fixed charge of about 50 fC a cycle less a skew
+of about 60 ps between the halves' turn-on. The source half's charge sharing at source_cp (note
+8.7) and the sink's turn-on delay, which M65 sets against the source, are the first suspects for the
+two parts. Neither is confirmed, and static_phase and static_phase_mismatch stand in signoff/pending.
+
+8.12 Idle level of source_cp against the pump's trim
+----------------------------------------------------
+
+A third attempt on the source half's first pulse held source_cp near its running level while the
+pump is disabled. Four nfets in series on nbias (0.49/8 um each) and a switch on en_b drew about
+0.1 uA from source_cp while en was low, so the idle node rested 0.09 to 0.15 V under replica_cp. In
+the short deck of note 8.7 at trim 4, with fb 50 ps behind ref, the first cycle came within 3.0 fC of
+a settled one at tt, 2.0 fC at ss and 0.3 fC at ff (41.5, 51.8 and 29.3 fC before), with the enable
+edge and the pfd_cp figures as before. The loop bench at ss, whose locked run holds trim 2, then gave
+first_step 23.08 mV against 7.95 mV. Running pulses at a lower pump current leave source_cp less far
+under replica_cp, so the fixed idle current overshoots there (-5.8, -18.4 and -6.9 fC at trim 2 at
+tt, ss and ff). At ss the idle level moves about 4 mV per nanoampere, because the keeper M66 is
+weakest there, so the idle current would have to hold within about 3 nA. A stack on vbn, whose
+current follows the trim, met the short deck at trim 4 within 5 fC but loaded vbn and moved the
+settled sink charge by 1 fC, and was not tried at trim 2. Neither stack is in the design.
