@@ -444,7 +444,7 @@ The following were not run or are not part of the design as signed off:
 - The pump's output stack loses headroom at the top trims, which the TRIM register reaches (up and
   down more than 4% apart at trim 7, and at ss also at trim 6), and its source half still gives its
   first pulse after enable more charge than a settled one.
-- The static phase error at trim 1, which the table sets for band 0, exceeds 100 ps at ff and in
+- The static phase error at trim 1, which the table sets for band 0, exceeds 100 ps at ff (108.3 ps) and in
   the mismatch samples at 1.25 V, and its cause is not confirmed (doc/failures.rst, note 8.11).
 - The vco and vco_range benches hold vctrl through 1 kohm without the pump or the loop filter on it,
   and read band 0 up to 0.55% lower than the model bench's tuning runs with the pump attached.
