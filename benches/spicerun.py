@@ -168,14 +168,14 @@ def run_stored(folder, name, deck, store=None):
             if missing:
                 raise BenchError(f"{entry} lacks the files {', '.join(missing)} of its run")
             (folder / f"{name}.sp").write_text(deck)
-            shutil.copy2(log, folder / f"{name}.log")
+            shutil.copyfile(log, folder / f"{name}.log")
             for file in files:
-                shutil.copy2(entry / file, folder / file)
+                shutil.copyfile(entry / file, folder / file)
             return log.read_text()
         text = run(folder, name, deck)
         for file in files:
             if not (folder / file).is_file():
                 raise BenchError(f"{name}: the run wrote no {file}")
-            shutil.copy2(folder / file, entry / file)
-        shutil.copy2(folder / f"{name}.log", log)
+            shutil.copyfile(folder / file, entry / file)
+        shutil.copyfile(folder / f"{name}.log", log)
         return text
