@@ -262,9 +262,9 @@ core utilisation.
 ========
 
 The plots below are small PNGs drawn from named runs. The first three were drawn from the tt runs of
-the run of section 5 (clean clone of 3effeb3). The tuning curves and phase noise gave files identical
-to those committed from the clean-clone run of e4d700a, and the lock transient is new, because the
-settling run now keeps the divider delay and the band's own trim.
+the run of section 5 (clean clone of 70cbd82), and gave files identical to those committed, which
+were drawn from the clean-clone runs of e4d700a (tuning curves and phase noise) and 3effeb3 (lock
+transient).
 
 .. list-table::
    :header-rows: 1
@@ -421,7 +421,15 @@ with their reasons.
    * - first_step
      - 1.8, 7.9 and 10.7 mV at tt, ss and ff, against 5 mV at most
      - The pump's enable edge and its sink half's first pulse are cancelled, but the source half's
-       first pulse still gives 30 to 53 fC more than a settled one (doc/failures.rst, note 8.7)
+       first pulse still gives 30 to 53 fC more than a settled one. Three attempts on the source
+       half were tried (doc/failures.rst, notes 8.7 and 8.12)
+   * - static_phase
+     - 108.3 ps at ff (89.8 and 92.4 ps at tt and ss), at trim 1 and 1.25 V, against 100 ps at most
+     - Measured at every trim that the table sets, the offset grows faster than 1/Icp as the trim
+       falls. The cause is not yet confirmed (doc/failures.rst, note 8.11)
+   * - static_phase_mismatch
+     - 118.9, 161.5 and 125.2 ps at tt, ss and ff, worst of 10 samples, at trim 1 and 1.25 V
+     - The same cause as static_phase
 
 Each block's shortest bench was run once outside CI at the crossing corners, and the model, pfd_cp
 and vco_bias_start benches and the loop bench at ss and -40 C and at ff and 125 C (doc/crossings.rst,
@@ -444,8 +452,9 @@ The following were not run or are not part of the design as signed off:
 - The pump's output stack loses headroom at the top trims, which the TRIM register reaches (up and
   down more than 4% apart at trim 7, and at ss also at trim 6), and its source half still gives its
   first pulse after enable more charge than a settled one.
-- The static phase error at trim 1, which the table sets for band 0, exceeds 100 ps at ff (108.3 ps) and in
-  the mismatch samples at 1.25 V, and its cause is not confirmed (doc/failures.rst, note 8.11).
+- The static phase error at trim 1, which the table sets for band 0, exceeds 100 ps at ff
+  (108.3 ps) and in the mismatch samples at 1.25 V, and its cause is not confirmed
+  (doc/failures.rst, note 8.11).
 - The vco and vco_range benches hold vctrl through 1 kohm without the pump or the loop filter on it,
   and read band 0 up to 0.55% lower than the model bench's tuning runs with the pump attached.
 - Whether the capm plate shields the met3 to met4 capacitance that Magic places over each MIM is not

@@ -394,8 +394,9 @@ status on main. A finding that a later part of the plan covers stays open with t
        and its ripple at the lock band's trim
      - Fixed in the benches. settle_vctrl and ref_error are met with the sequencer's timing, and
        the settling run instantiates the top level's core. At the table's trims the static phase
-       error reaches 115.5 ps at ff and the mismatch samples 123 to 156 ps, at trim 1 and 1.25 V,
-       so static_phase and static_phase_mismatch are listed (failures, note 8.11)
+       error reaches 108.3 ps at ff and the worst mismatch samples 118.9 to 161.5 ps, at trim 1
+       and 1.25 V (clean-clone CI run of 70cbd82), so static_phase and static_phase_mismatch are
+       listed (failures, note 8.11)
    * - CL11
      - At the crossings (ss, 1.71 V, -40 C and ff, 1.71 V, 125 C) the tank swings 0.26 V and
        0.79 V a side, the pump differs by 4.27%, the static phase error reaches 84 and 93 ps

@@ -655,8 +655,8 @@ the nominal zeros at trim 1 moved by under 2.2 ps at tt.
 --------------------------------------------------
 
 Measured at the trims that pll_ctrl's table sets, the static phase error is worst at trim 1 and
-1.25 V: 91.9 ps at tt, 98.1 ps at ss and 115.5 ps at ff, against 30.8 ps at trim 4 at tt, and the
-worst mismatch samples reach 123 to 156 ps. At 0.85 V and tt the offset times the pump current is
+1.25 V: 89.8 ps at tt, 92.4 ps at ss and 108.3 ps at ff, against 30.8 ps at trim 4 at tt, and the
+worst mismatch samples reach 118.9 to 161.5 ps (clean-clone CI run of 70cbd82). At 0.85 V and tt the offset times the pump current is
 27, 22, 17 and 14 fC at trims 1 to 4, which fits a fixed charge of about 50 fC a cycle less a skew
 of about 60 ps between the halves' turn-on. The source half's charge sharing at source_cp (note
 8.7) and the sink's turn-on delay, which M65 sets against the source, are the first suspects for the

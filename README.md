@@ -27,8 +27,11 @@ every band and count that the search can end on, the cold start and the jitter a
 agrees with the settling run on the phase step.
 
 Every row of the specification that has a bench is met at tt, ss and ff with the extracted core,
-range and phase noise included, and pll_ctrl passes the kit's stock OpenROAD flow with no routing
-violation and no negative slack at the slow and fast corners. Some project rows are not met. The least
+range and phase noise included, except the static phase error. Measured at every trim that the
+table sets, the pump and PFD balance 89.8, 92.4 and 108.3 ps from zero at trim 1 and 1.25 V at tt,
+ss and ff, and the mismatch samples reach 162 ps there, against 100 ps. The cause is not yet
+confirmed (`doc/failures.rst`, note 8.11). pll_ctrl passes the kit's stock OpenROAD flow with no
+routing violation and no negative slack at the slow and fast corners. Some project rows are not met. The least
 tank amplitude stays under its 0.45 V aim at tt and ss after five recorded attempts, because the
 tail steps that hold ff under 0.6 V cannot also lift ss (section 4). The pump's up and down differ
 by more than 4% at trim 7, and at ss also at trim 6, which the TRIM register reaches but the trim
@@ -55,7 +58,7 @@ power and area by block, and what changed from the published design.
 ## 3. Results
 
 The table gives the figures of each corner in the `signoff run` of `.ci/run` on a clean clone of
-commit 3effeb3. The oscillator core is its extracted layout in every bench, and the other blocks are
+commit 70cbd82. The oscillator core is its extracted layout in every bench, and the other blocks are
 schematics. Each figure names its bench in `signoff/limtank.toml` (the range rows also in
 `signoff/vco_core.toml`), and the loop bench's figures also name its run, described below the
 table. Model figures come from the real-number model fitted at that corner in the same bench run.
@@ -77,9 +80,9 @@ table. Model figures come from the real-number model fitted at that corner in th
 | Lock from cold start, worst of 160 cases (us) | 7.83 | 7.80 | 7.95 | 10 at most | model | met |
 | Integrated jitter, 10 kHz to 40 MHz, estimate (ps rms) | 0.82 | 1.05 | 0.58 | 1.5 at most (stretch 1.2) | model | met |
 | Oscillator phase noise at 1 MHz, estimate (dBc/Hz) | -111.2 | -113.3 | -110.0 | -106 at most | vco_noise | met |
-| Reference spur (dBc) | -46.2 | -43.4 | -47.8 | -40 at most | pfd_cp | met |
-| Static phase error, worst over the window (ps) | 30.8 | 39.6 | 42.9 | 100 at most | pfd_cp | met |
-| Static phase error, worst of 10 mismatch samples (ps) | 59.0 | 67.3 | 59.0 | 100 at most | pfd_cp | met |
+| Reference spur, at the lock band's trim (dBc) | -47.3 | -46.0 | -49.1 | -40 at most | pfd_cp | met |
+| Static phase error, worst over the window and the table's trims (ps) | 89.8 | 92.4 | 108.3 | 100 at most | pfd_cp | ff missed, listed |
+| Static phase error, worst of 10 mismatch samples at the table's trims (ps) | 118.9 | 161.5 | 125.2 | 100 at most | pfd_cp | missed, listed |
 | Lowest frequency covered (GHz) | 3.599 | 3.426 | 3.802 | 3.90 at most | vco, vco_range | met |
 | Highest frequency covered (GHz) | 4.409 | 4.197 | 4.616 | 4.10 at least | vco, vco_range | met |
 | Least overlap of adjacent bands (MHz) | 99.1 | 62.2 | 111.5 | 20 at least | vco, vco_range | met |
@@ -90,7 +93,7 @@ table. Model figures come from the real-number model fitted at that corner in th
 | Capacitance on vctrl at 0.45, 0.85, 1.25 V (pF) | 0.69, 0.89, 1.06 | 0.73, 0.99, 1.08 | 0.67, 0.88, 1.02 | 0.6 to 1.0 | vco | 1.25 V missed, listed |
 | Reference settling in pll_ctrl's sequence at 121.9 MHz, vgate, vmid, vctrl (ns) | 164, 202, 128 | 218, 266, 124 | 117, 133, 128 | 400 at most | vco_bias_start | met |
 | Largest reference error in the first count (mV) | 1.54 | 1.63 | 1.65 | 5 at most | vco_bias_start | met |
-| PFD overlap at zero phase error (ns) | 0.36 | 0.51 | 0.27 | 1.3 at most | pfd_cp | met |
+| PFD overlap at zero phase error, widest of the table's trims (ns) | 0.35 | 0.50 | 0.27 | 1.3 at most | pfd_cp | met |
 | Pump up/down mismatch at 0.45 and 1.25 V, worst of trim codes 0 to 7 (%) | 1.40, 5.24 | 0.86, 9.72 | 4.30, 7.11 | 4 at most | pfd_cp | 1.25 V missed, 0.45 V at ff, listed |
 | Pump current at trim 4 times the filter's own R1 (V) | 4.50 | 4.25 | 4.73 | 4.0 to 5.0 | pfd_cp | met |
 | Division ratio at 3.4 and 4.6 GHz, tank at 0.33 V a side | 32.00, 32.00 | 32.00, 32.01 | 32.00, 32.00 | 31.9 to 32.1 | divider | met |
@@ -137,9 +140,8 @@ phase-error record is compared with the settling run's cycle by cycle, as a shar
 start. `doc/lock_transient.png` shows the typical
 settling run, `doc/tuning_curves.png` the typical tuning curves and `doc/phase_noise.png` the
 typical phase noise by source, each from the tt runs of the run of section 3 with the extracted
-core. The tuning curves and phase noise drawn again from that run equal the files first drawn from
-the clean-clone run of e4d700a, and the lock transient is new, because the settling run now keeps
-the divider delay and the band's own trim.
+core. Drawn again from that run, all three equal the files first drawn from the clean-clone runs of
+e4d700a (tuning curves and phase noise) and 3effeb3 (lock transient).
 
 ## 4. Oscillator layout
 
@@ -210,9 +212,10 @@ These commands run on a fresh machine of this kind from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaves from xschem, runs the typical loop bench (`signoff sim signoff/limtank.toml loop --corner tt`, about 19 minutes alone and 38 CPU minutes) and draws `doc/lock_transient.png` |
+| `make` | Netlists the leaves from xschem, runs the typical loop bench (`signoff sim signoff/limtank.toml loop --corner tt`, 14 minutes and 25 CPU minutes with the block measurements already in the run store, beside other runs) and draws `doc/lock_transient.png` |
 | `make check` | Runs the unit tests of the measurement code and `signoff run` on every configuration in `signoff/`; this is the test command that `.ci/run` calls |
-| `make model-params` | Runs the model bench at tt, ss and ff and at the four crossings of `benches/crossings.toml`, and writes `model/params/CORNER.txt` (about 6 minutes a corner alone; `make -j4` runs four side by side) |
+| `make clean` | Removes `build/`, with the run store `build/runs` that benches share |
+| `make model-params` | Runs the model bench at tt, ss and ff and at the four crossings of `benches/crossings.toml`, and writes `model/params/CORNER.txt` (4.2 minutes and 10 CPU minutes at tt beside other runs; `make -j4` runs four side by side) |
 | `make trim-table` | Fits the trim table over the seven parameter sets and writes `rtl/pll_ctrl_trim.svh` |
 | `make model-sim` | Builds the model simulator in Verilator |
 | `make logic-reset` | Runs the Icarus reset test of pll_ctrl |
@@ -248,29 +251,38 @@ signed off. A run that ends `SIGNOFF OPEN` has failed nothing that is not listed
 
 ## 8. Bench run times
 
-Each ngspice run has one thread. The model bench runs two side by side, and the loop bench runs its
-two block runs beside the lock-point sweeps, then the settling run, then the locked run and its
-pump-off twin side by side beside the model's step response. The table gives the minutes from the
-first to the last file of each run folder in the run of section 3, on 8 cores shared by every bench.
+Each ngspice run has one thread. Runs that several benches take at a corner on the same circuit go
+through a run store, `build/runs`, keyed on the deck's own lines, the top-level lines of the files
+it includes and every subcircuit that it reaches, with case, spacing and comments ignored. The first
+bench to reach a deck runs it under a file lock, and the others wait and copy its log and files
+into their own run folders. A failed run stores nothing. The vco and vco_range benches and the loop
+bench's mid-window table share the oscillator bench's tuning sweep, which runs as three decks side
+by side, and the model and loop benches share the block measurements, which run four decks at a
+time. Under the pump_trim_leg fault only the decks that reach the pump run again. The loop bench
+runs its fine lock-point sweep beside the block measurements, then its free run beside the settling
+run, then the locked run and its pump-off twin side by side beside the model's step response. The
+table gives the minutes from the first to the last file of each run folder in the run of section 3,
+on 8 cores shared by every bench, so a bench that waits on the store counts its wait.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 30.7 | 31.0 | 31.0 |
-| model | 17.6 | 19.1 | 17.9 |
-| flow (one run, no corner, 2 cores) | 18.1 | | |
-| vco_bias_start | 14.5 | 9.7 | 12.1 |
-| vco | 10.6 | 11.8 | 11.9 |
-| logic (one run, no corner) | 9.5 | | |
-| lock_window | 6.7 | 6.3 | 5.6 |
-| divider | 5.0 | 4.7 | 5.6 |
-| vco_noise | 4.4 | 4.0 | 4.8 |
-| pfd_cp | 2.3 | 2.2 | 2.1 |
-| pfd_cp, each of 10 mismatch samples | 1.0 to 1.8 | 1.1 to 1.4 | 1.3 to 2.1 |
-| vco_range (signoff/vco_core.toml, the whole spec check, three corners side by side) | 12.2 | | |
+| loop | 23.5 | 24.2 | 24.0 |
+| flow (one run, no corner, 2 cores) | 14.9 | | |
+| vco_bias_start | 12.5 | 11.7 | 13.3 |
+| model | 10.7 | 11.2 | 11.1 |
+| logic (one run, no corner) | 7.6 | | |
+| vco | 6.8 | 7.4 | 7.1 |
+| vco_noise | 6.3 | 6.2 | 6.8 |
+| pfd_cp | 5.3 | 5.9 | 2.6 |
+| pfd_cp, each of 10 mismatch samples | 1.1 to 1.7 | 1.1 to 1.3 | 1.3 to 3.5 |
+| divider | 5.1 | 4.8 | 5.0 |
+| lock_window | 1.9 | 2.0 | 2.0 |
+| vco_range (signoff/vco_core.toml, the whole spec check, three corners side by side) | 7.4 | | |
 
-The whole `.ci/run` took 59.9 minutes on 8 cores, against an aim of about 30 and a ceiling of 45:
-43.9 for the spec check of `signoff/limtank.toml`, 15.3 for its three planted faults, and under a
-minute for the unit tests. `signoff/vco_core.toml` (DRC, LVS, the range rows at three corners and
-the layout fault) now runs beside it. The nine-point tuning table, the loop bench's pump-off twin
-and the pump's mismatch at every trim code added about a third to the CPU time of the last run,
-and the loop bench's serial settling run now lies on the longest path. `.ci/run` prints the same times for its own run.
+The whole `.ci/run` took 46.2 minutes on 8 cores, against an aim of about 30 and a ceiling of 45:
+37.2 for the spec check of `signoff/limtank.toml`, 8.2 for its three planted faults, and under a
+minute for the unit tests, with `signoff/vco_core.toml` beside it. The run before the run store took
+59.9 minutes. The loop bench lies on the longest path. signoff starts it about 12 minutes in, after
+the vco, vco_noise, pfd_cp and model runs, which it starts first, and its locked run and twin then
+take about 12 minutes on the loaded machine. `.ci/run` prints the same times for its own
+run.
