@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 STORE = ROOT / "build" / "runs"
-INCLUDE = re.compile(r'(?im)^\s*\.include\s+"?([^"\s]+)"?\s*$')
+INCLUDE = re.compile(r'(?im)^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?\s*$')
 OUTPUT = re.compile(r"(?im)^\s*(?:wrdata\s+(\S+)|print\b.*>\s*(\S+))")
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b).*|simulation\(s\) aborted|timestep too small|unable to open input file"
                    r"|too (few|many) parameters for subcircuit|unknown subckt.*|could not find a valid modelname")

@@ -141,8 +141,8 @@ def charge_deck(corner, fixture=()):
 def sweep_jobs(corner, fixture=()):
     """(function, arguments) of each sweep deck's run.
 
-    The sweep goes through the run store, because the vco, vco_range, model and loop benches
-    all take it at each corner on the same circuit.
+    The sweep goes through the run store, because the vco, vco_range and loop benches all take it
+    at each corner on the same circuit.
     """
     return [(run_stored, (corner.folder, name, deck)) for name, deck in sweep_decks(corner, fixture).items()]
 

@@ -199,3 +199,12 @@ def test_key_reads_cells_as_ngspice_does(tmp_path):
     text = (folder / "cells.spice").read_text().replace("r1 a b 1k", "R1  a b   1K").replace(".ends inner", ".ends")
     (folder / "cells.spice").write_text(text)
     assert spicerun.run_key(deck) == base
+
+
+def test_short_include_is_followed(tmp_path):
+    deck = deck_in(tmp_path / "a", "a")
+    short = deck.replace(".include", ".inc")
+    assert spicerun.run_key(short) == spicerun.run_key(deck)
+    folder = tmp_path / "a"
+    (folder / "cells.spice").write_text((folder / "cells.spice").read_text().replace("r1 a b 1k", "r1 a b 3k"))
+    assert spicerun.run_key(short) != spicerun.run_key(deck_in(tmp_path / "b", "b"))
