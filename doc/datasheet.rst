@@ -433,15 +433,16 @@ with their reasons.
 
 Each block's shortest bench was run once outside CI at the crossing corners, and the model, pfd_cp
 and vco_bias_start benches and the loop bench at ss and -40 C and at ff and 125 C (doc/crossings.rst,
-``make crossings``, the block benches at commit 183b04d and the others at e73353b). The design is not
-closed there. At ss, 1.71 V and -40 C the tank swings only 0.26 V a side, the tuning curve flattens
-to about -60 MHz/V at the lowest lock points, so the loop crosses at 0.99 MHz, and the model's cold
-start ends in cal_fail or short reach. The pump's up and down differ by 16.6% at 0.45 V and 22.7% at
-1.25 V at trim 7, and some mismatch samples find no zero-charge phase within the offsets tried. At
-ff, 1.71 V and 125 C the tank swings 0.79 V a side with the drain 0.69 V over vdd, the least loop
-bandwidth is 2.82 MHz, the static phase error is 92.6 ps without mismatch, and the locked run
-reaches 103 ps. With tt transistors and high resistors and capacitors the least phase margin is
-49.6 degrees. Each crossing's misses are listed in signoff/pending.
+``make crossings``, every bench at commit af59f0e). The design is not closed there. At ss, 1.71 V
+and -40 C the tank swings only 0.26 V a side, the tuning curve flattens at the lowest lock points,
+so the loop crosses at 1.03 MHz, and the model's cold start ends in cal_fail or short reach. The
+pump's up and down differ by 16.6% at 0.45 V and 22.7% at 1.25 V at trim 7. At the table's lowest
+trim and 1.25 V the static phase error is 156.4 ps at ss and -40 C, 231.3 ps at ff and 125 C and
+123.2 ps with tt transistors and high resistors and capacitors, and one ff mismatch sample finds no
+zero-charge phase within the offsets tried. At ff, 1.71 V and 125 C the tank swings 0.79 V a side
+with the drain 0.69 V over vdd, the least loop bandwidth is 2.84 MHz, and the locked run reaches
+101.9 ps. With tt transistors and high resistors and capacitors the least phase margin is
+49.1 degrees. Each crossing's misses are listed in signoff/pending.
 
 The following were not run or are not part of the design as signed off:
 

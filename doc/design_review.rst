@@ -408,9 +408,11 @@ status on main. A finding that a later part of the plan covers stays open with t
        phase error of its own settling run.
      - make crossings (doc/crossings.rst); misses as rows or in signoff/pending
      - Open. The locked run starts from its settling run's static phase and the trim table is
-       fitted over the crossings. The crossing results are recorded (doc/crossings.rst, loop,
-       model, pfd_cp and vco_bias_start at e73353b, before the pump's first-cycle change), and
-       each miss is listed as crossing_* in signoff/pending
+       fitted over the crossings. The crossing results are recorded (doc/crossings.rst, every
+       bench at af59f0e, pfd_cp at the table's trims), and each miss is listed as crossing_* in
+       signoff/pending. The pump and PFD do not hold the static phase error there (123 to 231 ps
+       at trim 1 and 1.25 V at ss_cold, ff_hot and tt_rc_high), which the re-centred pump of
+       section 8 (HT2) must mend
    * - CL12
      - The oscillator's pushing is read 0.6 to 2.3 ns after a tail step, 18.0 against 23.4
        MHz/mA settled, which puts the tail term 2.3 dB low.
