@@ -262,7 +262,7 @@ core utilisation.
 ========
 
 The plots below are small PNGs drawn from named runs. The first three were drawn from the tt runs of
-the run of section 5 (clean clone of 70cbd82), and gave files identical to those committed, which
+the run of section 5 (clean clone of b77bbb7), and gave files identical to those committed, which
 were drawn from the clean-clone runs of e4d700a (tuning curves and phase noise) and 3effeb3 (lock
 transient).
 

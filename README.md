@@ -58,7 +58,7 @@ power and area by block, and what changed from the published design.
 ## 3. Results
 
 The table gives the figures of each corner in the `signoff run` of `.ci/run` on a clean clone of
-commit 70cbd82. The oscillator core is its extracted layout in every bench, and the other blocks are
+commit b77bbb7. The oscillator core is its extracted layout in every bench, and the other blocks are
 schematics. Each figure names its bench in `signoff/limtank.toml` (the range rows also in
 `signoff/vco_core.toml`), and the loop bench's figures also name its run, described below the
 table. Model figures come from the real-number model fitted at that corner in the same bench run.
@@ -266,23 +266,23 @@ on 8 cores shared by every bench, so a bench that waits on the store counts its 
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 23.5 | 24.2 | 24.0 |
-| flow (one run, no corner, 2 cores) | 14.9 | | |
-| vco_bias_start | 12.5 | 11.7 | 13.3 |
-| model | 10.7 | 11.2 | 11.1 |
-| logic (one run, no corner) | 7.6 | | |
-| vco | 6.8 | 7.4 | 7.1 |
-| vco_noise | 6.3 | 6.2 | 6.8 |
-| pfd_cp | 5.3 | 5.9 | 2.6 |
-| pfd_cp, each of 10 mismatch samples | 1.1 to 1.7 | 1.1 to 1.3 | 1.3 to 3.5 |
-| divider | 5.1 | 4.8 | 5.0 |
-| lock_window | 1.9 | 2.0 | 2.0 |
-| vco_range (signoff/vco_core.toml, the whole spec check, three corners side by side) | 7.4 | | |
+| loop | 18.4 | 18.5 | 19.1 |
+| flow (one run, no corner, 2 cores) | 13.7 | | |
+| vco_bias_start | 9.6 | 8.9 | 9.8 |
+| model | 8.6 | 9.2 | 8.4 |
+| logic (one run, no corner) | 6.7 | | |
+| vco | 4.6 | 4.8 | 4.6 |
+| vco_noise | 4.1 | 3.9 | 4.5 |
+| pfd_cp | 3.3 | 3.7 | 1.9 |
+| pfd_cp, each of 10 mismatch samples | 0.9 to 1.2 | 0.8 to 1.1 | 0.8 to 2.3 |
+| divider | 4.0 | 4.5 | 3.8 |
+| lock_window | 1.7 | 1.6 | 1.6 |
+| vco_range (signoff/vco_core.toml, the whole spec check, three corners side by side) | 4.8 | | |
 
-The whole `.ci/run` took 46.2 minutes on 8 cores, against an aim of about 30 and a ceiling of 45:
-37.2 for the spec check of `signoff/limtank.toml`, 8.2 for its three planted faults, and under a
-minute for the unit tests, with `signoff/vco_core.toml` beside it. The run before the run store took
-59.9 minutes. The loop bench lies on the longest path. signoff starts it about 12 minutes in, after
-the vco, vco_noise, pfd_cp and model runs, which it starts first, and its locked run and twin then
-take about 12 minutes on the loaded machine. `.ci/run` prints the same times for its own
-run.
+The whole `.ci/run` took 36.1 minutes on 8 cores, against an aim of about 30 and a ceiling of 45:
+28.3 for the spec check of `signoff/limtank.toml`, 7.4 for its three planted faults, and under a
+minute for the unit tests, with `signoff/vco_core.toml` beside it. The clean-clone run of 70cbd82,
+with the same benches and the same figures, took 46.2 minutes, and the run before the run store
+59.9 minutes. The loop bench lies on the longest path. signoff starts it about 9 minutes in, after
+the vco, vco_noise, pfd_cp and model runs, which it starts first, and it ends 28.3 minutes in.
+`.ci/run` prints the same times for its own run.
