@@ -411,8 +411,8 @@ status on main. A finding that a later part of the plan covers stays open with t
        fitted over the crossings. The crossing results are recorded (doc/crossings.rst, every
        bench at af59f0e, pfd_cp at the table's trims), and each miss is listed as crossing_* in
        signoff/pending. The pump and PFD do not hold the static phase error there (123 to 231 ps
-       at trim 1 and 1.25 V at ss_cold, ff_hot and tt_rc_high), which the re-centred pump of
-       section 8 (HT2) must mend
+       at trim 1 and 1.25 V at ss_cold, ff_hot and tt_rc_high), which stays open with
+       static_phase
    * - CL12
      - The oscillator's pushing is read 0.6 to 2.3 ns after a tail step, 18.0 against 23.4
        MHz/mA settled, which puts the tail term 2.3 dB low.

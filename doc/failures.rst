@@ -665,8 +665,9 @@ two parts. Neither is confirmed, and static_phase and static_phase_mismatch stan
 At the crossings (make crossings at af59f0e) trim 1 and 1.25 V give 156.4 ps at ss, 1.71 V and
 -40 C, 231.3 ps at ff, 1.71 V and 125 C and 123.2 ps with tt transistors and high R and C. There the
 pump's up and down currents at trim 1 stay within 1.0% of each other at both window ends, which over
-an overlap of 0.34 to 0.49 ns accounts for 5 ps at most. The offset therefore comes from the charge
-that each pulse moves apart from its current, not from the currents themselves. At ff and 125 C it
+an overlap of 0.34 to 0.49 ns accounts for 5 ps at most. The offset therefore comes from the
+pulses' switching (charge sharing, injection and the skew between the halves), not from the
+currents themselves. At ff and 125 C it
 changes sign across the window (+84.5 ps at 0.45 V, -231.3 ps at 1.25 V).
 
 8.12 Idle level of source_cp against the pump's trim
