@@ -282,7 +282,7 @@ on 8 cores shared by every bench, so a bench that waits on the store counts its 
 The whole `.ci/run` took 36.1 minutes on 8 cores, against an aim of about 30 and a ceiling of 45:
 28.3 for the spec check of `signoff/limtank.toml`, 7.4 for its three planted faults, and under a
 minute for the unit tests, with `signoff/vco_core.toml` beside it. The clean-clone run of 70cbd82,
-with the same benches and the same figures, took 46.2 minutes, and the run before the run store
+with the same decks and the same figures, took 46.2 minutes, and the run before the run store
 59.9 minutes. The loop bench lies on the longest path. signoff starts it about 9 minutes in, after
 the vco, vco_noise, pfd_cp and model runs, which it starts first, and it ends 28.3 minutes in.
 `.ci/run` prints the same times for its own run.
