@@ -22,14 +22,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # Typical closed-loop run and its plot
 lock: netlist extract
 	signoff sim signoff/limtank.toml loop --corner tt
-	$(PYTHON) benches/plot_lock.py build/signoff/limtank.sim.loop/spec/loop/tt/settle.csv doc/lock_transient.png tt
+	$(PYTHON) docgen/plot_lock.py build/signoff/limtank.sim.loop/spec/loop/tt/settle.csv doc/lock_transient.png tt
 
 # Plots of the last full sign-off run
 RUN := build/signoff/limtank/spec
 plots:
-	$(PYTHON) benches/plot_tuning.py $(RUN)/vco/tt/tuning_ghz.csv doc/tuning_curves.png \
+	$(PYTHON) docgen/plot_tuning.py $(RUN)/vco/tt/tuning_ghz.csv doc/tuning_curves.png \
 	  "Tuning curves, tt, extracted core (vco bench)"
-	$(PYTHON) benches/plot_lock.py $(RUN)/loop/tt/settle.csv doc/lock_transient.png tt
+	$(PYTHON) docgen/plot_lock.py $(RUN)/loop/tt/settle.csv doc/lock_transient.png tt
 
 # Reset test of the logic
 .PHONY: logic-reset
@@ -58,7 +58,7 @@ $(NOISE_RUN)/phase_noise.csv:
 	signoff sim signoff/limtank.toml vco_noise --corner tt
 
 phase-noise: $(NOISE_RUN)/phase_noise.csv
-	$(PYTHON) benches/plot_phase_noise.py $(NOISE_RUN)/phase_noise.csv doc/phase_noise.png \
+	$(PYTHON) docgen/plot_phase_noise.py $(NOISE_RUN)/phase_noise.csv doc/phase_noise.png \
 	  "Phase noise by source, estimate from ISF and .noise, tt, extracted core (vco_noise bench)"
 
 # Model parameter sets, one model bench run a corner, and one at each crossing of
@@ -81,7 +81,7 @@ params-%: netlist extract
 
 # Per-band pump trim table from the parameter sets of the corners and crossings
 trim-table: $(foreach corner,$(MODEL_CORNERS) $(MODEL_CROSSINGS),model/params/$(corner).txt)
-	$(PYTHON) benches/fit_trim.py
+	$(PYTHON) model/fit_trim.py
 
 # ------------------------------------------------------------------------------
 # Drawn oscillator core
@@ -132,7 +132,7 @@ build/extracted/vco_core.merged.spice: build/layout/vco_core.gds build/xschem/vc
 CROSSING_JOBS ?= 4
 .PHONY: crossings
 crossings: netlist layout extract
-	$(PYTHON) benches/crossings.py --jobs $(CROSSING_JOBS)
+	$(PYTHON) docgen/crossings.py --jobs $(CROSSING_JOBS)
 
 # Datasheet's table of electrical characteristics from a whole sign-off run,
 # normally the run of a clean clone
@@ -140,7 +140,7 @@ DATASHEET_RUN    ?= build/signoff
 DATASHEET_COMMIT ?= $(shell git rev-parse --short HEAD)
 .PHONY: datasheet-table
 datasheet-table:
-	$(PYTHON) benches/datasheet_table.py $(DATASHEET_RUN) $(DATASHEET_COMMIT) doc/characteristics.rst
+	$(PYTHON) docgen/datasheet_table.py $(DATASHEET_RUN) $(DATASHEET_COMMIT) doc/characteristics.rst
 
 # Unit tests of the measurement code
 test:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "model")]
 import spicerun  # noqa: E402
 import vco  # noqa: E402
 import vco_measure  # noqa: E402
@@ -209,11 +209,11 @@ def fine_grid(middle, target=TARGET):
 def lock_point(corner, mid_table=None):
     """Band, vctrl, local gain (Hz/V) and the band's fine sweep {vctrl: Hz} that give the target.
 
-    Without a mid-window table, the oscillator bench's tuning sweep gives it.
+    Without a mid-window table, one run a band at MIDDLE gives it.
     """
     if mid_table is None:
-        _, table = vco.tuning(corner, charge=False)
-        mid_table = {band: table[band][MIDDLE] for band in BANDS}
+        points = [(band, MIDDLE) for band in BANDS]
+        mid_table = dict(zip(BANDS, oscillator(corner, points, vco.MEASURE[1], vco.MEASURE, "middle")))
     bands = nearest_bands(mid_table, TARGET)
 
     grid = [(band, vctrl) for band in bands for vctrl in fine_grid(mid_table[band])]

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "model")]
 import loop_analysis  # noqa: E402
 import model_fit  # noqa: E402
 from loop_analysis import LoopError  # noqa: E402
@@ -22,6 +22,7 @@ from spicerun import ROOT, BenchError, Corner  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 SIMULATOR     = ROOT / "build" / "model" / "limtank_sim"
+COMMITTED     = ROOT / "model" / "params"
 FREF_LOW      = 121.9e6
 FREF_HIGH     = 128.1e6
 FREF_EXTRA    = (125.78e6, 123.25e6)
@@ -179,6 +180,12 @@ def fitted(corner):
     return params, params_file, trims, results, figures
 
 
+def committed_difference(params, corner_name, folder=COMMITTED):
+    """Largest relative difference (%) of the fit from the committed parameter set of its corner,
+    which the logic bench and the trim fit read."""
+    return model_fit.set_difference(params, model_fit.read_params(Path(folder) / f"{corner_name}.txt"))
+
+
 def nominal_loop(params, trims):
     """The loop at the lock point nearest mid window for a 125 MHz reference."""
     points = [point for point in loop_analysis.lock_points(params, loop_analysis.FREF_MIDDLE)
@@ -197,6 +204,7 @@ def model_bench(corner):
     except ImportError as error:
         raise ModelError(f"the noise budget can't be imported ({error})") from None
     params, params_file, trims, results, figures = fitted(corner)
+    figures["set_difference_pct"] = committed_difference(params, corner.name)
 
     # Noise budget beside the cold starts, which run in Verilator
     with ThreadPoolExecutor(1) as pool:
@@ -220,25 +228,34 @@ def filter_c2(folder):
     return model_fit.filter_elements((2 * np.pi * 1e3, *low), (2 * np.pi * 1e9, *high))[2]
 
 
+def loop_fit(corner, band):
+    """Block measurements of the settling run and the model's step response, with the tuning curve
+    of the locked band alone, and the parameter file of the step response."""
+    params = model_fit.measure(corner, bands=[band])
+    params_file = corner.folder / "params.txt"
+    model_fit.write_params(params_file, params, "benches/pll.py (loop bench)", bands=[band])
+    model_fit.read_params(params_file, bands=[band])
+    return params, params_file
+
+
 def loop_bench(corner):
     import loop
 
     # Two runs serve in place of one whole settling run on transistors, which takes over 30 CPU
-    # minutes a corner. The lock point sweep on transistors runs beside the block measurements,
-    # in its own folder. The settling run with the behavioural oscillator and dividers fitted at
-    # the corner then gives the static phase error, beside the free run of the whole loop deck,
-    # and the ten locked cycles on transistors and their pump-off twin start from both, side by
-    # side with the model's step response.
+    # minutes a corner. The lock point sweep on transistors runs first, in its own folder, and
+    # its band's block measurements follow beside the free run of the whole loop deck. The
+    # settling run with the behavioural oscillator and dividers fitted at the corner then gives
+    # the static phase error, and the ten locked cycles on transistors and their pump-off twin
+    # start from both, side by side with the model's step response.
     transistor_corner = copy.copy(corner)
     transistor_corner.folder = corner.folder / "transistor"
     transistor_corner.folder.mkdir(parents=True, exist_ok=True)
     pool = ThreadPoolExecutor(2)
     try:
-        sweep = pool.submit(loop.lock_point, transistor_corner)
-        free_run = pool.submit(lambda: loop.free_run(transistor_corner, *sweep.result()[:3]))
-        params, params_file, trims, results, figures = fitted(corner)
+        band, guess, gain, fine = loop.lock_point(transistor_corner)
+        free_run = pool.submit(loop.free_run, transistor_corner, band, guess, gain)
+        params, params_file = loop_fit(corner, band)
         table = model_fit.tuning_table(params)
-        band, guess, gain, fine = sweep.result()
 
         result = Figures()
         settled, record = loop.settle(corner, {"band": band, "fine": fine}, params, filter_c2(corner.folder))

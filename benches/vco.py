@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import vco_measure  # noqa: E402
-from spicerun import BenchError, Corner, run, run_stored  # noqa: E402
+from spicerun import BenchError, Corner, run  # noqa: E402
 from waveform import MeasureError, average_power, read_wrdata  # noqa: E402
 
 BANDS        = range(8)
@@ -112,17 +112,18 @@ def point_lines(code, vctrl, pulse, stop, file, vectors, vdd):
     return lines
 
 
-def sweep_decks(corner, fixture=()):
-    """{name: deck} of the tuning sweep, one deck for each group of bands. fixture: netlists of
-    blocks that signoff does not hand in."""
+def sweep_decks(corner, fixture=(), indices=range(len(VCTRL))):
+    """{name: deck} of the tuning sweep at the vctrl points of indices, one deck for each group of
+    bands. fixture: netlists of blocks that signoff does not hand in."""
     probes = [f"v(xvco.xcore.{node})" for node in SWITCHES]
     vectors = ["v(outp)", "v(outn)", "v(band0)", "v(band1)", "v(band2)"] + probes + ["i(vvco)"]
     decks = {}
     for part, codes in enumerate(SWEEP_PARTS):
         control = [".control", "set num_threads=1", "set wr_singlescale=false", "set wr_vecnames=false"]
         for code in codes:
-            for index, vctrl in enumerate(VCTRL):
-                control += point_lines(code, vctrl, False, MEASURE[1], f"sweep_{code}_{index}.txt", vectors, corner.vdd)
+            for index in indices:
+                control += point_lines(code, VCTRL[index], False, MEASURE[1], f"sweep_{code}_{index}.txt", vectors,
+                                       corner.vdd)
         control += [".endc", ".end"]
         decks[f"sweep_{part}"] = netlist(corner, fixture) + preset_lines(PRESET) + "\n".join(control) + "\n"
     return decks
@@ -136,15 +137,6 @@ def charge_deck(corner, fixture=()):
                                ["v(vctrl)", "v(outp)", "v(outn)"], corner.vdd)
     control += [".endc", ".end"]
     return netlist(corner, fixture) + preset_lines(PRESET) + "\n".join(control) + "\n"
-
-
-def sweep_jobs(corner, fixture=()):
-    """(function, arguments) of each sweep deck's run.
-
-    The sweep goes through the run store, because the vco, vco_range and loop benches all take it
-    at each corner on the same circuit.
-    """
-    return [(run_stored, (corner.folder, name, deck)) for name, deck in sweep_decks(corner, fixture).items()]
 
 
 # ==============================================================================
@@ -171,20 +163,19 @@ def sweep_point(folder, code, index, vdd):
                 drain_source=drain_source, power=power)
 
 
-def tuning(corner, charge=True, fixture=()):
-    """Run the sweep, and the charge steps where asked, at the corner; return every sweep point and
-    the tuning table in Hz."""
-    jobs = sweep_jobs(corner, fixture)
+def tuning(corner, charge=True, fixture=(), indices=range(len(VCTRL))):
+    """Run the sweep at the vctrl points of indices, and the charge steps where asked, at the
+    corner; return every sweep point and the tuning table in Hz."""
+    jobs = [(name, deck) for name, deck in sweep_decks(corner, fixture, indices).items()]
     if charge:
-        jobs.append((run, (corner.folder, "charge", charge_deck(corner, fixture))))
+        jobs.append(("charge", charge_deck(corner, fixture)))
     with ThreadPoolExecutor(len(jobs)) as pool:
-        for future in [pool.submit(function, *arguments) for function, arguments in jobs]:
+        for future in [pool.submit(run, corner.folder, name, deck) for name, deck in jobs]:
             future.result()
-    points = {(code, index): sweep_point(corner.folder, code, index, corner.vdd)
-              for code in BANDS for index in range(len(VCTRL))}
-    table = {code: {VCTRL[index]: points[code, index]["hertz"] for index in range(len(VCTRL))} for code in BANDS}
-    rows = ["band," + ",".join(f"{vctrl:.2f}" for vctrl in VCTRL)]
-    rows += [f"{code}," + ",".join(f"{table[code][vctrl] / 1e9:.4f}" for vctrl in VCTRL) for code in BANDS]
+    points = {(code, index): sweep_point(corner.folder, code, index, corner.vdd) for code in BANDS for index in indices}
+    table = {code: {VCTRL[index]: points[code, index]["hertz"] for index in indices} for code in BANDS}
+    rows = ["band," + ",".join(f"{VCTRL[index]:.2f}" for index in indices)]
+    rows += [f"{code}," + ",".join(f"{table[code][VCTRL[index]] / 1e9:.4f}" for index in indices) for code in BANDS]
     (corner.folder / "tuning_ghz.csv").write_text("\n".join(rows) + "\n")
     return points, table
 

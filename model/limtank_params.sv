@@ -19,6 +19,7 @@ package limtank_params;
     static real   number [string];
     static real   table_vctrl [$];
     static real   table_freq  [$];     // band-major, BANDS x points
+    static bit    table_band  [BANDS];
 
     // =========================================================================
     // Parameter file
@@ -91,9 +92,14 @@ package limtank_params;
         if (j > 0 && table_vctrl[j] <= table_vctrl[j - 1])
           $fatal(1, "%s: vco_vctrl_%0d does not ascend", file_name, j);
       end
-      for (int b = 0; b < BANDS; b++)
+      // A file may hold some bands alone, as the loop bench's step response needs its own band
+      for (int b = 0; b < BANDS; b++) begin
+        table_band[b] = word.exists($sformatf("vco_freq_%0d_0", b));
         for (int j = 0; j < int'(points); j++)
-          table_freq.push_back(value($sformatf("vco_freq_%0d_%0d", b, j)));
+          table_freq.push_back(table_band[b] ? value($sformatf("vco_freq_%0d_%0d", b, j)) : 0.0);
+      end
+      if (table_band.sum() with (int'(item)) == 0)
+        $fatal(1, "%s holds no tuning curve", file_name);
     endfunction
 
     // Linear between points, held at the ends where the varactors are spent
@@ -102,6 +108,8 @@ package limtank_params;
       real share;
 
       if (table_vctrl.size() == 0) read_table();
+      if (!table_band[band])
+        $fatal(1, "%s holds no tuning curve for band %0d", file_name, band);
       last = table_vctrl.size() - 1;
       base = band * table_vctrl.size();
       if (vctrl <= table_vctrl[0]) return table_freq[base];

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "docgen"))
 import crossings  # noqa: E402
 
 MET    = "row ref_spur, met on the schematic: -45.4666 dBc (at most -40) at tt_rc_high"

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "docgen"))
 import datasheet_table  # noqa: E402
 from datasheet_table import TableError  # noqa: E402
 

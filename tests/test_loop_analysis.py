@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path[:0] = [str(Path(__file__).resolve().parents[1] / folder) for folder in ("benches", "model")]
 import loop_analysis  # noqa: E402
 import model_fit  # noqa: E402
 from loop_analysis import LoopError  # noqa: E402
@@ -302,3 +302,55 @@ def test_writer_refuses_a_short_set(tmp_path):
     del params["window_s"]
     with pytest.raises(model_fit.ParameterError):
         model_fit.write_params(tmp_path / "params.txt", params, "test")
+
+
+# ==============================================================================
+# Fit against the committed set
+# ==============================================================================
+
+def test_identical_sets_differ_by_nothing():
+    assert model_fit.set_difference(parameters(), parameters()) == 0
+
+
+@pytest.mark.parametrize("name, factor, expected", [
+    ("vco_freq_3_2", 1.002, 0.2),
+    ("pump_icp_6", 0.97, 3.0),
+    ("filter_r1_ohm", 2.0, 100.0),
+    ("filter_c1_f", 0.5, 50.0),
+    ("filter_c2_125_f", 1.01, 1.0),
+])
+def test_set_difference_of_one_known_change(name, factor, expected):
+    fitted = parameters()
+    fitted[name] *= factor
+    assert model_fit.set_difference(fitted, parameters()) == pytest.approx(expected, rel=1e-6)
+
+
+def test_set_difference_takes_the_largest_in_either_order():
+    first, second = parameters(), parameters()
+    first["pump_icp_2"] *= 1.05
+    second["filter_c1_f"] *= 1.02
+    first["vco_freq_7_4"] *= 1.01
+    assert model_fit.set_difference(first, parameters()) == pytest.approx(5.0, rel=1e-6)
+    assert model_fit.set_difference(second, parameters()) == pytest.approx(2.0, rel=1e-6)
+    swapped = parameters()
+    swapped["pump_icp_2"] *= 1.01
+    swapped["vco_freq_7_4"] *= 1.05
+    assert model_fit.set_difference(swapped, parameters()) == pytest.approx(5.0, rel=1e-6)
+
+
+def test_set_difference_ignores_what_the_sets_need_not_share():
+    fitted = parameters()
+    fitted["window_s"] *= 3
+    fitted["corner"] = "ss"
+    assert model_fit.set_difference(fitted, parameters()) == 0
+
+
+def test_sets_on_other_grids_or_short_sets_fail():
+    fitted = parameters()
+    fitted["vco_vctrl_2"] += 0.01
+    with pytest.raises(model_fit.ParameterError, match="grids differ"):
+        model_fit.set_difference(fitted, parameters())
+    fitted = parameters()
+    del fitted["filter_c2_085_f"]
+    with pytest.raises(model_fit.ParameterError, match="missing"):
+        model_fit.set_difference(fitted, parameters())

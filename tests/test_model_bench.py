@@ -7,11 +7,12 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path[:0] = [str(Path(__file__).resolve().parents[1] / folder) for folder in ("benches", "model")]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_fit  # noqa: E402
 import pll  # noqa: E402
 from pll import ModelError  # noqa: E402
-from test_loop_analysis import parameters  # noqa: E402
+from test_loop_analysis import full_parameters, parameters  # noqa: E402
 
 
 def case(fref, band):
@@ -36,3 +37,21 @@ def test_a_band_the_analysis_never_visits_is_reported():
 def test_no_case_raises():
     with pytest.raises(ModelError):
         pll.unanalysed(parameters(), [])
+
+
+def test_fit_against_the_committed_set_of_its_corner(tmp_path):
+    committed = full_parameters()
+    model_fit.write_params(tmp_path / "ss.txt", committed, "test")
+    fitted = dict(committed, pump_icp_5=1.04)
+    assert pll.committed_difference(fitted, "ss", tmp_path) == pytest.approx(4.0, rel=1e-6)
+    assert pll.committed_difference(committed, "ss", tmp_path) == 0
+
+
+def test_missing_or_garbled_committed_set_fails(tmp_path):
+    with pytest.raises(model_fit.ParameterError):
+        pll.committed_difference(full_parameters(), "ff", tmp_path)
+    model_fit.write_params(tmp_path / "ff.txt", full_parameters(), "test")
+    path = tmp_path / "ff.txt"
+    path.write_text(path.read_text().replace("filter_r1_ohm    1", "filter_r1_ohm    one"))
+    with pytest.raises(model_fit.ParameterError):
+        pll.committed_difference(full_parameters(), "ff", tmp_path)

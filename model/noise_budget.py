@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.integrate import trapezoid
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "benches")]
 
 import loop_analysis  # noqa: E402
 import vco_noise  # noqa: E402

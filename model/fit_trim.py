@@ -6,7 +6,7 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "benches")]
 import loop_analysis  # noqa: E402
 import model_fit  # noqa: E402
 from loop_analysis import LoopError  # noqa: E402
@@ -23,7 +23,7 @@ def main():
     try:
         sets = [model_fit.read_params(ROOT / "model" / "params" / f"{corner}.txt") for corner in CORNERS]
         trims = loop_analysis.fit_trims(sets[:len(MAIN)], sets[len(MAIN):])
-        loop_analysis.write_trims(OUTPUT, trims, "benches/fit_trim.py (make trim-table)")
+        loop_analysis.write_trims(OUTPUT, trims, "model/fit_trim.py (make trim-table)")
         analysed = [loop_analysis.analyse(params, trims) for params in sets]
     except (LoopError, ParameterError) as error:
         sys.exit(f"fit_trim: {error}")

@@ -214,7 +214,7 @@ These commands run on a fresh machine of this kind from the project's root.
 |---|---|
 | `make` | Netlists the leaves from xschem, runs the typical loop bench (`signoff sim signoff/limtank.toml loop --corner tt`, 14 minutes and 25 CPU minutes with the block measurements already in the run store, beside other runs) and draws `doc/lock_transient.png` |
 | `make check` | Runs the unit tests of the measurement code and `signoff run` on every configuration in `signoff/`; this is the test command that `.ci/run` calls |
-| `make clean` | Removes `build/`, with the run store `build/runs` that benches share |
+| `make clean` | Removes `build/`, where every netlist, run folder and report is written |
 | `make model-params` | Runs the model bench at tt, ss and ff and at the four crossings of `benches/crossings.toml`, and writes `model/params/CORNER.txt` (4.2 minutes and 10 CPU minutes at tt beside other runs; `make -j4` runs four side by side) |
 | `make trim-table` | Fits the trim table over the seven parameter sets and writes `rtl/pll_ctrl_trim.svh` |
 | `make model-sim` | Builds the model simulator in Verilator |
@@ -241,8 +241,9 @@ signed off. A run that ends `SIGNOFF OPEN` has failed nothing that is not listed
 | `xschem/` | Leaf cells, one xschem schematic and symbol each, sizes explained beside the devices |
 | `spice/` | Hand-written levels above the leaves: `vco`, `divider`, `limtank`, and the coil model `vco_coil` |
 | `rtl/` | pll_ctrl in SystemVerilog, its generated trim defaults and its datasheet |
-| `model/` | Real-number SystemVerilog model around pll_ctrl, its driver, and the generated parameter sets of tt, ss and ff |
-| `benches/` | ngspice decks and command benches, the logic testbenches, and the measurement code they share |
+| `model/` | Real-number SystemVerilog model around pll_ctrl and its driver, the Python that fits it from the block runs (`model_fit.py`), analyses the loop (`loop_analysis.py`), fits the trim table (`fit_trim.py`) and budgets the jitter (`noise_budget.py`), and the generated parameter sets of the corners and crossings |
+| `benches/` | ngspice decks and command benches, the logic testbenches, the crossing corners' configuration, and the measurement code they share |
+| `docgen/` | Generators of the datasheet's table of characteristics, the crossing table and the plots in `doc/` |
 | `layout/` | Magic Tcl layout of vco_core, the finger merge of its extraction, the layout plot and the area estimate |
 | `flow/` | Stock OpenROAD flow of pll_ctrl on sky130hd: its script, configuration, constraints and hooks |
 | `signoff/` | Sign-off configuration, locked limits and the list of open items |

@@ -2,7 +2,9 @@
 
 ## 1. Design
 
-The model closes the loop around the pll_ctrl logic with real-number SystemVerilog blocks, one block a file, and runs in Verilator 5 (`--binary --timing`). Every block works in seconds (timeunit 1 s, precision 1 fs) and reads its parameters at run time from the corner's parameter file (`+params=FILE`). A missing file, a missing name or an unparsed line ends the run with a fatal error, and nothing has a default.
+The model closes the loop around the pll_ctrl logic with real-number SystemVerilog blocks, one block a file, and runs in Verilator 5 (`--binary --timing`). Every block works in seconds (timeunit 1 s, precision 1 fs) and reads its parameters at run time from the corner's parameter file (`+params=FILE`). A missing file, a missing name or an unparsed line ends the run with a fatal error, and nothing has a default. A file may hold the tuning curves of some bands alone, as the loop bench's file holds its locked band's, and a run that enters another band then ends with a fatal error.
+
+The parameter sets are measured by `model_fit.py`, which runs the block decks in the calling bench's own folder. `loop_analysis.py` gives the crossover and margin at every lock point that the search can end on, `fit_trim.py` fits the trim table over the committed sets (`make trim-table`), and `noise_budget.py` adds up the jitter by source. The model bench compares its own fit with the committed set of its corner (committed_set), so a set that no longer describes the design fails CI until `make model-params` measures it again.
 
 Edges are events at their own times. The reference, fb, fb_count, up and dn change at the instant that their equation gives, to 1 fs, and the PFD, pump and lock window act on those instants. The continuous state advances on a solver step of h = 50 ps. The filter takes the pump's charge on the rising edge of the step clock and the oscillator advances half a step later, so every oscillator step starts from the newest vctrl. The 4 GHz phase is never sampled cycle by cycle. The divider finds each crossing of the count inside a step by linear interpolation of the phase, which is exact because the frequency is held over the step.
 
