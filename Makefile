@@ -127,6 +127,13 @@ build/extracted/vco_core.merged.spice: build/layout/vco_core.gds build/xschem/vc
 	signoff extract -D merged= signoff/vco_core.toml vco_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@
 
+# Bias start-up through pll_ctrl's whole sequence in one run, outside CI
+SEQUENCE_CORNER ?= tt
+.PHONY: bias-sequence
+bias-sequence: netlist extract
+	signoff sim signoff/limtank.toml vco_bias_sequence --corner $(SEQUENCE_CORNER) \
+	  --out build/bias-sequence/$(SEQUENCE_CORNER)
+
 # Shortest block benches, the model and pfd_cp benches and the loop bench at the
 # crossing corners, outside CI; writes doc/crossings.rst
 CROSSING_JOBS ?= 4

@@ -1,6 +1,6 @@
-vco_bias_start: oscillator bias and vctrl preset in the sequencer's start-up
+vco_bias_start: oscillator bias and vctrl preset from bias_en to the search state
 * ------------------------------------------------------------------------------
-* vco_bias_start.sp   Bias and preset start-up in the sequencer's timing
+* vco_bias_start.sp   Bias and preset settling up to the band search
 * ------------------------------------------------------------------------------
 
 .include spice/vco.spice
@@ -15,17 +15,24 @@ vco_bias_start: oscillator bias and vctrl preset in the sequencer's start-up
 *   cycle   24   fast falls
 *   cycle   32   vco_en rises (oscillator start)
 *   cycle   48   fast rises again with preset still high (search start)
-*   cycle  124   fast falls and the first count begins
-*   cycle  148   end of the run, 24 cycles into the count
+*   cycle   72   end of the run, 24 cycles into the search
+*   cycle  124   fast falls and the first count begins (vco_bias_count)
+*
+* No enable or band moves between the search start and the first count. In the
+* whole sequence (vco_bias_sequence at tt and ss) no reference mean moves by
+* more than 0.11 mV, nor the swing by more than 2 mV, from cycle 64 to the
+* count. The run therefore ends at cycle 72, and vco_bias_count starts the
+* count from the search state itself.
 .param tclk     = {2/121.9e6}
 .param tedge    = 100p
 .param fast_off = {24*tclk}
 .param vco_on   = {32*tclk}
 .param fast_on  = {48*tclk}
 .param count_on = {124*tclk}
-.param tstop    = {148*tclk}
+.param tstop    = {72*tclk}
 .csparam vco_on   = {vco_on}
 .csparam count_on = {count_on}
+.csparam tclk     = {tclk}
 .csparam tstop    = {tstop}
 
 * ==============================================================================
@@ -36,7 +43,7 @@ Vtwin    vdd_twin  0 {vdd}
 
 Vbias_en bias_en   0 pwl(0 0  {tedge} {vdd})
 Vfast    fast      0 pwl(0 0  {tedge} {vdd}  {fast_off} {vdd}  {fast_off+tedge} 0
-+                            {fast_on} 0  {fast_on+tedge} {vdd}  {count_on} {vdd}  {count_on+tedge} 0)
++                            {fast_on} 0  {fast_on+tedge} {vdd})
 Vvco_en  vco_en    0 pwl(0 0  {vco_on} 0  {vco_on+tedge} {vdd})
 Vpreset  preset    0 pwl(0 0  {tedge} {vdd})
 
@@ -100,6 +107,7 @@ let span  = 100
 let count = length(time)
 let ends  = time[span, count-1]
 let index = vector(count-span)
+let final = count-span-1
 let width = time[span] - time[0]
 foreach ref vgate vmid vctrl preset
   let mean_$ref = (ierr_{$ref}[span, count-1] - ierr_{$ref}[0, count-1-span])/width
@@ -109,38 +117,42 @@ end
 * Settling times
 * ==============================================================================
 * settle_vgate_ns   from bias_en to the end of the last mean of vgate more than
-*                   5 mV from its settled value before the first count begins
+*                   5 mV from its settled value
 * settle_vmid_ns    the same for vmid
 * settle_vctrl_ns   from vco_en, whose core start pulls vctrl, to the end of the
-*                   last mean of vctrl more than 5 mV from vmid before the first
-*                   count begins
-* A reference still out at the count reads the whole span, and one never out
-* after its start reads 0. A non-finite mean counts as out.
+*                   last mean of vctrl more than 5 mV from vmid
+* A reference still out at the end of the run has not settled by the first
+* count, so it reads the whole span to the count. One never out after its start
+* reads 0. A non-finite mean counts as out.
 let start_vgate = 0
 let start_vmid  = 0
 let start_vctrl = vco_on
 foreach ref vgate vmid vctrl
   let out_$ref = 1 - (abs(mean_$ref) le 5m)
-  let judged_$ref = (ends ge start_$ref) * (ends le count_on)
+  let judged_$ref = ends ge start_$ref
   let last_$ref = vecmax(out_$ref * judged_$ref * index)
   let settle_{$ref}_ns = (ends[last_$ref] - start_$ref)*1e9
   if vecmax(out_$ref * judged_$ref) eq 0
     let settle_{$ref}_ns = 0
   end
+  let left_$ref = out_{$ref}[final]
+  if left_$ref ne 0
+    let settle_{$ref}_ns = (count_on - start_$ref)*1e9
+  end
 end
 
 * ==============================================================================
-* Reference error in the first count
+* Search state at the end of the run
 * ==============================================================================
-* ref_error_mv      largest mean error of vgate and vmid from their settled
-*                   values and of vctrl from the settled vmid, over the means
-*                   that lie wholly inside the run's part of the first count
-let inside = (ends ge count_on + 10n) * (ends le tstop)
-let ref_error_mv = 0
-foreach ref vgate vmid preset
-  let error_$ref = vecmax(abs(mean_$ref) * inside)*1e3
-  if error_$ref > ref_error_mv
-    let ref_error_mv = error_$ref
+* search_error_mv   largest mean error of vgate, vmid and vctrl (from vmid and
+*                   from the settled vmid) over the means that end in the last
+*                   8 cycles
+let steady = ends ge tstop - 8*tclk
+let search_error_mv = 0
+foreach ref vgate vmid vctrl preset
+  let hold_$ref = vecmax(abs(mean_$ref) * steady)*1e3
+  if hold_$ref > search_error_mv
+    let search_error_mv = hold_$ref
   end
 end
 
@@ -153,25 +165,23 @@ if finite
   print settle_vgate_ns
   print settle_vmid_ns
   print settle_vctrl_ns
-  print ref_error_mv
-  print error_vgate
-  print error_vmid
-  print error_preset
+  print search_error_mv
   print vctrl_kick_mv
 else
   echo "vco_bias_start: an error mean is not finite, so no figure is printed"
 end
 
 * ==============================================================================
-* Tail and tank in the first count
+* Tail and tank in the search state
 * ==============================================================================
 setplot tran1
-meas tran tail_volts avg v(xvco.tail) from=$&count_on to=$&tstop
-meas tran swing pp v(outp) from=$&count_on to=$&tstop
-let tail_v = tail_volts
-let amplitude_v = swing/2
-print tail_v
-print amplitude_v
+let search_on = tstop - 8*tclk
+meas tran search_tail avg v(xvco.tail) from=$&search_on to=$&tstop
+meas tran search_swing pp v(outp) from=$&search_on to=$&tstop
+let search_tail_v = search_tail
+let search_amplitude_v = search_swing/2
+print search_tail_v
+print search_amplitude_v
 .endc
 
 .end

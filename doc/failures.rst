@@ -172,8 +172,9 @@ and the varactor charge that follows the settling amplitude then moves vctrl and
 over the next microsecond through the 100 kHz vmid filter. settle_vctrl reads 583 ns and ref_error
 35.7 mV at tt, and at ss and ff neither vmid nor vctrl is within 5 mV by the end of the run, with the larger
 C1 of 5.4 hung on vmid (vco_bias_start at every corner, schematic view, whole run of this version). The
-sequencer raises fast and preset again for 64 cycles before the first band decision, which the bench
-does not model. This is open, and stands in signoff/pending.
+sequencer raises fast and preset again for 76 cycles before the first count (64 of search, 4 of band
+change and 8 of band wait), which the bench did not then model. The bench now drives that phase,
+and the rows are met (notes 8.4 and 8.6).
 
 3. Dividers and buffers
 =======================
@@ -574,7 +575,11 @@ top level to the end of the first count (3.6 us with the divider chain and refer
 passed signoff's 30-minute limit at tt and ss and gave no figures. The bench now holds the
 oscillator, loop filter, bias and output buffer, and ends 24 cycles into the first count. Without
 the divider's load the tank swings a little higher, which moves more varactor charge onto vctrl,
-so the bench errs on the safe side.
+so the bench errs on the safe side. That deck still took 9 to 10 minutes a corner in CI, most of it
+running tank, so it is now split in two. vco_bias_start runs the sequence from bias_en to 24 cycles
+into the band search and gives the settling times, and vco_bias_count starts from the operating
+point of the search state, kicks the tank and runs the first count's start for ref_error. The whole
+sequence stays as `make bias-sequence` (datasheet, section on the bias start-up).
 
 8.5 Floating vctrl at the operating point
 -----------------------------------------

@@ -20,7 +20,8 @@ BENCHES = {
     "pfd_cp":         "ref_buffer, pfd, charge_pump, loop_filter",
     "divider":        "cml_div2, cml_to_cmos, tspc_div2, cml_buffer",
     "lock_window":    "lock_window",
-    "vco_bias_start": "vco_bias, bias_cgm",
+    "vco_bias_start": "vco_bias, bias_cgm, loop_filter, with the extracted core running",
+    "vco_bias_count": "vco_bias, bias_cgm, loop_filter, with the extracted core running",
     "vco":            "vco_core (extracted), vco_coil",
     "vco_noise":      "vco_core (extracted), vco_bias",
     "model":          "every block, through the fitted model",
@@ -182,7 +183,7 @@ def main():
     commit = commit_text()
 
     # Longest benches first, so the pool ends together
-    order = ["loop", "model", "vco", "pfd_cp", "vco_bias_start", "lock_window", "vco_noise", "divider"]
+    order = ["loop", "model", "vco", "pfd_cp", "vco_bias_count", "vco_bias_start", "lock_window", "vco_noise", "divider"]
     jobs = [(bench, corner) for bench in args.bench for corner in corners_of(bench)]
     jobs.sort(key=lambda job: order.index(job[0]) if job[0] in order else len(order))
     with ThreadPoolExecutor(args.jobs) as pool:
