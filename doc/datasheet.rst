@@ -262,7 +262,7 @@ core utilisation.
 ========
 
 The plots below are small PNGs drawn from named runs. The first three were drawn from the tt runs of
-the run of section 5 (clean clone of b77bbb7), and gave files identical to those committed, which
+the run of section 5 (clean clone of 9ca2c02), and gave files identical to those committed, which
 were drawn from the clean-clone runs of e4d700a (tuning curves and phase noise) and 3effeb3 (lock
 transient).
 
@@ -354,6 +354,55 @@ an Icarus test fails on any unknown output after reset, and the flow bench takes
 the stock OpenROAD flow on sky130hd (flow/) with the slow and fast corners and a 5% derate, and
 reads its routing violations and slack. The flow's own ``make lvs`` fails as installed, so it is
 not run.
+
+Every bench runs its own decks in its own run folder, and nothing is shared between benches or kept
+between runs. The model bench measures every block, and the loop bench measures the blocks that its
+settling run and the model's step response read, with the tuning curve of its locked band alone.
+The model bench also compares its fit with the committed parameter set of its corner, which the
+logic bench and the trim fit read, and the row committed_set fails when any value of the tuning
+table, Icp, R1, C1 or C2 moves by more than 0.001%. Two runs of the model bench at tt (the
+clean-clone CI run of b77bbb7 and a run of 149faab) and the loop bench's own fit of band 3 gave the
+same values to the nine digits of the files, so the spread is that of the files' rounding. In the
+clean-clone CI run of 9ca2c02 the row reads 1.7e-7, 2.5e-7 and 2.6e-7 % at tt, ss and ff.
+
+The bias start-up is judged by two decks. vco_bias_start runs pll_ctrl's sequence from bias_en to
+24 cycles into the band search (1.18 us) and gives the settling times. vco_bias_count starts from
+the operating point of the search state, kicks the tank, and runs 16 cycles of search and the first
+24 cycles of the count (0.66 us), which give the reference error. The deck of the whole sequence
+(``make bias-sequence``) runs outside CI. The table compares the three at tt (``signoff sim`` on
+the decks of 9ca2c02, run side by side, extracted core, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Whole sequence
+     - vco_bias_start
+     - vco_bias_count
+   * - settle_vgate, settle_vmid, settle_vctrl (ns)
+     - 164.4, 202.1, 128.48
+     - 164.4, 202.1, 128.48
+     -
+   * - ref_error (mV), from vgate
+     - 1.5445
+     -
+     - 1.5457
+   * - vmid and preset errors in the count (mV)
+     - 0.5535, 0.3582
+     -
+     - 0.5562, 0.3565
+   * - vctrl's pull at the core start (mV)
+     - 32.52
+     - 32.52
+     -
+   * - Tail voltage and swing a side in the count (V)
+     - 0.5763, 0.5172
+     -
+     - 0.5764, 0.5190
+   * - Wall time (s)
+     - 321
+     - 105
+     - 122
 
 The planted faults are listed below. Each is a patch that the check applies to a copy, and each must
 fail its check.

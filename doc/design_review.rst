@@ -469,3 +469,117 @@ findings that held.
      - The dense-grid rows of CL1
      - The trim from the band and the last count was fitted and gave no gain (failures, note
        8.2), so one trim a band stands. The split varactor was not tried
+
+7. Review of the loop held over the reference range
+===================================================
+
+The loop held over the reference range was reviewed against the clean-clone CI runs and the
+crossing runs. The table lists the findings, with the cover of each and its status on main.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Status
+   * - HT1
+     - The vco, vco_range, model and loop benches copied each other's runs from a run store,
+       keyed without the kit libraries or the simulator, so a figure could come from another
+       bench's simulation or from an older kit.
+     - Serious
+     - No store and no cache. Every bench runs its own decks in its own run folder. The model
+       bench measures every block, and the loop bench the mid-window frequency of each band, the
+       fine sweep of the nearest two and the blocks that its settling run and the model's step
+       response read.
+     - The clean-clone CI run, with no run store in the project, and the bench times that
+       .ci/run prints
+     - Fixed. benches/spicerun.py runs each deck in the calling bench's folder and keeps
+       nothing. In the clean-clone CI run of 9ca2c02 every row's figure equals that of b77bbb7's
+       run with the store, but ref_error, which now comes from its own deck (1.546 and 1.613 mV
+       at tt and ss, against 1.545 and 1.627)
+   * - HT2
+     - The static phase error misses at the trims that the table sets, 89.8 to 108.3 ps, because
+       the pump's error charge is fixed while its current scales.
+     - Serious
+     - The pump's error charge scales with its current, and the current scale is re-centred with
+       the loop filter.
+     - static_phase and static_phase_mismatch at every corner at the table's trims, first_step,
+       pump_mismatch at every code, the crossings
+     - Open, with the pump on a re-centred scale
+   * - HT3
+     - The loop cannot lock at ss, -40 C and 1.71 V, where the varactors' C-V step leaves the
+       window's bottom flat.
+     - Serious
+     - vvar from a pfet replica that tracks the varactors' threshold.
+     - The model's cold start and dense analysis at both crossings as rows, and the drift bench
+     - Open, with the loop locking at both crossings
+   * - HT4
+     - The clean-clone CI took 45.2 minutes with the run store, against an aim of 30 and a
+       ceiling of 45.
+     - Margin
+     - Each bench runs only what its rows read. The bias start-up is judged on two short decks
+       in place of the whole sequence, whose deck stays a make target.
+     - The bench times that .ci/run prints, the whole run near 30 and under 45 minutes on 8 cores
+     - Open. The clean-clone CI run of 9ca2c02 took 42.6 minutes on 8 cores (spec 34.1,
+       faults 7.9), under the ceiling and over the aim. The loop bench, started 11.6 minutes in
+       behind the vco, vco_noise, pfd_cp and model runs, is the longest path (README, section 8)
+
+8. Review of the plan changed by section 7
+==========================================
+
+The plan as changed for HT1 to HT4 was read once more by hand arithmetic through the measured
+tuning tables. The table lists the five findings that held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Status
+   * - PR1
+     - With Icp x R1 flat over temperature, a loop locked cold at 4.4 MHz crosses at 2.7 MHz once
+       the die warms, because the varactors' peak slope falls about as 1/T.
+     - Serious
+     - Icp x R1 rises about 1.65 times from -40 to 125 C.
+     - The drift case with its crossover and margin, the dense analysis at the corners and
+       crossings
+     - Open, with the pump on a re-centred scale
+   * - PR2
+     - The top code cannot give 3 MHz at ff, 125 C and 1.71 V, which needs 1.40 times the middle
+       code against the 1.36 of the code ratios.
+     - Serious
+     - Codes from about 0.5 to 1.6 times the middle one.
+     - The model's dense analysis at both crossings in CI
+     - Open, with the pump on a re-centred scale
+   * - PR3
+     - The re-centred codes lie where the pump loses its cascode's saturation.
+     - Serious
+     - Both stacks budgeted at the top code at 1.71 V, -40 and 125 C, with every device at its
+       saturation voltage plus 50 mV.
+     - pump_mismatch at every code and corner, pfd_cp at both crossings
+     - Open, with the pump on a re-centred scale
+   * - PR4
+     - Every crossing case as a CI row adds 45 to 48 minutes on 8 cores.
+     - Serious
+     - At the crossings CI holds the model's rows alone. The vco, pfd_cp and loop cases run in make
+       crossings, and what misses there is listed.
+     - The bench times that .ci/run prints
+     - Budgeted. CI holds no crossing row yet. The two model runs at the crossings come to about
+       19 CPU minutes, and make crossings runs the vco, pfd_cp and loop benches there
+   * - PR5
+     - The logic bench and the trim fit read committed parameter sets that nothing keeps current.
+     - Serious
+     - The model bench compares its own fit with the committed set of its corner and prints the
+       largest relative difference.
+     - committed_set at every corner, with unit tests of the comparison
+     - Met at every corner. committed_set reads 1.7e-7, 2.5e-7 and 2.6e-7 % at tt, ss and ff
+       (clean-clone CI run of 9ca2c02, model view), the rounding of the files' nine digits, against
+       0.001 %

@@ -58,7 +58,7 @@ power and area by block, and what changed from the published design.
 ## 3. Results
 
 The table gives the figures of each corner in the `signoff run` of `.ci/run` on a clean clone of
-commit b77bbb7. The oscillator core is its extracted layout in every bench, and the other blocks are
+commit 9ca2c02. The oscillator core is its extracted layout in every bench, and the other blocks are
 schematics. Each figure names its bench in `signoff/limtank.toml` (the range rows also in
 `signoff/vco_core.toml`), and the loop bench's figures also name its run, described below the
 table. Model figures come from the real-number model fitted at that corner in the same bench run.
@@ -77,6 +77,7 @@ table. Model figures come from the real-number model fitted at that corner in th
 | Phase margin, least over the reference grid (deg) | 51.2 | 54.8 | 50.8 | 50 at least | model | met |
 | Loop bandwidth over the reference grid, least and greatest (MHz) | 4.18, 6.17 | 3.21, 4.71 | 3.54, 6.79 | 3 to 8 | model | met |
 | Cold-start bands that the loop analysis does not visit | 0 | 0 | 0 | 0 | model | met |
+| Largest difference of the model bench's fit from the committed parameter set of its corner (%) | 1.7e-7 | 2.5e-7 | 2.6e-7 | 0.001 at most | model | met |
 | Lock from cold start, worst of 160 cases (us) | 7.83 | 7.80 | 7.95 | 10 at most | model | met |
 | Integrated jitter, 10 kHz to 40 MHz, estimate (ps rms) | 0.82 | 1.05 | 0.58 | 1.5 at most (stretch 1.2) | model | met |
 | Oscillator phase noise at 1 MHz, estimate (dBc/Hz) | -111.2 | -113.3 | -110.0 | -106 at most | vco_noise | met |
@@ -92,7 +93,7 @@ table. Model figures come from the real-number model fitted at that corner in th
 | Bank switch: lowest node, largest gate-drain (V) | -0.03, 1.83 | -0.03, 1.74 | -0.02, 1.91 | -0.25 at least, 1.95 at most | vco | met |
 | Capacitance on vctrl at 0.45, 0.85, 1.25 V (pF) | 0.69, 0.89, 1.06 | 0.73, 0.99, 1.08 | 0.67, 0.88, 1.02 | 0.6 to 1.0 | vco | 1.25 V missed, listed |
 | Reference settling in pll_ctrl's sequence at 121.9 MHz, vgate, vmid, vctrl (ns) | 164, 202, 128 | 218, 266, 124 | 117, 133, 128 | 400 at most | vco_bias_start | met |
-| Largest reference error in the first count (mV) | 1.54 | 1.63 | 1.65 | 5 at most | vco_bias_start | met |
+| Largest reference error in the first count (mV) | 1.55 | 1.61 | 1.65 | 5 at most | vco_bias_count | met |
 | PFD overlap at zero phase error, widest of the table's trims (ns) | 0.35 | 0.50 | 0.27 | 1.3 at most | pfd_cp | met |
 | Pump up/down mismatch at 0.45 and 1.25 V, worst of trim codes 0 to 7 (%) | 1.40, 5.24 | 0.86, 9.72 | 4.30, 7.11 | 4 at most | pfd_cp | 1.25 V missed, 0.45 V at ff, listed |
 | Pump current at trim 4 times the filter's own R1 (V) | 4.50 | 4.25 | 4.73 | 4.0 to 5.0 | pfd_cp | met |
@@ -116,9 +117,10 @@ buffer and dividers from `.noise` and their edge slopes, each shaped by the loop
 body, so both noise benches add it back beside each such resistor.
 
 The loop bench makes two runs in place of one whole settling run on transistors, which costs about
-4 CPU seconds a nanosecond and took over 30 CPU minutes a corner. Beside the block measurements it
-finds the two bands nearest 4.0 GHz at mid window, sweeps them finely, and corrects the preset vctrl
-by the frequency that the whole loop deck gives with the pump held off. The settling run keeps the
+4 CPU seconds a nanosecond and took over 30 CPU minutes a corner. It finds the two bands nearest
+4.0 GHz from one run a band at mid window, sweeps them finely, and corrects the preset vctrl by the
+frequency that the whole loop deck gives with the pump held off. Beside that free run it measures
+the blocks that the settling run and the model read, with the tuning curve of its locked band alone. The settling run keeps the
 top level's analog core (the limtank_core subcircuit, which the top level also instantiates) on
 transistors and puts the oscillator and dividers in one behavioural block. Its tuning curve is the
 band's fine sweep, its load on vctrl is the fitted C2 less the filter's own part, and fb follows its
@@ -212,10 +214,11 @@ These commands run on a fresh machine of this kind from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaves from xschem, runs the typical loop bench (`signoff sim signoff/limtank.toml loop --corner tt`, 14 minutes and 25 CPU minutes with the block measurements already in the run store, beside other runs) and draws `doc/lock_transient.png` |
+| `make` | Netlists the leaves from xschem, runs the typical loop bench (`signoff sim signoff/limtank.toml loop --corner tt`, 8.8 minutes and 18.8 CPU minutes beside other runs on 8 cores) and draws `doc/lock_transient.png` |
 | `make check` | Runs the unit tests of the measurement code and `signoff run` on every configuration in `signoff/`; this is the test command that `.ci/run` calls |
 | `make clean` | Removes `build/`, where every netlist, run folder and report is written |
 | `make model-params` | Runs the model bench at tt, ss and ff and at the four crossings of `benches/crossings.toml`, and writes `model/params/CORNER.txt` (4.2 minutes and 10 CPU minutes at tt beside other runs; `make -j4` runs four side by side) |
+| `make bias-sequence` | Runs the bias start-up through pll_ctrl's whole sequence in one deck (`benches/vco_bias_sequence.sp`, `SEQUENCE_CORNER`, default tt), outside CI |
 | `make trim-table` | Fits the trim table over the seven parameter sets and writes `rtl/pll_ctrl_trim.svh` |
 | `make model-sim` | Builds the model simulator in Verilator |
 | `make logic-reset` | Runs the Icarus reset test of pll_ctrl |
@@ -252,38 +255,64 @@ signed off. A run that ends `SIGNOFF OPEN` has failed nothing that is not listed
 
 ## 8. Bench run times
 
-Each ngspice run has one thread. Runs that several benches take at a corner on the same circuit go
-through a run store, `build/runs`, keyed on the deck's own lines, the top-level lines of the files
-it includes and every subcircuit that it reaches, with case, spacing and comments ignored. The first
-bench to reach a deck runs it under a file lock, and the others wait and copy its log and files
-into their own run folders. A failed run stores nothing. The vco and vco_range benches and the loop
-bench's mid-window table share the oscillator bench's tuning sweep, which runs as three decks side
-by side, and the model and loop benches share the block measurements, which run four decks at a
-time. Under the pump_trim_leg fault only the decks that reach the pump run again. The loop bench
-runs its fine lock-point sweep beside the block measurements, then its free run beside the settling
-run, then the locked run and its pump-off twin side by side beside the model's step response. The
-table gives the minutes from the first to the last file of each run folder in the run of section 3,
-on 8 cores shared by every bench, so a bench that waits on the store counts its wait.
+Each ngspice run has one thread, and every bench runs its own decks in its own run folder, so no
+figure comes from another bench's simulation and nothing is kept between runs. The model and loop
+benches both measure the blocks. The model bench measures every block with the whole tuning table.
+The loop bench measures the mid-window frequency of each band, the fine sweep of the two nearest
+bands, and the blocks that its settling run and the model's step response read, with the tuning
+curve of its locked band alone. It then runs its free run beside those measurements and the
+settling run, and the locked run and its pump-off twin side by side beside the model's step
+response. The vco_range bench reads the window ends of each band. The bias start-up is judged on
+two short decks (vco_bias_start and vco_bias_count), and the deck of the whole sequence is the
+`make bias-sequence` target.
+
+In the CI runs seen here, signoff keeps eight bench runs going and starts them in the order of the
+rows that first name them, so the vco, vco_noise, pfd_cp (with its 30 mismatch samples) and model
+runs start ahead of the loop bench, which lies on the longest path. The table gives the minutes from the first to the last file of
+each run folder in the run of section 3, on 8 cores shared by every bench, and `.ci/run` prints
+each run's start, end and wall time in seconds.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 18.4 | 18.5 | 19.1 |
-| flow (one run, no corner, 2 cores) | 13.7 | | |
-| vco_bias_start | 9.6 | 8.9 | 9.8 |
-| model | 8.6 | 9.2 | 8.4 |
-| logic (one run, no corner) | 6.7 | | |
-| vco | 4.6 | 4.8 | 4.6 |
-| vco_noise | 4.1 | 3.9 | 4.5 |
-| pfd_cp | 3.3 | 3.7 | 1.9 |
-| pfd_cp, each of 10 mismatch samples | 0.9 to 1.2 | 0.8 to 1.1 | 0.8 to 2.3 |
-| divider | 4.0 | 4.5 | 3.8 |
-| lock_window | 1.7 | 1.6 | 1.6 |
-| vco_range (signoff/vco_core.toml, the whole spec check, three corners side by side) | 4.8 | | |
+| loop | 21.4 | 21.9 | 22.2 |
+| flow (one run, no corner, 2 cores) | 15.7 | | |
+| model | 10.5 | 11.7 | 10.8 |
+| logic (one run, no corner) | 8.2 | | |
+| vco | 6.2 | 6.5 | 6.3 |
+| vco_noise | 5.8 | 5.7 | 6.4 |
+| pfd_cp | 4.8 | 5.3 | 2.3 |
+| pfd_cp, each of 10 mismatch samples | 1.0 to 1.3 | 1.1 to 1.3 | 1.3 to 2.9 |
+| vco_bias_start | 4.5 | 4.1 | 4.2 |
+| vco_bias_count | 4.5 | 3.2 | 3.8 |
+| divider | 4.5 | 4.9 | 4.6 |
+| lock_window | 2.4 | 2.2 | 1.9 |
+| vco_range (signoff/vco_core.toml) | 2.2 | 2.3 | 2.2 |
 
-The whole `.ci/run` took 36.1 minutes on 8 cores, against an aim of about 30 and a ceiling of 45:
-28.3 for the spec check of `signoff/limtank.toml`, 7.4 for its three planted faults, and under a
-minute for the unit tests, with `signoff/vco_core.toml` beside it. The clean-clone run of 70cbd82,
-with the same decks and the same figures, took 46.2 minutes, and the run before the run store
-59.9 minutes. The loop bench lies on the longest path. signoff starts it about 9 minutes in, after
-the vco, vco_noise, pfd_cp and model runs, which it starts first, and it ends 28.3 minutes in.
-`.ci/run` prints the same times for its own run.
+The whole `.ci/run` took 42.6 minutes on 8 cores and 300 CPU minutes, under the ceiling of 45 and
+over the aim of about 30: 34.1 for the spec check of `signoff/limtank.toml`, 7.9 for its three
+planted faults, and under a minute for the unit tests, with `signoff/vco_core.toml` beside it
+(2.4 for its spec check). The run of b77bbb7 with the run store took 36.1 minutes and 255 CPU
+minutes. The loop bench lies on the longest path. signoff starts it 11.6 minutes in, once the runs
+queued ahead of it have left it a slot, and it ends 34.0 minutes in. The model bench, started 10.1 minutes in, ends by 22.2 minutes, and the faults
+then take the three model runs of pump_trim_leg again.
+
+The table below gives the CPU minutes and the wall time of each bench at tt, each from one
+`signoff sim` run of 149faab or 9ca2c02 beside up to three cores of other runs, and the runs of one
+CI. A corner's run in CI takes 2.4 to 3.1 times as long, because signoff keeps eight runs going and
+each bench runs its own decks side by side, so the cores are shared by more simulations than there
+are cores. The two model runs at the crossings that the loop locking at both crossings adds
+come to about 19 CPU minutes.
+
+| Bench | CPU minutes at tt | Wall minutes at tt | Runs in one CI |
+|---|---|---|---|
+| loop | 18.8 | 8.8 | 3 |
+| model | 9.3 | 3.4 | 3, and 3 under pump_trim_leg |
+| vco | 5.9 | 2.2 | 3 |
+| vco_noise | 2.6 | 2.0 | 3 |
+| pfd_cp, with its 10 mismatch samples | 11.6 | 2.1 | 3 and 30 samples |
+| vco_bias_start and vco_bias_count | about 1.8 and 2.0 | 1.8 and 2.0 | 3 each |
+| divider | 1.7 | 1.7 | 3 |
+| lock_window | 1.0 | 1.0 | 3, and 3 under window_delay |
+| logic | 3.2 | 3.3 | 1, and 1 under search_sign |
+| flow | about 12 (2 threads) | | 1 |
+| vco_range | 1.3 | 0.6 | 3 |
