@@ -64,7 +64,9 @@ The blocks are listed below with their function.
    * - charge_pump
      - Single-ended cascoded pump with its switches at the current-source sources, 300 + 75 x trim uA
    * - loop_filter
-     - R1 of 7.5 kohm with C1 of 19 pF, C2 largely the varactors, and a preset gate to vmid
+     - R1 of 7.5 kohm (res_xhigh_po) with C1 of 29.1 pF (23 MIM squares of 25 um), C2 largely the
+       varactors, and a preset gate to vmid; R1 and C1 as the model bench measures them at tt
+       (filter_r1_ohm 7519, filter_c1_f 29.1 pF, clean-clone CI run of 9ca2c02)
    * - cml_buffer
      - CML output stage into 150 fF a side
    * - pll_ctrl

@@ -526,7 +526,10 @@ crossing runs. The table lists the findings, with the cover of each and its stat
      - The bench times that .ci/run prints, the whole run near 30 and under 45 minutes on 8 cores
      - Open. The clean-clone CI run of 9ca2c02 took 42.6 minutes on 8 cores (spec 34.1,
        faults 7.9), under the ceiling and over the aim. The loop bench, started 11.6 minutes in
-       behind the vco, vco_noise, pfd_cp and model runs, is the longest path (README, section 8)
+       behind the vco, vco_noise, pfd_cp and model runs, is the longest path (README, section 8). The
+       run used 300 CPU minutes, and the loop's whole-loop runs, the model's tuning tables and
+       the 30 mismatch samples that hold most of it are each what a row reads, so about 30
+       minutes is not reached without cutting what the rows read (README, section 8)
 
 8. Review of the plan changed by section 7
 ==========================================

@@ -690,3 +690,34 @@ tt, ss and ff). At ss the idle level moves about 4 mV per nanoampere, because th
 weakest there, so the idle current would have to hold within about 3 nA. A stack on vbn, whose
 current follows the trim, met the short deck at trim 4 within 5 fC but loaded vbn and moved the
 settled sink charge by 1 fC, and was not tried at trim 2. Neither stack is in the design.
+
+8.13 Pump legs steered between out and a rest node
+--------------------------------------------------
+
+A pump whose legs all run all the time was tried as a netlist outside the schematic, with the
+product's ports, through the pfd_cp bench's own zero-charge search (its search deck at trims 0, 3
+and 7 and vctrl 0.45, 0.85 and 1.25 V, with the other blocks of the clean-clone CI run of 9ca2c02;
+scratch decks). Each leg is a number of 50 uA units (7 fixed, and 2, 4 and 8 on the trim bits)
+with its own nfet and pfet mirror devices and its own pair of transmission gates, which steer the
+leg's current to out or to a rest node. The replica amplifier compares rest with out and sets the
+source mirrors' gate, so that the source legs' sum equals the sink legs' sum at out's level. Code 0
+gives about 350 uA and code 7 about 1.1 mA at tt.
+
+- Driven straight from the PFD's inv_2 outputs, whose edges took about 400 ps into the gates, the
+  sink legs' drain fell to 0.08 V and the source legs' drain rose to 1.38 V within each pulse (tt,
+  0.45 V), and the charge per cycle moved with the fb offset at up to 1.65 times the leg current.
+  Gates of a quarter that size gave zero-charge offsets within 51 ps at every corner and 85 ps in
+  the worst of 10 mismatch samples a corner, but left the source mirror 52 to 100 mV short of
+  saturation at 1.25 V, 1.71 V and 125 C.
+- With two inverters for each PFD output inside the pump and gates twice as large, the charge
+  slope is the leg current within a few percent at every level. The offsets lie within 37 ps at
+  tt, 48 ps at ss and 27 ps at ff, and the worst of 10 mismatch samples a corner is 71.6, 105.4
+  and 57.3 ps. At 0.85 V and tt the error charge is 14.1, 23.1 and 30.8 fC at 387, 713 and 1113 uA
+  (36.5, 32.4 and 27.7 ps), against 71 to 23 ps over trims 1 to 4 in today's pump. Both mirrors
+  keep 95 mV or more over their saturation voltage at code 7, 1.71 V, -40 and 125 C, with both
+  halves on rest.
+
+It is not in the design. With one half held on out, the rest node has no balancing current and
+the amplifier drives the source gate to a rail, so the pfd_cp bench's DC reading of up and down
+does not apply and needs pulsed currents. The cause of the spread over the samples was not found.
+R1 and C1, the model parameter sets, the trim table and the loop benches follow the pump.

@@ -316,3 +316,18 @@ come to about 19 CPU minutes.
 | logic | 3.2 | 3.3 | 1, and 1 under search_sign |
 | flow | about 12 (2 threads) | | 1 |
 | vco_range | 1.3 | 0.6 | 3 |
+
+The CI run used 300 CPU minutes in 42.6, so the 8 cores were busy 7.0 on average, and about 30
+minutes would need the demand cut to about 210 CPU minutes. Scratch runs on this machine give the
+terms of that sum. A 12 ns cut of the locked run's deck took 48.8 CPU seconds alone, 53.6 to 57.8
+seconds each with eight copies at once, and 54.7 to 58.4 seconds each with sixteen, so sharing the
+cores among more runs than cores costs no CPU, and a busy machine costs about 15%. The KLU solver
+gave 87.4 against 88.1 CPU seconds on a 30 ns cut, so the device models, not the matrix, hold the
+time. One tuning deck of the model bench took 31.7 CPU seconds, of which its nine operating points
+took 4.7. Most of the demand lies in the loop bench's three runs of the whole loop on transistors
+(about 2.9 CPU seconds per simulated ns at tt, about 13.5 of its 18.8 minutes), the model bench's
+tuning table at nine points a band (twice, with pump_trim_leg), and the 30 mismatch samples of
+pfd_cp (36.0 CPU minutes in the CI run, as the bench prints them). Each is what a row reads: ten
+locked cycles and their pump-off twin, ten samples a corner, and nine points a band, as the
+specification and the plan set them. No cut of these was made, and the whole run stays at 42.6
+minutes, under the ceiling and over the aim.
