@@ -36,7 +36,7 @@ STEPS         = 2             # cycles at each later offset, the last one measur
 RIPPLE        = 10            # cycles of a ripple run
 FIT           = 3             # last cycles of the ripple projection
 TOLERANCE     = 2e-15         # net charge per cycle taken as zero (C)
-SEARCH_RUNS   = 4
+SEARCH_RUNS   = 6             # ripple runs of the secant search; at ff the charge per cycle flattens near zero
 LADDER_ERROR  = 5e-12         # fb edge off the ladder's step (s)
 PRESET_ERROR  = 10e-3         # mean vctrl of the ripple fit off its preset (V)
 
@@ -230,10 +230,12 @@ def search_deck(corner, trims):
 
 def ripple_deck(corner, offset, vctrl, capacitance, trim):
     # Preset holds C1 and vctrl at the lock point for the operating point, and lets go before the first edge
+    # The nodesets start Newton at that preset, which the pump's amplifiers otherwise leave for a false root
     output = f"""xlf     vctrl vmid preset vdd 0  loop_filter
 cvco    vctrl     0  {capacitance:.6g}
 vmid    vmid      0  {vctrl:.6f}
-vpreset preset    0  pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0)"""
+vpreset preset    0  pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0)
+.nodeset v(vctrl)={vctrl:.6f} v(xlf.zero)={vctrl:.6f}"""
     return pump_deck(corner, [offset] * RIPPLE, trim, output,
                      "\n".join(transient(FIRST + RIPPLE * PERIOD, "ripple.txt")))
 

@@ -62,11 +62,16 @@ The blocks are listed below with their function.
    * - lock_window
      - Two kit flip-flops that read whether ref and fb lie more than 0.5 ns apart
    * - charge_pump
-     - Single-ended cascoded pump with its switches at the current-source sources, 300 + 75 x trim uA
+     - Legs of 56 uA units (7 fixed, and 2, 4 and 8 on the trim bits), each with its own mirror
+       devices, running all the time and steered by its own transmission gates to out or to a rest
+       node that a unity-gain buffer holds at out's level; an eight-unit replica and amplifier match
+       the halves. 390 + 112 x trim uA at tt (pump_icp_0 to pump_icp_7 of the committed model
+       parameter set at tt, make model-params)
    * - loop_filter
-     - R1 of 7.5 kohm (res_xhigh_po) with C1 of 29.1 pF (23 MIM squares of 25 um), C2 largely the
+     - R1 of 4.2 kohm (res_xhigh_po) with C1 of 36.7 pF (29 MIM squares of 25 um), C2 largely the
        varactors, and a preset gate to vmid; R1 and C1 as the model bench measures them at tt
-       (filter_r1_ohm 7519, filter_c1_f 29.1 pF, clean-clone CI run of 9ca2c02)
+       (filter_r1_ohm 4183, filter_c1_f 36.7 pF, committed model parameter set at tt, make
+       model-params)
    * - cml_buffer
      - CML output stage into 150 fF a side
    * - pll_ctrl

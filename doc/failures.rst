@@ -665,7 +665,8 @@ worst mismatch samples reach 118.9 to 161.5 ps (clean-clone CI run of 70cbd82). 
 27, 22, 17 and 14 fC at trims 1 to 4, which fits a fixed charge of about 50 fC a cycle less a skew
 of about 60 ps between the halves' turn-on. The source half's charge sharing at source_cp (note
 8.7) and the sink's turn-on delay, which M65 sets against the source, are the first suspects for the
-two parts. Neither is confirmed, and static_phase and static_phase_mismatch stand in signoff/pending.
+two parts. Neither was confirmed one by one. The pump of note 8.13, whose legs each switch their
+own current and keep their drains at their running level, replaces this one.
 
 At the crossings (make crossings at af59f0e) trim 1 and 1.25 V give 156.4 ps at ss, 1.71 V and
 -40 C, 231.3 ps at ff, 1.71 V and 125 C and 123.2 ps with tt transistors and high R and C. There the
@@ -694,30 +695,62 @@ settled sink charge by 1 fC, and was not tried at trim 2. Neither stack is in th
 8.13 Pump legs steered between out and a rest node
 --------------------------------------------------
 
-A pump whose legs all run all the time was tried as a netlist outside the schematic, with the
-product's ports, through the pfd_cp bench's own zero-charge search (its search deck at trims 0, 3
-and 7 and vctrl 0.45, 0.85 and 1.25 V, with the other blocks of the clean-clone CI run of 9ca2c02;
-scratch decks). Each leg is a number of 50 uA units (7 fixed, and 2, 4 and 8 on the trim bits)
-with its own nfet and pfet mirror devices and its own pair of transmission gates, which steer the
-leg's current to out or to a rest node. The replica amplifier compares rest with out and sets the
-source mirrors' gate, so that the source legs' sum equals the sink legs' sum at out's level. Code 0
-gives about 350 uA and code 7 about 1.1 mA at tt.
+The pump was rebuilt so that every leg runs all the time (xschem/charge_pump.sch). Each leg is a
+number of units, 56 uA each at tt (7 fixed, and 2, 4 and 8 on the trim bits), with its own mirror
+devices and its own transmission gates, which steer the leg's current to out or to a rest node
+that a unity-gain buffer holds at out's level. R1 falls to 4.2 kohm and C1 rises to 36.7 pF with
+the new current scale. The first tries ran on netlists outside the
+schematic, through the pfd_cp bench's own zero-charge search at trims 0, 3 and 7, and without the
+start-up file that signoff gives ngspice (scratch decks), so their figures only ranked the tries.
 
 - Driven straight from the PFD's inv_2 outputs, whose edges took about 400 ps into the gates, the
   sink legs' drain fell to 0.08 V and the source legs' drain rose to 1.38 V within each pulse (tt,
   0.45 V), and the charge per cycle moved with the fb offset at up to 1.65 times the leg current.
-  Gates of a quarter that size gave zero-charge offsets within 51 ps at every corner and 85 ps in
-  the worst of 10 mismatch samples a corner, but left the source mirror 52 to 100 mV short of
-  saturation at 1.25 V, 1.71 V and 125 C.
-- With two inverters for each PFD output inside the pump and gates twice as large, the charge
-  slope is the leg current within a few percent at every level. The offsets lie within 37 ps at
-  tt, 48 ps at ss and 27 ps at ff, and the worst of 10 mismatch samples a corner is 71.6, 105.4
-  and 57.3 ps. At 0.85 V and tt the error charge is 14.1, 23.1 and 30.8 fC at 387, 713 and 1113 uA
-  (36.5, 32.4 and 27.7 ps), against 71 to 23 ps over trims 1 to 4 in today's pump. Both mirrors
-  keep 95 mV or more over their saturation voltage at code 7, 1.71 V, -40 and 125 C, with both
-  halves on rest.
+  Gates of a quarter that size met the zero-charge offsets but left the source mirror 52 to 100 mV
+  short of saturation at 1.25 V, 1.71 V and 125 C. Two inverters for each PFD output inside the
+  pump, with gates twice as large, fixed both.
+- With the replica amplifier comparing rest itself with out, and no replica leg, the rest node had
+  no balancing current while one half was held on out, so the DC readings of up and down in the
+  pfd_cp and model benches drove the source gate to a rail. A replica of one unit of each half
+  now sets the source gate, as before, and rest has its own buffer.
+- The ripple deck's operating point, with the new pump on the loop filter, fell on a false root
+  (vctrl at -1.41 V and the filter's R1 terminals at 14.6 and -8.6 V) under signoff's start-up
+  file. The deck now gives Newton nodesets at its preset on vctrl and C1's plate.
 
-It is not in the design. With one half held on out, the rest node has no balancing current and
-the amplifier drives the source gate to a rail, so the pfd_cp bench's DC reading of up and down
-does not apply and needs pulsed currents. The cause of the spread over the samples was not found.
-R1 and C1, the model parameter sets, the trim table and the loop benches follow the pump.
+- With one replica unit, the replica's sink device gave 91% of the pump's output noise at 100 kHz
+  and 84% at 1 MHz (ngspice noise contributions of the noise budget's pump deck at tt, code 7),
+  because the amplifier copies the replica's noise onto every source unit. Eight replica units cut
+  the pump's noise density by 7.7 dB at 100 kHz, and the model bench's jitter at tt from 1.37 to
+  0.66 ps (before the trim table's last fit).
+- With 50 uA units the trim fit put the table's codes at 4 to 7, because the lock points' local
+  slopes ask for more Icp x R1 than the plan's 2.8 V. Six reference units in the master (56 uA a
+  unit) put them at 2 to 6.
+
+The pfd_cp bench with the table's trims (2, 3, 5 and 6) gave a static phase error of 33.6 ps at ss
+and a worst of 95.3 ps over its 10 mismatch samples there (signoff sim of the pfd_cp bench at ss,
+schematic blocks). Up and down differ by 0.17% or less at every code, and Icp x R1 at trim 4 is 3.50,
+3.30 and 3.68 V at tt, ss and ff (signoff sim runs before the table's last fit). The legs keep 73 mV
+or more over their saturation voltage at code 7, 1.71 V, -40 and 125 C (scratch operating points of
+the same netlist under signoff's start-up file).
+
+8.14 vmid's slow settling past the bias run
+-------------------------------------------
+
+With C1 raised to 36.7 pF, the model bench's bias run without fast (20 us) ended before vmid had
+covered 1 - 1/e of its way at ss (0.503 V against 0.511 V), and the bench stopped. The run is now
+40 us.
+
+8.15 first_step reads the proportional path
+-------------------------------------------
+
+In the loop bench's locked run at tt with the pump of steered legs (its replica then one unit, and
+the earlier trim table), mean vctrl over the first whole cycle after cp_en lies 27.7 mV under the
+cycle before it. Every later cycle's mean lies within 1 mV of the first's (0.857 V), while the
+pump-off twin stays at 0.886 V, so the first pulse moves what a settled one does. The step is the
+proportional path's answer to the locked run's start, 50 ps behind the static phase error: Icp x R1
+of about 3.5 V over 50 ps of an 8 ns cycle is 22 mV. The row compares the first cycle with the cycle
+before cp_en, so it reads that answer and not the first pulse's error alone; the earlier pump's
+1.84 mV at tt came from its first source pulse's extra 30 to 53 fC cancelling the same answer.
+first_step stands in signoff/pending. A reading against the settled cycles at the same phase error
+would hold the pump's own part.
+

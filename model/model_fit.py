@@ -49,7 +49,7 @@ WINDOW_STEP     = 0.05e-9
 WINDOW_CYCLES   = 15
 WINDOW_TIMESTEP = 25e-12
 
-BIAS_SLOW_RUN   = 20e-6
+BIAS_SLOW_RUN   = 40e-6       # vmid charges C1 through the bypassed-off filter, tau about 21 us at ss
 BIAS_POINTS     = 500
 BIAS_FAST_RUN   = 0.5e-6
 
