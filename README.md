@@ -26,18 +26,18 @@ corner from that corner's own block runs, gives the loop dynamics over the whole
 every band and count that the search can end on, the cold start and the jitter at every corner, and
 agrees with the settling run on the phase step.
 
-Every row of the specification that has a bench is met at tt, ss and ff with the extracted core,
-range and phase noise included, except the static phase error. Measured at every trim that the
-table sets, the pump and PFD balance 89.8, 92.4 and 108.3 ps from zero at trim 1 and 1.25 V at tt,
-ss and ff, and the mismatch samples reach 162 ps there, against 100 ps. The cause is not yet
-confirmed (`doc/failures.rst`, note 8.11). pll_ctrl passes the kit's stock OpenROAD flow with no
-routing violation and no negative slack at the slow and fast corners. Some project rows are not met. The least
-tank amplitude stays under its 0.45 V aim at tt and ss after five recorded attempts, because the
-tail steps that hold ff under 0.6 V cannot also lift ss (section 4). The pump's up and down differ
-by more than 4% at trim 7, and at ss also at trim 6, which the TRIM register reaches but the trim
-table does not use.
-The pump's first pulse after enable still moves vctrl by 7.9 and 10.7 mV at ss and ff, and C2 at
-1.25 V stays over its 1.0 pF budget. The shortest block benches and the model, pfd_cp and loop
+The pump was rebuilt as legs of 56 uA units that run all the time and are steered to out or to a
+rest node held at out (`doc/failures.rst`, note 8.13), with R1 of 4.2 kohm, C1 of 36.7 pF and a trim
+table refitted to codes 2 to 6. In the clean-clone CI run of 181a32d every row of the specification
+that has a bench is met at tt, ss and ff with the extracted core, the static phase error included
+(its worst mismatch sample stays under 100 ps at every corner), except model_agreement at ss, where
+the model and the settling run differ by 23.1% of the step against 20%; its cause is not yet found.
+That run took 47.6 minutes, over the 45-minute ceiling. Section 3's table and the datasheet's
+figures still come from the earlier run of 9ca2c02, with the earlier pump. pll_ctrl passes the
+kit's stock OpenROAD flow with no routing violation and no negative slack at the slow and fast
+corners. Some project rows are not met: the least tank amplitude at tt and ss (section 4), C2 at
+1.25 V over its 1.0 pF budget, and first_step, which reads the proportional path's answer to the
+locked run's aimed start (note 8.15). Icp x R1 is still flat over temperature. The shortest block benches and the model, pfd_cp and loop
 benches were run once outside CI at the crossing corners (`doc/crossings.rst`), where the design is
 not closed. Every miss stands in `signoff/pending`, which CI prints. The datasheet,
 `doc/datasheet.rst`, gives the pins, registers, every row at every corner with the run that made it,
