@@ -509,7 +509,10 @@ crossing runs. The table lists the findings, with the cover of each and its stat
        the loop filter.
      - static_phase and static_phase_mismatch at every corner at the table's trims, first_step,
        pump_mismatch at every code, the crossings
-     - Open, with the pump on a re-centred scale
+     - Built (note 8.13). In the clean-clone CI run of 181a32d static_phase reads 22.4 to 33.6 ps
+       and its worst mismatch sample 95.3 ps (ss), and up and down differ by 0.17% or less at
+       every code; first_step stays listed (note 8.15), model_agreement misses at ss (23.1%), and
+       the crossings were not run again
    * - HT3
      - The loop cannot lock at ss, -40 C and 1.71 V, where the varactors' C-V step leaves the
        window's bottom flat.
@@ -561,14 +564,17 @@ tuning tables. The table lists the five findings that held.
      - Serious
      - Codes from about 0.5 to 1.6 times the middle one.
      - The model's dense analysis at both crossings in CI
-     - Open, with the pump on a re-centred scale
+     - Built in part: codes 0 to 7 give 390 to 1170 uA at tt, 0.47 to 1.40 times code 4, and the
+       table uses codes 2 to 6 (make trim-table); the crossings are not yet in CI
    * - PR3
      - The re-centred codes lie where the pump loses its cascode's saturation.
      - Serious
      - Both stacks budgeted at the top code at 1.71 V, -40 and 125 C, with every device at its
        saturation voltage plus 50 mV.
      - pump_mismatch at every code and corner, pfd_cp at both crossings
-     - Open, with the pump on a re-centred scale
+     - Built without cascodes: the legs keep 73 mV or more over saturation at code 7, 1.71 V, -40
+       and 125 C (scratch operating points), and pump_mismatch is met at every corner in the run of
+       181a32d; pfd_cp at the crossings not run again
    * - PR4
      - Every crossing case as a CI row adds 45 to 48 minutes on 8 cores.
      - Serious
