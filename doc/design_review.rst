@@ -592,3 +592,108 @@ tuning tables. The table lists the five findings that held.
      - Met at every corner. committed_set reads 1.7e-7, 2.5e-7 and 2.6e-7 % at tt, ss and ff
        (clean-clone CI run of 9ca2c02, model view), the rounding of the files' nine digits, against
        0.001 %
+
+9. Review of the pump of steered legs
+=====================================
+
+The design with the pump of steered legs was reviewed by running the whole CI on a clean clone, by
+reading the pump's netlist device by device, the settling run's vctrl and step record against the
+model at ss, and the locked run's figures at every corner. The table lists the four findings that
+held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Status
+   * - RP1
+     - The pump is not the specified single-ended cascoded pump with its switches at the
+       current-source sources. Each leg's source device drives transmission gates at its drain,
+       which steer it to out or to a rest node.
+     - Serious
+     - Each leg with its own source switch and a cascode biased from a replica, the PFD drivers
+       inside the pump, en gating the drivers, and the replica amplifier setting the source half
+       against out. The steered legs stay, listed, only after three recorded attempts.
+     - xschem/charge_pump.sch, and every row that the steered legs meet
+     - Open. No attempt on the specified topology is recorded yet (signoff/pending,
+       pump_topology)
+   * - RP2
+     - model_agreement read 23.1% of the step at ss against 20%, and stood in the pending list.
+     - Serious
+     - The model's pump costs what the transistors cost over the 1 ns start.
+     - model_agreement at every corner
+     - Met again, PLACEHOLDER_RP2
+   * - RP3
+     - first_step reads the proportional path's answer to the locked run's 50 ps start, about
+       Icp x R1 x 50 ps / 8 ns, and not the first pulse's error.
+     - Serious
+     - Each cycle's charge from C1 V(C1) + C2 V(vctrl) less the pump-off twin's, the first against
+       pfd_cp's settled charge-against-phase line, within 10% (section 10, SP3).
+     - first_step
+     - Open. The row still reads mean vctrl and stays listed (Design failures, note 8.15)
+   * - RP4
+     - The worst mismatch sample of the static phase error lies 4.7 ps under its limit at ss, and
+       the crossings have not been run with this pump.
+     - Margin
+     - The worst sample budgeted at 80 ps at every corner, the crossings run with the pump that
+       lands, and the rising Icp x R1 and the tracking varactor bias built before the crossing rows.
+     - static_phase_mismatch, make crossings
+     - Open. PLACEHOLDER_RP4
+
+10. Review of the plan changed by section 9
+===========================================
+
+The plan as changed for RP1 to RP4 was read by hand arithmetic and a small behavioural model of one
+source-switched leg. Nothing was run in ngspice for it. The table lists the four findings that held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Status
+   * - SP1
+     - A pfet unit at L = 1 um and 0.15 V overdrive gives a 1.8 ns switch node at ss and 125 C
+       against 0.46 ns for the nfet, so the halves' pulses would need to lie about 410 ps apart.
+     - Serious
+     - Both halves with equal L2/mu, overdrive and switch drop, so their switch nodes settle alike
+       and fast against the 0.31 to 0.53 ns overlap.
+     - pfd_cp's charge per cycle of each half against pulse width at both temperature ends
+     - Open, with RP1
+   * - SP2
+     - An off switch node falls about 100 mV a decade of time, so after 1 us of preset the first
+       source pulse moves 63% of a settled one.
+     - Serious
+     - The legs kept in their periodic state through preset, or each switch node clamped near
+       pinch-off while off.
+     - The locked run's first-cycle charge of each half
+     - Open, with RP1
+   * - SP3
+     - The charge per picosecond of RP3's first fix fails an ideal pump, since C1 takes only 71 to
+       79% of a pulse's charge within its cycle and the raw phase error crosses zero.
+     - Serious
+     - Each cycle's charge from C1 V(C1) + C2 V(vctrl) between matching instants, less the
+       twin's, against pfd_cp's settled line at the same phase error.
+     - first_step, with tests on known charge records
+     - Open, with RP3
+   * - SP4
+     - The 1 ns start drives the stack out of its range, and a model pump of DC current misses
+       what the pulses cost.
+     - Serious
+     - The model's pump fitted from pulsed runs of each half at its corner and trim, and the loop
+       gain taken from the fit's charge slope at the lock point.
+     - model_agreement, and the dense analysis with the fitted slope
+     - Built in part. The model bench measures each half's charge slope at every code from a
+       pulse 100 ps beyond the overlap on the loop filter (0.77 to 0.87 of the DC current), and the
+       model's pump and the loop analysis take it (Design failures, note 8.16). The table over pulse
+       width, output voltage and time since the last pulse is not built (signoff/pending,
+       pump_charge_table)

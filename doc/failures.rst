@@ -754,3 +754,28 @@ before cp_en, so it reads that answer and not the first pulse's error alone; the
 first_step stands in signoff/pending. A reading against the settled cycles at the same phase error
 would hold the pump's own part.
 
+
+8.16 Model's pump charge above the steered legs' own
+----------------------------------------------------
+
+With the pump of steered legs, model_agreement read 23.1% of the step at ss (13.8% at tt). In a
+rerun of the loop bench's settling run at ss with the pump's output current, up, dn and the rest
+node probed (scratch copy of its deck, 50 ps steps), the first compared cycle's net up pulse of
+995 ps moved 391 fC, where 598 uA of DC current gives 595 fC, and the later cycles moved 55 to 70%
+of their ideal charge. Within the first up pulse the sink current was about 480 uA, the rest node
+rose from 0.78 to 0.90 V while out fell to 0.43 V, and when dn turned on for the overlap the pump
+gave about 750 uA back into vctrl for some 300 ps, as the source legs moved from rest to out. The
+DC sink current stays at 572 uA down to 0.40 V (scratch DC sweep at ss, trim 3), so the stack's
+headroom is not the cause. The legs' switching between out and a rest node that lags out sets the
+difference. With every pump current of the model scaled by 0.65 the model's record came within
+5.7% of the settling run at ss and 2.7% at tt (model simulator with edited scratch parameter
+files).
+
+Pulses of 100 ps beyond the PFD's overlap, with the output on the loop filter and 1 pF of
+varactor load, move 0.77 to 0.82 of Icp x 100 ps at ss and 0.78 to 0.87 at tt for every trim code,
+while the pfd_cp bench's search with its output held by a source reads about Icp. The model bench
+now measures each half's charge slope this way at every code (gain_T decks), and the model's pump
+and the loop analysis use it. With the slopes of the scratch runs, the step response came within
+14.2% at ss and 8.1% at tt of the earlier settling runs. A first deck that altered the trim
+between transients found false roots of the pump at some codes under signoff's start-up file, so
+each code has its own deck, and vctrl is held through a bench switch until the preset lets go.

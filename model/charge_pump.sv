@@ -23,8 +23,11 @@ module charge_pump
   // over the last KNEE volts, so a loop that runs out of range parks vctrl at a rail.
   localparam real KNEE = 0.3;
 
+  // Each half's charge per cycle against icp times its extra pulse width, measured with the
+  // output on the loop filter; it stands in for the source half's DC mismatch too
   real sink [8];
-  real mismatch;
+  real gain_sink [8];
+  real gain_source [8];
   real vdd;
 
   function automatic real headroom(real volts);
@@ -32,8 +35,11 @@ module charge_pump
   endfunction
 
   initial begin
-    for (int t = 0; t < 8; t++) sink[t] = value($sformatf("pump_icp_%0d", t));
-    mismatch    = value("pump_mismatch");
+    for (int t = 0; t < 8; t++) begin
+      sink[t]        = value($sformatf("pump_icp_%0d", t));
+      gain_sink[t]   = value($sformatf("pump_gain_sink_%0d", t));
+      gain_source[t] = value($sformatf("pump_gain_source_%0d", t));
+    end
     vdd         = value("vdd");
     charge      = 0.0;
     current     = 0.0;
@@ -46,8 +52,8 @@ module charge_pump
     charge      = charge + current * ($realtime - charge_time);
     charge_time = $realtime;
     current     = 0.0;
-    if (en && dn) current = current + sink[trim] * (1.0 + mismatch) * headroom(vdd - vctrl);
-    if (en && up) current = current - sink[trim] * headroom(vctrl);
+    if (en && dn) current = current + sink[trim] * gain_source[trim] * headroom(vdd - vctrl);
+    if (en && up) current = current - sink[trim] * gain_sink[trim] * headroom(vctrl);
   end
 
 endmodule

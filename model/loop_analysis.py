@@ -208,8 +208,10 @@ def dense_points(params, frefs=None):
 
 
 def loop_values(params, point, trim):
-    """Element values of the loop at a lock point with a trim code."""
-    return {"fref": point["fref"], "n": RATIO, "icp": params[f"pump_icp_{trim}"], "r1": params["filter_r1_ohm"],
+    """Element values of the loop at a lock point with a trim code. The pump's gain is the mean
+    of its two halves' charge slopes on the loop filter, which lie under the DC current."""
+    icp = params[f"pump_icp_{trim}"] * (params[f"pump_gain_sink_{trim}"] + params[f"pump_gain_source_{trim}"]) / 2
+    return {"fref": point["fref"], "n": RATIO, "icp": icp, "r1": params["filter_r1_ohm"],
             "c1": params["filter_c1_f"], "c2": c2_at(params, point["vctrl"]), "kvco": point["kvco"],
             "band": point["band"], "vctrl": point["vctrl"], "trim": trim,
             "delay": params["divider_delay_s"] + 0.5 / point["fref"]}

@@ -49,9 +49,18 @@ WINDOW_STEP     = 0.05e-9
 WINDOW_CYCLES   = 15
 WINDOW_TIMESTEP = 25e-12
 
+GAIN_OFFSET     = 100e-12     # fb lag, then lead, of the charge-gain pulses
+GAIN_OFFSETS    = [0.0, 0.0, 0.0, GAIN_OFFSET, 0.0, 0.0, -GAIN_OFFSET, 0.0]
+GAIN_LOAD       = 1.0e-12     # the varactors' share of C2 near mid window
+GAIN_BOUNDS     = (0.2, 2.0)
+GAIN_SKEW       = 5e-12       # fb edge off its aimed offset
+
 BIAS_SLOW_RUN   = 40e-6       # vmid charges C1 through the bypassed-off filter, tau about 21 us at ss
 BIAS_POINTS     = 500
 BIAS_FAST_RUN   = 0.5e-6
+
+HALVES = ("sink", "source")
+
 
 def parameter_names(bands=BANDS):
     """Every name of a parameter file whose tuning table holds the given bands."""
@@ -59,6 +68,7 @@ def parameter_names(bands=BANDS):
             + [f"vco_freq_{band}_{index}" for band in bands for index in range(len(VCTRL))]
             + ["vco_start_s", "divider_delay_s", "ref_delay_s", "pfd_reset_s"]
             + [f"pump_icp_{trim}" for trim in range(8)]
+            + [f"pump_gain_{half}_{trim}" for half in HALVES for trim in range(8)]
             + ["pump_mismatch", "filter_r1_ohm", "filter_c1_f"] + C2_NAMES
             + ["vmid_v", "bias_tau_fast_s", "bias_tau_slow_s", "window_s"])
 
@@ -156,9 +166,11 @@ def read_params(path, bands=BANDS):
 
 def compared_names(params):
     """The names that a fit and a committed set must agree on: the tuning table, the pump's
-    currents and the loop filter."""
+    currents and charge gains, and the loop filter."""
     table = [f"vco_freq_{band}_{index}" for band in BANDS for index in range(params["vco_points"])]
-    return table + [f"pump_icp_{trim}" for trim in range(8)] + ["filter_r1_ohm", "filter_c1_f"] + C2_NAMES
+    return (table + [f"pump_icp_{trim}" for trim in range(8)]
+            + [f"pump_gain_{half}_{trim}" for half in HALVES for trim in range(8)]
+            + ["filter_r1_ohm", "filter_c1_f"] + C2_NAMES)
 
 
 def set_difference(fitted, committed):
@@ -503,6 +515,63 @@ def echoed(log, tag, count):
         raise MeasureError(f"ngspice printed a {tag} line that is not numbers") from None
 
 
+# ==============================================================================
+# Pump charge gain on the loop filter
+# ==============================================================================
+
+def gain_deck(corner, trim):
+    """PFD and pump into the loop filter and the varactors' share of C2 at one trim code.
+
+    fb lags by GAIN_OFFSET in one cycle and leads by it in another, each after cycles at zero
+    offset, so each half's extra pulse lands on a vctrl that swings as it does in the loop.
+    """
+    import pfd_cp
+
+    # vctrl is held through a bench switch for the operating point and let go with the preset,
+    # because Newton finds false roots of the pump with its output on the filter alone
+    level = MISMATCH_AT
+    output = f"""xlf     vctrl vmid preset vdd 0  loop_filter
+cvco    vctrl     0  {GAIN_LOAD:.6g}
+vmid    vmid      0  {level}
+vpreset preset    0  pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0)
+shold   vctrl vmid preset 0  hold_switch
+.model  hold_switch sw vt={corner.vdd / 2:.4g} vh=0 ron=10 roff=1e12
+.nodeset v(vctrl)={level} v(xlf.zero)={level}"""
+    stop = pfd_cp.FIRST + len(GAIN_OFFSETS) * pfd_cp.PERIOD
+    lines = [f"tran {pfd_cp.STEP:.6g} {stop:.6g} 0 {pfd_cp.TMAX:.6g}", f"wrdata gain_{trim}.txt v(ref) v(fb) i(vsense)"]
+    return pfd_cp.pump_deck(corner, GAIN_OFFSETS, trim, output, "\n".join(lines))
+
+
+def charge_gains(table, vdd, icp, period=REF_PERIOD, offsets=GAIN_OFFSETS):
+    """(sink, source) charge gains of one gain_deck run: each extra pulse's charge, less that of
+    the cycle before it, against icp times the offset. table holds time, ref, fb and current,
+    the pump's output current (A, positive into vctrl)."""
+    import pump_measure
+
+    ref = waveform.crossings(table["time"], table["ref"], vdd / 2, "rise")
+    fb = waveform.crossings(table["time"], table["fb"], vdd / 2, "rise")
+    if ref.size != len(offsets):
+        raise MeasureError(f"{ref.size} ref edges in a run of {len(offsets)} cycles")
+    errors = waveform.phase_errors(ref, fb)
+    errors = errors - errors[0]
+    if not np.all(np.isfinite(errors)) or np.any(np.abs(errors - np.asarray(offsets)) > GAIN_SKEW):
+        raise MeasureError("the fb edges are off the offsets of the gain run")
+    if not icp > 0:
+        raise MeasureError(f"the pump current {icp!r} must be positive")
+    lag, lead = offsets.index(max(offsets)), offsets.index(min(offsets))
+    if not (offsets[lag] > 0 > offsets[lead] and lag > 0 and lead > 0 and offsets[lag - 1] == offsets[lead - 1] == 0):
+        raise MeasureError("the gain run needs a lag and a lead, each after a cycle at zero offset")
+    charges = pump_measure.cycle_charges(table["time"], table["current"], ref[[lag - 1, lag, lead - 1, lead]], period)
+
+    # A lag lengthens up, whose sink half draws charge out of vctrl
+    gains = (-(charges[1] - charges[0]) / (icp * offsets[lag]),
+             (charges[3] - charges[2]) / (icp * -offsets[lead]))
+    for half, gain in zip(HALVES, gains):
+        if not GAIN_BOUNDS[0] < gain < GAIN_BOUNDS[1]:
+            raise MeasureError(f"the {half} half's charge gain is {gain:.3g}, outside {GAIN_BOUNDS}")
+    return gains
+
+
 def filter_elements(low, high):
     """R1, C1 and C2 of the filter from its admittance at a low and a high frequency."""
     (w_low, g_low, b_low), (w_high, g_high, b_high) = low, high
@@ -681,6 +750,7 @@ def measure(corner, bands=BANDS):
             "tail": tail_deck(corner),
             "pump": pump_deck(corner),
         }
+        jobs |= {f"gain_{trim}": gain_deck(corner, trim) for trim in range(8)}
         futures += [pool.submit(run, folder, name, deck) for name, deck in jobs.items()]
         for future in futures:
             future.result()
@@ -742,6 +812,14 @@ def evaluate(corner, bands=BANDS):
     if not source > 0:
         raise MeasureError(f"pump sources {source:.3g} A")
     params["pump_mismatch"] = (source - params[f"pump_icp_{TRIM_NOMINAL}"]) / params[f"pump_icp_{TRIM_NOMINAL}"]
+    for trim in range(8):
+        table = waveform.read_wrdata(folder / f"gain_{trim}.txt", ["ref", "fb", "current"])
+        try:
+            gains = charge_gains(table, corner.vdd, params[f"pump_icp_{trim}"])
+        except MeasureError as error:
+            raise MeasureError(f"pump charge gain at trim {trim}: {error}") from None
+        for half, gain in zip(HALVES, gains):
+            params[f"pump_gain_{half}_{trim}"] = gain
 
     # Bias references
     fast_table = waveform.read_wrdata(folder / "bias_fast.txt", ["vmid", "vmid_s"])

@@ -2,6 +2,7 @@
 # test_loop_analysis.py   Known answers for the open-loop analysis
 # ------------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -28,6 +29,8 @@ def parameters(slope=-300e6, step=85e6, top=4.30e9, icp=600e-6):
             params[f"vco_freq_{band}_{index}"] = top - band * step + slope * (vctrl - 0.85)
     for trim in range(8):
         params[f"pump_icp_{trim}"] = icp * (4 + trim) / 8
+        params[f"pump_gain_sink_{trim}"] = 1.0
+        params[f"pump_gain_source_{trim}"] = 1.0
     return params
 
 
@@ -279,9 +282,10 @@ def test_parameter_file_round_trip(tmp_path):
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("filter_c1_f")),
     lambda text: text.replace("vmid_v ", "vmid_v 0.8 extra "),
     lambda text: text + "vmid_v 0.8\n",
-    lambda text: text.replace("bias_tau_fast_s  1", "bias_tau_fast_s  one"),
-    lambda text: text.replace("bias_tau_fast_s  1", "bias_tau_fast_s  nan"),
-    lambda text: text.replace("filter_r1_ohm    1", "filter_r1_ohm    -1"),
+    lambda text: re.sub(r"(?m)^(bias_tau_fast_s\s+)1", r"\1one", text),
+    lambda text: re.sub(r"(?m)^(bias_tau_fast_s\s+)1", r"\1nan", text),
+    lambda text: re.sub(r"(?m)^(filter_r1_ohm\s+)1", r"\1-1", text),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("pump_gain_source_3")),
     lambda text: text.replace("vco_vctrl_1", "vco_vctrl_9"),
 ])
 def test_garbled_parameter_file_raises(tmp_path, change):

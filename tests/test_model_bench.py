@@ -2,6 +2,7 @@
 # test_model_bench.py   Cold-start bands against the loop analysis
 # ------------------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -52,6 +53,6 @@ def test_missing_or_garbled_committed_set_fails(tmp_path):
         pll.committed_difference(full_parameters(), "ff", tmp_path)
     model_fit.write_params(tmp_path / "ff.txt", full_parameters(), "test")
     path = tmp_path / "ff.txt"
-    path.write_text(path.read_text().replace("filter_r1_ohm    1", "filter_r1_ohm    one"))
+    path.write_text(re.sub(r"(?m)^(filter_r1_ohm\s+)1", r"\1one", path.read_text()))
     with pytest.raises(model_fit.ParameterError):
         pll.committed_difference(full_parameters(), "ff", tmp_path)

@@ -206,3 +206,64 @@ def test_pump_presets_need_every_level_alike(tmp_path):
     (tmp_path / "pump_bias_1.txt").write_text(PUMP_PRINT.replace("xcp.xr3.t2", "xcp.xr3.t1"))
     with pytest.raises(MeasureError):
         model_fit.pump_presets(tmp_path, 2)
+
+
+# ==============================================================================
+# Pump charge gain
+# ==============================================================================
+
+def gain_record(charges, offsets=model_fit.GAIN_OFFSETS, period=8e-9, first=1e-9):
+    """ref, fb and a pump current whose pulse after each ref edge carries the given charge."""
+    time = np.arange(0.0, first + (len(offsets) + 0.5) * period, 1e-12)
+    ref, fb, current = np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)
+    for index, (offset, charge) in enumerate(zip(offsets, charges)):
+        edge = first + index * period
+        ref[(time >= edge) & (time < edge + period / 2)] = VDD
+        fb[(time >= edge + offset) & (time < edge + offset + period / 2)] = VDD
+        current[(time >= edge + 0.2e-9) & (time < edge + 0.7e-9)] = charge / 0.5e-9
+    return {"time": time, "ref": ref, "fb": fb, "current": current}
+
+
+def test_charge_gains_of_known_pulses():
+    # 600 uA: the lag cycle draws 0.8 x 60 fC more than the cycle before it, the lead gives 0.75 x 60 fC
+    base = -15e-15
+    charges = [base] * 8
+    charges[3] = base - 0.8 * 600e-6 * 100e-12
+    charges[6] = base + 0.75 * 600e-6 * 100e-12
+    sink, source = model_fit.charge_gains(gain_record(charges), VDD, 600e-6)
+    assert sink == pytest.approx(0.8, rel=1e-2)
+    assert source == pytest.approx(0.75, rel=1e-2)
+
+
+def test_charge_gains_follow_the_current():
+    charges = [0.0] * 8
+    charges[3], charges[6] = -60e-15, 60e-15
+    # The same charge from twice the current is half the gain
+    assert model_fit.charge_gains(gain_record(charges), VDD, 1200e-6) == pytest.approx((0.5, 0.5), rel=1e-2)
+    assert model_fit.charge_gains(gain_record(charges), VDD, 600e-6) == pytest.approx((1.0, 1.0), rel=1e-2)
+
+
+def test_charge_of_the_wrong_sign_raises():
+    charges = [0.0] * 8
+    charges[3], charges[6] = 48e-15, -45e-15
+    with pytest.raises(MeasureError):
+        model_fit.charge_gains(gain_record(charges), VDD, 600e-6)
+
+
+def test_charge_gains_need_the_aimed_offsets():
+    charges = [0.0] * 8
+    charges[3], charges[6] = -48e-15, 45e-15
+    shifted = list(model_fit.GAIN_OFFSETS)
+    shifted[3] = 2 * shifted[3]
+    with pytest.raises(MeasureError):
+        model_fit.charge_gains(gain_record(charges, shifted), VDD, 600e-6)
+    short = {name: values[: values.size // 2] for name, values in gain_record(charges).items()}
+    with pytest.raises(MeasureError):
+        model_fit.charge_gains(short, VDD, 600e-6)
+    with pytest.raises(MeasureError):
+        model_fit.charge_gains(gain_record(charges), VDD, 0.0)
+
+
+def test_missing_gain_record_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        model_fit.waveform.read_wrdata(tmp_path / "gain_0.txt", ["ref", "fb", "current"])
