@@ -209,8 +209,10 @@ The registers are listed below. Reset enables the PLL with auto_recal set.
 =============================
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and
-C). The oscillator core is its extracted layout in every bench, and the other blocks are schematics
-with junction areas and estimated wire loads. Model figures come from the real-number model fitted
+C). The figures come from the whole ``signoff run`` that CI made on a clean clone of commit 93c154e,
+in which 50 of the spec check's 53 items are met (section 10 gives the three misses). The
+oscillator core is its extracted layout in every bench, and the other blocks are schematics with
+junction areas and estimated wire loads. Model figures come from the real-number model fitted
 at that corner from that corner's own block runs in the same bench run. Phase noise and jitter are
 estimates from simulated sensitivities and device noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
@@ -239,7 +241,7 @@ that bench's conditions, so they are an approximate split of the total.
      - Power (mW)
      - Bench and condition
    * - Whole locked loop
-     - 17.81
+     - 20.50
      - loop, locked run, band 3 at 4.0 GHz
    * - Oscillator (vco_core, coil and vco_bias)
      - 7.64
@@ -251,27 +253,29 @@ that bench's conditions, so they are an approximate split of the total.
      - 6.31
      - divider, into 150 fF a side
    * - Charge pump, both halves off
-     - 0.49
-     - pfd_cp
+     - 2.50
+     - pfd_cp, enabled at trim 4 with every leg steered to the rest node
 
-The four parts add to 17.85 mW against the whole loop's 17.81 mW, although the divider runs at 4.6 GHz in its bench against 4.0 GHz in
-the loop and the oscillator in band 4 against band 3. The remaining blocks (bias_cgm, reference
+The four parts add to 19.86 mW against the whole loop's 20.50 mW. The divider runs at 4.6 GHz in
+its bench against 4.0 GHz in the loop, the oscillator in band 4 against band 3, and the pump at
+trim 4 against trim 7, the table's code for band 3. The pump's legs run all the time, so its power
+grows with the trim code whether or not a half is on. The remaining blocks (bias_cgm, reference
 buffer, clk divider, PFD and lock window) were not measured on their own, and pll_ctrl's power was
 not simulated.
 
 .. include:: area.rst
 
 pll_ctrl, placed and routed by the stock OpenROAD flow on sky130hd (the flow bench of the run of
-section 5), has 1477 cells with the tap cells, covering 13,726 um2 of a die of 29,976 um2 at 40%
+section 5), has 1478 cells with the tap cells, covering 13,761 um2 of a die of 29,995 um2 at 40%
 core utilisation.
 
 7. Plots
 ========
 
-The plots below are small PNGs drawn from named runs. The first three were drawn from the tt runs of
-the run of section 5 (clean clone of 9ca2c02), and gave files identical to those committed, which
-were drawn from the clean-clone runs of e4d700a (tuning curves and phase noise) and 3effeb3 (lock
-transient).
+The plots below are small PNGs drawn from named runs. The lock transient is drawn from the tt
+settling run of the run of section 5 (clean clone of 93c154e). The tuning curves and the phase noise
+drawn from the tt runs of the same run equal the files first drawn from the clean-clone run of
+e4d700a.
 
 .. list-table::
    :header-rows: 1
@@ -279,13 +283,14 @@ transient).
    * - Plot
      - Run
    * - Tuning curves (tuning_curves.png)
-     - vco bench at tt, extracted core, drawn by ``make plots``
+     - vco bench at tt of the run of section 5, extracted core, drawn by ``make plots``
    * - Lock transient (lock_transient.png)
-     - Settling run of the loop bench at tt, transistors with a behavioural oscillator and divider
-       fitted at tt on the extracted core, drawn by ``make plots``
+     - Settling run of the loop bench at tt of the run of section 5 (93c154e), transistors with a
+       behavioural oscillator and divider fitted at tt on the extracted core, drawn by
+       ``make plots``
    * - Phase noise by source (phase_noise.png)
-     - vco_noise bench at tt, extracted core, estimate from the ISF and ``.noise``, drawn by
-       ``plot_phase_noise.py`` as ``make phase-noise`` does
+     - vco_noise bench at tt of the run of section 5, extracted core, estimate from the
+       ISF and ``.noise``, drawn by ``plot_phase_noise.py`` as ``make phase-noise`` does
    * - Layout (vco_core_layout.png)
      - GDS of ``make layout`` at commit 8ef04b9 (fixed capacitor halves of 9.6 um), drawn by
        ``make layout-plot``. The layout has not changed since
@@ -365,51 +370,78 @@ not run.
 Every bench runs its own decks in its own run folder, and nothing is shared between benches or kept
 between runs. The model bench measures every block, and the loop bench measures the blocks that its
 settling run and the model's step response read, with the tuning curve of its locked band alone.
+The model bench also measures each pump half's charge slope on the loop filter at every trim code.
+A pulse 100 ps beyond the PFD's overlap is applied with the output on the loop filter and 1 pF of
+varactor load at 0.85 V, and the charge it moves, less that of the cycle before it, is taken over
+Icp x 100 ps. The slope lies under 1 because the legs move between out and a rest node that lags
+out (doc/failures.rst, note 8.16). In the run of section 5 it reads 0.78 to 0.87 at tt, 0.77 to
+0.84 at ss and 0.71 to 0.83 at ff (pump_gain_sink and pump_gain_source of the bench's parameter
+set). The model's pump scales each half by its slope, and the loop analysis takes the pump's gain
+as Icp times the mean of the two halves' slopes. The trim table (rtl/pll_ctrl_trim.svh) was refitted
+with these slopes and sets codes 4, 5, 5, 7, 6, 7, 5 and 5 for bands 0 to 7.
+
 The model bench also compares its fit with the committed parameter set of its corner, which the
 logic bench and the trim fit read, and the row committed_set fails when any value of the tuning
-table, Icp, R1, C1 or C2 moves by more than 0.001%. Two runs of the model bench at tt (the
-clean-clone CI run of b77bbb7 and a run of 149faab) and the loop bench's own fit of band 3 gave the
-same values to the nine digits of the files, so the spread is that of the files' rounding. In the
-clean-clone CI run of 9ca2c02 the row reads 1.7e-7, 2.5e-7 and 2.6e-7 % at tt, ss and ff.
+table, Icp, the charge slopes, R1, C1 or C2 moves by more than 0.001%. Two runs of the model bench
+at tt (the clean-clone CI run of b77bbb7 and a run of 149faab) and the loop bench's own fit of
+band 3 gave the same values to the nine digits of the files, so the spread is that of the files'
+rounding. In the run of section 5 the row reads 3.0e-7, 3.8e-7 and 2.7e-7 % at tt, ss and ff.
 
 The bias start-up is judged by two decks. vco_bias_start runs pll_ctrl's sequence from bias_en to
 24 cycles into the band search (1.18 us) and gives the settling times. vco_bias_count starts from
 the operating point of the search state, kicks the tank, and runs 16 cycles of search and the first
 24 cycles of the count (0.66 us), which give the reference error. The deck of the whole sequence
 (``make bias-sequence``) runs outside CI. The table compares the three at tt (``signoff sim`` on
-the decks of 9ca2c02, run side by side, extracted core, other blocks schematic).
+the decks of 9ca2c02 with the earlier pump, run side by side, extracted core, other blocks
+schematic), and gives the two decks' figures at tt in the run of section 5 beside them. The whole
+sequence has not been run with the pump of steered legs, and the wall times of the run of section 5
+were not recorded by deck.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Whole sequence
-     - vco_bias_start
-     - vco_bias_count
+     - Whole sequence (9ca2c02)
+     - vco_bias_start (9ca2c02)
+     - vco_bias_count (9ca2c02)
+     - vco_bias_start (93c154e)
+     - vco_bias_count (93c154e)
    * - settle_vgate, settle_vmid, settle_vctrl (ns)
      - 164.4, 202.1, 128.48
      - 164.4, 202.1, 128.48
+     -
+     - 186.2, 235.9, 118.68
      -
    * - ref_error (mV), from vgate
      - 1.5445
      -
      - 1.5457
+     -
+     - 1.5446
    * - vmid and preset errors in the count (mV)
      - 0.5535, 0.3582
      -
      - 0.5562, 0.3565
+     -
+     - 0.5260, 0.2892
    * - vctrl's pull at the core start (mV)
      - 32.52
      - 32.52
+     -
+     - 23.27
      -
    * - Tail voltage and swing a side in the count (V)
      - 0.5763, 0.5172
      -
      - 0.5764, 0.5190
+     -
+     - 0.5764, 0.5180
    * - Wall time (s)
      - 321
      - 105
      - 122
+     -
+     -
 
 The planted faults are listed below. Each is a patch that the check applies to a copy, and each must
 fail its check.
@@ -425,7 +457,7 @@ fail its check.
      - lock_window (circuit)
      - limtank
      - window_lead_0p3
-   * - Pump trim leg left open
+   * - Pump's trim2 leg (8 units, M75 and M80) left open
      - charge_pump (circuit, moves a model row)
      - limtank
      - bandwidth_low
@@ -437,6 +469,9 @@ fail its check.
      - vco_core (layout)
      - vco_core
      - lvs
+
+In the run of section 5 every fault failed its check, and the open trim2 leg brought the least loop
+bandwidth to 1.75 MHz at ss.
 
 Each block's shortest bench and the model and pfd_cp benches were also run once outside CI at the
 crossings that the specification's ranges allow, ss at -40 C and 1.71 V, ff at 125 C and 1.71 V,
@@ -465,40 +500,28 @@ with their reasons.
      - 1.062, 1.084 and 1.024 pF at tt, ss and ff, against 1.0 pF at most
      - The drawn n-well and vctrl wiring add to the varactors' own capacitance where they are fully
        inverted. The model takes C2 as measured, so the loop rows include it
-   * - pump_mismatch_high
-     - 5.24, 9.72 and 7.11% at tt, ss and ff, each at trim 7, against 4% at most
-     - The cascode gate comes from a diode of fixed density, and the source and enable switches drop
-       up to 340 mV at ss, so the source stack loses saturation at the high trims. The trims that
-       the table sets (1 to 3) stay within 1.6%. Three changes of the output stack were tried
-       (doc/failures.rst, note 8.3)
-   * - pump_mismatch_low
-     - 4.30% at ff at trim 7, against 4% at most
-     - The same cause as pump_mismatch_high
    * - first_step
-     - 1.8, 7.9 and 10.7 mV at tt, ss and ff, against 5 mV at most
-     - The pump's enable edge and its sink half's first pulse are cancelled, but the source half's
-       first pulse still gives 30 to 53 fC more than a settled one. Three attempts on the source
-       half were tried (doc/failures.rst, notes 8.7 and 8.12)
-   * - static_phase
-     - 108.3 ps at ff (89.8 and 92.4 ps at tt and ss), at trim 1 and 1.25 V, against 100 ps at most
-     - Measured at every trim that the table sets, the offset grows faster than 1/Icp as the trim
-       falls. The cause is not yet confirmed (doc/failures.rst, note 8.11)
-   * - static_phase_mismatch
-     - 118.9, 161.5 and 125.2 ps at tt, ss and ff, worst of 10 samples, at trim 1 and 1.25 V
-     - The same cause as static_phase
+     - 27.5, 18.8 and 20.7 mV at tt, ss and ff, against 5 mV at most
+     - The row compares mean vctrl over the first whole cycle after cp_en with the cycle before it.
+       The locked run starts 50 ps behind the static phase error, and the proportional path's
+       answer to that start, about Icp x R1 x 50 ps over an 8 ns cycle, is what the row reads. In
+       an earlier loop bench run of this pump at tt every later cycle's mean lay within 1 mV of the
+       first's, so the first pulse moves what a settled one does (doc/failures.rst, note 8.15)
 
 Each block's shortest bench was run once outside CI at the crossing corners, and the model, pfd_cp
 and vco_bias_start benches and the loop bench at ss and -40 C and at ff and 125 C (doc/crossings.rst,
-``make crossings``, every bench at commit af59f0e). The design is not closed there. At ss, 1.71 V
-and -40 C the tank swings only 0.26 V a side, the tuning curve flattens at the lowest lock points,
-so the loop crosses at 1.03 MHz, and the model's cold start ends in cal_fail or short reach. The
-pump's up and down differ by 16.6% at 0.45 V and 22.7% at 1.25 V at trim 7. At the table's lowest
-trim and 1.25 V the static phase error is 156.4 ps at ss and -40 C, 231.3 ps at ff and 125 C and
-123.2 ps with tt transistors and high resistors and capacitors, and one ff mismatch sample finds no
-zero-charge phase within the offsets tried. At ff, 1.71 V and 125 C the tank swings 0.79 V a side
-with the drain 0.69 V over vdd, the least loop bandwidth is 2.84 MHz, and the locked run reaches
-101.9 ps. With tt transistors and high resistors and capacitors the least phase margin is
-49.1 degrees. Each crossing's misses are listed in signoff/pending.
+``make crossings``, every bench at commit af59f0e). These runs predate the pump of steered legs and
+its trim table and have not been rerun, so the pump and loop figures below are those of the earlier
+pump. The design is not closed there. At ss, 1.71 V and -40 C the tank swings only 0.26 V a side,
+the tuning curve flattens at the lowest lock points, so the loop crosses at 1.03 MHz, and the
+model's cold start ends in cal_fail or short reach. The pump's up and down differ by 16.6% at
+0.45 V and 22.7% at 1.25 V at trim 7. At the earlier table's lowest trim (trim 1) and 1.25 V the
+static phase error is 156.4 ps at ss and -40 C, 231.3 ps at ff and 125 C and 123.2 ps with tt
+transistors and high resistors and capacitors, and one ff mismatch sample finds no zero-charge phase
+within the offsets tried. At ff, 1.71 V and 125 C the tank swings 0.79 V a side with the drain
+0.69 V over vdd, the least loop bandwidth is 2.84 MHz, and the locked run reaches 101.9 ps. With tt
+transistors and high resistors and capacitors the least phase margin is 49.1 degrees. Each
+crossing's misses are listed in signoff/pending.
 
 The following were not run or are not part of the design as signed off:
 
@@ -506,14 +529,17 @@ The following were not run or are not part of the design as signed off:
   estimated wire loads, and its area is an estimate.
 - The coil is a pi model with a fixed series resistance, which does not follow the metal corner or
   the temperature.
-- The pump's output stack loses headroom at the top trims, which the TRIM register reaches (up and
-  down more than 4% apart at trim 7, and at ss also at trim 6), and its source half still gives its
-  first pulse after enable more charge than a settled one.
-- The static phase error at trim 1, which the table sets for band 0, exceeds 100 ps at ff
-  (108.3 ps) and in the mismatch samples at 1.25 V, and its cause is not confirmed
-  (doc/failures.rst, note 8.11).
+- The pump is not the specification's single-ended cascoded pump with its switches at the
+  current-source sources. Its legs have no cascode and are steered at their drains between out and
+  a rest node (signoff/pending, pump_topology). Its reference current is vdd/2 across a resistor of
+  R1's type, so Icp x R1 is flat over temperature rather than rising about 1.65 times from -40 to
+  125 C as planned (icp_r1_tempco).
+- The model's pump takes one charge slope for each half and trim code, measured at a single pulse
+  width with the output at 0.85 V. Its charge does not follow the pulse width, the output voltage
+  or the time since the last pulse (pump_charge_table).
 - The vco and vco_range benches hold vctrl through 1 kohm without the pump or the loop filter on it,
-  and read band 0 up to 0.55% lower than the model bench's tuning runs with the pump attached.
+  and read band 0 up to 0.55% lower than the model bench's tuning runs with the earlier pump
+  attached.
 - Whether the capm plate shields the met3 to met4 capacitance that Magic places over each MIM is not
   settled, and the core is centred on the extraction as given.
 - Phase noise and jitter are estimates from the ISF and ``.noise``, because ngspice has no periodic
@@ -521,6 +547,6 @@ The following were not run or are not part of the design as signed off:
 - The closed loop was not run on transistors as one settling run, but as the locked and settling
   runs of section 5.
 - At the crossings the loop bench ran at ss and -40 C and at ff and 125 C only, and the mismatch
-  samples for pfd_cp alone.
+  samples for pfd_cp alone. ``make crossings`` has not been run with the pump of steered legs.
 - The flow's own ``make lvs`` fails as installed, so the routed logic has no LVS. The logic's power
   was not simulated.

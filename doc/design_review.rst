@@ -527,12 +527,12 @@ crossing runs. The table lists the findings, with the cover of each and its stat
      - Each bench runs only what its rows read. The bias start-up is judged on two short decks
        in place of the whole sequence, whose deck stays a make target.
      - The bench times that .ci/run prints, the whole run near 30 and under 45 minutes on 8 cores
-     - Open. The clean-clone CI run of 9ca2c02 took 42.6 minutes on 8 cores (spec 34.1,
-       faults 7.9), under the ceiling and over the aim. The loop bench, started 11.6 minutes in
-       behind the vco, vco_noise, pfd_cp and model runs, is the longest path (README, section 8). The
-       run used 300 CPU minutes, and the loop's whole-loop runs, the model's tuning tables and
-       the 30 mismatch samples that hold most of it are each what a row reads, so about 30
-       minutes is not reached without cutting what the rows read (README, section 8)
+     - Met on this machine. The clean-clone CI run of 93c154e took 19.9 minutes and 142 CPU
+       minutes on 8 cores (spec 15.3, faults 4.2), with the loop benches the last runs of the spec
+       check (README, section 8). The runs of 9ca2c02 and 181a32d took 42.6 and 47.6 minutes with
+       the same benches on machines of this kind where each bench took about twice the CPU time.
+       No bench was cut: the loop's whole-loop runs, the model's tuning tables and the 30 mismatch
+       samples that hold most of the demand are each what a row reads
 
 8. Review of the plan changed by section 7
 ==========================================
@@ -627,7 +627,12 @@ held.
      - Serious
      - The model's pump costs what the transistors cost over the 1 ns start.
      - model_agreement at every corner
-     - Met again, PLACEHOLDER_RP2
+     - Met again at every corner: 6.9, 15.9 and 15.8% of the step at tt, ss and ff (clean-clone
+       CI run of 93c154e). Probed at ss, the legs' switching between out and a rest node that lags
+       out sets the difference, so each half moves 0.71 to 0.87 of its DC current's charge into the
+       filter; the model's pump and the loop analysis take that measured slope (Design failures,
+       note 8.16), and the trim table moved to codes 4 to 7 with it. The pump's swing over the 1 ns
+       start is not in the model (SP4)
    * - RP3
      - first_step reads the proportional path's answer to the locked run's 50 ps start, about
        Icp x R1 x 50 ps / 8 ns, and not the first pulse's error.
@@ -643,7 +648,9 @@ held.
      - The worst sample budgeted at 80 ps at every corner, the crossings run with the pump that
        lands, and the rising Icp x R1 and the tracking varactor bias built before the crossing rows.
      - static_phase_mismatch, make crossings
-     - Open. PLACEHOLDER_RP4
+     - Open. The worst of the 30 mismatch samples is 96.8 ps at ss with the table's codes 4 to 7
+       (clean-clone CI run of 93c154e), over the 80 ps budget and under the 100 ps limit. make
+       crossings has not been run with this pump, and Icp x R1 is flat over temperature
 
 10. Review of the plan changed by section 9
 ===========================================
@@ -693,7 +700,7 @@ source-switched leg. Nothing was run in ngspice for it. The table lists the four
        gain taken from the fit's charge slope at the lock point.
      - model_agreement, and the dense analysis with the fitted slope
      - Built in part. The model bench measures each half's charge slope at every code from a
-       pulse 100 ps beyond the overlap on the loop filter (0.77 to 0.87 of the DC current), and the
+       pulse 100 ps beyond the overlap on the loop filter (0.71 to 0.87 of the DC current), and the
        model's pump and the loop analysis take it (Design failures, note 8.16). The table over pulse
        width, output voltage and time since the last pulse is not built (signoff/pending,
        pump_charge_table)

@@ -779,3 +779,10 @@ and the loop analysis use it. With the slopes of the scratch runs, the step resp
 14.2% at ss and 8.1% at tt of the earlier settling runs. A first deck that altered the trim
 between transients found false roots of the pump at some codes under signoff's start-up file, so
 each code has its own deck, and vctrl is held through a bench switch until the preset lets go.
+
+In the clean-clone CI run of 93c154e the model bench reads slopes of 0.71 to 0.87 over tt, ss and
+ff (model/params), the trim table refitted with them sets codes 4 to 7, and model_agreement reads
+6.9, 15.9 and 15.8% of the step at tt, ss and ff. The pump_trim_leg fault, which had opened the
+trim1 leg, would no longer have moved bandwidth_low with codes 4 to 7 (least crossover 3.26 MHz in
+the loop analysis of the committed sets), so it now opens the trim2 leg, which every band's code
+uses.

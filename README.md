@@ -26,22 +26,25 @@ corner from that corner's own block runs, gives the loop dynamics over the whole
 every band and count that the search can end on, the cold start and the jitter at every corner, and
 agrees with the settling run on the phase step.
 
-The pump was rebuilt as legs of 56 uA units that run all the time and are steered to out or to a
-rest node held at out (`doc/failures.rst`, note 8.13), with R1 of 4.2 kohm, C1 of 36.7 pF and a trim
-table refitted to codes 2 to 6. In the clean-clone CI run of 181a32d every row of the specification
-that has a bench is met at tt, ss and ff with the extracted core, the static phase error included
-(its worst mismatch sample stays under 100 ps at every corner), except model_agreement at ss, where
-the model and the settling run differ by 23.1% of the step against 20%; its cause is not yet found.
-That run took 47.6 minutes, over the 45-minute ceiling. Section 3's table and the datasheet's
-figures still come from the earlier run of 9ca2c02, with the earlier pump. pll_ctrl passes the
-kit's stock OpenROAD flow with no routing violation and no negative slack at the slow and fast
-corners. Some project rows are not met: the least tank amplitude at tt and ss (section 4), C2 at
-1.25 V over its 1.0 pF budget, and first_step, which reads the proportional path's answer to the
-locked run's aimed start (note 8.15). Icp x R1 is still flat over temperature. The shortest block benches and the model, pfd_cp and loop
-benches were run once outside CI at the crossing corners (`doc/crossings.rst`), where the design is
-not closed. Every miss stands in `signoff/pending`, which CI prints. The datasheet,
-`doc/datasheet.rst`, gives the pins, registers, every row at every corner with the run that made it,
-power and area by block, and what changed from the published design.
+The pump is built as legs of 56 uA units that run all the time and are steered to out or to a rest
+node held at out (`doc/failures.rst`, note 8.13), with R1 of 4.2 kohm and C1 of 36.7 pF. It is not
+yet the specification's cascoded pump with its switches at the current-source sources
+(`signoff/pending`, `pump_topology`). Because its legs move between out and a rest node that lags
+out, each half moves only 0.71 to 0.87 of its DC current's charge into the loop filter (note 8.16).
+The model bench measures that charge slope for each half at every trim code, the model's pump and
+the loop analysis use it, and the trim table is refitted to codes 4 to 7 with it. In the
+clean-clone CI run of 93c154e (section 3) every row of the specification that has a bench is met at
+tt, ss and ff with the extracted core, model_agreement included (6.9, 15.9 and 15.8% of the step
+against 20%), and the whole CI took 19.9 minutes on 8 cores. pll_ctrl passes the kit's stock OpenROAD
+flow with no routing violation and no negative slack at the slow and fast corners. Some project rows
+are not met: the least tank amplitude at tt and ss (section 4), C2 at 1.25 V over its 1.0 pF budget,
+and first_step, which reads the proportional path's answer to the locked run's aimed start (note
+8.15). Icp x R1 is still flat over temperature, and the model's pump does not yet follow pulse
+width, output voltage and the time since the last pulse. The shortest block benches and the model,
+pfd_cp and loop benches were run once outside CI at the crossing corners with the earlier pump
+(`doc/crossings.rst`), where the design is not closed. Every miss stands in `signoff/pending`, which
+CI prints. The datasheet, `doc/datasheet.rst`, gives the pins, registers, every row at every corner
+with the run that made it, power and area by block, and what changed from the published design.
 
 ## 2. Block diagram
 
@@ -58,32 +61,32 @@ power and area by block, and what changed from the published design.
 ## 3. Results
 
 The table gives the figures of each corner in the `signoff run` of `.ci/run` on a clean clone of
-commit 9ca2c02. The oscillator core is its extracted layout in every bench, and the other blocks are
+commit 93c154e. The oscillator core is its extracted layout in every bench, and the other blocks are
 schematics. Each figure names its bench in `signoff/limtank.toml` (the range rows also in
 `signoff/vco_core.toml`), and the loop bench's figures also name its run, described below the
 table. Model figures come from the real-number model fitted at that corner in the same bench run.
 
 | Figure | tt | ss | ff | Limit | Bench | Status |
 |---|---|---|---|---|---|---|
-| Static phase error of the settling run, mean of its last ten cycles (ps) | -29.4 | 27.8 | -58.7 | | loop, settling run | printed |
-| Largest phase error, ten cycles on transistors started 50 ps behind that static phase error (ps) | 46.3 | 87.7 | 60.8 | 100 at most | loop, locked run | met |
-| Phase error's change over those ten cycles (ps), output cycles a fb cycle | -69, 32 | -68, 32 | -55, 32 | toward a lead, 32 | loop, locked run | met |
-| Phase error at the last edge with the pump held off (ps), and the locked run's margin over a quarter of the start offset (ps) | 43.4, 42.7 | 87.6, 32.4 | 4.8, 48.1 | margin 0 at least | loop, locked run and twin | met |
-| Mean vctrl step in the first cycle after cp_en (mV) | 1.8 | 7.9 | 10.7 | 5 at most | loop, locked run | missed at ss and ff, listed |
-| Supply power of the locked loop (mW) | 17.81 | 15.75 | 20.31 | 35 at most, tt | loop, locked run | met |
-| Band and mean vctrl of the locked run (V) | 3, 0.872 | 1, 0.806 | 6, 0.752 | | loop, locked run | printed |
-| Settling to 100 ps and overshoot from a 1 ns start (ns, ps) | 192, 148 | 64, 77 | 448, 274 | | loop, settling run | printed |
-| Model against the settling run, step response error (% of the measured start) | 7.6 | 14.1 | 8.6 | 20 at most | loop, settling run | met |
-| Phase margin, least over the reference grid (deg) | 51.2 | 54.8 | 50.8 | 50 at least | model | met |
-| Loop bandwidth over the reference grid, least and greatest (MHz) | 4.18, 6.17 | 3.21, 4.71 | 3.54, 6.79 | 3 to 8 | model | met |
+| Static phase error of the settling run, mean of its last ten cycles (ps) | -24.8 | -24.3 | -28.6 |  | loop, settling run | printed |
+| Largest phase error, ten cycles on transistors started 50 ps behind that static phase error (ps) | 52.1 | 55.4 | 37.2 | 100 at most | loop, locked run | met |
+| Phase error's change over those ten cycles (ps), output cycles a fb cycle | -78, 32 | -82, 32 | -58, 32 | toward a lead, 32 | loop, locked run | met |
+| Phase error at the last edge with the pump held off (ps), and the locked run's margin over a quarter of the start offset (ps) | 33.1, 18.1 | 22.4, 2.9 | 24.6, 32.1 | margin 0 at least | loop, locked run and twin | met |
+| Mean vctrl step in the first cycle after cp_en (mV) | 27.5 | 18.8 | 20.7 | 5 at most | loop, locked run | missed, listed |
+| Supply power of the locked loop (mW) | 20.50 | 17.54 | 23.32 | 35 at most, tt | loop, locked run | met |
+| Band, trim and mean vctrl of the locked run (V) | 3, 7, 0.873 | 1, 5, 0.807 | 6, 5, 0.753 |  | loop, locked run | printed |
+| Settling to 100 ps and overshoot from a 1 ns start (ns, ps) | 184, 140 | 264, 131 | 368, 293 |  | loop, settling run | printed |
+| Model against the settling run, step response error (% of the measured start) | 6.9 | 15.9 | 15.8 | 20 at most | loop, settling run | met |
+| Phase margin, least over the reference grid (deg) | 56.5 | 60.6 | 56.6 | 50 at least | model | met |
+| Loop bandwidth over the reference grid, least and greatest (MHz) | 4.05, 6.78 | 3.30, 4.81 | 3.39, 6.50 | 3 to 8 | model | met |
 | Cold-start bands that the loop analysis does not visit | 0 | 0 | 0 | 0 | model | met |
-| Largest difference of the model bench's fit from the committed parameter set of its corner (%) | 1.7e-7 | 2.5e-7 | 2.6e-7 | 0.001 at most | model | met |
-| Lock from cold start, worst of 160 cases (us) | 7.83 | 7.80 | 7.95 | 10 at most | model | met |
-| Integrated jitter, 10 kHz to 40 MHz, estimate (ps rms) | 0.82 | 1.05 | 0.58 | 1.5 at most (stretch 1.2) | model | met |
+| Largest difference of the model bench's fit from the committed parameter set of its corner (%) | 3.0e-7 | 3.8e-7 | 2.7e-7 | 0.001 at most | model | met |
+| Lock from cold start, worst of 160 cases (us) | 7.83 | 7.89 | 7.92 | 10 at most | model | met |
+| Integrated jitter, 10 kHz to 40 MHz, estimate (ps rms) | 0.69 | 0.82 | 0.48 | 1.5 at most (stretch 1.2) | model | met |
 | Oscillator phase noise at 1 MHz, estimate (dBc/Hz) | -111.2 | -113.3 | -110.0 | -106 at most | vco_noise | met |
-| Reference spur, at the lock band's trim (dBc) | -47.3 | -46.0 | -49.1 | -40 at most | pfd_cp | met |
-| Static phase error, worst over the window and the table's trims (ps) | 89.8 | 92.4 | 108.3 | 100 at most | pfd_cp | ff missed, listed |
-| Static phase error, worst of 10 mismatch samples at the table's trims (ps) | 118.9 | 161.5 | 125.2 | 100 at most | pfd_cp | missed, listed |
+| Reference spur, at the lock band's trim (dBc) | -57.0 | -62.0 | -66.5 | -40 at most | pfd_cp | met |
+| Static phase error, worst over the window and the table's trims (ps) | 23.7 | 30.4 | 21.4 | 100 at most | pfd_cp | met |
+| Static phase error, worst of 10 mismatch samples at the table's trims (ps) | 76.4 | 96.8 | 65.9 | 100 at most | pfd_cp | met |
 | Lowest frequency covered (GHz) | 3.599 | 3.426 | 3.802 | 3.90 at most | vco, vco_range | met |
 | Highest frequency covered (GHz) | 4.409 | 4.197 | 4.616 | 4.10 at least | vco, vco_range | met |
 | Least overlap of adjacent bands (MHz) | 99.1 | 62.2 | 111.5 | 20 at least | vco, vco_range | met |
@@ -92,18 +95,18 @@ table. Model figures come from the real-number model fitted at that corner in th
 | Drain peak above vdd (V) | 0.45 | 0.40 | 0.52 | 0.6 at most | vco | met |
 | Bank switch: lowest node, largest gate-drain (V) | -0.03, 1.83 | -0.03, 1.74 | -0.02, 1.91 | -0.25 at least, 1.95 at most | vco | met |
 | Capacitance on vctrl at 0.45, 0.85, 1.25 V (pF) | 0.69, 0.89, 1.06 | 0.73, 0.99, 1.08 | 0.67, 0.88, 1.02 | 0.6 to 1.0 | vco | 1.25 V missed, listed |
-| Reference settling in pll_ctrl's sequence at 121.9 MHz, vgate, vmid, vctrl (ns) | 164, 202, 128 | 218, 266, 124 | 117, 133, 128 | 400 at most | vco_bias_start | met |
-| Largest reference error in the first count (mV) | 1.55 | 1.61 | 1.65 | 5 at most | vco_bias_count | met |
-| PFD overlap at zero phase error, widest of the table's trims (ns) | 0.35 | 0.50 | 0.27 | 1.3 at most | pfd_cp | met |
-| Pump up/down mismatch at 0.45 and 1.25 V, worst of trim codes 0 to 7 (%) | 1.40, 5.24 | 0.86, 9.72 | 4.30, 7.11 | 4 at most | pfd_cp | 1.25 V missed, 0.45 V at ff, listed |
-| Pump current at trim 4 times the filter's own R1 (V) | 4.50 | 4.25 | 4.73 | 4.0 to 5.0 | pfd_cp | met |
+| Reference settling in pll_ctrl's sequence at 121.9 MHz, vgate, vmid, vctrl (ns) | 186, 236, 119 | 250, 313, 116 | 130, 153, 118 | 400 at most | vco_bias_start | met |
+| Largest reference error in the first count (mV) | 1.54 | 1.61 | 1.65 | 5 at most | vco_bias_count | met |
+| PFD overlap at zero phase error, widest of the table's trims (ns) | 0.38 | 0.53 | 0.29 | 1.3 at most | pfd_cp | met |
+| Pump up/down mismatch at 0.45 and 1.25 V, worst of trim codes 0 to 7 (%) | 0.05, 0.11 | 0.05, 0.17 | 0.04, 0.03 | 4 at most | pfd_cp | met |
+| Pump current at trim 4 times the filter's own R1 (V) | 3.50 | 3.30 | 3.68 | 3.1 to 3.9 | pfd_cp | met |
 | Division ratio at 3.4 and 4.6 GHz, tank at 0.33 V a side | 32.00, 32.00 | 32.00, 32.01 | 32.00, 32.00 | 31.9 to 32.1 | divider | met |
 | Divider chain and output buffer power (mW) | 3.41, 6.31 | 3.21, 5.24 | 3.69, 6.97 | 5.4, 7.2 at most | divider | met |
 | Lock window flag at 0, 0.3, 0.8 ns each way | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | lock_window | met |
 | Logic bench failures, of 570 cases | 0 | | | 0 | logic | met |
 | Outputs unknown after reset (Icarus) | 0 | | | 0 | logic | met |
 | Routing violations of the stock flow | 0 | | | 0 | flow | met |
-| Worst setup and hold slack, slow and fast corners with a 5% derate (ns) | 1.22, 0.17 | | | 0 at least | flow | met |
+| Worst setup and hold slack, slow and fast corners with a 5% derate (ns) | 1.25, 0.20 | | | 0 at least | flow | met |
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and
 C). The logic bench runs once, with the model parameter sets of all three corners, and the flow
@@ -113,7 +116,7 @@ noise analysis and its devices are silent in transient. The oscillator's figure 
 impulse sensitivity, taken from 20 charge kicks in one transient, and `.noise` at six points of the
 cycle. The jitter budget adds the pump and R1 from `.noise` at the lock point, and the reference
 buffer and dividers from `.noise` and their edge slopes, each shaped by the loop. The pump gives
-82 to 93% of the jitter at every corner. The kit's res_xhigh_po carries no thermal noise in its
+72 to 81% of the jitter at every corner. The kit's res_xhigh_po carries no thermal noise in its
 body, so both noise benches add it back beside each such resistor.
 
 The loop bench makes two runs in place of one whole settling run on transistors, which costs about
@@ -141,9 +144,9 @@ from the settling run's measured first phase error, at its own vctrl for the tar
 phase-error record is compared with the settling run's cycle by cycle, as a share of that measured
 start. `doc/lock_transient.png` shows the typical
 settling run, `doc/tuning_curves.png` the typical tuning curves and `doc/phase_noise.png` the
-typical phase noise by source, each from the tt runs of the run of section 3 with the extracted
-core. Drawn again from that run, all three equal the files first drawn from the clean-clone runs of
-e4d700a (tuning curves and phase noise) and 3effeb3 (lock transient).
+typical phase noise by source, each drawn from the tt runs of the run of section 3 with the extracted
+core. The tuning curves and phase noise drawn from that run equal the files first drawn from the
+clean-clone run of e4d700a, and the lock transient is new with the refitted trim table.
 
 ## 4. Oscillator layout
 
@@ -214,10 +217,10 @@ These commands run on a fresh machine of this kind from the project's root.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaves from xschem, runs the typical loop bench (`signoff sim signoff/limtank.toml loop --corner tt`, 8.8 minutes and 18.8 CPU minutes beside other runs on 8 cores) and draws `doc/lock_transient.png` |
+| `make` | Netlists the leaves from xschem, runs the typical loop bench (`signoff sim signoff/limtank.toml loop --corner tt`, 4.6 minutes and 10.1 CPU minutes beside a model bench run on 8 cores) and draws `doc/lock_transient.png` |
 | `make check` | Runs the unit tests of the measurement code and `signoff run` on every configuration in `signoff/`; this is the test command that `.ci/run` calls |
 | `make clean` | Removes `build/`, where every netlist, run folder and report is written |
-| `make model-params` | Runs the model bench at tt, ss and ff and at the four crossings of `benches/crossings.toml`, and writes `model/params/CORNER.txt` (4.2 minutes and 10 CPU minutes at tt beside other runs; `make -j4` runs four side by side) |
+| `make model-params` | Runs the model bench at tt, ss and ff and at the four crossings of `benches/crossings.toml`, and writes `model/params/CORNER.txt` (`make -j7 model-params` ran all seven side by side in about 6 minutes on 8 cores) |
 | `make bias-sequence` | Runs the bias start-up through pll_ctrl's whole sequence in one deck (`benches/vco_bias_sequence.sp`, `SEQUENCE_CORNER`, default tt), outside CI |
 | `make trim-table` | Fits the trim table over the seven parameter sets and writes `rtl/pll_ctrl_trim.svh` |
 | `make model-sim` | Builds the model simulator in Verilator |
@@ -266,68 +269,56 @@ response. The vco_range bench reads the window ends of each band. The bias start
 two short decks (vco_bias_start and vco_bias_count), and the deck of the whole sequence is the
 `make bias-sequence` target.
 
-In the CI runs seen here, signoff keeps eight bench runs going and starts them in the order of the
-rows that first name them, so the vco, vco_noise, pfd_cp (with its 30 mismatch samples) and model
-runs start ahead of the loop bench, which lies on the longest path. The table gives the minutes from the first to the last file of
-each run folder in the run of section 3, on 8 cores shared by every bench, and `.ci/run` prints
-each run's start, end and wall time in seconds.
+signoff keeps eight bench runs going and starts them in the order of the rows that first name them,
+so the vco, vco_noise and pfd_cp runs (with the 30 mismatch samples) start first, and the model and
+loop runs follow once the samples have left them a slot. The table gives the minutes from the first
+to the last file of each run folder in the run of section 3, on 8 cores shared by every bench, and
+`.ci/run` prints each run's start, end and wall time in seconds.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 21.4 | 21.9 | 22.2 |
-| flow (one run, no corner, 2 cores) | 15.7 | | |
-| model | 10.5 | 11.7 | 10.8 |
-| logic (one run, no corner) | 8.2 | | |
-| vco | 6.2 | 6.5 | 6.3 |
-| vco_noise | 5.8 | 5.7 | 6.4 |
-| pfd_cp | 4.8 | 5.3 | 2.3 |
-| pfd_cp, each of 10 mismatch samples | 1.0 to 1.3 | 1.1 to 1.3 | 1.3 to 2.9 |
-| vco_bias_start | 4.5 | 4.1 | 4.2 |
-| vco_bias_count | 4.5 | 3.2 | 3.8 |
-| divider | 4.5 | 4.9 | 4.6 |
-| lock_window | 2.4 | 2.2 | 1.9 |
-| vco_range (signoff/vco_core.toml) | 2.2 | 2.3 | 2.2 |
+| loop | 9.6 | 9.6 | 9.9 |
+| flow (one run, no corner, 2 cores) | 7.0 | | |
+| model | 5.5 | 6.1 | 5.7 |
+| logic (one run, no corner) | 4.3 | | |
+| vco | 2.6 | 2.6 | 2.6 |
+| vco_noise | 2.3 | 2.4 | 2.6 |
+| pfd_cp | 2.9 | 2.8 | 1.5 |
+| pfd_cp, each of 10 mismatch samples | 0.7 to 0.8 | 0.6 to 0.7 | 0.7 to 1.7 |
+| vco_bias_start | 1.4 | 1.3 | 1.7 |
+| vco_bias_count | 1.8 | 1.4 | 1.7 |
+| divider | 1.4 | 1.5 | 1.4 |
+| lock_window | 0.6 | 0.7 | 0.6 |
+| vco_range (signoff/vco_core.toml) | 1.1 | 1.2 | 1.1 |
 
-The whole `.ci/run` took 42.6 minutes on 8 cores and 300 CPU minutes, under the ceiling of 45 and
-over the aim of about 30: 34.1 for the spec check of `signoff/limtank.toml`, 7.9 for its three
-planted faults, and under a minute for the unit tests, with `signoff/vco_core.toml` beside it
-(2.4 for its spec check). The run of b77bbb7 with the run store took 36.1 minutes and 255 CPU
-minutes. The loop bench lies on the longest path. signoff starts it 11.6 minutes in, once the runs
-queued ahead of it have left it a slot, and it ends 34.0 minutes in. The model bench, started 10.1 minutes in, ends by 22.2 minutes, and the faults
-then take the three model runs of pump_trim_leg again.
+The whole `.ci/run` took 19.9 minutes on 8 cores and 142 CPU minutes: 15.3 for the spec check of
+`signoff/limtank.toml` and 4.2 for its three planted faults, with `signoff/vco_core.toml` beside it
+(1.2 for its spec check). The loop benches start 5.3 minutes in and end by 15.3 minutes, the last
+runs of the spec check. The faults then run the model bench at three corners again under
+pump_trim_leg (the longest of the three faults), the lock_window bench under window_delay and the
+logic bench under search_sign.
 
-The table below gives the CPU minutes and the wall time of each bench at tt, each from one
-`signoff sim` run of 149faab or 9ca2c02 beside up to three cores of other runs, and the runs of one
-CI. A corner's run in CI takes 2.4 to 3.1 times as long, because signoff keeps eight runs going and
-each bench runs its own decks side by side, so the cores are shared by more simulations than there
-are cores. The two model runs at the crossings that the loop locking at both crossings adds
-come to about 19 CPU minutes.
+The earlier clean-clone runs of 9ca2c02 and 181a32d took 42.6 and 47.6 minutes and 300 and 340 CPU
+minutes with the same benches, on machines of this kind where each bench took about twice the CPU
+time (the vco bench at tt took 5.9 CPU minutes in a `signoff sim` run of 149faab or 9ca2c02 there, and
+3.1 minutes in one of f83f90b here). No bench was cut to reach the time above. The table below gives
+the CPU minutes of each bench at tt, each from one `signoff sim` run of f83f90b on this machine
+beside other benches' runs, before the model and loop benches gained the eight charge-gain decks
+(about 0.5 CPU minutes in each).
 
-| Bench | CPU minutes at tt | Wall minutes at tt | Runs in one CI |
-|---|---|---|---|
-| loop | 18.8 | 8.8 | 3 |
-| model | 9.3 | 3.4 | 3, and 3 under pump_trim_leg |
-| vco | 5.9 | 2.2 | 3 |
-| vco_noise | 2.6 | 2.0 | 3 |
-| pfd_cp, with its 10 mismatch samples | 11.6 | 2.1 | 3 and 30 samples |
-| vco_bias_start and vco_bias_count | about 1.8 and 2.0 | 1.8 and 2.0 | 3 each |
-| divider | 1.7 | 1.7 | 3 |
-| lock_window | 1.0 | 1.0 | 3, and 3 under window_delay |
-| logic | 3.2 | 3.3 | 1, and 1 under search_sign |
-| flow | about 12 (2 threads) | | 1 |
-| vco_range | 1.3 | 0.6 | 3 |
+| Bench | CPU minutes at tt | Runs in one CI |
+|---|---|---|
+| loop | 10.1 | 3 |
+| model | 5.3 | 3, and 3 under pump_trim_leg |
+| pfd_cp, with its 10 mismatch samples | 9.5 | 3 and 30 samples |
+| vco | 3.1 | 3 |
+| vco_bias_start and vco_bias_count | 1.2 and 1.2 | 3 each |
+| vco_noise | 1.3 | 3 |
+| divider | 1.2 | 3 |
+| lock_window | 0.5 | 3, and 3 under window_delay |
 
-The CI run used 300 CPU minutes in 42.6, so the 8 cores were busy 7.0 on average, and about 30
-minutes would need the demand cut to about 210 CPU minutes. Scratch runs on this machine give the
-terms of that sum. A 12 ns cut of the locked run's deck took 48.8 CPU seconds alone, 53.6 to 57.8
-seconds each with eight copies at once, and 54.7 to 58.4 seconds each with sixteen, so sharing the
-cores among more runs than cores costs no CPU, and a busy machine costs about 15%. The KLU solver
-gave 87.4 against 88.1 CPU seconds on a 30 ns cut, so the device models, not the matrix, hold the
-time. One tuning deck of the model bench took 31.7 CPU seconds, of which its nine operating points
-took 4.7. Most of the demand lies in the loop bench's three runs of the whole loop on transistors
-(about 2.9 CPU seconds per simulated ns at tt, about 13.5 of its 18.8 minutes), the model bench's
-tuning table at nine points a band (twice, with pump_trim_leg), and the 30 mismatch samples of
-pfd_cp (36.0 CPU minutes in the CI run, as the bench prints them). Each is what a row reads: ten
-locked cycles and their pump-off twin, ten samples a corner, and nine points a band, as the
-specification and the plan set them. No cut of these was made, and the whole run stays at 42.6
-minutes, under the ceiling and over the aim.
+Most of the demand lies in the loop bench's runs of the whole loop on transistors (its locked run
+and pump-off twin took about 3 CPU minutes each at tt), the model bench's tuning table at nine
+points a band (twice, with pump_trim_leg), and the 30 mismatch samples of pfd_cp. Each is what a row
+reads. The two model runs at the crossings that the loop locking at both crossings adds come to
+about 12 CPU minutes at this machine's speed.

@@ -25,7 +25,7 @@ The table gives each block's equation and the parameters it reads. F_B is band B
 
 Each filter step adds the pump charge of the step, Q(t) − Q(t − h), to C2. The pump keeps Q as an exact integral over its switching instants, so a pulse that starts and ends inside a step still brings its exact on-time. The charge then moves through R1 by the exact exponential of the two-capacitor network (time constant R1 C1 C2 / (C1 + C2), about 10 ns), and the preset gate acts last.
 
-Icp(trim) is the DC sink current with the output held at 0.85 V. k_sink and k_source are each half's charge slope on the loop filter: the charge that a pulse 100 ps longer than the PFD's overlap moves into the filter and 1 pF of varactor load, less that of the cycle before it, over Icp × 100 ps. The pump of steered legs gives 0.77 to 0.87, because its legs move between out and a rest node that lags out. The loop analysis takes Icp (k_sink + k_source) / 2 as the pump's gain. The slope is read at 100 ps and 0.85 V alone, so the charge's dependence on pulse width, output voltage and the time since the last pulse is not in the model.
+Icp(trim) is the DC sink current with the output held at 0.85 V. k_sink and k_source are each half's charge slope on the loop filter: the charge that a pulse 100 ps longer than the PFD's overlap moves into the filter and 1 pF of varactor load, less that of the cycle before it, over Icp × 100 ps. The pump of steered legs gives 0.71 to 0.87 at tt, ss and ff (model/params), because its legs move between out and a rest node that lags out. The loop analysis takes Icp (k_sink + k_source) / 2 as the pump's gain. The slope is read at 100 ps and 0.85 V alone, so the charge's dependence on pulse width, output voltage and the time since the last pulse is not in the model.
 
 The vco_bias time constants were measured with C1 and C2 hung on vmid through the preset gate. The model therefore makes vmid a source behind τ / (C1 + C2), and the filter itself is its load, so a preset from cold or from a rail settles with the measured time constant.
 
