@@ -16,8 +16,12 @@ netlist: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :[pwd]/xschem' \
+	    -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# The pump instances its leg
+build/xschem/charge_pump.spice: xschem/pump_leg.sch xschem/pump_leg.sym
 
 # Typical closed-loop run and its plot
 lock: netlist extract

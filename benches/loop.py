@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "model")]
+import pfd_cp  # noqa: E402
+import pump_measure  # noqa: E402
 import spicerun  # noqa: E402
 import vco  # noqa: E402
 import vco_measure  # noqa: E402
@@ -48,12 +50,19 @@ AIM_BOUND      = 100e-12
 LEVELS         = ("vco.spice", "divider.spice", "limtank.spice")
 NODES          = ["ref", "fb", "vctrl", "clk_p", "clk_n", "supply"]
 LOOP_VECTORS   = ["v(xtop.xcore.ref)", "v(xtop.fb)", "v(xtop.vctrl)", "v(clk_p)", "v(clk_n)", "i(vdd)"]
+ZERO_PROBE     = "v(xtop.xcore.xlf.zero)"
+
+# Charge of each locked cycle
+READ_LEAD      = 250e-12       # reading window ends this far ahead of each ref edge
+READ_PERIODS   = 4             # oscillator periods in each reading window
+CYCLE_SPREAD   = 0.05          # of a period, between successive ref edges
+CHARGE_CYCLES  = 5             # cycle 1 and the four after it
 
 # Settling run
 SETTLE_STEP    = 50e-12        # a 10 ps step moves no phase error by more than 8 ps
-SETTLE_FIRST   = 2             # ref edge compared first
+SETTLE_FIRST   = 6             # ref edge compared first, after the pump's pulses through preset settle
 SETTLE_MOST    = 600e-9
-FB_SLOPE       = 47            # tanh gain, about 60 ps 10-90% fb edges at 125 MHz
+FB_EXTRA       = 35e-12        # the fb drive's load adds this to the tanh source's 10-90% edge
 FB_OUTPUT      = 500           # ohm, fb drive into the pfd and window
 SETTLE_NODES   = ["ref", "fb", "vctrl"]
 LINE_IMPEDANCE = 1e3           # ohm, the matched line that delays the phase
@@ -97,10 +106,21 @@ def code_sources(band, cp_en_at, trim):
     return pin_sources(levels, cp_en_at)
 
 
-def loop_deck(corner, band, vctrl, ref_delay, run, name, cp_en_at=None, probes=()):
-    """The whole loop on transistors from the preset, with the pump held off where cp_en_at is None."""
+def loop_deck(corner, band, vctrl, ref_delay, run, name, cp_en_at=None, probes=(), hold_until=None):
+    """The whole loop on transistors from the preset, with the pump held off where cp_en_at is None.
+
+    While cp_en is low the PFD pulses both pump halves every cycle, and their net charge, the pump's
+    charge at zero offset, would move C1 off its preset before the release. A bench switch holds
+    C1's plate at the preset until hold_until, or through the whole run where it is None, as the
+    preset gate holds it at vmid until the loop tracks. vctrl then sits that charge's current times
+    R1 off the preset, as in the product.
+    """
     vectors = " ".join([*LOOP_VECTORS, *probes])
     analysis = f"tran {STEP} {run:.6g} 0 {STEP}"
+    if hold_until is None:
+        hold = "vhold_ctl hold_ctl 0 {vdd}"
+    else:
+        hold = f"vhold_ctl hold_ctl 0 pwl(0 {{vdd}} {hold_until:.6g} {{vdd}} {hold_until + 100e-12:.6g} 0)"
     return f"""* closed loop from a preset lock point
 {corner.includes(*LEVELS)}
 .param vdd={corner.vdd}
@@ -117,8 +137,12 @@ cload_n clk_n 0 150f
 * Start-up kick into the tank, as in the oscillator bench
 ikick  xtop.outp xtop.outn pulse(0 10m 10p 20p 20p 100p 1)
 
-* vctrl and C1 start at the preset through the operating point
+* vctrl and C1 start at the preset through the operating point, C1 held there
 .ic v(xtop.vctrl)={vctrl:.5f}
+vhold_level hold_level 0 {vctrl:.5f}
+{hold}
+shold  xtop.xcore.xlf.zero hold_level hold_ctl 0 hold_switch
+.model hold_switch sw vt={corner.vdd / 2:.4g} vh=0 ron=10 roff=1e12
 .options method=trap
 .control
 set num_threads=1
@@ -152,8 +176,8 @@ def run_checked(corner, name, deck, nodes):
     return waveform.read_wrdata(corner.folder / f"{name}.txt", nodes)
 
 
-def run_loop(corner, name, deck):
-    return run_checked(corner, name, deck, NODES)
+def run_loop(corner, name, deck, probes=()):
+    return run_checked(corner, name, deck, NODES + list(probes))
 
 
 # ==============================================================================
@@ -232,6 +256,20 @@ def lock_point(corner, mid_table=None):
 # Start
 # ==============================================================================
 
+def fb_rises(time, fb, vdd, after):
+    """10 to 90% rise times of the fb edges that start after the given time."""
+    early = waveform.crossings(time, fb, 0.1 * vdd, "rise")
+    late = waveform.crossings(time, fb, 0.9 * vdd, "rise")
+    rises = []
+    for start in early[early > after]:
+        following = late[late > start]
+        if following.size and following[0] - start < PERIOD / 4:
+            rises.append(float(following[0] - start))
+    if not rises:
+        raise MeasureError("no fb edge rises from 10 to 90% of the supply within a quarter period")
+    return rises
+
+
 def free_run(corner, band, vctrl, gain):
     """Preset and predicted fb edges from a run of the whole loop deck with the pump held off.
 
@@ -250,10 +288,17 @@ def free_run(corner, band, vctrl, gain):
     if recent.size < 3 or fb[-1] <= EARLIEST:
         raise BenchError(f"the divider gave too few fb edges in the first {stop * 1e9:.0f} ns")
 
+    # 10 to 90% rise of the divider's fb edges, which the settling run and the pump's line copy
+    rises = fb_rises(table["time"], table["fb"], corner.vdd, EARLIEST - FROM_EDGE)
+
+    # vctrl sits off C1's held level by the pump's net charge at zero offset through R1
+    held = float(waveform.interval_means(table["time"], table["vctrl"], [stop - 2 * PERIOD, stop])[0])
     own = RATIO * waveform.frequency(recent)
     preset = float(np.clip(vctrl + (TARGET - own) / gain, *WINDOW))
-    print(f"loop deck runs at {own / 1e9:.4f} GHz at {vctrl:.4f} V, preset {preset:.4f} V")
-    return {"preset": preset, "fb": fb[0] + (fb - fb[0]) * own / TARGET, "buffer_delay": float(ref[-1] % PERIOD)}
+    print(f"loop deck runs at {own / 1e9:.4f} GHz at {vctrl:.4f} V on C1 ({held:.4f} V on vctrl), preset {preset:.4f} V")
+    return {"preset": preset, "offset": vctrl - held, "fb_rise": float(np.median(rises)),
+            "fb": fb[0] + (fb - fb[0]) * own / TARGET,
+            "buffer_delay": float(ref[-1] % PERIOD)}
 
 
 def start_timing(free, aim):
@@ -385,7 +430,7 @@ def check_twin(static, start, pump_on_end, pump_off_end, share=TWIN_SHARE):
     return margin
 
 
-def first_step(means):
+def mean_step(means):
     """Magnitude of vctrl's step from the cycle before cp_en to the first whole cycle after it.
 
     means are cycle means from the cycle before cp_en rises, so the cycle that holds the rise of
@@ -451,16 +496,16 @@ def measure_locked(corner, table, band, preset, cp_en_at, static=0.0):
 
     power = waveform.average_power(table["time"], -table["supply"], vdd, ref[first], ref[last])
     return {
-        "lock_error_ps":   waveform.worst_last(errors[first:last + 1], CYCLES) * 1e12,
-        "power_mw":        power * 1e3,
-        "freq_error_ppm":  (output / TARGET - 1) * 1e6,
-        "divide_ratio":    ratio,
-        "correction_ps":   change * 1e12,
-        "locked_start_ps": float(errors[first]) * 1e12,
-        "locked_end_ps":   float(errors[last]) * 1e12,
-        "first_step_mv":   first_step(vctrl) * 1e3,
-        "vctrl_v":         float(np.mean(vctrl[2:])),
-        "band":            band,
+        "lock_error_ps":      waveform.worst_last(errors[first:last + 1], CYCLES) * 1e12,
+        "power_mw":           power * 1e3,
+        "freq_error_ppm":     (output / TARGET - 1) * 1e6,
+        "divide_ratio":       ratio,
+        "correction_ps":      change * 1e12,
+        "locked_start_ps":    float(errors[first]) * 1e12,
+        "locked_end_ps":      float(errors[last]) * 1e12,
+        "first_step_mean_mv": mean_step(vctrl) * 1e3,
+        "vctrl_v":            float(np.mean(vctrl[2:])),
+        "band":               band,
     }
 
 
@@ -473,6 +518,113 @@ def measure_twin(corner, table, preset, cp_en_at, static=0.0):
     if slips:
         raise MeasureError(f"{slips} reference cycles of the pump-off twin hold other than one fb edge (cycle slip)")
     return float(errors[last])
+
+
+# ==============================================================================
+# Charge of each locked cycle against pfd_cp's settled line
+# ==============================================================================
+
+def filter_readings(table, edges, c1, c2, lead=READ_LEAD, periods=READ_PERIODS):
+    """C1 V(zero) + C2 V(vctrl) just ahead of each edge, as its mean over whole oscillator periods.
+
+    vctrl carries some 120 mV of ripple at twice the oscillator frequency, and its phase against ref
+    moves with the phase error as the loop corrects it, so a sample at a fixed instant would read the
+    ripple. R1 only moves charge between C1 and C2, so the sum holds still between pulses and its
+    window mean is the filter's charge.
+    """
+    try:
+        time, zero, vctrl = (np.asarray(table[name], float) for name in ("time", "zero", "vctrl"))
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("the filter charge needs the time, zero and vctrl vectors of the run") from None
+    if zero.shape != time.shape or vctrl.shape != time.shape:
+        raise MeasureError(f"zero and vctrl hold {zero.size} and {vctrl.size} points against {time.size} times")
+    if not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value) and value > 0 for value in (c1, c2)):
+        raise MeasureError(f"the filter charge needs positive C1 and C2, not {c1!r} and {c2!r}")
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise MeasureError("the filter charge needs two or more finite ref edges")
+    spans = np.diff(edges)
+    if np.any(np.abs(spans - PERIOD) > CYCLE_SPREAD * PERIOD):
+        raise MeasureError(f"successive ref edges lie {np.round(spans * 1e9, 2)} ns apart, so a cycle is missing "
+                           f"or garbled")
+
+    charge = c1 * zero + c2 * vctrl
+    width = periods / TARGET
+    return np.array([waveform.interval_means(time, charge, [edge - lead - width, edge - lead])[0] for edge in edges])
+
+
+def cycle_charges(table, edges, c1, c2):
+    """Charge into the filter over each cycle between successive edges (C, positive into vctrl)."""
+    return np.diff(filter_readings(table, edges, c1, c2))
+
+
+def charge_line(points, ladder=pfd_cp.LADDER):
+    """Zero-charge offset (s) and slope (C/s) of the settled charge against phase, from pfd_cp's search cycles.
+
+    points are (pin offset, net charge) of the cycle at zero source offset and of each ladder step.
+    """
+    points = [(float(offset), float(charge)) for offset, charge in points]
+    if len(points) != len(ladder) + 1:
+        raise MeasureError(f"the charge line needs {len(ladder) + 1} points, found {len(points)}")
+    steps = np.diff([offset for offset, _ in points])
+    if np.any(np.abs(steps - np.array(ladder)) > pfd_cp.LADDER_ERROR):
+        raise MeasureError(f"the fb edges moved by {np.round(steps * 1e12, 1)} ps, not by the ladder's steps")
+    zero = pump_measure.zero_offset(*zip(*points))
+    ordered = sorted(points)
+    slope = (ordered[-1][1] - ordered[0][1]) / (ordered[-1][0] - ordered[0][0])
+    return {"zero": zero, "slope": slope}
+
+
+def line_charge(line, error):
+    """Charge (C) that the settled line gives at a phase error (fb after ref at the pfd's pins)."""
+    try:
+        zero, slope, error = float(line["zero"]), float(line["slope"]), float(error)
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"the line charge needs a zero, a slope and a phase error, not {line!r} "
+                           f"and {error!r}") from None
+    if not all(np.isfinite([zero, slope, error])) or not slope < 0:
+        raise MeasureError(f"the charge line (zero {zero * 1e12:.1f} ps, slope {slope * 1e3:.3g} fC/ps) must be "
+                           f"finite and fall as fb lags")
+    return slope * (error - zero)
+
+
+def first_step(charges, reference):
+    """First cycle's charge against the line's at the same phase error, relative difference (%)."""
+    try:
+        charges, reference = np.asarray(charges, float), float(reference)
+    except (TypeError, ValueError):
+        raise MeasureError(f"the first step needs cycle charges and a line charge, not {reference!r}") from None
+    if charges.ndim != 1 or charges.size == 0 or not np.isfinite(charges[0]):
+        raise MeasureError("the first step needs a finite charge of the first cycle")
+    if not np.isfinite(reference) or reference == 0:
+        raise MeasureError(f"the line's charge is {reference!r}, so the first cycle has nothing to be read against")
+    return float(100 * abs(charges[0] - reference) / abs(reference))
+
+
+def measure_charges(corner, on, off, cp_en_at, c1, c2, line):
+    """Pump charge of cycles 1 to CHARGE_CYCLES, the pump-off twin's change taken off, against the line."""
+    ref, _, errors, first, _ = locked_edges(corner, on, cp_en_at)
+    twin_ref, _, _, twin_first, _ = locked_edges(corner, off, cp_en_at)
+    if twin_first != first:
+        raise MeasureError(f"the locked run is released at ref edge {first} and its twin at {twin_first}")
+    read = slice(first, first + CHARGE_CYCLES + 1)
+
+    # A pulse that starts inside a reading window would be split between two cycles
+    if np.min(errors[read]) < -READ_LEAD / 2:
+        raise MeasureError(f"fb leads ref by {-np.min(errors[read]) * 1e12:.0f} ps, which reaches toward the "
+                           f"reading window {READ_LEAD * 1e12:.0f} ps ahead of the edge")
+
+    twin = cycle_charges(off, twin_ref[read], c1, c2)
+    charges = cycle_charges(on, ref[read], c1, c2) - twin
+    reference = line_charge(line, errors[first])
+    figures = {
+        "first_step_pct":             first_step(charges, reference),
+        "first_cycle_charge_fc":      charges[0] * 1e15,
+        "line_charge_fc":             reference * 1e15,
+        "twin_first_cycle_charge_fc": twin[0] * 1e15,
+    }
+    figures |= {f"cycle{number}_charge_fc": charges[number - 1] * 1e15 for number in range(2, CHARGE_CYCLES + 1)}
+    return figures
 
 
 def measure_settling(corner, table, preset, cp_en_at):
@@ -531,7 +683,15 @@ def curve_vctrl(grid, values, target):
     return float(np.interp(target, values[::-1], grid[::-1]))
 
 
-def oscillator_lines(grid, values, load, delay):
+def fb_slope(rise):
+    """tanh gain of the behavioural fb whose edge reaches the pfd in rise seconds from 10 to 90%."""
+    source = rise - FB_EXTRA
+    if not 0 < source < PERIOD / 8:
+        raise BenchError(f"an fb edge of {rise * 1e12:.0f} ps can't be copied")
+    return 2 * np.arctanh(0.8) / (2 * np.pi * FREF * source)
+
+
+def oscillator_lines(grid, values, load, delay, rise):
     """Oscillator and divider as one behavioural block from vctrl to fb, fb delay seconds behind the phase.
 
     The phase node integrates the fb frequency less the reference's, so it holds a fraction of
@@ -551,7 +711,7 @@ ephase   phase_tap   0  phase  0  1
 tdivider phase_tap   0  phase_late  0  z0={LINE_IMPEDANCE:g} td={delay:.6g}
 rlate    phase_late  0  {LINE_IMPEDANCE:g}
 
-bfb      fb_drive  0  v = {{vdd}} / 2 * (1 + tanh({FB_SLOPE} * sin(2 * pi * (v(phase_late) + {FREF:.9g} * (time - {delay:.6g})))))
+bfb      fb_drive  0  v = {{vdd}} / 2 * (1 + tanh({fb_slope(rise):.5g} * sin(2 * pi * (v(phase_late) + {FREF:.9g} * (time - {delay:.6g})))))
 rfb      fb_drive  fb  {FB_OUTPUT}
 cosc     vctrl  0  {load:.5g}
 """
@@ -562,9 +722,15 @@ def start_phase(edge, delay):
     return -((edge - delay) * FREF % 1.0)
 
 
-def settle_deck(corner, oscillator, preset, phase, stop, cp_en_at, vmid, trim):
-    """The top level's analog core on transistors around the behavioural oscillator."""
-    levels = {"bias_en": 1, "preset": 0} | trim_levels(trim)
+def settle_deck(corner, oscillator, preset, phase, stop, cp_en_at, trim):
+    """The top level's analog core on transistors around the behavioural oscillator.
+
+    While cp_en is low the PFD pulses both pump halves every cycle and the references settle, so
+    preset holds C1 at the start level until cp_en rises, as pll_ctrl holds it until it tracks,
+    and a bench switch holds vctrl there too: the pulses' net charge, the pump's charge at zero
+    offset, would otherwise leave vctrl that charge's current times R1 off its start.
+    """
+    levels = {"bias_en": 1} | trim_levels(trim)
     return f"""* settling run, behavioural oscillator and dividers
 {corner.includes(*LEVELS)}
 .param vdd={corner.vdd}
@@ -572,8 +738,12 @@ vdd      vdd      0  {{vdd}}
 vref     ref_src  0  pulse(0 {{vdd}} 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})
 rref     ref_src  ref_in  50
 {pin_sources(levels, cp_en_at)}
-vl_vmid  l_vmid   0  {vmid:.5g}
+vl_preset l_preset 0  pwl(0 {{vdd}} {cp_en_at:.6g} {{vdd}} {cp_en_at + 100e-12:.6g} 0)
+rl_preset l_preset preset  1k
+vl_vmid  l_vmid   0  {preset:.5f}
 rl_vmid  l_vmid   vmid  1k
+shold    vctrl    vmid  preset 0  hold_switch
+.model   hold_switch sw vt={corner.vdd / 2:.4g} vh=0 ron=10 roff=1e12
 
 * Analog core of the top level
 xcore    ref_in bias_en cp_en preset trim0 trim1 trim2 fb vctrl vmid nbias
@@ -652,7 +822,7 @@ def settle(corner, lock, params, c2_filter):
     if not load > 0:
         raise BenchError(f"the oscillator's load on vctrl comes out at {load * 1e15:.0f} fF")
     delay = params["divider_delay_s"]
-    oscillator = oscillator_lines(grid, values, load, delay)
+    oscillator = oscillator_lines(grid, values, load, delay, lock["fb_rise"])
 
     # The ref edge SETTLE_FIRST reaches the pfd at this time, and fb rises START_ERROR later
     compared = SETTLE_FIRST * PERIOD + EDGE / 2 + params["ref_delay_s"]
@@ -660,7 +830,7 @@ def settle(corner, lock, params, c2_filter):
     cp_en_at = compared - PERIOD + ENABLE_DELAY
     stop = compared + SETTLE_MOST + (CYCLES + 1) * PERIOD + PERIOD / 2
     trim = band_trim(lock["band"])
-    deck = settle_deck(corner, oscillator, preset, phase, stop, cp_en_at, params["vmid_v"], trim)
+    deck = settle_deck(corner, oscillator, preset, phase, stop, cp_en_at, trim)
     table = run_checked(corner, "settle", deck, SETTLE_NODES)
     figures, record = measure_settling(corner, table, preset, cp_en_at)
     record |= {"band": lock["band"], "vctrl": preset, "trim": trim, "fref": FREF}
@@ -671,28 +841,70 @@ def settle(corner, lock, params, c2_filter):
 
 
 # ==============================================================================
+# pfd_cp's settled charge-against-phase line
+# ==============================================================================
+
+def line_deck(corner, trim, vctrl, fb_rise):
+    """pfd_cp's search run at one trim, the pump's output held at vctrl, and fb with the divider's edge.
+
+    The PFD's fb flip-flop fires later on a slower edge, which at ss moves the zero-charge offset by
+    about 20 ps, so fb rises as the loop's divider drives it (fb_rise, 10 to 90%).
+    """
+    offsets, _ = pfd_cp.search_offsets()
+    output = f"vhold   vctrl     0  {vctrl:.5f}"
+    control = pfd_cp.transient(pfd_cp.FIRST + len(offsets) * pfd_cp.PERIOD, "line.txt", pfd_cp.SEARCH_TMAX)
+    return pfd_cp.pump_deck(corner, offsets, trim, output, "\n".join(control), fb_edge=fb_rise / 0.8)
+
+
+def settled_line(corner, trim, vctrl, fb_rise):
+    """Zero-charge offset and slope of the pump at trim with its output at vctrl, from the bench's own run."""
+    offsets, measured = pfd_cp.search_offsets()
+    spicerun.run(corner.folder, "line", line_deck(corner, trim, vctrl, fb_rise))
+    table, ref, pins = pfd_cp.pump_run(corner, "line.txt", corner.vdd)
+    if ref.size != len(offsets):
+        raise MeasureError(f"the line run holds {ref.size} ref edges in {len(offsets)} cycles")
+    return charge_line([pfd_cp.cycle(table, ref, pins, number) for number in measured])
+
+
+# ==============================================================================
 # Locked run and its pump-off twin, every block on transistors
 # ==============================================================================
 
-def locked(corner, lock, static, figures):
+def locked(corner, lock, static, params, figures):
     """Ten cycles from LOCKED_ERROR behind static, and the same with the pump held off, into figures.
 
-    Both runs start from the same preset and ref delay and run side by side.
+    Both runs start from the same preset and ref delay, and run side by side with the pump's
+    settled line at the locked trim and preset.
     """
+    import loop_analysis
+
     band, preset = lock["band"], lock["vctrl"]
+    start = preset - lock["free"]["offset"]
+    trim = band_trim(band)
     ref_delay, cp_en_at, compared = start_timing(lock["free"], static + LOCKED_ERROR)
     stop = compared + (CYCLES + 0.5) * PERIOD
     print(f"preset: band {band}, vctrl {preset:.4f} V, first compared edge {compared * 1e9:.2f} ns")
-    decks = {"loop": loop_deck(corner, band, preset, ref_delay, stop, "loop", cp_en_at),
-             "twin": loop_deck(corner, band, preset, ref_delay, stop, "twin")}
-    with ThreadPoolExecutor(len(decks)) as pool:
-        runs = {name: pool.submit(run_loop, corner, name, deck) for name, deck in decks.items()}
+    decks = {"loop": loop_deck(corner, band, preset, ref_delay, stop, "loop", cp_en_at, [ZERO_PROBE], cp_en_at),
+             "twin": loop_deck(corner, band, preset, ref_delay, stop, "twin", probes=[ZERO_PROBE])}
+    with ThreadPoolExecutor(len(decks) + 1) as pool:
+        line_run = pool.submit(settled_line, corner, trim, start, lock["free"]["fb_rise"])
+        runs = {name: pool.submit(run_loop, corner, name, deck, ["zero"]) for name, deck in decks.items()}
         tables = {name: run.result() for name, run in runs.items()}
+        line = line_run.result()
 
-    found = measure_locked(corner, tables["loop"], band, preset, cp_en_at, static)
+    found = measure_locked(corner, tables["loop"], band, start, cp_en_at, static)
     figures.update(found)
-    pump_off_end = measure_twin(corner, tables["twin"], preset, cp_en_at, static)
+    pump_off_end = measure_twin(corner, tables["twin"], start, cp_en_at, static)
     figures["pump_off_end_ps"] = pump_off_end * 1e12
+
+    # Charge of each cycle
+    # c2_at gives the charge step's C2 (oscillator, pump switched off and wire load) with the
+    # filter's own C2 added, so it is the whole capacitance on vctrl
+    c1, c2 = params["filter_c1_f"], loop_analysis.c2_at(params, preset)
+    figures.update({"line_zero_ps": line["zero"] * 1e12, "line_slope_fc_per_ps": line["slope"] * 1e3,
+                    "filter_c1_pf": c1 * 1e12, "vctrl_c2_pf": c2 * 1e12})
+    figures.update(measure_charges(corner, tables["loop"], tables["twin"], cp_en_at, c1, c2, line))
+
     start, end = found["locked_start_ps"] * 1e-12, found["locked_end_ps"] * 1e-12
     figures["twin_margin_ps"] = twin_margin(static, start, end, pump_off_end) * 1e12
     check_twin(static, start, end, pump_off_end)

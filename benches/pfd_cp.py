@@ -25,6 +25,7 @@ FREF          = 125e6
 PERIOD        = 1 / FREF
 TARGET        = 32 * FREF
 EDGE          = 150e-12
+FB_OUTPUT     = 500           # ohm, a divider stage's drive where fb_edge is given
 FIRST         = 1e-9          # first rising edge of the ref and fb sources
 LEVELS        = (0.45, 0.85, 1.25)
 CENTRE        = 0.85
@@ -147,12 +148,12 @@ let level = v(vdd)
 """
 
 
-def edges_pwl(offsets):
+def edges_pwl(offsets, edge=EDGE):
     """A clock from the bench source, whose rising edge k comes offsets[k] after FIRST + k periods."""
     points = [(0.0, "0")]
     for index, offset in enumerate(offsets):
         rise = FIRST + index * PERIOD + offset
-        points += [(rise, "0"), (rise + EDGE, "{vdd}"), (rise + PERIOD / 2, "{vdd}"), (rise + PERIOD / 2 + EDGE, "0")]
+        points += [(rise, "0"), (rise + edge, "{vdd}"), (rise + PERIOD / 2, "{vdd}"), (rise + PERIOD / 2 + edge, "0")]
     return "pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
 
 
@@ -160,8 +161,19 @@ def trim_sources(trim):
     return "\n".join(f"vtrim{bit}  trim{bit}     0  {'{vdd}' if trim >> bit & 1 else 0}" for bit in range(3))
 
 
-def pump_deck(corner, offsets, trim, output, control):
-    """PFD and pump driven by ref and fb through their buffers, the pump's output as the caller wires it."""
+def pump_deck(corner, offsets, trim, output, control, fb_edge=None):
+    """PFD and pump driven by ref and fb through their buffers, the pump's output as the caller wires it.
+
+    With fb_edge (s, 0 to 100%) fb comes straight from the source through FB_OUTPUT with that edge,
+    as the divider's last stage drives it in the loop, instead of through a buffer.
+    """
+    if fb_edge is None:
+        fb_path = f"""vfb     fb_src    0  {edges_pwl(offsets)}
+rfb     fb_src    fb_in   50
+xfbb    fb_in fb vdd 0  ref_buffer"""
+    else:
+        fb_path = f"""vfb     fb_src    0  {edges_pwl([offset - (fb_edge - EDGE) / 2 for offset in offsets], fb_edge)}
+rfb     fb_src    fb      {FB_OUTPUT}"""
     return f"""* phase detector and pump
 {corner.includes()}
 vdd     vdd       0  {{vdd}}
@@ -172,9 +184,7 @@ xcgm    vdd nbias pbias vdd 0  bias_cgm
 vref    ref_src   0  {edges_pwl([0.0] * len(offsets))}
 rref    ref_src   ref_in  50
 xrefb   ref_in ref vdd 0  ref_buffer
-vfb     fb_src    0  {edges_pwl(offsets)}
-rfb     fb_src    fb_in   50
-xfbb    fb_in fb vdd 0  ref_buffer
+{fb_path}
 cw_ref  ref       0  15f
 cw_fb   fb        0  15f
 
@@ -229,12 +239,15 @@ def search_deck(corner, trims):
 
 
 def ripple_deck(corner, offset, vctrl, capacitance, trim):
-    # Preset holds C1 and vctrl at the lock point for the operating point, and lets go before the first edge
-    # The nodesets start Newton at that preset, which the pump's amplifiers otherwise leave for a false root
+    # Preset holds C1 and vctrl at the lock point for the operating point, and lets go before the first edge.
+    # The nodesets start Newton at that preset and a bench switch holds vctrl there too, because with the
+    # pump on the filter alone Newton finds false roots (vctrl under ground, C1's plate at several volts).
     output = f"""xlf     vctrl vmid preset vdd 0  loop_filter
 cvco    vctrl     0  {capacitance:.6g}
 vmid    vmid      0  {vctrl:.6f}
 vpreset preset    0  pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0)
+shold   vctrl vmid preset 0  hold_switch
+.model  hold_switch sw vt={corner.vdd / 2:.4g} vh=0 ron=10 roff=1e12
 .nodeset v(vctrl)={vctrl:.6f} v(xlf.zero)={vctrl:.6f}"""
     return pump_deck(corner, [offset] * RIPPLE, trim, output,
                      "\n".join(transient(FIRST + RIPPLE * PERIOD, "ripple.txt")))

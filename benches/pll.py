@@ -257,12 +257,14 @@ def loop_bench(corner):
         params, params_file = loop_fit(corner, band)
         table = model_fit.tuning_table(params)
 
+        # The settling run's fb copies the divider's edge from the free run
         result = Figures()
-        settled, record = loop.settle(corner, {"band": band, "fine": fine}, params, filter_c2(corner.folder))
-        result.update(settled)
         free = free_run.result()
+        settled, record = loop.settle(corner, {"band": band, "fine": fine, "fb_rise": free["fb_rise"]}, params,
+                                      filter_c2(corner.folder))
+        result.update(settled)
         lock = {"band": band, "vctrl": free["preset"], "gain": gain, "fine": fine, "free": free}
-        locked_run = pool.submit(loop.locked, transistor_corner, lock, record["static_error_s"], result)
+        locked_run = pool.submit(loop.locked, transistor_corner, lock, record["static_error_s"], params, result)
 
         # The model starts in lock at its own vctrl for the band, because the settling run's
         # oscillator follows the fine sweep rather than the tuning table

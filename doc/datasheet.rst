@@ -58,15 +58,17 @@ The blocks are listed below with their function.
    * - ref_buffer
      - Inverter chain that squares the reference from its 50 ohm source
    * - pfd
-     - Tri-state PFD of two kit flip-flops with a delayed reset, held clear until the pump is enabled
+     - Tri-state PFD of two kit flip-flops with a delayed reset. While the pump is disabled fb's
+       flip-flop is held clear and up pulses alone at the reset width every reference cycle
    * - lock_window
      - Two kit flip-flops that read whether ref and fb lie more than 0.5 ns apart
    * - charge_pump
-     - Legs of 56 uA units (7 fixed, and 2, 4 and 8 on the trim bits), each with its own mirror
-       devices, running all the time and steered by its own transmission gates to out or to a rest
-       node that a unity-gain buffer holds at out's level; an eight-unit replica and amplifier match
-       the halves. 390 + 112 x trim uA at tt (pump_icp_0 to pump_icp_7 of the committed model
-       parameter set at tt, make model-params)
+     - Single-ended cascoded pump of legs of 56 uA units (7 fixed, and 2, 4 and 8 on the trim
+       bits), each leg a pump_leg cell that switches its own current at the sources of its current
+       devices, with cascodes to out; an eight-unit replica and amplifier match the halves. While
+       the pump is disabled its drivers give the PFD's up pulse to both halves, so the legs stay in
+       their running state through preset. 390 + 112 x trim uA at tt (pump_icp_0 to pump_icp_7 of
+       the committed model parameter set at tt, make model-params)
    * - loop_filter
      - R1 of 4.2 kohm (res_xhigh_po) with C1 of 36.7 pF (29 MIM squares of 25 um), C2 largely the
        varactors, and a preset gate to vmid; R1 and C1 as the model bench measures them at tt
@@ -457,7 +459,7 @@ fail its check.
      - lock_window (circuit)
      - limtank
      - window_lead_0p3
-   * - Pump's trim2 leg (8 units, M75 and M80) left open
+   * - Pump's trim2 leg (8 units, x7) left open
      - charge_pump (circuit, moves a model row)
      - limtank
      - bandwidth_low
@@ -529,14 +531,13 @@ The following were not run or are not part of the design as signed off:
   estimated wire loads, and its area is an estimate.
 - The coil is a pi model with a fixed series resistance, which does not follow the metal corner or
   the temperature.
-- The pump is not the specification's single-ended cascoded pump with its switches at the
-  current-source sources. Its legs have no cascode and are steered at their drains between out and
-  a rest node (signoff/pending, pump_topology). Its reference current is vdd/2 across a resistor of
-  R1's type, so Icp x R1 is flat over temperature rather than rising about 1.65 times from -40 to
-  125 C as planned (icp_r1_tempco).
-- The model's pump takes one charge slope for each half and trim code, measured at a single pulse
-  width with the output at 0.85 V. Its charge does not follow the pulse width, the output voltage
-  or the time since the last pulse (pump_charge_table).
+- The pump's reference current is vdd/2 across a resistor of R1's type, so Icp x R1 is flat over
+  temperature rather than rising about 1.65 times from -40 to 125 C as planned (signoff/pending,
+  icp_r1_tempco). At code 7, 1.71 V and 1.25 V its source stack keeps 45 to 47 mV over the
+  saturation voltages at ff and 125 C and at ss, against the plan's 50 mV (pump_headroom).
+- While the pump is disabled both halves pulse every reference cycle, and their net charge, the
+  pump's charge at zero offset (up to about 25 fC a cycle at ss and ff), flows through the preset
+  gate into vmid during the band search. Its effect on the search's counts has not been simulated.
 - The vco and vco_range benches hold vctrl through 1 kohm without the pump or the loop filter on it,
   and read band 0 up to 0.55% lower than the model bench's tuning runs with the earlier pump
   attached.

@@ -786,3 +786,128 @@ ff (model/params), the trim table refitted with them sets codes 4 to 7, and mode
 trim1 leg, would no longer have moved bandwidth_low with codes 4 to 7 (least crossover 3.26 MHz in
 the loop analysis of the committed sets), so it now opens the trim2 leg, which every band's code
 uses.
+
+9. Pump of source-switched legs
+===============================
+
+The pump was rebuilt as the specified topology: every leg switches its own current at the sources
+of its current devices, a cascode carries the current to out, and one leg is its own leaf
+(xschem/pump_leg.sch). The tries below ran on scratch netlists of the pump and PFD in place of the
+built ones, through the pfd_cp bench at tt without mismatch samples (signoff sim, schematic
+blocks), and through a short deck of the PFD and pump with the output held at 0.85 V and each
+half's current read through a bench source in one leg (scratch deck, 5 ps steps).
+
+9.1 Pump halves driven from different flip-flop outputs
+-------------------------------------------------------
+
+The first try drove the sink switches from up (QN of the up flip-flop, an inverter) and the source
+switches from dn_b (Q of the dn flip-flop, through an a21oi that also pulsed dn_b while en was low).
+At zero offset up rose 150 ps after dn_b fell, and the source switches were on 260 ps longer than the
+sink's, so the zero-charge offset read 321 ps at trim 4 and 0.45 V. up and dn now each pass one
+o21ai_2 from QN, so both halves' drive comes from the same kind of edge, and the pump gives each
+half three stages (three inverters for up, two inverters and an always-on transmission gate for
+dn). The sink and source switches' on times then differ by about 10 ps.
+
+9.2 Trim legs behind transmission gates
+----------------------------------------
+
+With the trim taken at the current devices' gates (each trim leg's gate line switched between
+vbn or vbp and a rail by a transmission gate), the trim legs moved 16 to 19 fC a unit a cycle
+against 33 to 34 fC for the fixed leg, whose gates sit on vbn and vbp directly. Each switch node
+swings about 0.25 V at every pulse, and through the current devices' gate capacitance the gate line
+behind its transmission gate followed it, so the trim legs ran short of current in every pulse
+(static phase error 77 to 117 ps at trims 4 to 7, spur -33 dBc). Every leg now keeps its gates on
+vbn and vbp, which 7.2 pF MIM capacitors hold, and a trim bit that is off holds the leg's switches
+open through a NOR and a NAND inside the leg, so each leg's switch drive also scales with its
+units.
+
+9.3 Cascode source nodes and switch-node tails
+----------------------------------------------
+
+With every leg gated, the static phase error read 24 ps at tt and the worst of ten mismatch samples
+47.9 ps, but the spur read -28 dBc. Each half's current from out came late and long: with cascodes
+at L = 0.5 um the cascode's source node (nc, pc) had to fall or rise about 0.2 V before the cascode
+conducted, so the sink's current started about 0.5 ns after its switch closed, and after each pulse
+the current devices kept charging their switch nodes from out, a tail that falls as 1/t over several
+nanoseconds. The spur follows the difference of the two halves' current shapes, not their
+charges. Cascodes at L = 0.15 um, the nfet current device at L = 0.5 um and the pfet at L = 0.18 um
+(against L = 1 and 0.5 um in the plan) make both nodes fast, and the current devices' widths were
+set so that the two halves' tails match (11.4 and 11.9 uA at 2.5 ns after the edge, one leg of seven
+units), with each current device's narrow middle diffusion facing its switch node. The spur then
+read -55.7 dBc at tt, -50.6 at ss and -62.8 at ff, and the static phase error 26 ps or less at
+every corner (pfd_cp without samples). Adding capacitance on the sink's switch node to match the
+tails did not work, because the node sits below the nfet's threshold, where a MOS capacitor gives
+almost none.
+
+9.4 Source stack at 1.25 V and 1.71 V
+-------------------------------------
+
+With the pfet current device at L = 0.18 um and W = 23 um a unit, its drain-source voltage at
+ff, 125 C, 1.71 V and 1.25 V fell 27 mV under its saturation voltage, and up and down differed by
+1.75% (scratch operating points of the pump at code 7). A wider current device (30 um), cascode
+(16 um) and source switch (8 um), and the cascode biases set by R4 and R5 to split the stack, leave
+every device at its saturation voltage plus 45 mV or more at every corner and crossing over 0.45 to
+1.25 V at code 7, and up and down within 1.1%. The nfet current device was widened to 24 um with
+it, which matched the tails of note 9.3.
+
+9.5 Ripple deck on a false root
+-------------------------------
+
+With the new pump on the loop filter, the pfd_cp ripple deck's operating point fell on a false root
+(vctrl at -1.11 V and C1's plate at 7.5 V, the pump giving 107 mA) although its nodesets started
+Newton at the preset. The zero-charge search read 850 pC from that run and aimed its next fb edge
+671 us away. The deck now also holds vctrl through a bench switch until the preset lets go.
+
+9.6 Pulses through preset
+-------------------------
+
+To keep the legs' nodes in their running state through preset, the first try let the PFD pulse dn
+with up while en was low, through an o21ai on up's flip-flop output. dn then switched through the
+gate's other input, and the two halves' pulses differed enough that the loop bench's settling run
+lost 21 mV of vctrl before its release at tt. The PFD now pulses up alone while en is low (fb's
+flip-flop takes en_q as its D, and up resets itself), and the pump's drivers take up for both
+halves through the same stages, by a transmission-gate pair that en switches in place of the
+source path's third stage.
+
+The pulses' net charge is then the pump's charge at zero offset, 4 to 22 fC a cycle at the locked
+runs' codes (twin's first cycles at tt, ss and ff), and through preset it flows into vmid, or into the bench sources that stand in for it. In
+the loop bench it left vctrl 13.5 mV under C1's level at ss (loop bench, ss), so the locked run's
+start check failed. The loop bench's decks now hold C1's plate at the preset by a bench switch
+until the release, as the preset gate holds it at vmid, and take the start level of vctrl from the
+free run, which carries the same offset. The locked run's pump-off twin stays held for its whole
+run, and the settling run holds vctrl itself at its preset until the release.
+
+9.7 fb edges of the benches against the divider's
+-------------------------------------------------
+
+With the pump of source-switched legs the settling run's static phase error (19.3 ps at tt) lay
+about 30 ps from where the locked run on transistors settled, and pump_at_work read -1.0 ps. The
+divider's fb edge takes 175 ps from 10 to 90% at tt and 206 ps at ss (locked run), where the
+settling run's behavioural fb took 97 ps and the pump's line deck, through a ref_buffer, 92 ps. The
+PFD's fb flip-flop fires later on a slower edge: at ss the line's zero-charge offset moved from
+-13.1 to -36.0 ps with a 200 ps edge (scratch copy of the line deck). The loop bench now reads the
+divider's edge in its free run and gives the settling run's fb and the line deck's fb that edge.
+
+9.8 first_step on the charge per cycle
+--------------------------------------
+
+first_step now reads the first cycle's charge after cp_en, from C1 V(C1) + C2 V(vctrl) between
+readings just before successive reference edges less the pump-off twin's, against the charge of
+the pump's settled charge-against-phase line at the same phase error. Three attempts were run
+through the loop bench at each corner (signoff sim of the working tree):
+
+1. With a twin that kept pulsing through preset and was released with the locked run, and the line
+   taken with pfd_cp's buffered fb, the row read 1.0% at tt. The twin's own first cycle (-4 fC at
+   tt, -22 fC at ss) was subtracted, so the reading held the pump's charge at zero offset twice,
+   and at ss the twin drifted 43 ps over its ten cycles, which failed pump_at_work.
+2. With the twin held in preset for its whole run and the line's fb given the divider's edge (note
+   9.7), the row read 11.9, 7.4 and 15.0% at tt, ss and ff, while pump_at_work read 13.1, 13.2 and
+   10.0 ps and model_agreement 5.1, 5.8 and 7.6%. At tt cycles 2 to 5 lay 8, 3, -5 and -22% from
+   the line at their own phase errors, so the loop's charge against phase is about 0.8 of the
+   line's slope with its zero some 7 ps lower, not a first pulse apart from the rest.
+3. With the line taken where fb lags (the side on which the locked run starts), the row read 26.9,
+   9.8 and 24.0%.
+
+The second is kept. first_step stands in signoff/pending with its figures. The line is taken with
+the pump's output held by a source, while in the loop the output moves with each pulse through R1
+and the varactors' C2, which is the first suspect for the difference in slope.

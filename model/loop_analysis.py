@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "benches")]
-from model_fit import C2_NAMES, C2_VCTRL, tuning_table  # noqa: E402
+from model_fit import C2_NAMES, C2_VCTRL, HALVES, charge_slope, tuning_table  # noqa: E402
 
 RATIO        = 32
 FREF_ENDS    = (121.9e6, 128.1e6)
@@ -208,10 +208,14 @@ def dense_points(params, frefs=None):
 
 
 def loop_values(params, point, trim):
-    """Element values of the loop at a lock point with a trim code. The pump's gain is the mean
-    of its two halves' charge slopes on the loop filter, which lie under the DC current."""
-    icp = params[f"pump_icp_{trim}"] * (params[f"pump_gain_sink_{trim}"] + params[f"pump_gain_source_{trim}"]) / 2
-    return {"fref": point["fref"], "n": RATIO, "icp": icp, "r1": params["filter_r1_ohm"],
+    """Element values of the loop at a lock point with a trim code. The pump's gain is the mean of
+    its two halves' charge slopes (d charge / d width) at the PFD's overlap width, the lock point's
+    vctrl and a gap of one reference period, since a phase error lengthens one half's pulse."""
+    icp = np.mean([charge_slope(params, half, trim, params["pfd_reset_s"], point["vctrl"], 1 / point["fref"])
+                   for half in HALVES])
+    if not icp > 0:
+        raise LoopError(f"the pump's charge slope at {point['vctrl']:.3f} V, trim {trim}, is {icp * 1e6:.1f} uA")
+    return {"fref": point["fref"], "n": RATIO, "icp": float(icp), "r1": params["filter_r1_ohm"],
             "c1": params["filter_c1_f"], "c2": c2_at(params, point["vctrl"]), "kvco": point["kvco"],
             "band": point["band"], "vctrl": point["vctrl"], "trim": trim,
             "delay": params["divider_delay_s"] + 0.5 / point["fref"]}

@@ -29,11 +29,13 @@ module loop_filter
   real c1;
   real c2_point [3];
   real taken;
+  real vdd;
 
   localparam real C2_VCTRL [3] = '{0.45, 0.85, 1.25};
 
   initial begin
     r1          = value("filter_r1_ohm");
+    vdd         = value("vdd");
     c1          = value("filter_c1_f");
     c2_point[0] = value("filter_c2_045_f");
     c2_point[1] = value("filter_c2_085_f");
@@ -68,6 +70,11 @@ module loop_filter
       // Pump charge of the step onto C2, with its exact on-time
       vctrl = vctrl + (delivered - taken) / c2;
       taken = delivered;
+
+      // The pump's drain junctions clamp out at the rails. The pump's table charge is read at
+      // each pulse's start, so a step of a long pulse near a rail can carry it past.
+      if (vctrl > vdd) vctrl = vdd;
+      if (vctrl < 0.0) vctrl = 0.0;
 
       // Exchange through R1, exact over the step
       stored = c2 * vctrl + c1 * vc1;

@@ -11,6 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
+import pfd_cp  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
@@ -249,14 +250,14 @@ def test_curve_that_does_not_fall_or_is_garbled_fails(points):
 
 def test_oscillator_block_holds_the_curve_divided_by_the_ratio():
     grid, values = loop.falling_curve(FINE)
-    text = loop.oscillator_lines(grid, values, 0.8e-12, 0.62e-9)
+    text = loop.oscillator_lines(grid, values, 0.8e-12, 0.62e-9, 175e-12)
     assert "pwl(v(vctrl), 0.7, 126875000, 0.75, 126406250" in text
     assert "- 125000000" in text and "cosc     vctrl  0  8e-13" in text
 
 
 def test_oscillator_block_delays_fb_by_the_divider_delay():
     grid, values = loop.falling_curve(FINE)
-    text = loop.oscillator_lines(grid, values, 0.8e-12, 0.62e-9)
+    text = loop.oscillator_lines(grid, values, 0.8e-12, 0.62e-9, 175e-12)
     assert "tdivider phase_tap   0  phase_late  0  z0=1000 td=6.2e-10" in text
     assert "rlate    phase_late  0  1000" in text
     assert "v(phase_late) + 125000000 * (time - 6.2e-10)" in text
@@ -266,7 +267,7 @@ def test_oscillator_block_delays_fb_by_the_divider_delay():
 def test_divider_delay_outside_half_a_period_fails(delay):
     grid, values = loop.falling_curve(FINE)
     with pytest.raises(BenchError, match="divider delay"):
-        loop.oscillator_lines(grid, values, 0.8e-12, delay)
+        loop.oscillator_lines(grid, values, 0.8e-12, delay, 175e-12)
 
 
 @pytest.mark.parametrize("delay", [0.3e-9, 0.9e-9])
@@ -400,7 +401,7 @@ def test_settling_run_gives_its_measured_start_and_static_phase_error():
 
 
 # ==============================================================================
-# Static phase error and the first cycle's step
+# Static phase error and the mean vctrl step
 # ==============================================================================
 
 def test_static_error_is_the_mean_of_the_last_cycles():
@@ -416,22 +417,22 @@ def test_static_error_of_a_short_or_garbled_record_fails(errors):
 
 
 @pytest.mark.parametrize("jump", [-0.02, 0.02])
-def test_first_step_is_the_magnitude_against_the_cycle_before_cp_en(jump):
+def test_mean_step_is_the_magnitude_against_the_cycle_before_cp_en(jump):
     table, ref_edges = synthetic(jump=jump, kick=0.045)
     means = loop.cycle_means(table, ref_edges[4:9])
     # The kick sits in the cycle that holds cp_en, which the step skips
-    assert loop.first_step(means) == pytest.approx(0.02, abs=2e-4)
+    assert loop.mean_step(means) == pytest.approx(0.02, abs=2e-4)
 
 
-def test_first_step_reads_an_enable_step_that_persists():
-    assert loop.first_step([0.830, 0.848, 0.848, 0.840]) == pytest.approx(0.018)
-    assert loop.first_step([0.848, 0.830, 0.830, 0.840]) == pytest.approx(0.018)
+def test_mean_step_reads_an_enable_step_that_persists():
+    assert loop.mean_step([0.830, 0.848, 0.848, 0.840]) == pytest.approx(0.018)
+    assert loop.mean_step([0.848, 0.830, 0.830, 0.840]) == pytest.approx(0.018)
 
 
 @pytest.mark.parametrize("means", [[0.83, 0.84], [0.83, 0.84, float("nan")], [float("nan"), 0.84, 0.83], []])
-def test_first_step_of_garbled_means_fails(means):
+def test_mean_step_of_garbled_means_fails(means):
     with pytest.raises(MeasureError):
-        loop.first_step(means)
+        loop.mean_step(means)
 
 
 # ==============================================================================
@@ -569,10 +570,10 @@ def test_twin_off_the_locked_start_fails():
         judge_pair(on, off, edges)
 
 
-def test_locked_run_prints_its_first_step():
+def test_locked_run_prints_its_mean_step():
     table, ref_edges = locked_run(jump=-0.02, kick=0.03)
     figures = loop.measure_locked(SimpleNamespace(vdd=1.8), table, 3, 0.83, ref_edges[1] + 1e-9)
-    assert figures["first_step_mv"] == pytest.approx(20, abs=0.2)
+    assert figures["first_step_mean_mv"] == pytest.approx(20, abs=0.2)
     assert figures["locked_end_ps"] == pytest.approx(50 * np.exp(-10 * PERIOD / 30e-9), abs=0.5)
 
 
@@ -582,6 +583,254 @@ def test_lagging_fb_must_move_toward_the_static_phase():
         loop.correction(-20e-12, 10e-12, -70e-12)
     with pytest.raises(MeasureError):
         loop.correction(-20e-12, -60e-12, float("nan"))
+
+
+# ==============================================================================
+# Charge of each locked cycle
+# ==============================================================================
+
+C1     = 36.7e-12
+C2     = 1.4e-12
+R1     = 4.2e3
+LINE   = {"zero": -25e-12, "slope": -840e-6}
+ERRORS = np.array([25, 12, 2, -6, -12, -16, -19, -21, -22, -23, -24, -24]) * 1e-12
+
+
+def ideal(errors=ERRORS, count=5):
+    """Charge of an ideal pump on the line at each phase error."""
+    return [LINE["slope"] * (error - LINE["zero"]) for error in errors[:count]]
+
+
+def filter_run(charges=(), errors=ERRORS, drift=0.0, ripple=0.06, slide=False, cycles=14, release=3):
+    """ref, fb, vctrl and zero of a filter that takes charges[k] at edge release + k.
+
+    Each pulse lands on C2 and reaches C1 through R1, so vctrl and zero are still apart at the next
+    edge. drift is a steady charge a cycle from the start. The ripple on vctrl runs at twice the
+    oscillator frequency, in phase with ref, or in phase with fb where slide is set.
+    """
+    step = 5e-12
+    time = np.arange(0, (cycles + 0.5) * PERIOD, step)
+    ref_edges = PERIOD * np.arange(cycles + 1) + 2e-9
+    lags = np.full(ref_edges.size, errors[0])
+    lags[release:] = np.resize(errors, ref_edges.size - release)
+    lags[release + len(errors):] = errors[-1]
+    fb_edges = ref_edges + lags
+
+    # Pump current and leakage
+    current = np.full_like(time, drift / PERIOD)
+    for index, charge in enumerate(charges):
+        begin = min(ref_edges[release + index], fb_edges[release + index])
+        current[(time >= begin) & (time < begin + 100e-12)] += charge / 100e-12
+
+    # Filter
+    total = (C1 + C2) * 0.85 + np.concatenate(([0.0], np.cumsum(current[:-1] * step)))
+    apart = np.zeros_like(time)
+    fade = np.exp(-step * (C1 + C2) / (R1 * C1 * C2))
+    for index in range(1, time.size):
+        apart[index] = apart[index - 1] * fade + current[index - 1] * step / C2
+    zero = (total - C2 * apart) / (C1 + C2)
+    vctrl = zero + apart
+
+    latest = np.clip(np.searchsorted(ref_edges, time, "right") - 1, 0, None)
+    shift = lags[latest] if slide else 0.0
+    vctrl = vctrl + ripple * np.sin(4 * np.pi * loop.TARGET * (time - shift))
+
+    def train(edges):
+        value = np.zeros_like(time)
+        for edge in edges:
+            value += np.clip((time - edge) / 100e-12 + 0.5, 0, 1)
+            value -= np.clip((time - edge - PERIOD / 2) / 100e-12 + 0.5, 0, 1)
+        return 1.8 * value
+
+    return {"time": time, "ref": train(ref_edges), "fb": train(fb_edges), "vctrl": vctrl, "zero": zero}, ref_edges
+
+
+def charges_of(on, off, edges, line=LINE):
+    return loop.measure_charges(SimpleNamespace(vdd=1.8), on, off, edges[2] + 1e-9, C1, C2, line)
+
+
+def test_cycle_charges_are_the_known_steps_through_the_ripple():
+    charges = [-42e-15, -30e-15, 12e-15, -20e-15, 7e-15]
+    table, edges = filter_run(charges)
+    found = loop.cycle_charges(table, edges[3:9], C1, C2)
+    assert found * 1e15 == pytest.approx(np.array(charges) * 1e15, abs=0.05)
+    # The ripple returns to the same value at each reading, and vctrl has not settled onto zero
+    instants = np.interp(edges[3:9] - loop.READ_LEAD, table["time"], table["vctrl"] - table["zero"])
+    assert abs(instants[1] - instants[0]) > 5e-3
+
+
+def test_a_ripple_that_follows_fb_is_not_read():
+    charges = ideal()
+    table, edges = filter_run(charges, slide=True)
+    found = loop.cycle_charges(table, edges[3:9], C1, C2)
+    assert found * 1e15 == pytest.approx(np.array(charges) * 1e15, abs=0.05)
+    # A sample at a fixed instant ahead of each edge would read some 40 fC of ripple
+    ripple = np.interp(edges[3:9] - loop.READ_LEAD, table["time"], table["vctrl"] - table["zero"])
+    quiet, _ = filter_run(charges, ripple=0.0)
+    settled = np.interp(edges[3:9] - loop.READ_LEAD, quiet["time"], quiet["vctrl"] - quiet["zero"])
+    assert np.max(np.abs(ripple - settled)) * C2 > 30e-15
+
+
+def test_the_twin_drift_is_taken_off():
+    charges = ideal()
+    on, edges = filter_run(charges, drift=10e-15)
+    off, _ = filter_run(drift=10e-15)
+    figures = charges_of(on, off, edges)
+    assert figures["twin_first_cycle_charge_fc"] == pytest.approx(10, abs=0.05)
+    assert figures["first_cycle_charge_fc"] == pytest.approx(-42, abs=0.05)
+    for number in range(2, 6):
+        assert figures[f"cycle{number}_charge_fc"] == pytest.approx(charges[number - 1] * 1e15, abs=0.05)
+
+
+def test_an_ideal_pump_passes():
+    on, edges = filter_run(ideal(), slide=True)
+    off, _ = filter_run()
+    figures = charges_of(on, off, edges)
+    assert figures["line_charge_fc"] == pytest.approx(-42, abs=0.05)
+    assert figures["first_cycle_charge_fc"] == pytest.approx(-42, abs=0.05)
+    assert figures["first_step_pct"] < 0.2
+
+
+def test_a_first_cycle_30_percent_high_fails_the_row():
+    charges = ideal()
+    charges[0] *= 1.3
+    on, edges = filter_run(charges, slide=True)
+    off, _ = filter_run()
+    figures = charges_of(on, off, edges)
+    assert figures["first_step_pct"] == pytest.approx(30, abs=0.2)
+    assert figures["first_step_pct"] > 10
+
+
+def test_first_step_against_the_line_in_both_orders():
+    assert loop.first_step([-54.6e-15], -42e-15) == pytest.approx(30)
+    assert loop.first_step([-42e-15], -54.6e-15) == pytest.approx(100 * 12.6 / 54.6)
+    assert loop.first_step([54.6e-15], 42e-15) == pytest.approx(30)
+    assert loop.first_step([-21e-15], -42e-15) == pytest.approx(50)
+    assert loop.first_step([-84e-15], -42e-15) == pytest.approx(100)
+    assert loop.first_step([42e-15], -42e-15) == pytest.approx(200)
+
+
+def test_first_step_reads_the_first_cycle_and_not_the_worst():
+    assert loop.first_step([-42e-15, -84e-15, -10e-15], -42e-15) == pytest.approx(0)
+    assert loop.first_step([-84e-15, -42e-15, -42e-15], -42e-15) == pytest.approx(100)
+
+
+@pytest.mark.parametrize("charges, reference", [([], -42e-15), ([float("nan")], -42e-15), ([-42e-15], 0.0),
+                                                ([-42e-15], float("nan")), ([-42e-15], None)])
+def test_first_step_of_garbled_charges_fails(charges, reference):
+    with pytest.raises(MeasureError):
+        loop.first_step(charges, reference)
+
+
+def test_line_charge_is_the_slope_times_the_distance_from_its_zero():
+    assert loop.line_charge(LINE, 25e-12) == pytest.approx(-42e-15)
+    assert loop.line_charge(LINE, -45e-12) == pytest.approx(16.8e-15)
+
+
+@pytest.mark.parametrize("line", [{"zero": -25e-12, "slope": 840e-6}, {"zero": -25e-12, "slope": 0.0},
+                                  {"zero": float("nan"), "slope": -840e-6}, {"slope": -840e-6}, None])
+def test_a_garbled_line_fails(line):
+    with pytest.raises(MeasureError):
+        loop.line_charge(line, 25e-12)
+
+
+def test_charge_line_of_the_search_cycles():
+    # At 3 ps and at 97 ps of lead, 840 uA through a zero at -25 ps
+    line = loop.charge_line([(3e-12, -23.52e-15), (-97e-12, 60.48e-15)])
+    assert line["zero"] == pytest.approx(-25e-12, abs=1e-15)
+    assert line["slope"] == pytest.approx(-840e-6)
+
+
+@pytest.mark.parametrize("points", [[(3e-12, -23.52e-15), (-77e-12, 43.68e-15)],
+                                    [(3e-12, 23.52e-15), (-97e-12, -60.48e-15)],
+                                    [(3e-12, -23.52e-15)],
+                                    [(3e-12, -23.52e-15), (-97e-12, float("nan"))]])
+def test_a_garbled_charge_line_fails(points):
+    with pytest.raises(MeasureError):
+        loop.charge_line(points)
+
+
+def test_a_missing_cycle_fails():
+    table, edges = filter_run(ideal())
+    with pytest.raises(MeasureError, match="missing"):
+        loop.cycle_charges(table, np.delete(edges[3:9], 2), C1, C2)
+    with pytest.raises(MeasureError):
+        loop.cycle_charges(table, edges[:3] - 1.5e-9, C1, C2)
+
+
+@pytest.mark.parametrize("change", [lambda table: table.pop("zero"),
+                                    lambda table: table["zero"].__setitem__(900, np.nan),
+                                    lambda table: table.__setitem__("zero", table["zero"][:-10]),
+                                    lambda table: table.__setitem__("vctrl", None)])
+def test_a_missing_or_garbled_vector_fails(change):
+    table, edges = filter_run(ideal())
+    change(table)
+    with pytest.raises(MeasureError):
+        loop.cycle_charges(table, edges[3:9], C1, C2)
+
+
+@pytest.mark.parametrize("c1, c2", [(C1, float("nan")), (0.0, C2), (None, C2)])
+def test_a_garbled_capacitance_fails(c1, c2):
+    table, edges = filter_run(ideal())
+    with pytest.raises(MeasureError):
+        loop.cycle_charges(table, edges[3:9], c1, c2)
+
+
+def test_a_short_twin_fails():
+    on, edges = filter_run(ideal())
+    off, _ = filter_run(cycles=9)
+    with pytest.raises(MeasureError, match="ref edges"):
+        charges_of(on, off, edges)
+
+
+def test_fb_leading_into_the_reading_window_fails():
+    errors = ERRORS.copy()
+    errors[3] = -150e-12
+    on, edges = filter_run(ideal(errors), errors=errors)
+    off, _ = filter_run(errors=errors)
+    with pytest.raises(MeasureError, match="reading window"):
+        charges_of(on, off, edges)
+
+
+def test_the_locked_decks_write_zero():
+    corner = SimpleNamespace(vdd=1.8, includes=lambda *levels: "* no kit")
+    deck = loop.loop_deck(corner, 3, 0.85, 1e-9, 100e-9, "twin", probes=[loop.ZERO_PROBE])
+    assert "wrdata twin.txt v(xtop.xcore.ref) v(xtop.fb) v(xtop.vctrl) v(clk_p) v(clk_n) i(vdd) " \
+           "v(xtop.xcore.xlf.zero)" in deck
+
+
+def test_the_line_deck_holds_the_output_at_the_locked_vctrl_and_trim():
+    corner = SimpleNamespace(vdd=1.8, includes=lambda *levels: "* no kit")
+    deck = loop.line_deck(corner, 5, 0.8874, 200e-12)
+    assert "vhold   vctrl     0  0.88740" in deck
+    for line in ("vtrim0  trim0     0  {vdd}", "vtrim1  trim1     0  0", "vtrim2  trim2     0  {vdd}"):
+        assert line in deck
+    assert "wrdata line.txt" in deck
+
+    # fb straight from its source with the divider's edge, 200 ps from 10 to 90%
+    assert "xfbb" not in deck and "rfb     fb_src    fb      500" in deck
+    source = next(line for line in deck.splitlines() if line.startswith("vfb"))
+    times = [float(word) for word in source[source.index("(") + 1:-1].split()[0::2]]
+    assert times[2] - times[1] == pytest.approx(250e-12, abs=1e-15)
+    assert (times[1] + times[2]) / 2 == pytest.approx(pfd_cp.FIRST + pfd_cp.EDGE / 2, abs=1e-15)
+
+
+@pytest.mark.parametrize("rise", [100e-12, 250e-12])
+def test_fb_rises_reads_the_ten_to_ninety_percent_edge(rise):
+    # Linear ramps from 0 to vdd over rise / 0.8, every period, after a first edge that is skipped
+    vdd, ramp = 1.8, rise / 0.8
+    points = [(0.0, 0.0)]
+    for start in np.arange(3) * loop.PERIOD + 1e-9:
+        points += [(start, 0.0), (start + ramp, vdd), (start + loop.PERIOD / 2, vdd), (start + loop.PERIOD / 2 + ramp, 0.0)]
+    time, fb = (np.array(values) for values in zip(*points))
+    rises = loop.fb_rises(time, fb, vdd, 2e-9)
+    assert rises == pytest.approx([rise, rise], rel=1e-9)
+
+
+def test_fb_rises_without_an_edge_fails():
+    time = np.linspace(0, 20e-9, 100)
+    with pytest.raises(loop.MeasureError):
+        loop.fb_rises(time, np.zeros_like(time), 1.8, 0.0)
 
 
 # ==============================================================================
@@ -616,3 +865,18 @@ def test_attached_capacitance_fails_without_a_value(tmp_path, monkeypatch):
     monkeypatch.setattr(loop.spicerun, "run", lambda folder, name, deck: "no value printed\n")
     with pytest.raises(BenchError):
         loop.attached_capacitance(StandInCorner(tmp_path), 0.85)
+
+
+def test_fb_slope_gives_the_source_edge_less_the_drive():
+    # tanh(g sin(2 pi f t)) crosses 10 and 90% at g sin = -+atanh(0.8)
+    slope = loop.fb_slope(175e-12)
+    source = 2 * np.arcsin(np.arctanh(0.8) / slope) / (2 * np.pi * loop.FREF)
+    assert source == pytest.approx(175e-12 - loop.FB_EXTRA, rel=1e-3)
+    assert loop.fb_slope(100e-12) > 2 * loop.fb_slope(250e-12)
+
+
+@pytest.mark.parametrize("rise", [10e-12, np.nan, 2e-9])
+def test_fb_slope_of_an_impossible_edge_fails(rise):
+    with pytest.raises(BenchError):
+        loop.fb_slope(rise)
+

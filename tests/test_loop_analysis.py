@@ -29,9 +29,19 @@ def parameters(slope=-300e6, step=85e6, top=4.30e9, icp=600e-6):
             params[f"vco_freq_{band}_{index}"] = top - band * step + slope * (vctrl - 0.85)
     for trim in range(8):
         params[f"pump_icp_{trim}"] = icp * (4 + trim) / 8
-        params[f"pump_gain_sink_{trim}"] = 1.0
-        params[f"pump_gain_source_{trim}"] = 1.0
-    return params
+    return params | charge_table(lambda half, trim, gap, level, width: icp * (4 + trim) / 8 * width)
+
+
+def charge_table(charge, vdd=1.8):
+    """The charge table's parameters on the fit's grid, charge(half, trim, gap, level, width) in SI units."""
+    levels = model_fit.pulse_levels(vdd)
+    tables = {}
+    for half in model_fit.HALVES:
+        for trim in range(8):
+            tables[(half, trim)] = np.array([[[charge(half, trim, gap, level, width)
+                                               for width in model_fit.PULSE_WIDTHS]
+                                              for level in levels] for gap in model_fit.PULSE_GAPS])
+    return model_fit.charge_params(vdd, tables)
 
 
 # ==============================================================================
@@ -265,7 +275,9 @@ def full_parameters():
     params |= {"corner": "tt", "vdd": 1.8, "vco_points": len(model_fit.VCTRL), "pump_mismatch": -0.02}
     for index, vctrl in enumerate(model_fit.VCTRL):
         params[f"vco_vctrl_{index}"] = vctrl
-    return params
+    # Charges of 9 digits, as the file holds them
+    return params | charge_table(lambda half, trim, gap, level, width:
+                                 float(f"{(1 + 0.1 * trim) * 700e-6 * width:.9g}"))
 
 
 def test_parameter_file_round_trip(tmp_path):
@@ -285,8 +297,14 @@ def test_parameter_file_round_trip(tmp_path):
     lambda text: re.sub(r"(?m)^(bias_tau_fast_s\s+)1", r"\1one", text),
     lambda text: re.sub(r"(?m)^(bias_tau_fast_s\s+)1", r"\1nan", text),
     lambda text: re.sub(r"(?m)^(filter_r1_ohm\s+)1", r"\1-1", text),
-    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("pump_gain_source_3")),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("pump_charge_source_3_1_2_4")),
     lambda text: text.replace("vco_vctrl_1", "vco_vctrl_9"),
+    lambda text: text.replace("pump_charge_sink_7_0_6_4", "pump_charge_sink_8_0_6_4"),
+    lambda text: re.sub(r"(?m)^(pump_charge_sink_2_0_3_3\s+)\S+", r"\1nan", text),
+    lambda text: re.sub(r"(?m)^(pump_width_2\s+)\S+", r"\g<1>2e-10", text),
+    lambda text: re.sub(r"(?m)^(pump_gap_0\s+)\S+", r"\g<1>0", text),
+    lambda text: re.sub(r"(?m)^(pump_level_points\s+)\S+", r"\g<1>6", text),
+    lambda text: re.sub(r"(?m)^(pump_width_points\s+)\S+", r"\g<1>5.5", text),
 ])
 def test_garbled_parameter_file_raises(tmp_path, change):
     path = tmp_path / "params.txt"
@@ -358,3 +376,96 @@ def test_sets_on_other_grids_or_short_sets_fail():
     del fitted["filter_c2_085_f"]
     with pytest.raises(model_fit.ParameterError, match="missing"):
         model_fit.set_difference(fitted, parameters())
+
+
+def test_set_difference_of_a_charge_is_against_the_largest_of_its_half_and_trim():
+    # Trim 2's largest charge is 450 uA x 1.5 ns; an entry of width 0.25 ns off by 3% of it
+    fitted = parameters()
+    fitted["pump_charge_source_2_0_3_1"] += 0.03 * 450e-6 * 1.5e-9
+    assert model_fit.set_difference(fitted, parameters()) == pytest.approx(3.0, rel=1e-6)
+    # A charge of width 0 is zero, and a change there is taken against the same largest charge
+    fitted = parameters()
+    fitted["pump_charge_sink_2_1_0_0"] = 0.01 * 450e-6 * 1.5e-9
+    assert model_fit.set_difference(fitted, parameters()) == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.02), (0.02, 0.05)])
+def test_set_difference_of_charges_takes_the_largest_in_either_order(first, second):
+    fitted = parameters()
+    fitted["pump_charge_sink_7_0_2_4"] *= 1 + first
+    fitted["pump_charge_source_0_1_5_3"] *= 1 + second
+    # Each entry against its own table's largest charge, at width 1.5 ns and width 1 ns
+    expected = max(100 * first, 100 * second * 1.0 / 1.5)
+    assert model_fit.set_difference(fitted, parameters()) == pytest.approx(expected, rel=1e-6)
+
+
+def test_charge_sets_on_other_grids_or_without_charge_fail():
+    fitted = parameters()
+    fitted["pump_gap_1"] = 2e-6
+    with pytest.raises(model_fit.ParameterError, match="grids differ"):
+        model_fit.set_difference(fitted, parameters())
+    committed = parameters()
+    for name in committed:
+        if name.startswith("pump_charge_sink_3_"):
+            committed[name] = 0.0
+    with pytest.raises(model_fit.ParameterError, match="holds no charge"):
+        model_fit.set_difference(parameters(), committed)
+
+
+# ==============================================================================
+# Pump gain from the charge table
+# ==============================================================================
+
+POINT = {"band": 3, "count": None, "fref": 125e6, "vctrl": 0.85, "kvco": -300e6}
+
+
+@pytest.mark.parametrize("sink, source", [(900e-6, 500e-6), (500e-6, 900e-6)])
+def test_loop_gain_is_the_mean_charge_slope_of_the_halves(sink, source):
+    params = parameters() | charge_table(lambda half, trim, gap, level, width:
+                                         (sink if half == "sink" else source) * width)
+    assert loop_analysis.loop_values(params, POINT, 4)["icp"] == pytest.approx(700e-6, rel=1e-9, abs=0)
+
+
+def test_loop_gain_follows_the_level_between_table_points():
+    # 600 uA up to 0.6 V and 900 uA from 0.9 V: 750 uA at 0.75 V, 800 uA at 0.8 V
+    levels = model_fit.pulse_levels(1.8)
+    params = parameters() | charge_table(lambda half, trim, gap, level, width:
+                                         (600e-6 if level < 0.7 else 900e-6) * width)
+    assert levels[2:4] == [0.6, 0.9]
+    for vctrl, expected in ((0.75, 750e-6), (0.8, 800e-6)):
+        found = loop_analysis.loop_values(params, dict(POINT, vctrl=vctrl), 4)["icp"]
+        assert found == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("overlap, expected", [(0.2e-9, 400e-6), (0.38e-9, 800e-6), (0.5e-9, 600e-6), (1.2e-9, 500e-6)])
+def test_loop_gain_takes_the_segment_from_the_pfd_overlap(overlap, expected):
+    slopes = [400e-6, 800e-6, 600e-6, 500e-6]
+    widths = model_fit.PULSE_WIDTHS
+    charges = np.concatenate(([0.0], np.cumsum(np.diff(widths) * slopes)))
+    params = parameters() | charge_table(lambda half, trim, gap, level, width: float(np.interp(width, widths, charges)))
+    params["pfd_reset_s"] = overlap
+    assert loop_analysis.loop_values(params, POINT, 4)["icp"] == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_loop_gain_is_read_at_the_running_gap():
+    # 700 uA running and 1400 uA after a long gap. A period of 8.2 ns lies 0.51% of the way
+    # from 8 ns to 1 us in the logarithm of the gap, and one of 7.8 ns is held at 8 ns
+    params = parameters() | charge_table(lambda half, trim, gap, level, width:
+                                         (700e-6 if gap < 1e-7 else 1400e-6) * width)
+    running = loop_analysis.loop_values(params, dict(POINT, fref=125e6), 4)["icp"]
+    assert running == pytest.approx(700e-6, rel=1e-9, abs=0)
+    share = np.log(8.2 / 8) / np.log(1000 / 8)
+    slow = dict(POINT, fref=1 / 8.2e-9)
+    assert loop_analysis.loop_values(params, slow, 4)["icp"] == pytest.approx(700e-6 * (1 + share), rel=1e-9, abs=0)
+    fast = dict(POINT, fref=1 / 7.8e-9)
+    assert loop_analysis.loop_values(params, fast, 4)["icp"] == pytest.approx(700e-6, rel=1e-9, abs=0)
+
+
+def test_loop_gain_without_charge_slope_or_table_fails():
+    params = parameters() | charge_table(lambda half, trim, gap, level, width: 0.0)
+    with pytest.raises(LoopError):
+        loop_analysis.loop_values(params, POINT, 4)
+    params = parameters()
+    del params["pump_charge_source_4_0_3_2"]
+    with pytest.raises(model_fit.ParameterError):
+        loop_analysis.loop_values(params, POINT, 4)

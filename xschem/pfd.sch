@@ -26,23 +26,27 @@ C {devices/lab_pin.sym} 90 -220 0 1 {name=l4 sig_type=std_logic lab=up_q}
 C {devices/lab_pin.sym} 90 -200 0 1 {name=l36 sig_type=std_logic lab=up_qn}
 C {sky130_stdcells/dfrbp_1.sym} 0 0 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -90 -20 0 0 {name=l5 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} -90 0 0 0 {name=l6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -90 0 0 0 {name=l6 sig_type=std_logic lab=en_q}
 C {devices/lab_pin.sym} -90 20 0 0 {name=l7 sig_type=std_logic lab=reset_b}
 C {devices/lab_pin.sym} 90 -20 0 1 {name=l8 sig_type=std_logic lab=dn_q}
 C {devices/lab_pin.sym} 90 0 0 1 {name=l37 sig_type=std_logic lab=dn_qn}
-T {D tied high, both share one reset} -150 -280 0 0 0.2 0.2 {}
+T {Both share one reset. fb's D is en_q, so fb sets nothing while en is low} -150 -280 0 0 0.2 0.2 {}
 T {Reset path} -150 150 0 0 0.4 0.4 {}
-C {sky130_stdcells/a21boi_1.sym} 0 260 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -80 220 0 0 {name=l9 sig_type=std_logic lab=up_q}
-C {devices/lab_pin.sym} -80 260 0 0 {name=l10 sig_type=std_logic lab=dn_q}
-C {devices/lab_pin.sym} -80 300 0 0 {name=l38 sig_type=std_logic lab=en_q}
+C {sky130_stdcells/o21ai_1.sym} 0 260 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -80 220 0 0 {name=l9 sig_type=std_logic lab=dn_q}
+C {devices/lab_pin.sym} -80 260 0 0 {name=l10 sig_type=std_logic lab=en_qb}
+C {devices/lab_pin.sym} -80 300 0 0 {name=l38 sig_type=std_logic lab=up_q}
 C {devices/lab_pin.sym} 80 260 0 1 {name=l11 sig_type=std_logic lab=reset_n}
 C {sky130_stdcells/buf_1.sym} 250 260 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 210 260 0 0 {name=l12 sig_type=std_logic lab=reset_n}
 C {devices/lab_pin.sym} 290 260 0 1 {name=l13 sig_type=std_logic lab=reset_b}
-T {a21boi_1 and buf_1 take about 100 ps from Q to reset, so both pump} -150 340 0 0 0.2 0.2 {}
-T {halves turn fully on at zero phase error (dead zone)} -150 360 0 0 0.2 0.2 {}
+T {o21ai_1 and buf_1 take about 100 ps from Q to reset, so both pump} -150 340 0 0 0.2 0.2 {}
+T {halves turn fully on at zero phase error (dead zone). While en_q is low
+up resets itself, so it pulses at the reset width every ref cycle} -150 360 0 0 0.2 0.2 {}
 T {Enable retiming} -150 400 0 0 0.4 0.4 {}
+C {sky130_stdcells/inv_1.sym} 250 500 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 210 500 0 0 {name=l60 sig_type=std_logic lab=en_q}
+C {devices/lab_pin.sym} 290 500 0 1 {name=l61 sig_type=std_logic lab=en_qb}
 C {sky130_stdcells/dfrtn_1.sym} 0 500 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} -90 480 0 0 {name=l39 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} -90 500 0 0 {name=l40 sig_type=std_logic lab=vdd}
@@ -64,8 +68,8 @@ C {devices/lab_pin.sym} 490 -40 0 1 {name=l19 sig_type=std_logic lab=dn}
 C {sky130_stdcells/inv_2.sym} 450 40 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 410 40 0 0 {name=l20 sig_type=std_logic lab=dn_q}
 C {devices/lab_pin.sym} 490 40 0 1 {name=l21 sig_type=std_logic lab=dn_b}
-T {Each output is one inv_2 from a flip-flop output, so up and dn_b} 350 90 0 0 0.2 0.2 {}
-T {(the pump's drive) pass through matched stages.} 350 110 0 0 0.2 0.2 {}
+T {up and dn (the pump's drive) each pass one inv_2 from QN, so they stay matched.
+While en_q is low dn stays low and up pulses alone, which the pump gives to both halves.} 350 90 0 0 0.2 0.2 {}
 T {Wire loads} 700 -330 0 0 0.4 0.4 {}
 C {devices/capa.sym} 750 -220 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 750 -250 0 0 {name=l22 sig_type=std_logic lab=up_q}

@@ -10,7 +10,7 @@ Edges are events at their own times. The reference, fb, fb_count, up and dn chan
 
 ## 2. Blocks
 
-The table gives each block's equation and the parameters it reads. F_B is band B's row of the tuning table, φ the oscillator phase in cycles, n0 the divider's count at load and g the pump's headroom factor.
+The table gives each block's equation and the parameters it reads. F_B is band B's row of the tuning table, φ the oscillator phase in cycles and n0 the divider's count at load.
 
 | Block (file) | Equation | Parameters |
 |---|---|---|
@@ -18,18 +18,18 @@ The table gives each block's equation and the parameters it reads. F_B is band B
 | Divider (divider.sv) | fb rises where φ + n0 crosses 32 k and falls at 32 k + 16. fb_count = floor((φ + n0) / 32) mod 2, so it runs at fvco / 64. Each edge comes divider_delay_s after its crossing | divider_delay_s |
 | Reference buffer (ref_buffer.sv) | ref(t) = ref_in(t − ref_delay_s) | ref_delay_s |
 | PFD (pfd.sv) | ref's rising edge sets up and fb's sets dn, and each edge time is kept. Both clear pfd_reset_s after both are high, and edges are ignored while they clear. Both are held clear while cp_en, set on ref's falling edge and cleared at once, is low. The phase error of each pair is t_fb − t_ref | pfd_reset_s |
-| Pump (charge_pump.sv) | i = Icp(trim) × [dn k_source(trim) g(vdd − vctrl) − up k_sink(trim) g(vctrl)] into vctrl while cp_en is high, else 0. g(v) = min(1, v / 0.3 V) | pump_icp_T, pump_gain_sink_T, pump_gain_source_T, vdd |
+| Pump (charge_pump.sv) | Each pulse of a half, while cp_en is high, moves Q_half(trim, gap, vctrl, w) as its width w grows, the charge of the table at the gap since that half's last pulse and vctrl at the pulse's start, interpolated linearly in w and vctrl and in log(gap). Near the rail that a half drives toward its current falls linearly to zero over the last 0.2 V | pump_width_*, pump_level_*, pump_gap_*, pump_charge_HALF_T_G_L_W, vdd |
 | Filter (loop_filter.sv) | C2(vctrl) dvctrl/dt = i − (vctrl − v1) / R1 and C1 dv1/dt = (vctrl − v1) / R1 + preset × (vmid_s − v1) / R_vmid. C2 is linear between its three measured points and held beyond them | filter_r1_ohm, filter_c1_f, filter_c2_045_f, filter_c2_085_f, filter_c2_125_f |
 | vco_bias (vco_bias.sv) | vmid_s = vmid_v while bias_en is high, else 0. R_vmid = τ / (C1 + C2(0.85 V)), with τ = bias_tau_fast_s while fast is high and bias_tau_slow_s otherwise | vmid_v, bias_tau_fast_s, bias_tau_slow_s |
 | Lock window (lock_window.sv) | At fb's rising edge one flop takes ref(t − window_s), and at ref's rising edge the other takes fb(t − window_s). outside is their OR, so it reads 1 once the edges are window_s or more apart | window_s |
 
 Each filter step adds the pump charge of the step, Q(t) − Q(t − h), to C2. The pump keeps Q as an exact integral over its switching instants, so a pulse that starts and ends inside a step still brings its exact on-time. The charge then moves through R1 by the exact exponential of the two-capacitor network (time constant R1 C1 C2 / (C1 + C2), about 10 ns), and the preset gate acts last.
 
-Icp(trim) is the DC sink current with the output held at 0.85 V. k_sink and k_source are each half's charge slope on the loop filter: the charge that a pulse 100 ps longer than the PFD's overlap moves into the filter and 1 pF of varactor load, less that of the cycle before it, over Icp × 100 ps. The pump of steered legs gives 0.71 to 0.87 at tt, ss and ff (model/params), because its legs move between out and a rest node that lags out. The loop analysis takes Icp (k_sink + k_source) / 2 as the pump's gain. The slope is read at 100 ps and 0.85 V alone, so the charge's dependence on pulse width, output voltage and the time since the last pulse is not in the model.
+The charge table comes from pulsed transient runs of each half at every trim code, with the pump's inputs driven by bench sources of 50 ps edges and its output held at 0 to 1.5 V and vdd: at each level one pulse of each width (0 to 1.5 ns) 1 us after the last, and a train of five pulses of each width 8 ns apart, whose last gives the running charge. Each pulse's charge is read over 8 ns less the half's off current. The loop analysis takes the mean of the two halves' charge slopes dQ/dw at the PFD's overlap width, the lock point's vctrl and the running gap as the pump's gain. Icp(trim) is still the DC sink current with the output held at 0.85 V, which the register map and the pfd_cp rows use.
 
 The vco_bias time constants were measured with C1 and C2 hung on vmid through the preset gate. The model therefore makes vmid a source behind τ / (C1 + C2), and the filter itself is its load, so a preset from cold or from a rail settles with the measured time constant.
 
-Three parts of the model are not fitted at the corner. The pump's headroom knee of 0.3 V only keeps a loop that runs out of range from driving vctrl past a rail, and lies outside the 0.45 to 1.25 V window. The oscillator's own references (vgate, vvar and the tail) are taken as settled at vco_en, which the sequencer's 32 bias cycles give. The frequency has no dependence on supply or amplitude beyond the table.
+Three parts of the model are not fitted at the corner. The pump's rail guard of 0.2 V only keeps a long pulse from driving vctrl past a rail, since the table holds each pulse's charge at its starting level. The oscillator's own references (vgate, vvar and the tail) are taken as settled at vco_en, which the sequencer's 32 bias cycles give. The frequency has no dependence on supply or amplitude beyond the table.
 
 ## 3. Runs
 
