@@ -211,7 +211,7 @@ The registers are listed below. Reset enables the PLL with auto_recal set.
 =============================
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and
-C). The figures come from the whole ``signoff run`` that CI made on a clean clone of commit 93c154e,
+C). The figures come from the whole ``signoff run`` that CI made on a clean clone of commit ba7e70f,
 in which 50 of the spec check's 53 items are met (section 10 gives the three misses). The
 oscillator core is its extracted layout in every bench, and the other blocks are schematics with
 junction areas and estimated wire loads. Model figures come from the real-number model fitted
@@ -243,7 +243,7 @@ that bench's conditions, so they are an approximate split of the total.
      - Power (mW)
      - Bench and condition
    * - Whole locked loop
-     - 20.50
+     - 18.76
      - loop, locked run, band 3 at 4.0 GHz
    * - Oscillator (vco_core, coil and vco_bias)
      - 7.64
@@ -255,13 +255,13 @@ that bench's conditions, so they are an approximate split of the total.
      - 6.31
      - divider, into 150 fF a side
    * - Charge pump, both halves off
-     - 2.50
-     - pfd_cp, enabled at trim 4 with every leg steered to the rest node
+     - 1.19
+     - pfd_cp, enabled at trim 4 with every switch open
 
-The four parts add to 19.86 mW against the whole loop's 20.50 mW. The divider runs at 4.6 GHz in
-its bench against 4.0 GHz in the loop, the oscillator in band 4 against band 3, and the pump at
-trim 4 against trim 7, the table's code for band 3. The pump's legs run all the time, so its power
-grows with the trim code whether or not a half is on. The remaining blocks (bias_cgm, reference
+The four parts add to 18.55 mW against the whole loop's 18.76 mW. The divider runs at 4.6 GHz in
+its bench against 4.0 GHz in the loop, and the oscillator in band 4 against band 3. The pump's
+standing power is its references, replica and amplifier, because each leg draws current only while
+its switches are closed. The remaining blocks (bias_cgm, reference
 buffer, clk divider, PFD and lock window) were not measured on their own, and pll_ctrl's power was
 not simulated.
 
@@ -275,7 +275,7 @@ core utilisation.
 ========
 
 The plots below are small PNGs drawn from named runs. The lock transient is drawn from the tt
-settling run of the run of section 5 (clean clone of 93c154e). The tuning curves and the phase noise
+settling run of the run of section 5 (clean clone of ba7e70f). The tuning curves and the phase noise
 drawn from the tt runs of the same run equal the files first drawn from the clean-clone run of
 e4d700a.
 
@@ -287,7 +287,7 @@ e4d700a.
    * - Tuning curves (tuning_curves.png)
      - vco bench at tt of the run of section 5, extracted core, drawn by ``make plots``
    * - Lock transient (lock_transient.png)
-     - Settling run of the loop bench at tt of the run of section 5 (93c154e), transistors with a
+     - Settling run of the loop bench at tt of the run of section 5 (ba7e70f), transistors with a
        behavioural oscillator and divider fitted at tt on the extracted core, drawn by
        ``make plots``
    * - Phase noise by source (phase_noise.png)
@@ -372,22 +372,21 @@ not run.
 Every bench runs its own decks in its own run folder, and nothing is shared between benches or kept
 between runs. The model bench measures every block, and the loop bench measures the blocks that its
 settling run and the model's step response read, with the tuning curve of its locked band alone.
-The model bench also measures each pump half's charge slope on the loop filter at every trim code.
-A pulse 100 ps beyond the PFD's overlap is applied with the output on the loop filter and 1 pF of
-varactor load at 0.85 V, and the charge it moves, less that of the cycle before it, is taken over
-Icp x 100 ps. The slope lies under 1 because the legs move between out and a rest node that lags
-out (doc/failures.rst, note 8.16). In the run of section 5 it reads 0.78 to 0.87 at tt, 0.77 to
-0.84 at ss and 0.71 to 0.83 at ff (pump_gain_sink and pump_gain_source of the bench's parameter
-set). The model's pump scales each half by its slope, and the loop analysis takes the pump's gain
-as Icp times the mean of the two halves' slopes. The trim table (rtl/pll_ctrl_trim.svh) was refitted
-with these slopes and sets codes 4, 5, 5, 7, 6, 7, 5 and 5 for bands 0 to 7.
+The model bench also measures each pump half's charge per pulse at every trim code, from pulsed
+transient runs with the pump's inputs driven by bench sources and its output held at 0 to 1.5 V
+and vdd: pulses of 0 to 1.5 ns, each 1 us after the last and in trains 8 ns apart. The model's pump
+reads each pulse's charge from that table at the pulse's width, the output level at its start and
+the time since the half's last pulse, and the loop analysis takes the mean of the two halves'
+charge slopes at the PFD's overlap, the lock point's vctrl and the running gap as the pump's gain.
+The trim table (rtl/pll_ctrl_trim.svh) fitted with it sets codes 3, 4, 4, 4, 4, 4, 3 and 3 for
+bands 0 to 7.
 
 The model bench also compares its fit with the committed parameter set of its corner, which the
 logic bench and the trim fit read, and the row committed_set fails when any value of the tuning
-table, Icp, the charge slopes, R1, C1 or C2 moves by more than 0.001%. Two runs of the model bench
+table, Icp, the pump's charge table, R1, C1 or C2 moves by more than 0.001%. Two runs of the model bench
 at tt (the clean-clone CI run of b77bbb7 and a run of 149faab) and the loop bench's own fit of
 band 3 gave the same values to the nine digits of the files, so the spread is that of the files'
-rounding. In the run of section 5 the row reads 3.0e-7, 3.8e-7 and 2.7e-7 % at tt, ss and ff.
+rounding. In the run of section 5 the row reads 4.1e-7, 3.9e-7 and 4.3e-7 % at tt, ss and ff.
 
 The bias start-up is judged by two decks. vco_bias_start runs pll_ctrl's sequence from bias_en to
 24 cycles into the band search (1.18 us) and gives the settling times. vco_bias_count starts from
@@ -396,7 +395,7 @@ the operating point of the search state, kicks the tank, and runs 16 cycles of s
 (``make bias-sequence``) runs outside CI. The table compares the three at tt (``signoff sim`` on
 the decks of 9ca2c02 with the earlier pump, run side by side, extracted core, other blocks
 schematic), and gives the two decks' figures at tt in the run of section 5 beside them. The whole
-sequence has not been run with the pump of steered legs, and the wall times of the run of section 5
+sequence has not been run with the pump of source-switched legs, and the wall times of the run of section 5
 were not recorded by deck.
 
 .. list-table::
@@ -406,8 +405,8 @@ were not recorded by deck.
      - Whole sequence (9ca2c02)
      - vco_bias_start (9ca2c02)
      - vco_bias_count (9ca2c02)
-     - vco_bias_start (93c154e)
-     - vco_bias_count (93c154e)
+     - vco_bias_start (ba7e70f)
+     - vco_bias_count (ba7e70f)
    * - settle_vgate, settle_vmid, settle_vctrl (ns)
      - 164.4, 202.1, 128.48
      - 164.4, 202.1, 128.48
@@ -503,18 +502,17 @@ with their reasons.
      - The drawn n-well and vctrl wiring add to the varactors' own capacitance where they are fully
        inverted. The model takes C2 as measured, so the loop rows include it
    * - first_step
-     - 27.5, 18.8 and 20.7 mV at tt, ss and ff, against 5 mV at most
-     - The row compares mean vctrl over the first whole cycle after cp_en with the cycle before it.
-       The locked run starts 50 ps behind the static phase error, and the proportional path's
-       answer to that start, about Icp x R1 x 50 ps over an 8 ns cycle, is what the row reads. In
-       an earlier loop bench run of this pump at tt every later cycle's mean lay within 1 mV of the
-       first's, so the first pulse moves what a settled one does (doc/failures.rst, note 8.15)
+     - 8.5, 7.4 and 15.0% at tt, ss and ff, against 10% at most
+     - The first cycle's charge after cp_en (-49.7 fC at ff) lies under the charge of the pump's
+       settled charge-against-phase line at the same phase error (-58.4 fC). The later cycles
+       drift across the line too, so the loop's charge against phase differs in slope from the
+       line, which is taken with the pump's output held by a source (doc/failures.rst, note 9.8)
 
 Each block's shortest bench was run once outside CI at the crossing corners, and the model, pfd_cp
 and vco_bias_start benches and the loop bench at ss and -40 C and at ff and 125 C (doc/crossings.rst,
-``make crossings``, every bench at commit af59f0e). These runs predate the pump of steered legs and
-its trim table and have not been rerun, so the pump and loop figures below are those of the earlier
-pump. The design is not closed there. At ss, 1.71 V and -40 C the tank swings only 0.26 V a side,
+``make crossings``, every bench at commit af59f0e). These runs predate the pump of source-switched
+legs and its trim table and have not been rerun, so the pump and loop figures below are those of
+the earlier pump. The design is not closed there. At ss, 1.71 V and -40 C the tank swings only 0.26 V a side,
 the tuning curve flattens at the lowest lock points, so the loop crosses at 1.03 MHz, and the
 model's cold start ends in cal_fail or short reach. The pump's up and down differ by 16.6% at
 0.45 V and 22.7% at 1.25 V at trim 7. At the earlier table's lowest trim (trim 1) and 1.25 V the
@@ -548,6 +546,6 @@ The following were not run or are not part of the design as signed off:
 - The closed loop was not run on transistors as one settling run, but as the locked and settling
   runs of section 5.
 - At the crossings the loop bench ran at ss and -40 C and at ff and 125 C only, and the mismatch
-  samples for pfd_cp alone. ``make crossings`` has not been run with the pump of steered legs.
+  samples for pfd_cp alone. ``make crossings`` has not been run with the pump of source-switched legs.
 - The flow's own ``make lvs`` fails as installed, so the routed logic has no LVS. The logic's power
   was not simulated.

@@ -512,7 +512,9 @@ crossing runs. The table lists the findings, with the cover of each and its stat
      - Built (note 8.13). In the clean-clone CI run of 181a32d static_phase reads 22.4 to 33.6 ps
        and its worst mismatch sample 95.3 ps (ss), and up and down differ by 0.17% or less at
        every code; first_step stays listed (note 8.15), model_agreement misses at ss (23.1%), and
-       the crossings were not run again
+       the crossings were not run again. The pump of source-switched legs that replaced it (RP1)
+       gives 9.7 to 29.9 ps and a worst sample of 66.3 ps at the table's codes 3 and 4 (clean-clone
+       CI run of ba7e70f)
    * - HT3
      - The loop cannot lock at ss, -40 C and 1.71 V, where the varactors' C-V step leaves the
        window's bottom flat.
@@ -527,12 +529,13 @@ crossing runs. The table lists the findings, with the cover of each and its stat
      - Each bench runs only what its rows read. The bias start-up is judged on two short decks
        in place of the whole sequence, whose deck stays a make target.
      - The bench times that .ci/run prints, the whole run near 30 and under 45 minutes on 8 cores
-     - Met on this machine. The clean-clone CI run of 93c154e took 19.9 minutes and 142 CPU
-       minutes on 8 cores (spec 15.3, faults 4.2), with the loop benches the last runs of the spec
-       check (README, section 8). The runs of 9ca2c02 and 181a32d took 42.6 and 47.6 minutes with
-       the same benches on machines of this kind where each bench took about twice the CPU time.
-       No bench was cut: the loop's whole-loop runs, the model's tuning tables and the 30 mismatch
-       samples that hold most of the demand are each what a row reads
+     - Met on this machine. The clean-clone CI run of ba7e70f took 25.6 minutes and 161 CPU
+       minutes on 8 cores (spec 20.8, faults 4.3), with the loop benches the last runs of the spec
+       check (README, section 8); the run of 93c154e had taken 19.9 minutes. The runs of 9ca2c02
+       and 181a32d took 42.6 and 47.6 minutes with the same benches on machines of this kind where
+       each bench took about twice the CPU time. No bench was cut: the loop's whole-loop runs, the
+       model's tuning tables and charge table and the 30 mismatch samples that hold most of the
+       demand are each what a row reads
 
 8. Review of the plan changed by section 7
 ==========================================
@@ -572,9 +575,10 @@ tuning tables. The table lists the five findings that held.
      - Both stacks budgeted at the top code at 1.71 V, -40 and 125 C, with every device at its
        saturation voltage plus 50 mV.
      - pump_mismatch at every code and corner, pfd_cp at both crossings
-     - Built without cascodes: the legs keep 73 mV or more over saturation at code 7, 1.71 V, -40
-       and 125 C (scratch operating points), and pump_mismatch is met at every corner in the run of
-       181a32d; pfd_cp at the crossings not run again
+     - Built with cascodes (note 9.4): every device keeps 45 mV or more over its saturation voltage
+       at code 7, 0.45 to 1.25 V, 1.71 V, -40 and 125 C (scratch operating points), 5 mV short of the
+       budget at ff and 125 C (signoff/pending, pump_headroom); pump_mismatch is met at every corner;
+       pfd_cp at the crossings not run again
    * - PR4
      - Every crossing case as a CI row adds 45 to 48 minutes on 8 cores.
      - Serious
@@ -620,19 +624,20 @@ held.
        inside the pump, en gating the drivers, and the replica amplifier setting the source half
        against out. The steered legs stay, listed, only after three recorded attempts.
      - xschem/charge_pump.sch, and every row that the steered legs meet
-     - Open. No attempt on the specified topology is recorded yet (signoff/pending,
-       pump_topology)
+     - Built (xschem/charge_pump.sch and its leaf xschem/pump_leg.sch; Design failures, notes 9.1
+       to 9.5). Each leg switches its own current at its current devices' sources, with short
+       cascodes to out. In the clean-clone CI run of ba7e70f static_phase reads 9.7, 29.9 and 27.3
+       ps at tt, ss and ff, the worst mismatch sample 66.3 ps (ss), the spur -50.1, -48.4 and -55.6
+       dBc, up and down within 0.08%, jitter 0.39 to 0.59 ps and Icp x R1 3.35 to 3.73 V
    * - RP2
      - model_agreement read 23.1% of the step at ss against 20%, and stood in the pending list.
      - Serious
      - The model's pump costs what the transistors cost over the 1 ns start.
      - model_agreement at every corner
-     - Met again at every corner: 6.9, 15.9 and 15.8% of the step at tt, ss and ff (clean-clone
-       CI run of 93c154e). Probed at ss, the legs' switching between out and a rest node that lags
-       out sets the difference, so each half moves 0.71 to 0.87 of its DC current's charge into the
-       filter; the model's pump and the loop analysis take that measured slope (Design failures,
-       note 8.16), and the trim table moved to codes 4 to 7 with it. The pump's swing over the 1 ns
-       start is not in the model (SP4)
+     - Met at every corner with the pump of source-switched legs and the model's charge table
+       (SP4): 4.8, 5.8 and 7.6% of the step at tt, ss and ff (clean-clone CI run of ba7e70f). With
+       the steered legs it had been met again at 6.9, 15.9 and 15.8% from a charge slope (note
+       8.16)
    * - RP3
      - first_step reads the proportional path's answer to the locked run's 50 ps start, about
        Icp x R1 x 50 ps / 8 ns, and not the first pulse's error.
@@ -640,7 +645,8 @@ held.
      - Each cycle's charge from C1 V(C1) + C2 V(vctrl) less the pump-off twin's, the first against
        pfd_cp's settled charge-against-phase line, within 10% (section 10, SP3).
      - first_step
-     - Open. The row still reads mean vctrl and stays listed (Design failures, note 8.15)
+     - Built as SP3 gives it. The row reads 8.5, 7.4 and 15.0% at tt, ss and ff (clean-clone CI
+       run of ba7e70f) and stays listed with three recorded attempts (Design failures, note 9.8)
    * - RP4
      - The worst mismatch sample of the static phase error lies 4.7 ps under its limit at ss, and
        the crossings have not been run with this pump.
@@ -648,9 +654,10 @@ held.
      - The worst sample budgeted at 80 ps at every corner, the crossings run with the pump that
        lands, and the rising Icp x R1 and the tracking varactor bias built before the crossing rows.
      - static_phase_mismatch, make crossings
-     - Open. The worst of the 30 mismatch samples is 96.8 ps at ss with the table's codes 4 to 7
-       (clean-clone CI run of 93c154e), over the 80 ps budget and under the 100 ps limit. make
-       crossings has not been run with this pump, and Icp x R1 is flat over temperature
+     - Built in part. The worst of the 30 mismatch samples is 66.3 ps at ss with the table's
+       codes 3 and 4 (clean-clone CI run of ba7e70f), within the 80 ps budget. make crossings has not
+       been run with the pump of source-switched legs, and Icp x R1 is flat over temperature
+       (signoff/pending, crossings_pump, icp_r1_tempco)
 
 10. Review of the plan changed by section 9
 ===========================================
@@ -675,7 +682,11 @@ source-switched leg. Nothing was run in ngspice for it. The table lists the four
      - Both halves with equal L2/mu, overdrive and switch drop, so their switch nodes settle alike
        and fast against the 0.31 to 0.53 ns overlap.
      - pfd_cp's charge per cycle of each half against pulse width at both temperature ends
-     - Open, with RP1
+     - Built otherwise. The nfet current device is at L = 0.5 um and the pfet at L = 0.18 um, with
+       cascodes at L = 0.15 um, because with longer devices the cascodes' source nodes delayed each
+       half and the spur read -28 dBc; the widths match the two halves' tails (note 9.3). The
+       model bench's charge table gives each half's charge against pulse width at every code, at
+       each corner's own temperature; pfd_cp prints no such table at the temperature ends
    * - SP2
      - An off switch node falls about 100 mV a decade of time, so after 1 us of preset the first
        source pulse moves 63% of a settled one.
@@ -683,7 +694,11 @@ source-switched leg. Nothing was run in ngspice for it. The table lists the four
      - The legs kept in their periodic state through preset, or each switch node clamped near
        pinch-off while off.
      - The locked run's first-cycle charge of each half
-     - Open, with RP1
+     - Built. The PFD pulses up alone while en is low and the drivers give it to both halves
+       (note 9.6); in the model bench's table a 0.5 ns pulse 1 us after the last moves 75 to 83%
+       of a running one at tt, so the first pulse after a long preset would fall short. The first cycle's charge of the two halves together is read (first_step);
+       the halves' own charges are not separable on out. The pulses' net charge flows into vmid
+       during the search, which no bench runs yet (signoff/pending, preset_charge)
    * - SP3
      - The charge per picosecond of RP3's first fix fails an ideal pump, since C1 takes only 71 to
        79% of a pulse's charge within its cycle and the raw phase error crosses zero.
@@ -691,7 +706,7 @@ source-switched leg. Nothing was run in ngspice for it. The table lists the four
      - Each cycle's charge from C1 V(C1) + C2 V(vctrl) between matching instants, less the
        twin's, against pfd_cp's settled line at the same phase error.
      - first_step, with tests on known charge records
-     - Open, with RP3
+     - Built, with RP3; listed (note 9.8)
    * - SP4
      - The 1 ns start drives the stack out of its range, and a model pump of DC current misses
        what the pulses cost.
@@ -699,8 +714,7 @@ source-switched leg. Nothing was run in ngspice for it. The table lists the four
      - The model's pump fitted from pulsed runs of each half at its corner and trim, and the loop
        gain taken from the fit's charge slope at the lock point.
      - model_agreement, and the dense analysis with the fitted slope
-     - Built in part. The model bench measures each half's charge slope at every code from a
-       pulse 100 ps beyond the overlap on the loop filter (0.71 to 0.87 of the DC current), and the
-       model's pump and the loop analysis take it (Design failures, note 8.16). The table over pulse
-       width, output voltage and time since the last pulse is not built (signoff/pending,
-       pump_charge_table)
+     - Built. The model bench measures each half's charge per pulse at every code over widths of 0
+       to 1.5 ns, output levels of 0 V to vdd and gaps of 8 ns and 1 us, the model's pump reads it
+       at each pulse, and the loop analysis takes the table's slope at the lock point.
+       model_agreement reads 4.8, 5.8 and 7.6% (clean-clone CI run of ba7e70f)

@@ -26,24 +26,27 @@ corner from that corner's own block runs, gives the loop dynamics over the whole
 every band and count that the search can end on, the cold start and the jitter at every corner, and
 agrees with the settling run on the phase step.
 
-The pump is built as legs of 56 uA units that run all the time and are steered to out or to a rest
-node held at out (`doc/failures.rst`, note 8.13), with R1 of 4.2 kohm and C1 of 36.7 pF. It is not
-yet the specification's cascoded pump with its switches at the current-source sources
-(`signoff/pending`, `pump_topology`). Because its legs move between out and a rest node that lags
-out, each half moves only 0.71 to 0.87 of its DC current's charge into the loop filter (note 8.16).
-The model bench measures that charge slope for each half at every trim code, the model's pump and
-the loop analysis use it, and the trim table is refitted to codes 4 to 7 with it. In the
-clean-clone CI run of 93c154e (section 3) every row of the specification that has a bench is met at
-tt, ss and ff with the extracted core, model_agreement included (6.9, 15.9 and 15.8% of the step
-against 20%), and the whole CI took 19.9 minutes on 8 cores. pll_ctrl passes the kit's stock OpenROAD
-flow with no routing violation and no negative slack at the slow and fast corners. Some project rows
-are not met: the least tank amplitude at tt and ss (section 4), C2 at 1.25 V over its 1.0 pF budget,
-and first_step, which reads the proportional path's answer to the locked run's aimed start (note
-8.15). Icp x R1 is still flat over temperature, and the model's pump does not yet follow pulse
-width, output voltage and the time since the last pulse. The shortest block benches and the model,
-pfd_cp and loop benches were run once outside CI at the crossing corners with the earlier pump
-(`doc/crossings.rst`), where the design is not closed. Every miss stands in `signoff/pending`, which
-CI prints. The datasheet, `doc/datasheet.rst`, gives the pins, registers, every row at every corner
+The pump is the specification's single-ended cascoded pump with its switches at the current-source
+sources. Each leg (7 fixed units of 56 uA at tt, and 2, 4 and 8 on the trim bits) is one
+`pump_leg` cell that switches its own current at the sources of its current devices, with short
+cascodes to out, and its switch gates scale with its units (`doc/failures.rst`, notes 9.1 to 9.5).
+While the pump is disabled the PFD pulses up alone and the pump's drivers give it to both halves, so
+the legs' nodes stay in their running state through preset (note 9.6). The model's pump takes each
+half's charge from a table over pulse width, output voltage and the time since the last pulse,
+measured by the model bench at every trim code, and the trim table sets codes 3 and 4. In the
+clean-clone CI run of ba7e70f (section 3) every row of the specification that has a bench is met at
+tt, ss and ff with the extracted core: static phase error 9.7 to 29.9 ps (worst mismatch sample
+66.3 ps), spur -48.4 dBc at worst, jitter 0.39 to 0.59 ps, and model_agreement 4.8, 5.8 and 7.6% of
+the step. That run took 25.6 minutes on 8 cores, and its pump_trim_leg fault patch no longer applied
+to the redrawn pump, so the patch was remade on the next commit and its run gives the faults.
+pll_ctrl passes the kit's stock OpenROAD flow
+with no routing violation and no negative slack at the slow and fast corners. Some project rows are
+not met: the least tank amplitude at tt and ss (section 4), C2 at 1.25 V over its 1.0 pF budget, and
+first_step at ff, where the first cycle's charge lies 15.0% from the pump's settled line (note 9.8).
+Icp x R1 is still flat over temperature, and the source stack keeps 45 mV over saturation at ff,
+125 C and 1.71 V against the plan's 50 mV. The shortest block benches and the model, pfd_cp and loop
+benches were run once outside CI at the crossing corners with an earlier pump (`doc/crossings.rst`),
+where the design is not closed. Every miss stands in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.rst`, gives the pins, registers, every row at every corner
 with the run that made it, power and area by block, and what changed from the published design.
 
 ## 2. Block diagram
@@ -61,32 +64,33 @@ with the run that made it, power and area by block, and what changed from the pu
 ## 3. Results
 
 The table gives the figures of each corner in the `signoff run` of `.ci/run` on a clean clone of
-commit 93c154e. The oscillator core is its extracted layout in every bench, and the other blocks are
+commit ba7e70f. The oscillator core is its extracted layout in every bench, and the other blocks are
 schematics. Each figure names its bench in `signoff/limtank.toml` (the range rows also in
 `signoff/vco_core.toml`), and the loop bench's figures also name its run, described below the
 table. Model figures come from the real-number model fitted at that corner in the same bench run.
 
 | Figure | tt | ss | ff | Limit | Bench | Status |
 |---|---|---|---|---|---|---|
-| Static phase error of the settling run, mean of its last ten cycles (ps) | -24.8 | -24.3 | -28.6 |  | loop, settling run | printed |
-| Largest phase error, ten cycles on transistors started 50 ps behind that static phase error (ps) | 52.1 | 55.4 | 37.2 | 100 at most | loop, locked run | met |
-| Phase error's change over those ten cycles (ps), output cycles a fb cycle | -78, 32 | -82, 32 | -58, 32 | toward a lead, 32 | loop, locked run | met |
-| Phase error at the last edge with the pump held off (ps), and the locked run's margin over a quarter of the start offset (ps) | 33.1, 18.1 | 22.4, 2.9 | 24.6, 32.1 | margin 0 at least | loop, locked run and twin | met |
-| Mean vctrl step in the first cycle after cp_en (mV) | 27.5 | 18.8 | 20.7 | 5 at most | loop, locked run | missed, listed |
-| Supply power of the locked loop (mW) | 20.50 | 17.54 | 23.32 | 35 at most, tt | loop, locked run | met |
-| Band, trim and mean vctrl of the locked run (V) | 3, 7, 0.873 | 1, 5, 0.807 | 6, 5, 0.753 |  | loop, locked run | printed |
-| Settling to 100 ps and overshoot from a 1 ns start (ns, ps) | 184, 140 | 264, 131 | 368, 293 |  | loop, settling run | printed |
-| Model against the settling run, step response error (% of the measured start) | 6.9 | 15.9 | 15.8 | 20 at most | loop, settling run | met |
-| Phase margin, least over the reference grid (deg) | 56.5 | 60.6 | 56.6 | 50 at least | model | met |
-| Loop bandwidth over the reference grid, least and greatest (MHz) | 4.05, 6.78 | 3.30, 4.81 | 3.39, 6.50 | 3 to 8 | model | met |
+| Static phase error of the settling run, mean of its last ten cycles (ps) | 6.3 | -29.9 | 26.1 |  | loop, settling run | printed |
+| Largest phase error, ten cycles on transistors started 50 ps behind that static phase error (ps) | 49.3 | 27.3 | 67.6 | 100 at most | loop, locked run | met |
+| Phase error's change over those ten cycles (ps), output cycles a fb cycle | -72, 32 | -56, 32 | -75, 32 | toward a lead, 32 | loop, locked run | met |
+| Phase error at the last edge with the pump held off (ps), and the locked run's margin over a quarter of the start offset (ps) | 57.6, 17.5 | 0.4, 13.2 | 74.8, 10.0 | margin 0 at least | loop, locked run and twin | met |
+| First cycle's charge after cp_en against the pump's settled line at the same phase error (%), and the two charges (fC) | 8.5; -51.3, -56.1 | 7.4; -45.6, -49.2 | 15.0; -49.7, -58.4 | 10 at most | loop, locked run and twin | missed at ff, listed |
+| Mean vctrl step in the first cycle after cp_en (mV) | 17.0 | 6.3 | 20.0 |  | loop, locked run | printed |
+| Supply power of the locked loop (mW) | 18.76 | 16.55 | 21.53 | 35 at most, tt | loop, locked run | met |
+| Band, trim and mean vctrl of the locked run (V) | 3, 4, 0.874 | 1, 4, 0.813 | 6, 3, 0.749 |  | loop, locked run | printed |
+| Settling to 100 ps and overshoot from a 1 ns start (ns, ps) | 136, 119 | 192, 148 | 256, 201 |  | loop, settling run | printed |
+| Model against the settling run, step response error (% of the measured start) | 4.8 | 5.8 | 7.6 | 20 at most | loop, settling run | met |
+| Phase margin, least over the reference grid (deg) | 52.8 | 59.2 | 55.7 | 50 at least | model | met |
+| Loop bandwidth over the reference grid, least and greatest (MHz) | 4.67, 7.55 | 3.22, 4.80 | 3.09, 5.90 | 3 to 8 | model | met |
 | Cold-start bands that the loop analysis does not visit | 0 | 0 | 0 | 0 | model | met |
-| Largest difference of the model bench's fit from the committed parameter set of its corner (%) | 3.0e-7 | 3.8e-7 | 2.7e-7 | 0.001 at most | model | met |
-| Lock from cold start, worst of 160 cases (us) | 7.83 | 7.89 | 7.92 | 10 at most | model | met |
-| Integrated jitter, 10 kHz to 40 MHz, estimate (ps rms) | 0.69 | 0.82 | 0.48 | 1.5 at most (stretch 1.2) | model | met |
+| Largest difference of the model bench's fit from the committed parameter set of its corner (%) | 4.1e-7 | 3.9e-7 | 4.3e-7 | 0.001 at most | model | met |
+| Lock from cold start, worst of 160 cases (us) | 7.92 | 7.84 | 7.93 | 10 at most | model | met |
+| Integrated jitter, 10 kHz to 40 MHz, estimate (ps rms) | 0.51 | 0.59 | 0.39 | 1.5 at most (stretch 1.2) | model | met |
 | Oscillator phase noise at 1 MHz, estimate (dBc/Hz) | -111.2 | -113.3 | -110.0 | -106 at most | vco_noise | met |
-| Reference spur, at the lock band's trim (dBc) | -57.0 | -62.0 | -66.5 | -40 at most | pfd_cp | met |
-| Static phase error, worst over the window and the table's trims (ps) | 23.7 | 30.4 | 21.4 | 100 at most | pfd_cp | met |
-| Static phase error, worst of 10 mismatch samples at the table's trims (ps) | 76.4 | 96.8 | 65.9 | 100 at most | pfd_cp | met |
+| Reference spur, at the lock band's trim (dBc) | -50.1 | -48.4 | -55.6 | -40 at most | pfd_cp | met |
+| Static phase error, worst over the window and the table's trims (ps) | 9.7 | 29.9 | 27.3 | 100 at most | pfd_cp | met |
+| Static phase error, worst of 10 mismatch samples at the table's trims (ps) | 40.1 | 66.3 | 50.2 | 100 at most | pfd_cp | met |
 | Lowest frequency covered (GHz) | 3.599 | 3.426 | 3.802 | 3.90 at most | vco, vco_range | met |
 | Highest frequency covered (GHz) | 4.409 | 4.197 | 4.616 | 4.10 at least | vco, vco_range | met |
 | Least overlap of adjacent bands (MHz) | 99.1 | 62.2 | 111.5 | 20 at least | vco, vco_range | met |
@@ -97,16 +101,16 @@ table. Model figures come from the real-number model fitted at that corner in th
 | Capacitance on vctrl at 0.45, 0.85, 1.25 V (pF) | 0.69, 0.89, 1.06 | 0.73, 0.99, 1.08 | 0.67, 0.88, 1.02 | 0.6 to 1.0 | vco | 1.25 V missed, listed |
 | Reference settling in pll_ctrl's sequence at 121.9 MHz, vgate, vmid, vctrl (ns) | 186, 236, 119 | 250, 313, 116 | 130, 153, 118 | 400 at most | vco_bias_start | met |
 | Largest reference error in the first count (mV) | 1.54 | 1.61 | 1.65 | 5 at most | vco_bias_count | met |
-| PFD overlap at zero phase error, widest of the table's trims (ns) | 0.38 | 0.53 | 0.29 | 1.3 at most | pfd_cp | met |
-| Pump up/down mismatch at 0.45 and 1.25 V, worst of trim codes 0 to 7 (%) | 0.05, 0.11 | 0.05, 0.17 | 0.04, 0.03 | 4 at most | pfd_cp | met |
-| Pump current at trim 4 times the filter's own R1 (V) | 3.50 | 3.30 | 3.68 | 3.1 to 3.9 | pfd_cp | met |
+| PFD overlap at zero phase error, widest of the table's trims (ns) | 0.37 | 0.52 | 0.29 | 1.3 at most | pfd_cp | met |
+| Pump up/down mismatch at 0.45 and 1.25 V, worst of trim codes 0 to 7 (%) | 0.01, 0.04 | 0.05, 0.07 | 0.01, 0.05 | 4 at most | pfd_cp | met |
+| Pump current at trim 4 times the filter's own R1 (V) | 3.55 | 3.35 | 3.73 | 3.1 to 3.9 | pfd_cp | met |
 | Division ratio at 3.4 and 4.6 GHz, tank at 0.33 V a side | 32.00, 32.00 | 32.00, 32.01 | 32.00, 32.00 | 31.9 to 32.1 | divider | met |
 | Divider chain and output buffer power (mW) | 3.41, 6.31 | 3.21, 5.24 | 3.69, 6.97 | 5.4, 7.2 at most | divider | met |
 | Lock window flag at 0, 0.3, 0.8 ns each way | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | lock_window | met |
 | Logic bench failures, of 570 cases | 0 | | | 0 | logic | met |
 | Outputs unknown after reset (Icarus) | 0 | | | 0 | logic | met |
 | Routing violations of the stock flow | 0 | | | 0 | flow | met |
-| Worst setup and hold slack, slow and fast corners with a 5% derate (ns) | 1.25, 0.20 | | | 0 at least | flow | met |
+| Worst setup and hold slack, slow and fast corners with a 5% derate (ns) | 1.29, 0.19 | | | 0 at least | flow | met |
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and
 C). The logic bench runs once, with the model parameter sets of all three corners, and the flow
@@ -116,29 +120,35 @@ noise analysis and its devices are silent in transient. The oscillator's figure 
 impulse sensitivity, taken from 20 charge kicks in one transient, and `.noise` at six points of the
 cycle. The jitter budget adds the pump and R1 from `.noise` at the lock point, and the reference
 buffer and dividers from `.noise` and their edge slopes, each shaped by the loop. The pump gives
-72 to 81% of the jitter at every corner. The kit's res_xhigh_po carries no thermal noise in its
+most of the jitter at every corner. The kit's res_xhigh_po carries no thermal noise in its
 body, so both noise benches add it back beside each such resistor.
 
 The loop bench makes two runs in place of one whole settling run on transistors, which costs about
 4 CPU seconds a nanosecond and took over 30 CPU minutes a corner. It finds the two bands nearest
 4.0 GHz from one run a band at mid window, sweeps them finely, and corrects the preset vctrl by the
-frequency that the whole loop deck gives with the pump held off. Beside that free run it measures
-the blocks that the settling run and the model read, with the tuning curve of its locked band alone. The settling run keeps the
-top level's analog core (the limtank_core subcircuit, which the top level also instantiates) on
-transistors and puts the oscillator and dividers in one behavioural block. Its tuning curve is the
-band's fine sweep, its load on vctrl is the fitted C2 less the filter's own part, and fb follows its
-phase by the measured divider delay. It starts 1 ns off and fails on a cycle slip and on a run whose
-last ten cycles begin before the error has settled within 100 ps. The mean phase error of those ten
-cycles is the static phase error. The locked run then releases the pump on the whole loop on
-transistors with the feedback edge 50 ps behind that static phase error at the first edge that the
-PFD compares, and runs ten reference cycles. Its twin runs the same cycles from the same preset and
-reference delay with cp_en held low. The locked run fails on a cycle slip, on other than 32 output
-cycles a feedback cycle, on a phase error that does not move toward a lead, and on an error at the
-last edge that does not lie nearer the static phase error than the twin's by at least a quarter of
-the start offset (the margin is the row pump_at_work). It also prints the mean vctrl over the first
-whole reference cycle after cp_en less the mean over the cycle before cp_en (the row first_step).
-All three runs fail on an operating point that fell back to a transient ramp, on vctrl more than
-10 mV from its preset at the release, and on a first phase error off its aim (25 ps for the locked
+frequency that the whole loop deck gives with the pump held off. That free run also gives the
+divider's fb edge and the offset of vctrl from C1 that the pump's pulses through preset leave. Beside
+it the bench measures the blocks that the settling run and the model read, with the tuning curve of
+its locked band alone. The settling run keeps the top level's analog core (the limtank_core
+subcircuit, which the top level also instantiates) on transistors and puts the oscillator and
+dividers in one behavioural block. Its tuning curve is the band's fine sweep, its load on vctrl is
+the fitted C2 less the filter's own part, and fb follows its phase by the measured divider delay
+with the divider's edge. It starts 1 ns off, with vctrl held at its preset until the release, and
+fails on a cycle slip and on a run whose last ten cycles begin before the error has settled within
+100 ps. The mean phase error of those ten cycles is the static phase error. The locked run then
+releases the pump on the whole loop on transistors with the feedback edge 50 ps behind that static
+phase error at the first edge that the PFD compares, and runs ten reference cycles. C1 is held at
+the preset until the release, as the preset gate holds it. Its twin runs the same cycles from the
+same preset and reference delay with cp_en held low and C1 held throughout. The locked run fails
+on a cycle slip, on other than 32 output cycles a feedback cycle, on a phase error that does not
+move toward a lead, and on an error at the last edge that does not lie nearer the static phase error
+than the twin's by at least a quarter of the start offset (the margin is the row pump_at_work). Each
+cycle's charge is the change of C1 V(C1) + C2 V(vctrl) between readings just before successive
+reference edges less the twin's, and the first cycle's charge is compared with the charge that the
+pump's settled charge-against-phase line gives at the same phase error (the row first_step). The
+line comes from pfd_cp's search deck at the locked trim, run by the loop bench with the output held
+at the start level and fb given the divider's edge. All three runs fail on an operating point that fell back to a transient ramp, on vctrl more than
+10 mV from its start level at the release, and on a first phase error off its aim (25 ps for the locked
 run and its twin, 100 ps for the settling run). The model starts from the same band and trim and
 from the settling run's measured first phase error, at its own vctrl for the target. Its
 phase-error record is compared with the settling run's cycle by cycle, as a share of that measured
@@ -146,7 +156,7 @@ start. `doc/lock_transient.png` shows the typical
 settling run, `doc/tuning_curves.png` the typical tuning curves and `doc/phase_noise.png` the
 typical phase noise by source, each drawn from the tt runs of the run of section 3 with the extracted
 core. The tuning curves and phase noise drawn from that run equal the files first drawn from the
-clean-clone run of e4d700a, and the lock transient is new with the refitted trim table.
+clean-clone run of e4d700a, and the lock transient is redrawn from the run of ba7e70f.
 
 ## 4. Oscillator layout
 
@@ -277,34 +287,35 @@ to the last file of each run folder in the run of section 3, on 8 cores shared b
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 9.6 | 9.6 | 9.9 |
-| flow (one run, no corner, 2 cores) | 7.0 | | |
-| model | 5.5 | 6.1 | 5.7 |
-| logic (one run, no corner) | 4.3 | | |
-| vco | 2.6 | 2.6 | 2.6 |
-| vco_noise | 2.3 | 2.4 | 2.6 |
-| pfd_cp | 2.9 | 2.8 | 1.5 |
-| pfd_cp, each of 10 mismatch samples | 0.7 to 0.8 | 0.6 to 0.7 | 0.7 to 1.7 |
-| vco_bias_start | 1.4 | 1.3 | 1.7 |
-| vco_bias_count | 1.8 | 1.4 | 1.7 |
-| divider | 1.4 | 1.5 | 1.4 |
-| lock_window | 0.6 | 0.7 | 0.6 |
+| loop | 15.2 | 15.1 | 15.8 |
+| flow (one run, no corner, 2 cores) | 10.3 | | |
+| model | 10.5 | 11.5 | 10.8 |
+| logic (one run, no corner) | 7.9 | | |
+| vco | 2.5 | 2.6 | 2.5 |
+| vco_noise | 2.4 | 2.3 | 2.5 |
+| pfd_cp | 2.7 | 2.8 | 1.3 |
+| pfd_cp, each of 10 mismatch samples | 0.5 | 0.5 | 0.5 to 1.3 |
+| vco_bias_start | 2.1 | 1.3 | 1.6 |
+| vco_bias_count | 1.8 | 1.6 | 1.7 |
+| divider | 1.5 | 1.7 | 1.6 |
+| lock_window | 0.6 | 0.6 | 0.7 |
 | vco_range (signoff/vco_core.toml) | 1.1 | 1.2 | 1.1 |
 
-The whole `.ci/run` took 19.9 minutes on 8 cores and 142 CPU minutes: 15.3 for the spec check of
-`signoff/limtank.toml` and 4.2 for its three planted faults, with `signoff/vco_core.toml` beside it
-(1.2 for its spec check). The loop benches start 5.3 minutes in and end by 15.3 minutes, the last
-runs of the spec check. The faults then run the model bench at three corners again under
-pump_trim_leg (the longest of the three faults), the lock_window bench under window_delay and the
-logic bench under search_sign.
+The whole `.ci/run` took 25.6 minutes on 8 cores and 161 CPU minutes: 20.8 for the spec check of
+`signoff/limtank.toml` and 4.3 for its three planted faults, of which pump_trim_leg stopped at its
+patch, with `signoff/vco_core.toml` beside it
+(1.1 for its spec check). The loop benches start 4.7 minutes in and end by 20.7 minutes, the last
+runs of the spec check. The model and loop benches each measure the pump's charge table (16 pulsed
+runs, about 2.3 CPU minutes a corner), which the run of 93c154e (19.9 minutes) did not hold. The
+faults then run the model bench at three corners again under pump_trim_leg (the longest of the
+three faults), the lock_window bench under window_delay and the logic bench under search_sign.
 
 The earlier clean-clone runs of 9ca2c02 and 181a32d took 42.6 and 47.6 minutes and 300 and 340 CPU
 minutes with the same benches, on machines of this kind where each bench took about twice the CPU
 time (the vco bench at tt took 5.9 CPU minutes in a `signoff sim` run of 149faab or 9ca2c02 there, and
 3.1 minutes in one of f83f90b here). No bench was cut to reach the time above. The table below gives
 the CPU minutes of each bench at tt, each from one `signoff sim` run of f83f90b on this machine
-beside other benches' runs, before the model and loop benches gained the eight charge-gain decks
-(about 0.5 CPU minutes in each).
+beside other benches' runs, before the model and loop benches gained the pump's charge table.
 
 | Bench | CPU minutes at tt | Runs in one CI |
 |---|---|---|
