@@ -38,8 +38,9 @@ clean-clone CI run of ba7e70f (section 3) every row of the specification that ha
 tt, ss and ff with the extracted core: static phase error 9.7 to 29.9 ps (worst mismatch sample
 66.3 ps), spur -48.4 dBc at worst, jitter 0.39 to 0.59 ps, and model_agreement 4.8, 5.8 and 7.6% of
 the step. That run took 25.6 minutes on 8 cores, and its pump_trim_leg fault patch no longer applied
-to the redrawn pump, so the patch was remade on the next commit and its run gives the faults.
-pll_ctrl passes the kit's stock OpenROAD flow
+to the redrawn pump. The clean-clone CI run of caaf1c7, with the patch remade, gave the same figures
+for every row, caught all three planted faults (pump_trim_leg fails bandwidth_low at 1.75 MHz at ss)
+and took 26.4 minutes. pll_ctrl passes the kit's stock OpenROAD flow
 with no routing violation and no negative slack at the slow and fast corners. Some project rows are
 not met: the least tank amplitude at tt and ss (section 4), C2 at 1.25 V over its 1.0 pF budget, and
 first_step at ff, where the first cycle's charge lies 15.0% from the pump's settled line (note 9.8).
@@ -303,7 +304,8 @@ to the last file of each run folder in the run of section 3, on 8 cores shared b
 
 The whole `.ci/run` took 25.6 minutes on 8 cores and 161 CPU minutes: 20.8 for the spec check of
 `signoff/limtank.toml` and 4.3 for its three planted faults, of which pump_trim_leg stopped at its
-patch, with `signoff/vco_core.toml` beside it
+patch (in the run of caaf1c7 the spec check took 19.7 minutes and the three faults 6.1, 26.4 in all),
+with `signoff/vco_core.toml` beside it
 (1.1 for its spec check). The loop benches start 4.7 minutes in and end by 20.7 minutes, the last
 runs of the spec check. The model and loop benches each measure the pump's charge table (16 pulsed
 runs, about 2.3 CPU minutes a corner), which the run of 93c154e (19.9 minutes) did not hold. The
