@@ -469,6 +469,22 @@ def icp_r1(icp, r1):
     return float(icp * r1)
 
 
+def referred_to_27c(value, temp_c):
+    """A figure proportional to absolute temperature, referred from temp_c (C) to 27 C."""
+    if not (np.isfinite(value) and np.isfinite(temp_c) and temp_c > -273.15):
+        raise MeasureError(f"can't refer {value} at {temp_c} C to 27 C")
+    return float(value * (27 + 273.15) / (temp_c + 273.15))
+
+
+def corner_temperature(environ=os.environ):
+    """The corner's temperature (C) that signoff hands the bench."""
+    text = environ.get("SIGNOFF_TEMP")
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise BenchError(f"SIGNOFF_TEMP is {text!r}, not a temperature") from None
+
+
 def currents(corner):
     names = [mismatch_name(level, trim) for trim in TRIMS for level in WINDOW_ENDS]
     found = printed(spicerun.run(corner.folder, "currents", currents_deck(corner)), names + list(PUMP_FIGURES))
@@ -483,6 +499,9 @@ def currents(corner):
     figures["icp_ua"] = found["icp_ua"]
     figures["r1_ohm"] = found["r1_ohm"]
     figures["icp_r1_v"] = icp_r1(found["icp_ua"] * 1e-6, found["r1_ohm"])
+
+    # The pump's reference is PTAT, so the row holds the figure at 27 C
+    figures["icp_r1_27c_v"] = referred_to_27c(figures["icp_r1_v"], corner_temperature())
     figures["cp_power_mw"] = found["cp_power_mw"]
     return figures
 

@@ -30,6 +30,9 @@ SWEEP_COUNT   = 40
 PHASES        = 4
 NEVER_US      = 1000.0
 SPARE_MHZ     = 20.0
+TEMP_ENDS     = (-40.0, 125.0)
+WARMUP_FOLDER = "warmup"
+ANALYSIS_TEMP = re.compile(r"Doing analysis at TEMP = (\S+)")
 
 
 class ModelError(Exception):
@@ -198,6 +201,77 @@ def nominal_loop(params, trims):
     return values
 
 
+# ==============================================================================
+# Warm-up after lock
+# ==============================================================================
+
+def far_end(temp):
+    """The other end of the temperature range from a corner at one end, None inside the range."""
+    if temp in TEMP_ENDS:
+        return TEMP_ENDS[1] if temp == TEMP_ENDS[0] else TEMP_ENDS[0]
+    if TEMP_ENDS[0] < temp < TEMP_ENDS[1]:
+        return None
+    raise ModelError(f"the corner's {temp:g} C lies outside the {TEMP_ENDS[0]:g} to {TEMP_ENDS[1]:g} C range")
+
+
+def check_temperature(folder, temp):
+    """Every ngspice log in folder ran at temp, and at least one says so."""
+    found = [(path.name, float(value)) for path in sorted(Path(folder).glob("*.log"))
+             for value in ANALYSIS_TEMP.findall(path.read_text(errors="replace"))]
+    if not found:
+        raise ModelError(f"no ngspice log in {folder} gives its analysis temperature")
+    wrong = [name for name, value in found if abs(value - temp) > 1e-6]
+    if wrong:
+        raise ModelError(f"{wrong[0]} ran at another temperature than {temp:g} C")
+
+
+WARMUP_HEADER = ("calibrated_c,read_c,fref_hz,band,count,trim,calibrated_vctrl_v,calibrated_bw_hz,calibrated_pm_deg,"
+                 "vctrl_v,kvco_hz_per_v,c2_f,icp_a,bw_hz,pm_deg")
+
+
+def warmup_row(point, ends, reached):
+    """One line of warmup_points.csv, the read columns empty for a band that does not reach."""
+    calibrated = ends[point["calibrated"]]
+    read = ends["hot" if point["calibrated"] == "cold" else "cold"]
+    line = f"{calibrated:g},{read:g},{point['fref']:.6g},{point['band']},{point['count']},{point['trim']},"
+    if not reached:
+        return line + f"{point['vctrl']:.4f},{point['bw_hz']:.5g},{point['pm_deg']:.4f},,,,,,"
+    return line + (f"{point['calibrated_vctrl']:.4f},{point['calibrated_bw_hz']:.5g},{point['calibrated_pm_deg']:.4f},"
+                   f"{point['vctrl']:.4f},{point['kvco']:.5g},{point['c2']:.5g},{point['icp']:.5g},"
+                   f"{point['bw_hz']:.5g},{point['pm_deg']:.4f}")
+
+
+def warmup_figures(folder, temps, params, far_file, trims):
+    """Drift figures of the corner's own set against the far end's file, with the points in
+    warmup_points.csv. temps: the corner's temperature and the far end's."""
+    far = model_fit.read_params(far_file)
+    cold, hot = (params, far) if temps[0] < temps[1] else (far, params)
+    ends = {"cold": min(temps), "hot": max(temps)}
+    results, worst, unreached = loop_analysis.warmup(cold, hot, trims)
+    rows = [WARMUP_HEADER] + [warmup_row(result, ends, True) for result in results]
+    rows += [warmup_row(point, ends, False) for point in unreached]
+    (Path(folder) / "warmup_points.csv").write_text("\n".join(rows) + "\n")
+    return {"warmup_points": len(results), "warmup_unreached_points": len(unreached),
+            "warmup_bw_min_mhz": worst["bw_min_mhz"], "warmup_bw_max_mhz": worst["bw_max_mhz"],
+            "warmup_pm_min_deg": worst["pm_min_deg"]}
+
+
+def warmup(corner, params, trims, figures):
+    """The blocks measured again at the far end of the temperature range, and the loop read
+    there after calibrating at either end. Nothing at a corner inside the range."""
+    temp = corner.temperature()
+    other = far_end(temp)
+    if other is None:
+        print(f"warm-up: {temp:g} C is inside the temperature range, no drift figures", flush=True)
+        return
+    far_corner = corner.at_temperature(other, corner.folder / WARMUP_FOLDER)
+    far_file = far_corner.folder / "params.txt"
+    far_file.unlink(missing_ok=True)
+    model_fit.write_params(far_file, model_fit.measure(far_corner), "benches/pll.py (model bench, warm-up)")
+    check_temperature(far_corner.folder, other)
+    figures.update(warmup_figures(corner.folder, (temp, other), params, far_file, trims))
+
+
 def model_bench(corner):
     try:
         import noise_budget
@@ -217,6 +291,7 @@ def model_bench(corner):
         noise = noise_run.result()
     figures["jitter_ps"] = noise["jitter_ps"]
     figures.update({name: value for name, value in noise.items() if name.startswith("share_")})
+    warmup(corner, params, trims, figures)
     return figures
 
 

@@ -63,16 +63,19 @@ The blocks are listed below with their function.
    * - lock_window
      - Two kit flip-flops that read whether ref and fb lie more than 0.5 ns apart
    * - charge_pump
-     - Single-ended cascoded pump of legs of 56 uA units (7 fixed, and 2, 4 and 8 on the trim
-       bits), each leg a pump_leg cell that switches its own current at the sources of its current
-       devices, with cascodes to out; an eight-unit replica and amplifier match the halves. While
-       the pump is disabled its drivers give the PFD's up pulse to both halves, so the legs stay in
-       their running state through preset. 390 + 112 x trim uA at tt (pump_icp_0 to pump_icp_7 of
-       the committed model parameter set at tt, make model-params)
+     - Single-ended cascoded pump of legs of 39 uA units at 27 C (7 fixed, and 2, 4 and 8 on the
+       trim bits), each leg a pump_leg cell that switches its own current at the sources of its
+       current devices, with cascodes to out; an eight-unit replica and amplifier match the halves.
+       Its reference, pump_reference, is the difference of two pnp base-emitter voltages across a
+       res_xhigh_po of R1's type, so Icp x R1 is proportional to absolute temperature (1.72 times
+       from -40 to 125 C) and holds over process. While the pump is disabled its drivers give the
+       PFD's up pulse to both halves, so the legs stay in their running state through preset.
+       278 + 79.5 x trim uA at tt (pump_icp_0 to pump_icp_7 of the committed model parameter set
+       at tt, make model-params)
    * - loop_filter
-     - R1 of 4.2 kohm (res_xhigh_po) with C1 of 36.7 pF (29 MIM squares of 25 um), C2 largely the
+     - R1 of 6.0 kohm (res_xhigh_po) with C1 of 36.7 pF (29 MIM squares of 25 um), C2 largely the
        varactors, and a preset gate to vmid; R1 and C1 as the model bench measures them at tt
-       (filter_r1_ohm 4183, filter_c1_f 36.7 pF, committed model parameter set at tt, make
+       (filter_r1_ohm 5984, filter_c1_f 36.7 pF, committed model parameter set at tt, make
        model-params)
    * - cml_buffer
      - CML output stage into 150 fF a side
@@ -529,10 +532,10 @@ The following were not run or are not part of the design as signed off:
   estimated wire loads, and its area is an estimate.
 - The coil is a pi model with a fixed series resistance, which does not follow the metal corner or
   the temperature.
-- The pump's reference current is vdd/2 across a resistor of R1's type, so Icp x R1 is flat over
-  temperature rather than rising about 1.65 times from -40 to 125 C as planned (signoff/pending,
-  icp_r1_tempco). At code 7, 1.71 V and 1.25 V its source stack keeps 45 to 47 mV over the
-  saturation voltages at ff and 125 C and at ss, against the plan's 50 mV (pump_headroom).
+- At code 7 and 1.71 V the pump's source cascode keeps 21 to 24 mV over its saturation voltage at
+  125 C and 1.25 V, and its source current device 14 to 22 mV at -40 C, against the plan's 50 mV,
+  because the cascode biases are resistor drops of the PTAT current (signoff/pending,
+  pump_headroom).
 - While the pump is disabled both halves pulse every reference cycle, and their net charge, the
   pump's charge at zero offset (up to about 25 fC a cycle at ss and ff), flows through the preset
   gate into vmid during the band search. Its effect on the search's counts has not been simulated.

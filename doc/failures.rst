@@ -911,3 +911,62 @@ through the loop bench at each corner (signoff sim of the working tree):
 The second is kept. first_step stands in signoff/pending with its figures. The line is taken with
 the pump's output held by a source, while in the loop the output moves with each pulse through R1
 and the varactors' C2, which is the first suspect for the difference in slope.
+
+10. PTAT pump reference
+=======================
+
+The pump's reference became a PTAT source: four pump units into one pnp and four through a
+res_xhigh_po of R1's width into eighty, held at one level by an amplifier, so that a unit's current
+times the filter's R1 is proportional to absolute temperature and holds over process
+(xschem/pump_reference.sch). The tries below ran on operating points of the pump at code 7 with the
+output held at 0.45, 0.85 and 1.25 V and each half's device margins read as the drain-source
+voltage less the kit model's saturation voltage (scratch decks with the built netlists), and on the
+loop analysis of the committed parameter sets with each set's pump charge scaled by the reference's
+law (scratch script, model view).
+
+10.1 Current at 125 C on the old scale
+--------------------------------------
+
+With the PTAT unit set to the old unit's current at tt and 27 C, the top code carried 1.38 mA at ss
+and 125 C and 1.89 mA at ff, 125 C and 1.71 V, 1.42 times the flat reference's, and the source
+cascode fell 80 mV under its saturation voltage at 1.25 V while the sink cascode fell 32 mV under it
+at 0.45 V. The unit current was lowered 1.41 times (the reference resistor at L = 5.94 um) and R1
+raised by the same factor (L = 4.02 um, 5.98 kohm), so Icp x R1 at 27 C is unchanged and the top
+code at 125 C carries what the flat reference gave there (1.32 mA at ff, 125 C and 1.71 V).
+
+10.2 Cascode biases from a PTAT current
+---------------------------------------
+
+R4 and R5 set the current devices' drain voltage by the drop of a reference copy, which now rises
+with temperature while the stack's room at 1.25 V and 1.71 V does not. Three settings were run. With
+R4 and R5 scaled with the current (drops as before at 27 C), the source current device kept 7 mV
+over saturation at ff, -40 C, 1.89 V and 1.25 V, and fell 4 mV under it at tt, -40 C and 1.71 V.
+With both scaled 1.41 times further the cold margins held (69 mV and more) but the source cascode
+fell 54 to 59 mV under saturation at 125 C. R4 at 1.2 times and R5 at 1.1 times share the room: the
+source cascode keeps 21 to 24 mV at 125 C and 1.71 V, the source current device 22 mV at ff and
+-40 C and 14 mV at tt, -40 C and 1.71 V, the sink devices 35 mV or more, and up and down lie within
+1.9% everywhere. Every corner and crossing stays short of the 50 mV budget at the temperature ends
+(signoff/pending, pump_headroom). A cascode bias from a device of the current devices' own kind,
+whose drop follows their saturation voltage, is the next step.
+
+10.3 Trim codes against the corners' temperatures
+-------------------------------------------------
+
+The corners pair slow transistors with 125 C and fast ones with -40 C, so a PTAT pump gives ss about
+1.4 times and ff about 0.74 times the flat reference's current, and the bands that the search
+chooses at ss and at ff ask for different codes. The loop analysis of the committed sets scaled by
+that law spread the table over codes 1 to 6 or 7 (against 3 and 4 with the flat reference), with
+every corner's margin at 51 degrees or more and its crossover within 3.14 to 6.96 MHz.
+
+10.4 Warm-up crossover of the first table
+-----------------------------------------
+
+The first table fitted on the new parameter sets (codes 2, 2, 3, 4, 2, 5, 6, 6) met every row at the
+corners, but the model bench at ff read a warm-up crossover of 2.95 MHz: band 4 at code 2,
+calibrated at 125 C near 0.92 V with 3.9 MHz, locks at -40 C near 1.21 V, where the slope is no
+steeper than at 125 C while the PTAT current has fallen to 0.58 times. The model bench now keeps its
+far end's parameter set, make model-params commits it for ss and ff (model/params/ss_warm.txt and
+ff_warm.txt), and the trim fit counts the warm-up points of both pairs with the corners' rows. The
+fitted table moves bands 1 and 4 to code 3, and the loop analysis of the committed sets gives a
+warm-up crossover of 3.44 to 5.51 MHz at ss and 3.39 to 5.44 MHz at ff with 54.3 degrees or more.
+The table also keeps to codes 2 to 6, so the register keeps a code of room each way.

@@ -16,13 +16,16 @@ ROOT    = Path(__file__).resolve().parents[1]
 MAIN    = ("tt", "ss", "ff")
 CROSS   = ("ss_cold", "ff_hot", "tt_rc_high", "tt_rc_low")
 CORNERS = MAIN + CROSS
+WARM    = ("ss", "ff")     # ss at -40 C and ff at 125 C, each with its own supply
 OUTPUT  = ROOT / "rtl" / "pll_ctrl_trim.svh"
 
 
 def main():
     try:
         sets = [model_fit.read_params(ROOT / "model" / "params" / f"{corner}.txt") for corner in CORNERS]
-        trims = loop_analysis.fit_trims(sets[:len(MAIN)], sets[len(MAIN):])
+        warm = {corner: model_fit.read_params(ROOT / "model" / "params" / f"{corner}_warm.txt") for corner in WARM}
+        pairs = [(warm["ss"], sets[MAIN.index("ss")]), (sets[MAIN.index("ff")], warm["ff"])]
+        trims = loop_analysis.fit_trims(sets[:len(MAIN)], sets[len(MAIN):], pairs)
         loop_analysis.write_trims(OUTPUT, trims, "model/fit_trim.py (make trim-table)")
         analysed = [loop_analysis.analyse(params, trims) for params in sets]
     except (LoopError, ParameterError) as error:
@@ -36,6 +39,11 @@ def main():
             found = [result["bw_hz"] / 1e6 for result in results if result["band"] == band]
             spans.append(f"{min(found):.2f}-{max(found):.2f}" if found else "-")
         print(f"{band:>4}  {trim:>4}  " + "  ".join(span.rjust(13) for span in spans))
+
+    for (cold, hot), corner in zip(pairs, WARM):
+        _, figures, unreached = loop_analysis.warmup(cold, hot, trims)
+        print(f"{corner} warm-up: {len(unreached)} points out of reach at the other end, margin "
+              f"{figures['pm_min_deg']:.1f} deg, crossover {figures['bw_min_mhz']:.2f} to {figures['bw_max_mhz']:.2f} MHz")
 
     for corner, (results, figures, unreached) in zip(CORNERS, analysed):
         print(f"{corner}: {len(results)} lock points, {len(unreached)} chosen bands short of their target, "

@@ -24,6 +24,7 @@ AIM_HZ       = 4.0e6
 AIM_SPAN     = (3.3e6, 4.8e6)
 ROW_SPAN     = (3e6, 8e6)
 ROW_MARGIN   = 50.0
+TABLE_CODES  = range(2, 7)      # a code of room each way for the register
 SEARCH       = (1e4, 1e9)
 TRIM_FILE    = Path(__file__).resolve().parents[1] / "rtl" / "pll_ctrl_trim.svh"
 
@@ -268,6 +269,88 @@ def worst(results):
 
 
 # ==============================================================================
+# Temperature drift after lock
+# ==============================================================================
+
+SET_NAMES = ("vdd", "vmid_v", "filter_r1_ohm", "filter_c1_f", "divider_delay_s", "pfd_reset_s") + tuple(C2_NAMES)
+
+
+def check_set(params, end):
+    """A parameter set that the drift analysis can read: the loop's elements and every band's curve."""
+    if not isinstance(params, dict):
+        raise LoopError(f"no parameter set at the {end} end")
+    missing = [name for name in SET_NAMES if name not in params]
+    if missing:
+        raise LoopError(f"the {end} set lacks {', '.join(missing)}")
+    bad = [name for name in SET_NAMES if not (np.isfinite(params[name]) and params[name] > 0)]
+    if bad:
+        raise LoopError(f"the {end} set holds values that are not finite and positive: {', '.join(bad)}")
+    try:
+        bands = sorted(tuning_table(params))
+    except KeyError as error:
+        raise LoopError(f"the {end} set's tuning table lacks {error.args[0]}") from None
+    if bands != list(range(8)):
+        raise LoopError(f"the {end} set holds the tuning curves of bands {bands}, all 8 are needed")
+
+
+def moved_point(params, point):
+    """A lock point kept at its band, moved to where another set's curve of that band gives its
+    target. None when the band no longer reaches the target inside the window."""
+    grid, values = tuning_table(params)[point["band"]]
+    vctrl = solve_vctrl(grid, values, RATIO * point["fref"])
+    if vctrl is None:
+        return None
+    return dict(point, vctrl=vctrl, kvco=curve(grid, values, vctrl)[1])
+
+
+def read_at(params, point, trim):
+    """The loop of a lock point kept at its band and trim, read with another set's curves and
+    elements. None when the band no longer reaches the point's target inside the window."""
+    moved = moved_point(params, point)
+    return None if moved is None else analyse_point(params, moved, trim)
+
+
+def warmup_moves(pairs):
+    """(far set, moved point) for every lock point of each (cold, hot) pair, calibrated at either
+    end and moved to the other, leaving out the points whose band no longer reaches."""
+    moves = []
+    for cold, hot in pairs:
+        for calibrated, other in ((cold, hot), (hot, cold)):
+            for point in dense_points(calibrated)[0]:
+                moved = moved_point(other, point)
+                if moved is not None:
+                    moves.append((other, moved))
+    return moves
+
+
+def warmup(cold, hot, trims, frefs=None):
+    """The loop calibrated at one end of the temperature range and read at the other, both ways.
+
+    Every lock point of the search at the calibrating end keeps its band and its trim, and its
+    vctrl moves to where that band gives the same frequency at the other end. Returns (results,
+    worst, unreached): results carry the figures at the far end beside those at calibration,
+    unreached are the points whose band cannot reach their target at the far end.
+    """
+    check_trims(trims)
+    check_set(cold, "cold")
+    check_set(hot, "hot")
+    if cold["vdd"] != hot["vdd"]:
+        raise LoopError(f"the sets are at {cold['vdd']:g} and {hot['vdd']:g} V, one supply expected")
+    results, unreached = [], []
+    for name, calibrated, other in (("cold", cold, hot), ("hot", hot, cold)):
+        for point in dense_points(calibrated, frefs)[0]:
+            trim = trim_for(trims, point)
+            before = analyse_point(calibrated, point, trim)
+            found = read_at(other, point, trim)
+            if found is None:
+                unreached.append(dict(before, calibrated=name))
+                continue
+            results.append(dict(found, calibrated=name, calibrated_vctrl=point["vctrl"],
+                                calibrated_bw_hz=before["bw_hz"], calibrated_pm_deg=before["pm_deg"]))
+    return results, worst(results), unreached
+
+
+# ==============================================================================
 # Trim table
 # ==============================================================================
 
@@ -327,28 +410,34 @@ def meets_rows_somewhere(params, point):
     return any(score([analyse_point(params, point, trim)])[0] == 0 for trim in range(8))
 
 
-def fit_trims(param_sets, crossing_sets=()):
-    """For each band, the code whose crossovers over every set and the reference grid stay nearest AIM_HZ.
+def fit_trims(param_sets, crossing_sets=(), warm_pairs=()):
+    """For each band, the code of TABLE_CODES whose crossovers over every set and the reference grid stay
+    nearest AIM_HZ.
 
     The corners' lock points rank first and the crossings' second. A crossing's lock point that
     no trim code can bring inside the rows is left out, so a tuning curve that flattens beyond
-    any trim does not pull the others off their aim.
+    any trim does not pull the others off their aim. The warm-up points of each (cold, hot) pair,
+    calibrated at one end and read at the other, count with the corners' rows missed but not
+    toward the aim.
     """
     dense = [dense_points(params)[0] for params in param_sets]
     crossing_dense = [dense_points(params)[0] for params in crossing_sets]
+    moves = warmup_moves(warm_pairs)
     trims = []
     for band in range(8):
         points = band_points(param_sets, band, dense)
         crossing = [(params, point) for params, found in zip(crossing_sets, crossing_dense) for point in found
                     if point["band"] == band and meets_rows_somewhere(params, point)]
+        warm = [(params, point) for params, point in moves if point["band"] == band]
 
         def rank(trim):
             main = score([analyse_point(params, point, trim) for params, point in points])
             other = score([analyse_point(params, point, trim) for params, point in crossing]) if crossing \
                 else (0, 0, 0.0)
-            return main[0], other[0], main[1], other[1], main[2], trim
+            drift = score([analyse_point(params, point, trim) for params, point in warm])[0] if warm else 0
+            return main[0] + drift, other[0], main[1], other[1], main[2], trim
 
-        trims.append(min(range(8), key=rank))
+        trims.append(min(TABLE_CODES, key=rank))
     return trims
 
 

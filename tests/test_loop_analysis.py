@@ -223,15 +223,23 @@ def test_trim_by_band_and_count():
 
 
 def test_fit_picks_trim_nearest_four_megahertz():
-    params = parameters()
+    params = parameters(icp=380e-6)
     trims = loop_analysis.fit_trims([params])
     for band, trim in enumerate(trims):
         _, point = loop_analysis.band_points([params], band)[0]
         chosen = abs(np.log(loop_analysis.analyse_point(params, point, trim)["bw_hz"] / 4e6))
-        others = [abs(np.log(loop_analysis.analyse_point(params, point, code)["bw_hz"] / 4e6)) for code in range(8)]
+        others = [abs(np.log(loop_analysis.analyse_point(params, point, code)["bw_hz"] / 4e6))
+                  for code in loop_analysis.TABLE_CODES]
         assert chosen == pytest.approx(min(others))
-    doubled = loop_analysis.fit_trims([parameters(icp=1200e-6)])
+    doubled = loop_analysis.fit_trims([parameters(icp=760e-6)])
     assert all(a >= b for a, b in zip(trims, doubled)) and trims != doubled
+
+
+def test_fit_keeps_the_table_inside_its_codes():
+    strong = loop_analysis.fit_trims([parameters(icp=3000e-6)])
+    weak = loop_analysis.fit_trims([parameters(icp=100e-6)])
+    assert set(strong) == {min(loop_analysis.TABLE_CODES)}
+    assert set(weak) == {max(loop_analysis.TABLE_CODES)}
 
 
 # ==============================================================================
@@ -469,3 +477,150 @@ def test_loop_gain_without_charge_slope_or_table_fails():
     del params["pump_charge_source_4_0_3_2"]
     with pytest.raises(model_fit.ParameterError):
         loop_analysis.loop_values(params, POINT, 4)
+
+
+# ==============================================================================
+# Temperature drift after lock
+# ==============================================================================
+
+FREFS = [121.9e6, 123.5e6, 125e6, 126.5e6, 128.1e6]
+
+
+def bare_loop(slope, delay):
+    """A set whose loop has next to no C2, so the crossover has the second-order hand answer."""
+    params = parameters(slope=slope)
+    params |= {"filter_c2_045_f": 1e-18, "filter_c2_085_f": 1e-18, "filter_c2_125_f": 1e-18,
+               "divider_delay_s": delay}
+    return params
+
+
+def hand_crossover(kvco):
+    gain = ICP * abs(kvco) / (32 * C1)
+    tau = R1 * C1
+    return np.sqrt((gain ** 2 * tau ** 2 + np.sqrt(gain ** 4 * tau ** 4 + 4 * gain ** 2)) / 2) / (2 * np.pi)
+
+
+def test_halved_slope_when_hot_lowers_the_crossover_after_warming():
+    cold, hot = bare_loop(-400e6, 0.7e-9), bare_loop(-200e6, 1.2e-9)
+    results, _, unreached = loop_analysis.warmup(cold, hot, [4] * 8, FREFS)
+    assert not unreached
+    warmed = [result for result in results if result["calibrated"] == "cold"]
+    cooled = [result for result in results if result["calibrated"] == "hot"]
+    assert warmed and cooled
+    for result in warmed:
+        # Both sets give the band's middle frequency at 0.85 V, so the offset from it doubles
+        assert result["vctrl"] == pytest.approx(0.85 + 2 * (result["calibrated_vctrl"] - 0.85), abs=1e-4)
+        assert result["kvco"] == pytest.approx(-200e6)
+        assert result["calibrated_bw_hz"] == pytest.approx(hand_crossover(-400e6), rel=1e-3)
+        assert result["bw_hz"] == pytest.approx(hand_crossover(-200e6), rel=1e-3)
+        omega = 2 * np.pi * result["bw_hz"]
+        margin = np.degrees(np.arctan(omega * R1 * C1) - omega * (1.2e-9 + 0.5 / result["fref"]))
+        assert result["pm_deg"] == pytest.approx(margin, abs=0.01)
+    for result in cooled:
+        assert result["kvco"] == pytest.approx(-400e6)
+        assert result["bw_hz"] == pytest.approx(hand_crossover(-400e6), rel=1e-3)
+        assert result["calibrated_bw_hz"] == pytest.approx(hand_crossover(-200e6), rel=1e-3)
+
+
+def identity(result):
+    return result["fref"], result["band"], result["count"]
+
+
+def test_swapped_ends_mirror_the_drift():
+    cold, hot = parameters(slope=-400e6), parameters(slope=-200e6)
+    results, figures, _ = loop_analysis.warmup(cold, hot, [4] * 8, FREFS)
+    swapped, swapped_figures, _ = loop_analysis.warmup(hot, cold, [4] * 8, FREFS)
+    assert swapped_figures == figures
+    for name, mirror in (("cold", "hot"), ("hot", "cold")):
+        ours = sorted((identity(result), result["bw_hz"], result["pm_deg"]) for result in results
+                      if result["calibrated"] == name)
+        theirs = sorted((identity(result), result["bw_hz"], result["pm_deg"]) for result in swapped
+                        if result["calibrated"] == mirror)
+        assert ours == theirs and ours
+    assert all(result["bw_hz"] < result["calibrated_bw_hz"] for result in results if result["calibrated"] == "cold")
+    assert all(result["bw_hz"] > result["calibrated_bw_hz"] for result in results if result["calibrated"] == "hot")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_worst_spans_both_directions(order):
+    # Warming lowers every crossover and cooling raises it, so the least comes from one
+    # direction and the greatest from the other, whichever set is named cold
+    first, second = parameters(slope=-400e6), parameters(slope=-200e6)
+    cold, hot = (first, second)[::order]
+    results, figures, _ = loop_analysis.warmup(cold, hot, [4] * 8, FREFS)
+    steep = "cold" if order == 1 else "hot"
+    flat = "hot" if order == 1 else "cold"
+    assert figures["bw_min_mhz"] == pytest.approx(min(result["bw_hz"] for result in results
+                                                      if result["calibrated"] == steep) / 1e6)
+    assert figures["bw_max_mhz"] == pytest.approx(max(result["bw_hz"] for result in results
+                                                      if result["calibrated"] == flat) / 1e6)
+    assert figures["pm_min_deg"] == min(result["pm_deg"] for result in results)
+    assert figures["bw_max_mhz"] > 1.5 * figures["bw_min_mhz"]
+
+
+def test_band_that_cannot_reach_at_the_far_end_is_counted_apart():
+    # At 125 MHz the cold set locks in bands 3 and 4 with two counts each. Hot, band 3 sits
+    # 300 MHz higher and no longer reaches 4.0 GHz, while the hot search picks band 4 alone
+    cold, hot = parameters(), parameters()
+    for index in range(5):
+        hot[f"vco_freq_3_{index}"] += 300e6
+    results, figures, unreached = loop_analysis.warmup(cold, hot, [4] * 8, [125e6])
+    assert sorted((point["calibrated"], point["band"], point["count"]) for point in unreached) == \
+        [("cold", 3, 198), ("cold", 3, 199)]
+    assert sorted((result["calibrated"], result["band"]) for result in results) == \
+        [("cold", 4), ("cold", 4), ("hot", 4), ("hot", 4)]
+    assert figures["bw_min_mhz"] == pytest.approx(min(result["bw_hz"] for result in results) / 1e6)
+
+
+def test_drift_with_no_point_read_fails():
+    cold, hot = parameters(), parameters()
+    for band in range(8):
+        for index in range(5):
+            hot[f"vco_freq_{band}_{index}"] += 1e9
+    with pytest.raises(LoopError):
+        loop_analysis.warmup(cold, hot, [4] * 8, [125e6])
+
+
+def test_drift_keeps_the_trim_of_the_calibrated_count():
+    cold, hot = parameters(slope=-400e6), parameters(slope=-200e6)
+    by_count = [{count: 2 for count in range(180, 210)} for _ in range(8)]
+    by_count[3][198] = 6
+    results, _, _ = loop_analysis.warmup(cold, hot, by_count, [125e6])
+    trims = {(result["calibrated"], result["band"], result["count"]): result["trim"] for result in results}
+    assert trims[("cold", 3, 198)] == 6 and trims[("cold", 3, 199)] == 2
+
+
+def unbanded(params):
+    return {name: value for name, value in params.items() if not name.startswith("vco_freq_5_")}
+
+
+@pytest.mark.parametrize("garble", [
+    lambda params: None,
+    lambda params: {name: value for name, value in params.items() if name != "filter_r1_ohm"},
+    lambda params: dict(params, filter_c1_f=float("nan")),
+    lambda params: dict(params, divider_delay_s=-1e-9),
+    unbanded,
+    lambda params: dict(params, vdd=1.71),
+])
+@pytest.mark.parametrize("end", ["cold", "hot"])
+def test_missing_or_garbled_set_fails_the_drift(garble, end):
+    sets = {"cold": parameters(slope=-400e6), "hot": parameters(slope=-200e6)}
+    sets[end] = garble(sets[end])
+    with pytest.raises(LoopError):
+        loop_analysis.warmup(sets["cold"], sets["hot"], [4] * 8, [125e6])
+
+
+# ==============================================================================
+# Trim fit with warm-up pairs
+# ==============================================================================
+
+def test_fit_raises_a_code_that_the_warm_up_would_leave_under_three_megahertz():
+    cold = parameters(icp=380e-6)
+    hot = parameters(icp=380e-6 * 0.7)
+    plain = loop_analysis.fit_trims([cold])
+    warm = loop_analysis.fit_trims([cold], (), [(cold, hot)])
+    _, before, _ = loop_analysis.warmup(cold, hot, plain)
+    _, after, _ = loop_analysis.warmup(cold, hot, warm)
+    assert before["bw_min_mhz"] < 3.0 <= after["bw_min_mhz"]
+    assert all(b >= a for a, b in zip(plain, warm)) and warm != plain
+    assert loop_analysis.fit_trims([cold], (), [(cold, cold)]) == plain

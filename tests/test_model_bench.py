@@ -10,6 +10,7 @@ import pytest
 
 sys.path[:0] = [str(Path(__file__).resolve().parents[1] / folder) for folder in ("benches", "model")]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_analysis  # noqa: E402
 import model_fit  # noqa: E402
 import pll  # noqa: E402
 from pll import ModelError  # noqa: E402
@@ -56,3 +57,91 @@ def test_missing_or_garbled_committed_set_fails(tmp_path):
     path.write_text(re.sub(r"(?m)^(filter_r1_ohm\s+)1", r"\1one", path.read_text()))
     with pytest.raises(model_fit.ParameterError):
         pll.committed_difference(full_parameters(), "ff", tmp_path)
+
+
+# ==============================================================================
+# Warm-up after lock
+# ==============================================================================
+
+def test_far_end_of_the_temperature_range():
+    assert pll.far_end(-40.0) == 125.0
+    assert pll.far_end(125.0) == -40.0
+    assert pll.far_end(27.0) is None and pll.far_end(0.0) is None
+    with pytest.raises(ModelError):
+        pll.far_end(150.0)
+
+
+def analysis_log(temp):
+    return f"Circuit: deck\nDoing analysis at TEMP = {temp:.6f} and TNOM = 27.000000\n"
+
+
+def test_far_end_logs_must_run_at_its_temperature(tmp_path):
+    (tmp_path / "pump.log").write_text(analysis_log(-40) * 3)
+    (tmp_path / "start.log").write_text(analysis_log(-40))
+    pll.check_temperature(tmp_path, -40.0)
+    with pytest.raises(ModelError):
+        pll.check_temperature(tmp_path, 125.0)
+    (tmp_path / "window.log").write_text(analysis_log(125))
+    with pytest.raises(ModelError, match="window.log"):
+        pll.check_temperature(tmp_path, -40.0)
+
+
+def test_far_end_without_analysis_lines_fails(tmp_path):
+    (tmp_path / "pump.log").write_text("Circuit: deck\n")
+    with pytest.raises(ModelError):
+        pll.check_temperature(tmp_path, -40.0)
+
+
+def test_warmup_figures_and_points(tmp_path):
+    cold, hot = parameters(slope=-400e6), parameters(slope=-200e6)
+    for index in range(5):
+        hot[f"vco_freq_3_{index}"] += 300e6
+    model_fit.write_params(tmp_path / "far.txt", hot, "test")
+    figures = pll.warmup_figures(tmp_path, (-40.0, 125.0), cold, tmp_path / "far.txt", [4] * 8)
+    results, worst, unreached = loop_analysis.warmup(cold, model_fit.read_params(tmp_path / "far.txt"), [4] * 8)
+    assert figures == {"warmup_points": len(results), "warmup_unreached_points": len(unreached),
+                       "warmup_bw_min_mhz": worst["bw_min_mhz"], "warmup_bw_max_mhz": worst["bw_max_mhz"],
+                       "warmup_pm_min_deg": worst["pm_min_deg"]}
+    assert unreached and figures["warmup_bw_min_mhz"] < figures["warmup_bw_max_mhz"]
+    rows = (tmp_path / "warmup_points.csv").read_text().splitlines()
+    assert len(rows) == 1 + len(results) + len(unreached)
+    assert sum(row.startswith("-40,125,") for row in rows) + sum(row.startswith("125,-40,") for row in rows) \
+        == len(rows) - 1
+    assert sum(row.endswith(",,,,,,") for row in rows) == len(unreached)
+
+
+def warmed_rows(folder):
+    """(calibrated, read) temperatures and whether the crossover fell, of each read row of the CSV."""
+    found = []
+    for row in (Path(folder) / "warmup_points.csv").read_text().splitlines()[1:]:
+        fields = row.split(",")
+        found.append((float(fields[0]), float(fields[1]), float(fields[13]) < float(fields[7])))
+    return found
+
+
+def test_warmup_figures_follow_the_corner_end(tmp_path):
+    # The steep set is cold. A hot corner with a cold far end gives the same figures as a cold
+    # corner with a hot one, and in both the rows calibrated at -40 C fall when read at 125 C
+    cold, hot = parameters(slope=-400e6), parameters(slope=-200e6)
+    model_fit.write_params(tmp_path / "cold.txt", cold, "test")
+    model_fit.write_params(tmp_path / "hot.txt", hot, "test")
+    from_cold = pll.warmup_figures(tmp_path, (-40.0, 125.0), model_fit.read_params(tmp_path / "cold.txt"),
+                                   tmp_path / "hot.txt", [4] * 8)
+    cold_rows = warmed_rows(tmp_path)
+    from_hot = pll.warmup_figures(tmp_path, (125.0, -40.0), model_fit.read_params(tmp_path / "hot.txt"),
+                                  tmp_path / "cold.txt", [4] * 8)
+    hot_rows = warmed_rows(tmp_path)
+    assert from_cold == from_hot and sorted(cold_rows) == sorted(hot_rows)
+    assert {(calibrated, read) for calibrated, read, _ in cold_rows} == {(-40, 125), (125, -40)}
+    assert all(fell == (calibrated == -40) for calibrated, _, fell in cold_rows)
+
+
+def test_missing_or_garbled_far_set_fails(tmp_path):
+    with pytest.raises(model_fit.ParameterError):
+        pll.warmup_figures(tmp_path, (125.0, -40.0), parameters(), tmp_path / "absent.txt", [4] * 8)
+    path = tmp_path / "far.txt"
+    model_fit.write_params(path, parameters(), "test")
+    path.write_text(re.sub(r"(?m)^(filter_c1_f\s+)\S+", r"\1nan", path.read_text()))
+    with pytest.raises(model_fit.ParameterError):
+        pll.warmup_figures(tmp_path, (125.0, -40.0), parameters(), path, [4] * 8)
+    assert not (tmp_path / "warmup_points.csv").exists()

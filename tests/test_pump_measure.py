@@ -282,6 +282,23 @@ def test_icp_r1_rejects_bad_inputs():
             pfd_cp.icp_r1(icp, r1)
 
 
+def test_icp_r1_referred_to_27c():
+    assert pfd_cp.referred_to_27c(3.5, 27.0) == pytest.approx(3.5, rel=1e-9)
+    assert pfd_cp.referred_to_27c(4.6422, 125.0) == pytest.approx(3.5, rel=1e-3)
+    assert pfd_cp.referred_to_27c(2.7187, -40.0) == pytest.approx(3.5, rel=1e-3)
+    for value, temp in ((np.nan, 27.0), (3.5, np.inf), (3.5, -300.0)):
+        with pytest.raises(MeasureError):
+            pfd_cp.referred_to_27c(value, temp)
+
+
+def test_corner_temperature_from_signoff():
+    assert pfd_cp.corner_temperature({"SIGNOFF_TEMP": "-40"}) == -40.0
+    assert pfd_cp.corner_temperature({"SIGNOFF_TEMP": "125"}) == 125.0
+    for environ in ({}, {"SIGNOFF_TEMP": "hot"}):
+        with pytest.raises(BenchError):
+            pfd_cp.corner_temperature(environ)
+
+
 def test_currents_deck_sets_every_trim_code():
     deck = pfd_cp.currents_deck(type("Corner", (), {"includes": lambda self: "* models"})())
     blocks = deck.split("alter vtrim0")[1:]

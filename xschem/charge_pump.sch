@@ -19,8 +19,8 @@ C {devices/ipin.sym} 0 -660 0 0 {name=p9 lab=nbias}
 C {devices/iopin.sym} 0 -630 0 0 {name=p10 lab=out}
 C {devices/iopin.sym} 0 -600 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 0 -570 0 0 {name=p12 lab=vss}
-T {Legs of 56 uA units at tt: 7 fixed, and 2, 4 and 8 units on trim0, trim1 and trim2, so code c runs
-7 + 2c units, about 390 uA to 1.18 mA. Each leg switches its own current at the sources of its
+T {Legs of 39 uA units at tt and 27 C: 7 fixed, and 2, 4 and 8 units on trim0, trim1 and trim2, so code c runs
+7 + 2c units, about 280 to 830 uA, rising with absolute temperature. Each leg switches its own current at the sources of its
 current devices, and its cascodes keep the switches' charge off out. While en is low the PFD pulses up
 alone at its reset width every reference cycle and the drivers give it to both halves, so the legs'
 nodes stay in their running state through preset and the first pulse after enable is a settled one.
@@ -135,170 +135,13 @@ C {devices/lab_pin.sym} 2320 -70 0 1 {name=l21 sig_type=std_logic lab=trim2_b}
 C {devices/lab_pin.sym} 2280 -40 0 0 {name=l22 sig_type=std_logic lab=trim2}
 C {devices/lab_pin.sym} 2320 -10 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 -40 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {Reference current: vdd/2 across R3, of the filter R1's type, so Icp x R1 holds over process} 0 180 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 200 320 0 0 {name=R1
-W=0.69
-L=36
-model=res_xhigh_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 200 290 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 200 350 0 1 {name=l26 sig_type=std_logic lab=vdd_half}
-C {devices/lab_pin.sym} 180 320 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 620 320 0 0 {name=R2
-W=0.69
-L=36
-model=res_xhigh_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 620 290 0 1 {name=l28 sig_type=std_logic lab=vdd_half}
-C {devices/lab_pin.sym} 620 350 0 1 {name=l29 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 320 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {equal pair sets vdd/2} 650 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 320 0 0 {name=M7
-L=0.5
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1060 290 0 1 {name=l31 sig_type=std_logic lab=ref_mirror}
-C {devices/lab_pin.sym} 1020 320 0 0 {name=l32 sig_type=std_logic lab=ref_sense}
-C {devices/lab_pin.sym} 1060 350 0 1 {name=l33 sig_type=std_logic lab=ref_tail}
-C {devices/lab_pin.sym} 1060 320 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {long pair for low offset} 1100 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 320 0 0 {name=M8
-L=0.5
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1480 290 0 1 {name=l35 sig_type=std_logic lab=ref_gate}
-C {devices/lab_pin.sym} 1440 320 0 0 {name=l36 sig_type=std_logic lab=vdd_half}
-C {devices/lab_pin.sym} 1480 350 0 1 {name=l37 sig_type=std_logic lab=ref_tail}
-C {devices/lab_pin.sym} 1480 320 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 320 0 0 {name=M9
-L=1
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1900 290 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1860 320 0 0 {name=l40 sig_type=std_logic lab=ref_mirror}
-C {devices/lab_pin.sym} 1900 350 0 1 {name=l41 sig_type=std_logic lab=ref_mirror}
-C {devices/lab_pin.sym} 1900 320 0 1 {name=l42 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 320 0 0 {name=M10
-L=1
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2320 290 0 1 {name=l43 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2280 320 0 0 {name=l44 sig_type=std_logic lab=ref_mirror}
-C {devices/lab_pin.sym} 2320 350 0 1 {name=l45 sig_type=std_logic lab=ref_gate}
-C {devices/lab_pin.sym} 2320 320 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {} 0 540 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 680 0 0 {name=M11
-L=0.5
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 650 0 1 {name=l47 sig_type=std_logic lab=ref_tail}
-C {devices/lab_pin.sym} 180 680 0 0 {name=l48 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 220 710 0 1 {name=l49 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 680 0 1 {name=l50 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 620 680 0 0 {name=M12
-L=0.15
-W=2
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 640 650 0 1 {name=l51 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 600 680 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 640 710 0 1 {name=l53 sig_type=std_logic lab=ref_sw}
-C {devices/lab_pin.sym} 640 680 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {always-on switch, as in the unit copies} 680 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 680 0 0 {name=M13
-L=1
-W=8
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1060 650 0 1 {name=l55 sig_type=std_logic lab=ref_sw}
-C {devices/lab_pin.sym} 1020 680 0 0 {name=l56 sig_type=std_logic lab=ref_gate}
-C {devices/lab_pin.sym} 1060 710 0 1 {name=l57 sig_type=std_logic lab=ref_sense}
-C {devices/lab_pin.sym} 1060 680 0 1 {name=l58 sig_type=std_logic lab=vdd}
-T {two units keep R3 short} 1100 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1460 680 0 0 {name=R3
-W=1.41
-L=32.5
-model=res_xhigh_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1460 650 0 1 {name=l59 sig_type=std_logic lab=ref_sense}
-C {devices/lab_pin.sym} 1460 710 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1440 680 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {same type and width as the filter R1} 1490 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 680 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1880 650 0 1 {name=l62 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1880 710 0 1 {name=l63 sig_type=std_logic lab=ref_gate}
-T {dominant pole of the reference loop} 1910 660 0 0 0.2 0.2 {}
+T {Reference current: a PTAT source of R1's type, so Icp x R1 follows absolute temperature and holds over process} 0 180 0 0 0.35 0.35 {}
+C {pump_reference.sym} 300 360 0 0 {name=x8}
+C {devices/lab_pin.sym} 220 340 0 0 {name=l25 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 380 340 0 1 {name=l26 sig_type=std_logic lab=ref_gate}
+C {devices/lab_pin.sym} 220 360 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 380 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {unit current rises 1.73 times from -40 to 125 C, as the varactors' peak slope falls} 420 330 0 0 0.2 0.2 {}
 T {Sink master and cascode biases: six reference units each} 0 900 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1040 0 0 {name=M14
 L=0.15
@@ -336,7 +179,7 @@ C {devices/lab_pin.sym} 640 1010 0 1 {name=l68 sig_type=std_logic lab=master_sw}
 C {devices/lab_pin.sym} 600 1040 0 0 {name=l69 sig_type=std_logic lab=ref_gate}
 C {devices/lab_pin.sym} 640 1070 0 1 {name=l70 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 640 1040 0 1 {name=l71 sig_type=std_logic lab=vdd}
-T {about 56 uA at tt} 680 990 0 0 0.2 0.2 {}
+T {about 39 uA at tt and 27 C} 680 990 0 0 0.2 0.2 {}
 C {pump_leg.sym} 1040 1040 0 0 {name=x1 m=1}
 C {devices/lab_pin.sym} 960 940 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 960 960 0 0 {name=l73 sig_type=std_logic lab=vss}
@@ -415,15 +258,15 @@ T {cascode's density, so nc sits at
 the drop across R4} 1100 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1460 1400 0 0 {name=R4
 W=1.41
-L=3.6
+L=4.35
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1460 1370 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1460 1430 0 1 {name=l98 sig_type=std_logic lab=vcn_s}
 C {devices/lab_pin.sym} 1440 1400 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {about 0.3 V: switch, current device
-and 50 mV over its saturation voltage} 1490 1380 0 0 0.2 0.2 {}
+T {drop rises with the PTAT current, so the current device
+keeps 90 mV at -40 C and the cascode 35 mV at 125 C} 1490 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1400 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 1370 0 1 {name=l100 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1880 1430 0 1 {name=l101 sig_type=std_logic lab=vss}
@@ -462,15 +305,15 @@ C {devices/lab_pin.sym} 840 1760 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {cascode's density} 880 1710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1240 1760 0 0 {name=R5
 W=1.41
-L=3.7
+L=4.08
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1240 1730 0 1 {name=l117 sig_type=std_logic lab=vcp_s}
 C {devices/lab_pin.sym} 1240 1790 0 1 {name=l118 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 1760 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {splits the 0.46 V stack at 1.25 V
-between current device and cascode} 1270 1740 0 0 0.2 0.2 {}
+T {splits the 0.46 V stack at 1.25 V, about 22 mV over saturation
+for the cascode hot and the current device cold at the top code} 1270 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 1760 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1660 1730 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1660 1790 0 1 {name=l121 sig_type=std_logic lab=vcp}

@@ -15,18 +15,18 @@ C {devices/iopin.sym} 0 -580 0 0 {name=p5 lab=vss}
 T {Filter} 0 -500 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 200 -380 0 0 {name=R1
 W=1.41
-L=2.8
+L=4.02
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 -410 0 1 {name=l6 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 200 -350 0 1 {name=l7 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 180 -380 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {4.1 kohm, with C1 a zero near 1.05 MHz; same type as the pump reference} 230 -400 0 0 0.2 0.2 {}
+T {6.0 kohm, with C1 a zero near 0.72 MHz; same type and width as the pump reference resistor, so Icp x R1 holds over process} 230 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -250 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=29 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -280 0 1 {name=l9 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 200 -220 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {29 units, about 36.7 pF, keep the zero near 1.05 MHz with the lower R1; 25 um units clear the MIM edge term} 230 -270 0 0 0.2 0.2 {}
+T {29 units, about 36.7 pF, 25 um units clear the MIM edge term} 230 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -250 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -280 0 1 {name=l11 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 520 -220 0 1 {name=l12 sig_type=std_logic lab=vss}
