@@ -256,20 +256,20 @@ def warmup_figures(folder, temps, params, far_file, trims):
             "warmup_pm_min_deg": worst["pm_min_deg"]}
 
 
-def warmup(corner, params, trims, figures):
+def warmup(corner, params, trims):
     """The blocks measured again at the far end of the temperature range, and the loop read
-    there after calibrating at either end. Nothing at a corner inside the range."""
+    there after calibrating at either end. No figures at a corner inside the range."""
     temp = corner.temperature()
     other = far_end(temp)
     if other is None:
         print(f"warm-up: {temp:g} C is inside the temperature range, no drift figures", flush=True)
-        return
+        return {}
     far_corner = corner.at_temperature(other, corner.folder / WARMUP_FOLDER)
     far_file = far_corner.folder / "params.txt"
     far_file.unlink(missing_ok=True)
     model_fit.write_params(far_file, model_fit.measure(far_corner), "benches/pll.py (model bench, warm-up)")
     check_temperature(far_corner.folder, other)
-    figures.update(warmup_figures(corner.folder, (temp, other), params, far_file, trims))
+    return warmup_figures(corner.folder, (temp, other), params, far_file, trims)
 
 
 def model_bench(corner):
@@ -280,18 +280,20 @@ def model_bench(corner):
     params, params_file, trims, results, figures = fitted(corner)
     figures["set_difference_pct"] = committed_difference(params, corner.name)
 
-    # Noise budget beside the cold starts, which run in Verilator
-    with ThreadPoolExecutor(1) as pool:
+    # Noise budget and the warm-up's far end beside the cold starts, which run in Verilator
+    with ThreadPoolExecutor(2) as pool:
         noise_run = pool.submit(noise_budget.budget, corner, nominal_loop(params, trims))
+        warm_run = pool.submit(warmup, corner, params, trims)
         build_simulator()
         cases = cold_start(corner.folder, params_file)
         figures["lock_time_us"] = lock_time(cases)
         figures["short_reach_cases"] = sum(case["reach_mhz"] < SPARE_MHZ for case in cases)
         figures["unanalysed_bands"] = len(unanalysed(params, cases))
         noise = noise_run.result()
+        warm = warm_run.result()
     figures["jitter_ps"] = noise["jitter_ps"]
     figures.update({name: value for name, value in noise.items() if name.startswith("share_")})
-    warmup(corner, params, trims, figures)
+    figures.update(warm)
     return figures
 
 

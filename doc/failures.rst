@@ -927,27 +927,34 @@ law (scratch script, model view).
 10.1 Current at 125 C on the old scale
 --------------------------------------
 
-With the PTAT unit set to the old unit's current at tt and 27 C, the top code carried 1.38 mA at ss
-and 125 C and 1.89 mA at ff, 125 C and 1.71 V, 1.42 times the flat reference's, and the source
-cascode fell 80 mV under its saturation voltage at 1.25 V while the sink cascode fell 32 mV under it
-at 0.45 V. The unit current was lowered 1.41 times (the reference resistor at L = 5.94 um) and R1
-raised by the same factor (L = 4.02 um, 5.98 kohm), so Icp x R1 at 27 C is unchanged and the top
-code at 125 C carries what the flat reference gave there (1.32 mA at ff, 125 C and 1.71 V).
+With the PTAT unit set to the old unit's current at tt and 27 C, the top code carries 1.38 mA at ss
+and 125 C and 1.89 mA at ff, 125 C and 1.71 V, 1.42 times the flat reference's, and at 1.25 V the
+source cascode falls 80 mV under its saturation voltage, while at 0.45 V the sink cascode falls 32 mV
+under it. The first try therefore lowered the unit current 1.41 times (the reference resistor at
+L = 5.94 um) and raised R1 by the same factor (L = 4.02 um, 5.98 kohm), so that Icp x R1 at 27 C was
+unchanged and the top code at 125 C carried what the flat reference gave there. In the clean-clone
+CI run of 8695825 every row held at tt and ss, but at ff, where -40 C leaves the pump 0.52 times the
+flat reference's current, the static phase error grew with the code from 46 ps (code 2) to 64 ps
+(code 6), the worst mismatch sample read 81.0 ps, the locked run's largest phase error 102.9 ps
+against 100 (lock_corners), pump_at_work 0.4 ps and first_step 40.8%. Moving R5 from 1.1 to 1.41
+times changed the ff static phase error at code 2 by 3 ps only (pfd_cp at ff, scratch copies), so
+the cold loss came from the low current, not from the stack. The unit current and R1 went back to
+the old scale (R1 4.2 kohm, reference resistor L = 4.16 um), which gave 29 to 44 ps at codes 2 to 6
+at ff, -42 to -22 ps at ss and -2 to 17 ps at tt (pfd_cp without samples, working tree), and the hot
+top code keeps the cascode deficit above (signoff/pending, pump_headroom).
 
 10.2 Cascode biases from a PTAT current
 ---------------------------------------
 
 R4 and R5 set the current devices' drain voltage by the drop of a reference copy, which now rises
-with temperature while the stack's room at 1.25 V and 1.71 V does not. Three settings were run. With
-R4 and R5 scaled with the current (drops as before at 27 C), the source current device kept 7 mV
-over saturation at ff, -40 C, 1.89 V and 1.25 V, and fell 4 mV under it at tt, -40 C and 1.71 V.
-With both scaled 1.41 times further the cold margins held (69 mV and more) but the source cascode
-fell 54 to 59 mV under saturation at 125 C. R4 at 1.2 times and R5 at 1.1 times share the room: the
-source cascode keeps 21 to 24 mV at 125 C and 1.71 V, the source current device 22 mV at ff and
--40 C and 14 mV at tt, -40 C and 1.71 V, the sink devices 35 mV or more, and up and down lie within
-1.9% everywhere. Every corner and crossing stays short of the 50 mV budget at the temperature ends
-(signoff/pending, pump_headroom). A cascode bias from a device of the current devices' own kind,
-whose drop follows their saturation voltage, is the next step.
+with temperature while the stack's room at 1.25 V and 1.71 V does not. On the lowered scale three
+settings were run. With R4 and R5 scaled with the current, the source current device kept 7 mV over
+saturation at ff, -40 C, 1.89 V and 1.25 V. With both 1.41 times larger the cold margins held (69 mV
+and more) but the source cascode fell 54 to 59 mV under saturation at 125 C. With R4 at 1.2 times and
+R5 at 1.1 times, each end kept about 22 mV. On the old scale R4 and R5 keep their earlier values,
+which hold the cold end (46 mV or more for the source current device at ff and -40 C) and leave the
+hot top code short. A cascode bias from a device of the current devices' own kind, whose drop follows
+their saturation voltage, is the next step.
 
 10.3 Trim codes against the corners' temperatures
 -------------------------------------------------

@@ -19,8 +19,8 @@ C {devices/ipin.sym} 0 -660 0 0 {name=p9 lab=nbias}
 C {devices/iopin.sym} 0 -630 0 0 {name=p10 lab=out}
 C {devices/iopin.sym} 0 -600 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 0 -570 0 0 {name=p12 lab=vss}
-T {Legs of 39 uA units at tt and 27 C: 7 fixed, and 2, 4 and 8 units on trim0, trim1 and trim2, so code c runs
-7 + 2c units, about 280 to 830 uA, rising with absolute temperature. Each leg switches its own current at the sources of its
+T {Legs of 56 uA units at tt and 27 C: 7 fixed, and 2, 4 and 8 units on trim0, trim1 and trim2, so code c runs
+7 + 2c units, about 390 uA to 1.18 mA, rising with absolute temperature. Each leg switches its own current at the sources of its
 current devices, and its cascodes keep the switches' charge off out. While en is low the PFD pulses up
 alone at its reset width every reference cycle and the drivers give it to both halves, so the legs'
 nodes stay in their running state through preset and the first pulse after enable is a settled one.
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 640 1010 0 1 {name=l68 sig_type=std_logic lab=master_sw}
 C {devices/lab_pin.sym} 600 1040 0 0 {name=l69 sig_type=std_logic lab=ref_gate}
 C {devices/lab_pin.sym} 640 1070 0 1 {name=l70 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 640 1040 0 1 {name=l71 sig_type=std_logic lab=vdd}
-T {about 39 uA at tt and 27 C} 680 990 0 0 0.2 0.2 {}
+T {about 56 uA at tt and 27 C} 680 990 0 0 0.2 0.2 {}
 C {pump_leg.sym} 1040 1040 0 0 {name=x1 m=1}
 C {devices/lab_pin.sym} 960 940 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 960 960 0 0 {name=l73 sig_type=std_logic lab=vss}
@@ -258,15 +258,15 @@ T {cascode's density, so nc sits at
 the drop across R4} 1100 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1460 1400 0 0 {name=R4
 W=1.41
-L=4.35
+L=3.6
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1460 1370 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1460 1430 0 1 {name=l98 sig_type=std_logic lab=vcn_s}
 C {devices/lab_pin.sym} 1440 1400 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {drop rises with the PTAT current, so the current device
-keeps 90 mV at -40 C and the cascode 35 mV at 125 C} 1490 1380 0 0 0.2 0.2 {}
+T {about 0.3 V at 27 C: switch, current device and 50 mV over
+its saturation voltage; rises with the PTAT current} 1490 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1400 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 1370 0 1 {name=l100 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1880 1430 0 1 {name=l101 sig_type=std_logic lab=vss}
@@ -305,15 +305,15 @@ C {devices/lab_pin.sym} 840 1760 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {cascode's density} 880 1710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1240 1760 0 0 {name=R5
 W=1.41
-L=4.08
+L=3.7
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1240 1730 0 1 {name=l117 sig_type=std_logic lab=vcp_s}
 C {devices/lab_pin.sym} 1240 1790 0 1 {name=l118 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 1760 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {splits the 0.46 V stack at 1.25 V, about 22 mV over saturation
-for the cascode hot and the current device cold at the top code} 1270 1740 0 0 0.2 0.2 {}
+T {splits the 0.46 V stack at 1.25 V between current device and
+cascode; the cascode runs out of room at the top code at 125 C} 1270 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 1760 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1660 1730 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1660 1790 0 1 {name=l121 sig_type=std_logic lab=vcp}

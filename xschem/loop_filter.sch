@@ -15,14 +15,14 @@ C {devices/iopin.sym} 0 -580 0 0 {name=p5 lab=vss}
 T {Filter} 0 -500 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 200 -380 0 0 {name=R1
 W=1.41
-L=4.02
+L=2.8
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 200 -410 0 1 {name=l6 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 200 -350 0 1 {name=l7 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 180 -380 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {6.0 kohm, with C1 a zero near 0.72 MHz; same type and width as the pump reference resistor, so Icp x R1 holds over process} 230 -400 0 0 0.2 0.2 {}
+T {4.2 kohm, with C1 a zero near 1.04 MHz; same type and width as the pump reference resistor, so Icp x R1 holds over process} 230 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -250 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=29 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -280 0 1 {name=l9 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 200 -220 0 1 {name=l10 sig_type=std_logic lab=vss}

@@ -18,7 +18,7 @@ C {devices/ipin.sym} 0 -690 0 0 {name=p8 lab=vcp}
 C {devices/iopin.sym} 0 -660 0 0 {name=p9 lab=out}
 C {devices/iopin.sym} 0 -630 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} 0 -600 0 0 {name=p11 lab=vss}
-T {One unit of 39 uA at tt and 27 C for each half. The charge_pump instances it with m set to the leg's
+T {One unit of 56 uA at tt and 27 C for each half. The charge_pump instances it with m set to the leg's
 unit count, so every device and its switch gates scale with the leg's current.} 120 -900 0 0 0.2 0.2 {}
 T {Sink half} 0 -180 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -40 0 0 {name=M1

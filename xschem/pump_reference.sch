@@ -14,8 +14,8 @@ C {devices/iopin.sym} 0 -810 0 0 {name=p4 lab=vss}
 T {The amplifier sets ref_gate so that eight pump units, four into Q1 and four through R1 into Q2, carry equal currents
 with their drains at one level. R1 then carries the difference of the two base-emitter voltages, VT ln 80, and a pump unit
 (W=8 L=1 behind its switch, drain near 0.9 V) copies a quarter of that current. R1 has the loop filter R1's type and width,
-so the unit current times the filter R1 is proportional to absolute temperature. It is 39.6 mV at tt and 27 C, rises 1.72 times
-from -40 to 125 C, and stays within 0.7% over tt, ss and ff and within 0.1% over vdd 1.71 to 1.89 V.
+so the unit current times the filter R1 is proportional to absolute temperature. It is 39.2 mV at tt and 27 C, rises 1.73 times
+from -40 to 125 C, and stays within 0.5% over tt, ss and ff and within 0.4% over vdd 1.71 to 1.89 V.
 Both branch nodes sit between 0.63 V (125 C) and 0.87 V (-40 C), so the pair needs a low threshold.} 120 -900 0 0 0.2 0.2 {}
 T {Core: eight pump units into the pnp pair} 0 -620 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=M1
@@ -105,14 +105,14 @@ C {devices/lab_pin.sym} 220 -190 0 1 {name=l19 sig_type=std_logic lab=vss}
 T {one unit at the centre of a 9 x 9 array} 280 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1320 -240 0 0 {name=R1
 W=1.41
-L=5.94
+L=4.16
 model=res_xhigh_po
 spiceprefix=X
 mult=2}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l20 sig_type=std_logic lab=sense_b}
 C {devices/lab_pin.sym} 1320 -210 0 1 {name=l21 sig_type=std_logic lab=emitter_b}
 C {devices/lab_pin.sym} 1300 -240 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {two in parallel at the filter R1's width, length sets 39.6 mV at tt} 1350 -260 0 0 0.2 0.2 {}
+T {two in parallel at the filter R1's width, length sets 39.2 mV at tt} 1350 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 1300 -100 0 0 {name=Q2
 model=pnp_05v5_W3p40L3p40
 m=80
