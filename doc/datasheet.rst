@@ -63,19 +63,19 @@ The blocks are listed below with their function.
    * - lock_window
      - Two kit flip-flops that read whether ref and fb lie more than 0.5 ns apart
    * - charge_pump
-     - Single-ended cascoded pump of legs of 39 uA units at 27 C (7 fixed, and 2, 4 and 8 on the
+     - Single-ended cascoded pump of legs of 56 uA units at 27 C (7 fixed, and 2, 4 and 8 on the
        trim bits), each leg a pump_leg cell that switches its own current at the sources of its
        current devices, with cascodes to out; an eight-unit replica and amplifier match the halves.
        Its reference, pump_reference, is the difference of two pnp base-emitter voltages across a
-       res_xhigh_po of R1's type, so Icp x R1 is proportional to absolute temperature (1.72 times
+       res_xhigh_po of R1's type, so Icp x R1 is proportional to absolute temperature (1.73 times
        from -40 to 125 C) and holds over process. While the pump is disabled its drivers give the
        PFD's up pulse to both halves, so the legs stay in their running state through preset.
-       278 + 79.5 x trim uA at tt (pump_icp_0 to pump_icp_7 of the committed model parameter set
+       396 + 113 x trim uA at tt and 27 C (pump_icp_0 to pump_icp_7 of the committed model parameter set
        at tt, make model-params)
    * - loop_filter
-     - R1 of 6.0 kohm (res_xhigh_po) with C1 of 36.7 pF (29 MIM squares of 25 um), C2 largely the
+     - R1 of 4.2 kohm (res_xhigh_po) with C1 of 36.7 pF (29 MIM squares of 25 um), C2 largely the
        varactors, and a preset gate to vmid; R1 and C1 as the model bench measures them at tt
-       (filter_r1_ohm 5984, filter_c1_f 36.7 pF, committed model parameter set at tt, make
+       (filter_r1_ohm 4183, filter_c1_f 36.7 pF, committed model parameter set at tt, make
        model-params)
    * - cml_buffer
      - CML output stage into 150 fF a side
@@ -532,10 +532,17 @@ The following were not run or are not part of the design as signed off:
   estimated wire loads, and its area is an estimate.
 - The coil is a pi model with a fixed series resistance, which does not follow the metal corner or
   the temperature.
-- At code 7 and 1.71 V the pump's source cascode keeps 21 to 24 mV over its saturation voltage at
-  125 C and 1.25 V, and its source current device 14 to 22 mV at -40 C, against the plan's 50 mV,
-  because the cascode biases are resistor drops of the PTAT current (signoff/pending,
-  pump_headroom).
+- The characteristics of section 5 come from the clean-clone CI run of ba7e70f, with the pump's flat
+  reference. The clean-clone CI run of fa24402, with the PTAT reference, measured the pfd_cp rows
+  (static phase error 16.6, 42.2 and 44.5 ps at tt, ss and ff, worst mismatch sample 84.5 ps) but
+  its model, loop and vco_noise benches ran past their time limits while other simulations shared
+  the machine.
+- With the PTAT reference the pump's top code at 125 C and 1.71 V leaves the source cascode 76 to
+  80 mV under its saturation voltage at 1.25 V, against the plan's 50 mV over it, and up and down
+  differ by up to 1.6% there (signoff/pending, pump_headroom).
+- The warm-up rows leave out the lock points whose band cannot reach its frequency at the other end
+  of the temperature range within the window, which is the band drift of the range's own work
+  (signoff/pending, drift_reach).
 - While the pump is disabled both halves pulse every reference cycle, and their net charge, the
   pump's charge at zero offset (up to about 25 fC a cycle at ss and ff), flows through the preset
   gate into vmid during the band search. Its effect on the search's counts has not been simulated.

@@ -509,12 +509,11 @@ crossing runs. The table lists the findings, with the cover of each and its stat
        the loop filter.
      - static_phase and static_phase_mismatch at every corner at the table's trims, first_step,
        pump_mismatch at every code, the crossings
-     - Built (note 8.13). In the clean-clone CI run of 181a32d static_phase reads 22.4 to 33.6 ps
-       and its worst mismatch sample 95.3 ps (ss), and up and down differ by 0.17% or less at
-       every code; first_step stays listed (note 8.15), model_agreement misses at ss (23.1%), and
-       the crossings were not run again. The pump of source-switched legs that replaced it (RP1)
-       gives 9.7 to 29.9 ps and a worst sample of 66.3 ps at the table's codes 3 and 4 (clean-clone
-       CI run of ba7e70f)
+     - Built (notes 8.13, 9.1 to 9.5 and 10.1). With the flat reference the pump of source-switched
+       legs gave 9.7 to 29.9 ps and a worst sample of 66.3 ps (clean-clone CI run of ba7e70f). With
+       the PTAT reference it gives 16.6, 42.2 and 44.5 ps at tt, ss and ff at the table's codes 2
+       to 6 and a worst sample of 84.5 ps at ss, over the 80 ps budget of RP4 (clean-clone CI run
+       of fa24402); the error grows with the code at ff and -40 C
    * - HT3
      - The loop cannot lock at ss, -40 C and 1.71 V, where the varactors' C-V step leaves the
        window's bottom flat.
@@ -560,25 +559,35 @@ tuning tables. The table lists the five findings that held.
      - Icp x R1 rises about 1.65 times from -40 to 125 C.
      - The drift case with its crossover and margin, the dense analysis at the corners and
        crossings
-     - Open, with the pump on a re-centred scale
+     - Built (Design failures, section 10). pump_reference makes the unit current the difference of two
+       pnp base-emitter voltages across a res_xhigh_po of R1's type, so Icp x R1 rises 1.73 times
+       from -40 to 125 C and holds within 0.5% over process; pump_icp_r1, referred to 27 C, reads
+       3.55 V at tt, ss and ff (clean-clone CI run of fa24402). The model bench reads the warm-up at
+       ss and ff as project rows, and the trim fit counts it: the loop analysis of the committed
+       sets gives 3.03 to 5.81 MHz at ss and 3.41 to 5.43 MHz at ff with 54.6 degrees or more (make
+       trim-table). Lock points whose band cannot reach at the other end are counted apart
+       (signoff/pending, drift_reach)
    * - PR2
      - The top code cannot give 3 MHz at ff, 125 C and 1.71 V, which needs 1.40 times the middle
        code against the 1.36 of the code ratios.
      - Serious
      - Codes from about 0.5 to 1.6 times the middle one.
      - The model's dense analysis at both crossings in CI
-     - Built in part: codes 0 to 7 give 390 to 1170 uA at tt, 0.47 to 1.40 times code 4, and the
-       table uses codes 2 to 6 (make trim-table); the crossings are not yet in CI
+     - Built: codes 0 to 7 give 396 to 1188 uA at tt and 27 C, 0.47 to 1.40 times code 4, the PTAT
+       reference adds about 1.33 times at 125 C, and the table keeps codes 2 to 6 (make trim-table);
+       the crossings are not yet in CI
    * - PR3
      - The re-centred codes lie where the pump loses its cascode's saturation.
      - Serious
      - Both stacks budgeted at the top code at 1.71 V, -40 and 125 C, with every device at its
        saturation voltage plus 50 mV.
      - pump_mismatch at every code and corner, pfd_cp at both crossings
-     - Built with cascodes (note 9.4): every device keeps 45 mV or more over its saturation voltage
-       at code 7, 0.45 to 1.25 V, 1.71 V, -40 and 125 C (scratch operating points), 5 mV short of the
-       budget at ff and 125 C (signoff/pending, pump_headroom); pump_mismatch is met at every corner;
-       pfd_cp at the crossings not run again
+     - Open (note 10.2, signoff/pending, pump_headroom). With the PTAT current the top code at 125 C
+       and 1.71 V leaves the source cascode 76 to 80 mV under its saturation voltage at 1.25 V
+       (scratch operating points); up and down stay within 1.6% there, and pump_mismatch reads
+       0.04, 0.11 and 0.07% at 1.25 V at tt, ss and ff (clean-clone CI run of fa24402). A lower
+       current scale that kept the stack raised the static phase error at ff past what the locked
+       run allows (note 10.1)
    * - PR4
      - Every crossing case as a CI row adds 45 to 48 minutes on 8 cores.
      - Serious
@@ -654,10 +663,12 @@ held.
      - The worst sample budgeted at 80 ps at every corner, the crossings run with the pump that
        lands, and the rising Icp x R1 and the tracking varactor bias built before the crossing rows.
      - static_phase_mismatch, make crossings
-     - Built in part. The worst of the 30 mismatch samples is 66.3 ps at ss with the table's
-       codes 3 and 4 (clean-clone CI run of ba7e70f), within the 80 ps budget. make crossings has not
-       been run with the pump of source-switched legs, and Icp x R1 is flat over temperature
-       (signoff/pending, crossings_pump, icp_r1_tempco)
+     - Built in part. With the flat reference the worst of the 30 mismatch samples was 66.3 ps at
+       ss (clean-clone CI run of ba7e70f), and make crossings on c2f350f gave 22.6, 32.2 and
+       11.2 ps at ss_cold, ff_hot and tt_rc_high with worst samples of 62.8, 62.8 and 41.8 ps
+       (doc/crossings.rst). With the PTAT reference the worst sample is 84.5 ps at ss (clean-clone
+       CI run of fa24402), over the 80 ps budget, and make crossings has not been run with it
+       (signoff/pending, crossings_pump)
 
 10. Review of the plan changed by section 9
 ===========================================

@@ -968,12 +968,13 @@ every corner's margin at 51 degrees or more and its crossover within 3.14 to 6.9
 10.4 Warm-up crossover of the first table
 -----------------------------------------
 
-The first table fitted on the new parameter sets (codes 2, 2, 3, 4, 2, 5, 6, 6) met every row at the
-corners, but the model bench at ff read a warm-up crossover of 2.95 MHz: band 4 at code 2,
+The first table fitted on the lowered scale's parameter sets (codes 2, 2, 3, 4, 2, 5, 6, 6) met every
+row at the corners, but the model bench at ff read a warm-up crossover of 2.95 MHz: band 4 at code 2,
 calibrated at 125 C near 0.92 V with 3.9 MHz, locks at -40 C near 1.21 V, where the slope is no
 steeper than at 125 C while the PTAT current has fallen to 0.58 times. The model bench now keeps its
 far end's parameter set, make model-params commits it for ss and ff (model/params/ss_warm.txt and
-ff_warm.txt), and the trim fit counts the warm-up points of both pairs with the corners' rows. The
-fitted table moves bands 1 and 4 to code 3, and the loop analysis of the committed sets gives a
-warm-up crossover of 3.44 to 5.51 MHz at ss and 3.39 to 5.44 MHz at ff with 54.3 degrees or more.
-The table also keeps to codes 2 to 6, so the register keeps a code of room each way.
+ff_warm.txt), and the trim fit counts the warm-up points of both pairs with the corners' rows. On the
+old scale the fitted table is 2, 2, 4, 4, 3, 5, 6, 6, and the loop analysis of the committed sets
+gives a warm-up crossover of 3.03 to 5.81 MHz at ss and 3.41 to 5.43 MHz at ff with 54.6 degrees or
+more. The ss figure lies 0.03 MHz over the row's 3 MHz. The table keeps to codes 2 to 6, so the
+register keeps a code of room each way.

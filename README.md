@@ -27,27 +27,39 @@ every band and count that the search can end on, the cold start and the jitter a
 agrees with the settling run on the phase step.
 
 The pump is the specification's single-ended cascoded pump with its switches at the current-source
-sources. Each leg (7 fixed units of 56 uA at tt, and 2, 4 and 8 on the trim bits) is one
+sources. Each leg (7 fixed units of 56 uA at tt and 27 C, and 2, 4 and 8 on the trim bits) is one
 `pump_leg` cell that switches its own current at the sources of its current devices, with short
 cascodes to out, and its switch gates scale with its units (`doc/failures.rst`, notes 9.1 to 9.5).
 While the pump is disabled the PFD pulses up alone and the pump's drivers give it to both halves, so
-the legs' nodes stay in their running state through preset (note 9.6). The model's pump takes each
-half's charge from a table over pulse width, output voltage and the time since the last pulse,
-measured by the model bench at every trim code, and the trim table sets codes 3 and 4. In the
-clean-clone CI run of ba7e70f (section 3) every row of the specification that has a bench is met at
-tt, ss and ff with the extracted core: static phase error 9.7 to 29.9 ps (worst mismatch sample
-66.3 ps), spur -48.4 dBc at worst, jitter 0.39 to 0.59 ps, and model_agreement 4.8, 5.8 and 7.6% of
-the step. That run took 25.6 minutes on 8 cores, and its pump_trim_leg fault patch no longer applied
-to the redrawn pump. The clean-clone CI run of caaf1c7, with the patch remade, gave the same figures
-for every row, caught all three planted faults (pump_trim_leg fails bandwidth_low at 1.75 MHz at ss)
-and took 26.4 minutes. pll_ctrl passes the kit's stock OpenROAD flow
-with no routing violation and no negative slack at the slow and fast corners. Some project rows are
-not met: the least tank amplitude at tt and ss (section 4), C2 at 1.25 V over its 1.0 pF budget, and
-first_step at ff, where the first cycle's charge lies 15.0% from the pump's settled line (note 9.8).
-Icp x R1 is still flat over temperature, and the source stack keeps 45 mV over saturation at ff,
-125 C and 1.71 V against the plan's 50 mV. The shortest block benches and the model, pfd_cp and loop
-benches were run once outside CI at the crossing corners with an earlier pump (`doc/crossings.rst`),
-where the design is not closed. Every miss stands in `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.rst`, gives the pins, registers, every row at every corner
+the legs' nodes stay in their running state through preset (note 9.6). The pump's reference,
+`pump_reference`, is the difference of two pnp base-emitter voltages across a res_xhigh_po of R1's
+type, so Icp x R1 rises 1.73 times from -40 to 125 C, as the varactors' peak slope falls, and holds
+over process (section 10 of the failure notes). The model's pump takes each half's charge from a
+table over pulse width, output voltage and the time since the last pulse, measured by the model bench
+at every trim code, and the trim table, fitted over the corners, the crossings and the temperature
+swing at ss and ff, sets codes 2 to 6.
+
+Section 3 gives the clean-clone CI run of ba7e70f, the same pump with a flat reference (vdd/2 across
+R1's type): every row of the specification that has a bench was met at tt, ss and ff with the
+extracted core, and the run of caaf1c7 caught all three planted faults. With the PTAT reference the
+clean-clone CI run of fa24402 measured the pump's rows before its model, loop and vco_noise benches
+ran out of their time limits, because other simulations shared the machine: static phase error
+16.6, 42.2 and 44.5 ps at tt, ss and ff at the table's codes (worst mismatch sample 84.5 ps at ss),
+up and down within 0.12%, spur -49.2 dBc at worst, and Icp x R1 referred to 27 C 3.55 V at every
+corner. In the same run's model bench the phase margin read 52.8, 54.4 and 56.5 degrees and the
+crossover 4.07 to 7.56, 3.43 to 6.09 and 3.25 to 4.92 MHz, and the loop analysis of the committed
+parameter sets gives the warm-up crossover after a swing from one end of the temperature range to
+the other as 3.03 to 5.81 MHz at ss and 3.41 to 5.43 MHz at ff with 54.6 degrees or more (make
+trim-table). A working-tree run of the loop bench at ff with the PTAT reference gave 81.5 ps for the locked run. pll_ctrl
+passes the kit's stock OpenROAD flow with no routing violation and no negative slack at the slow and
+fast corners. Some project rows are not met: the least tank amplitude at tt and ss (section 4), C2 at
+1.25 V over its 1.0 pF budget, and first_step, where the first cycle's charge lies 15.0% from the
+pump's settled line at ff in the run of section 3 and 36.7% with the PTAT reference in that loop
+bench run at ff (note 9.8). At the top code at 125 C and 1.71 V the PTAT current leaves
+the source cascode short of saturation (note 10.2). The shortest block benches and the model, pfd_cp
+and loop benches were run once outside CI at the crossing corners with the flat reference
+(`doc/crossings.rst`), where the design is not closed. Every miss stands in `signoff/pending`, which
+CI prints. The datasheet, `doc/datasheet.rst`, gives the pins, registers, every row at every corner
 with the run that made it, power and area by block, and what changed from the published design.
 
 ## 2. Block diagram
@@ -65,7 +77,7 @@ with the run that made it, power and area by block, and what changed from the pu
 ## 3. Results
 
 The table gives the figures of each corner in the `signoff run` of `.ci/run` on a clean clone of
-commit ba7e70f. The oscillator core is its extracted layout in every bench, and the other blocks are
+commit ba7e70f, with the pump's flat reference. The oscillator core is its extracted layout in every bench, and the other blocks are
 schematics. Each figure names its bench in `signoff/limtank.toml` (the range rows also in
 `signoff/vco_core.toml`), and the loop bench's figures also name its run, described below the
 table. Model figures come from the real-number model fitted at that corner in the same bench run.
