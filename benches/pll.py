@@ -5,6 +5,7 @@
 
 import copy
 import fcntl
+import os
 import re
 import subprocess
 import sys
@@ -175,18 +176,28 @@ def fitted(corner):
     figures.update(worst)
     figures["lock_points"] = len(results)
     figures["unreached_points"] = len(unreached)
-    rows = ["fref_hz,band,count,trim,vctrl_v,kvco_hz_per_v,c2_f,icp_a,bw_hz,pm_deg"]
+    figures["coarse_gain_points"] = sum(not result["dense"] for result in results)
+    rows = ["fref_hz,band,count,trim,vctrl_v,kvco_hz_per_v,c2_f,half,offset_ps,icp_a,bw_hz,pm_deg"]
     rows += [f"{r['fref']:.6g},{r['band']},{r['count']},{r['trim']},{r['vctrl']:.4f},{r['kvco']:.5g},{r['c2']:.5g},"
-             f"{r['icp']:.5g},{r['bw_hz']:.5g},{r['pm_deg']:.4f}" for r in results]
-    rows += [f"{point['fref']:.6g},{point['band']},{point['count']},,,,,,," for point in unreached]
+             f"{'both' if r['both'] else r['half']},{r['offset_s'] * 1e12:.2f},{r['icp']:.5g},{r['bw_hz']:.5g},"
+             f"{r['pm_deg']:.4f}" for r in results]
+    rows += [f"{point['fref']:.6g},{point['band']},{point['count']},,,,,,,,," for point in unreached]
     (corner.folder / "lock_points.csv").write_text("\n".join(rows) + "\n")
     return params, params_file, trims, results, figures
 
 
 def committed_difference(params, corner_name, folder=COMMITTED):
     """Largest relative difference (%) of the fit from the committed parameter set of its corner,
-    which the logic bench and the trim fit read."""
-    return model_fit.set_difference(params, model_fit.read_params(Path(folder) / f"{corner_name}.txt"))
+    which the logic bench and the trim fit read, and None with the reason where no committed set
+    exists for the fit's corner, supply and temperature."""
+    path = Path(folder) / f"{corner_name}.txt"
+    if not path.is_file():
+        return None, f"no committed set for corner {corner_name!r}"
+    committed = model_fit.read_params(path)
+    reason = model_fit.comparable(params, committed)
+    if reason:
+        return None, reason
+    return model_fit.set_difference(params, committed), None
 
 
 def nominal_loop(params, trims):
@@ -260,6 +271,9 @@ def warmup(corner, params, trims):
     """The blocks measured again at the far end of the temperature range, and the loop read
     there after calibrating at either end. No figures at a corner inside the range."""
     temp = corner.temperature()
+    if os.environ.get("LIMTANK_WARMUP", "on") == "off":
+        print("warm-up: not run, LIMTANK_WARMUP is off", flush=True)
+        return {}
     other = far_end(temp)
     if other is None:
         print(f"warm-up: {temp:g} C is inside the temperature range, no drift figures", flush=True)
@@ -278,7 +292,11 @@ def model_bench(corner):
     except ImportError as error:
         raise ModelError(f"the noise budget can't be imported ({error})") from None
     params, params_file, trims, results, figures = fitted(corner)
-    figures["set_difference_pct"] = committed_difference(params, corner.name)
+    difference, reason = committed_difference(params, corner.name, COMMITTED)
+    if difference is None:
+        print(f"set_difference_pct: not comparable, {reason}", flush=True)
+    else:
+        figures["set_difference_pct"] = difference
 
     # Noise budget and the warm-up's far end beside the cold starts, which run in Verilator
     with ThreadPoolExecutor(2) as pool:

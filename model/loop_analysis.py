@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "benches")]
-from model_fit import C2_NAMES, C2_VCTRL, HALVES, charge_slope, tuning_table  # noqa: E402
+from model_fit import C2_NAMES, C2_VCTRL, curve_charge, curve_slope, running_curve, tuning_table  # noqa: E402
 
 RATIO        = 32
 FREF_ENDS    = (121.9e6, 128.1e6)
@@ -26,6 +26,8 @@ ROW_SPAN     = (3e6, 8e6)
 ROW_MARGIN   = 50.0
 TABLE_CODES  = range(2, 7)      # a code of room each way for the register
 SEARCH       = (1e4, 1e9)
+BOTH_HALVES  = 3e-12            # lock offsets this near equal widths let either half move
+OFFSET_REACH = 1e-9             # longest lock offset searched
 TRIM_FILE    = Path(__file__).resolve().parents[1] / "rtl" / "pll_ctrl_trim.svh"
 
 
@@ -208,18 +210,91 @@ def dense_points(params, frefs=None):
            [point for point in points if point["vctrl"] is None]
 
 
+def lock_curves(params, point, trim):
+    """Each half's running charge against width at a lock point, from one table for both."""
+    curves = {half: running_curve(params, half, trim, point["vctrl"], 1 / point["fref"], params["pfd_reset_s"])
+              for half in ("sink", "source")}
+    if curves["sink"][2] != curves["source"][2]:
+        raise LoopError(f"the running table holds one half at trim {trim} and not the other")
+    return curves
+
+
+def lock_offset(params, point, trim, curves):
+    """The half that moves at a lock point and its lock offset (s), positive for the sink.
+
+    At lock the halves' charges a cycle cancel. Where the source gives more than the sink at
+    the PFD's overlap, up (the sink) stays on longer by the offset, and small phase errors move
+    the sink alone; the other way round the source moves.
+    """
+    width = params["pfd_reset_s"]
+    sink, source = (curve_charge(*curves[half][:2], width) for half in ("sink", "source"))
+    half, target = ("sink", source) if source > sink else ("source", sink)
+
+    def charge(extra):
+        return curve_charge(*curves[half][:2], width + extra)
+
+    if charge(OFFSET_REACH) < target:
+        raise LoopError(f"the {half} half does not reach the other half's {target * 1e15:.1f} fC within "
+                        f"{OFFSET_REACH * 1e9:g} ns of the overlap at {point['vctrl']:.3f} V, trim {trim}")
+    low, high = 0.0, OFFSET_REACH
+    for _ in range(60):
+        middle = (low + high) / 2
+        if charge(middle) < target:
+            low = middle
+        else:
+            high = middle
+    offset = (low + high) / 2
+    return half, offset if half == "sink" else -offset
+
+
+def gain_candidates(params, point, trim):
+    """The halves that can move at a lock point, each with its forward charge slope at its own
+    width: one half, or both where the lock offset lies within BOTH_HALVES of equal widths."""
+    curves = lock_curves(params, point, trim)
+    half, offset = lock_offset(params, point, trim, curves)
+    halves = (half,) if abs(offset) > BOTH_HALVES else ("sink", "source")
+    found = []
+    for name in halves:
+        width = params["pfd_reset_s"] + (abs(offset) if name == half else 0.0)
+        found.append({"half": name, "slope_a": curve_slope(*curves[name][:2], width), "width_s": width,
+                      "offset_s": offset, "dense": curves[name][2], "both": len(halves) == 2})
+    return found
+
+
+def badness(values):
+    """Rank of a loop for keeping the worse of two: rows missed, then distance from AIM_HZ, then margin."""
+    frequency, margin = crossover(values["icp"], values["r1"], values["c1"], values["c2"], values["kvco"],
+                                  values["delay"])
+    missed = (not ROW_SPAN[0] <= frequency <= ROW_SPAN[1]) + (margin < ROW_MARGIN)
+    return missed, abs(np.log(frequency / AIM_HZ)), -margin
+
+
 def loop_values(params, point, trim):
-    """Element values of the loop at a lock point with a trim code. The pump's gain is the mean of
-    its two halves' charge slopes (d charge / d width) at the PFD's overlap width, the lock point's
-    vctrl and a gap of one reference period, since a phase error lengthens one half's pulse."""
-    icp = np.mean([charge_slope(params, half, trim, params["pfd_reset_s"], point["vctrl"], 1 / point["fref"])
-                   for half in HALVES])
-    if not icp > 0:
-        raise LoopError(f"the pump's charge slope at {point['vctrl']:.3f} V, trim {trim}, is {icp * 1e6:.1f} uA")
-    return {"fref": point["fref"], "n": RATIO, "icp": float(icp), "r1": params["filter_r1_ohm"],
-            "c1": params["filter_c1_f"], "c2": c2_at(params, point["vctrl"]), "kvco": point["kvco"],
-            "band": point["band"], "vctrl": point["vctrl"], "trim": trim,
-            "delay": params["divider_delay_s"] + 0.5 / point["fref"]}
+    """Element values of the loop at a lock point with a trim code. The pump's gain is the
+    forward charge slope of the half that moves at the lock point, at its own width, read at the
+    lock point's vctrl and a gap of one reference period. Where either half can move, the worse
+    loop of the two is kept."""
+    found = []
+    for gain in gain_candidates(params, point, trim):
+        if not gain["slope_a"] > 0:
+            raise LoopError(f"the {gain['half']} half's charge slope at {point['vctrl']:.3f} V, trim {trim}, "
+                            f"is {gain['slope_a'] * 1e6:.1f} uA")
+        found.append({"fref": point["fref"], "n": RATIO, "icp": float(gain["slope_a"]),
+                      "r1": params["filter_r1_ohm"], "c1": params["filter_c1_f"],
+                      "c2": c2_at(params, point["vctrl"]), "kvco": point["kvco"], "band": point["band"],
+                      "vctrl": point["vctrl"], "trim": trim, "delay": params["divider_delay_s"] + 0.5 / point["fref"],
+                      "half": gain["half"], "offset_s": gain["offset_s"], "gain_width_s": gain["width_s"],
+                      "both": gain["both"], "dense": gain["dense"]})
+    return found[0] if len(found) == 1 else max(found, key=badness)
+
+
+def gain_at_lock(params, point, trim):
+    """The pump's gain at a lock point as the loop analysis takes it: the half, its charge slope
+    (A), its width and the lock offset (s, positive for the sink), whether both halves were
+    judged and whether the running table gave it."""
+    values = loop_values(params, point, trim)
+    return {"half": values["half"], "slope_a": values["icp"], "width_s": values["gain_width_s"],
+            "offset_s": values["offset_s"], "both": values["both"], "dense": values["dense"]}
 
 
 def trim_for(trims, point):

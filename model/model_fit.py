@@ -67,6 +67,16 @@ PULSE_OPTIONS   = "method=trap"
 # pfd_cp moved the charges further from that run, so the default is kept.
 PULSE_TMAX      = 50e-9
 
+# Running charge at the widths where the loop gain is read: overlaps over the box (0.28 to
+# 0.52 ns) plus the lock offsets, in whole 25 ps steps so that the grid survives the file
+DENSE_STEP_PS   = 25
+DENSE_SPAN_PS   = (250, 650)
+DENSE_LEVELS    = [0.6, 0.85, 1.1]
+DENSE_TRIMS     = range(2, 7)  # the trim table's codes
+DENSE_LEAD      = 3           # pulses at the first width before the stepped train
+DENSE_REPEAT    = 2           # pulses a width, the last one measured
+DENSE_QUIET     = 300e-9      # held level before the train, its off current taken over the end
+
 BIAS_SLOW_RUN   = 40e-6       # vmid charges C1 through the bypassed-off filter, tau about 21 us at ss
 BIAS_POINTS     = 500
 BIAS_FAST_RUN   = 0.5e-6
@@ -75,7 +85,23 @@ HALVES      = ("sink", "source")
 TRIMS       = range(8)
 GRID        = (len(PULSE_WIDTHS), len(PULSE_LEVELS) + 1, len(PULSE_GAPS))
 CHARGE_NAME = re.compile(r"pump_charge_(sink|source)_(\d)_(\d+)_(\d+)_(\d+)")
-TABLE_NAME  = re.compile(r"vco_(vctrl|freq_\d)_\d+|pump_(width|level|gap)_\d+|pump_charge_(sink|source)_\d_\d+_\d+_\d+")
+DENSE_NAME  = re.compile(r"pump_dense_charge_(sink|source)_(\d)_(\d+)_(\d+)")
+TABLE_NAME  = re.compile(r"vco_(vctrl|freq_\d)_\d+|pump_(width|level|gap)_\d+|pump_charge_(sink|source)_\d_\d+_\d+_\d+"
+                         r"|pump_dense_(width|level)_\d+|pump_dense_charge_(sink|source)_\d_\d+_\d+")
+
+
+def dense_widths(low_s, high_s, step_ps=DENSE_STEP_PS):
+    """Widths (s) on whole multiples of step_ps from the last at or under low_s to the first at or
+    over high_s. Each is the double nearest its decimal value, so it reads back unchanged."""
+    if not (np.isfinite(low_s) and np.isfinite(high_s) and 0 <= low_s < high_s):
+        raise ValueError(f"a dense span of {low_s!r} to {high_s!r} s")
+    first = int(np.floor(round(low_s * 1e12 / step_ps, 6)))
+    last = int(np.ceil(round(high_s * 1e12 / step_ps, 6)))
+    return [float(f"{index * step_ps}e-12") for index in range(first, last + 1)]
+
+
+DENSE_WIDTHS = dense_widths(DENSE_SPAN_PS[0] * 1e-12, DENSE_SPAN_PS[1] * 1e-12)
+DENSE_GRID   = (len(DENSE_WIDTHS), len(DENSE_LEVELS))
 
 
 def charge_names(grid=GRID):
@@ -90,19 +116,30 @@ def charge_names(grid=GRID):
                for gap in range(gaps) for level in range(levels) for width in range(widths)])
 
 
-def parameter_names(bands=BANDS, points=len(VCTRL), grid=GRID):
+def dense_names(grid=DENSE_GRID):
+    """Names of the running charge table on (widths, levels) points: the grid, then
+    pump_dense_charge_HALF_T_L_W at each trim of DENSE_TRIMS."""
+    widths, levels = grid
+    return (["pump_dense_width_points"] + [f"pump_dense_width_{index}" for index in range(widths)]
+            + ["pump_dense_level_points"] + [f"pump_dense_level_{index}" for index in range(levels)]
+            + [f"pump_dense_charge_{half}_{trim}_{level}_{width}" for half in HALVES for trim in DENSE_TRIMS
+               for level in range(levels) for width in range(widths)])
+
+
+def parameter_names(bands=BANDS, points=len(VCTRL), grid=GRID, dense=DENSE_GRID):
     """Every name of a parameter file whose tuning table holds the given bands on points vctrl
-    points, with a charge table on grid."""
-    return (["corner", "vdd", "vco_points"] + [f"vco_vctrl_{index}" for index in range(points)]
+    points, with a charge table on grid and a running charge table on dense."""
+    return (["corner", "vdd", "temp_c", "vco_points"] + [f"vco_vctrl_{index}" for index in range(points)]
             + [f"vco_freq_{band}_{index}" for band in bands for index in range(points)]
             + ["vco_start_s", "divider_delay_s", "ref_delay_s", "pfd_reset_s"]
-            + [f"pump_icp_{trim}" for trim in TRIMS] + charge_names(grid)
+            + [f"pump_icp_{trim}" for trim in TRIMS] + charge_names(grid) + dense_names(dense)
             + ["pump_mismatch", "filter_r1_ohm", "filter_c1_f"] + C2_NAMES
             + ["vmid_v", "bias_tau_fast_s", "bias_tau_slow_s", "window_s"])
 
 
 PARAMETER_NAMES = parameter_names()
-COUNTS = ("vco_points", "pump_width_points", "pump_level_points", "pump_gap_points")
+COUNTS = ("vco_points", "pump_width_points", "pump_level_points", "pump_gap_points", "pump_dense_width_points",
+          "pump_dense_level_points")
 
 
 # ==============================================================================
@@ -118,11 +155,16 @@ def grid_of(params):
     return tuple(int(params[f"pump_{axis}_points"]) for axis in ("width", "level", "gap"))
 
 
+def dense_grid_of(params):
+    """(widths, levels) point counts of the running charge table."""
+    return tuple(int(params[f"pump_dense_{axis}_points"]) for axis in ("width", "level"))
+
+
 def write_params(path, params, generator, bands=BANDS):
     """Write the parameter file, one name and value a line, with its provenance first. A file
     for the loop bench's step response holds the tuning curve of its own band alone."""
     try:
-        names = parameter_names(bands, params["vco_points"], grid_of(params))
+        names = parameter_names(bands, params["vco_points"], grid_of(params), dense_grid_of(params))
     except KeyError as error:
         raise ParameterError(f"parameters missing: {error.args[0]}") from None
     missing = [name for name in names if name not in params]
@@ -132,7 +174,8 @@ def write_params(path, params, generator, bands=BANDS):
              f"# Limtank model parameters at corner {params['corner']}, measured on the extracted oscillator core and the other blocks' schematics.",
              "# One name and value a line, SI units.",
              "# pump_charge_HALF_T_G_L_W is the charge of one pulse of that half at trim T, gap pump_gap_G,",
-             "# held output pump_level_L and width pump_width_W, positive in the half's own direction."]
+             "# held output pump_level_L and width pump_width_W, positive in the half's own direction.",
+             "# pump_dense_charge_HALF_T_L_W is the same at the running gap, pump_dense_level_L and pump_dense_width_W."]
     if list(bands) != list(BANDS):
         lines.append(f"# Tuning table of band{'s' if len(bands) > 1 else ''} {', '.join(str(band) for band in bands)} alone.")
     width = max(len(name) for name in names)
@@ -181,7 +224,7 @@ def read_params(path, bands=BANDS):
         if found[name] != int(found[name]) or found[name] < 2:
             raise ParameterError(f"{path}: {name} must be a whole number of 2 or more")
         found[name] = int(found[name])
-    expected = parameter_names(bands, found["vco_points"], grid_of(found))
+    expected = parameter_names(bands, found["vco_points"], grid_of(found), dense_grid_of(found))
     missing = [name for name in expected if name not in found]
     if missing:
         raise ParameterError(f"{path}: parameters missing: {', '.join(missing[:8])}"
@@ -192,18 +235,21 @@ def read_params(path, bands=BANDS):
 
     # Grids
     grids = {"vco_vctrl": found["vco_points"], "pump_width": found["pump_width_points"],
-             "pump_level": found["pump_level_points"], "pump_gap": found["pump_gap_points"]}
+             "pump_level": found["pump_level_points"], "pump_gap": found["pump_gap_points"],
+             "pump_dense_width": found["pump_dense_width_points"], "pump_dense_level": found["pump_dense_level_points"]}
     for stem, count in grids.items():
         grid = [found[f"{stem}_{index}"] for index in range(count)]
         if np.any(np.diff(grid) <= 0):
             raise ParameterError(f"{path}: {stem}_J must ascend")
-    if found["pump_width_0"] < 0 or found["pump_level_0"] < 0 or found["pump_gap_0"] <= 0:
+    if found["pump_width_0"] < 0 or found["pump_level_0"] < 0 or found["pump_gap_0"] <= 0 \
+            or found["pump_dense_width_0"] < 0 or found["pump_dense_level_0"] < 0:
         raise ParameterError(f"{path}: the pump's widths and levels start at 0 or above and its gaps above 0")
 
-    # Charges may be zero or negative, and the pump's widths and levels start at 0
-    free = ("corner", "pump_mismatch") + COUNTS
+    # Charges may be zero or negative, the pump's widths and levels start at 0, and the
+    # temperature may lie under 0 C
+    free = ("corner", "pump_mismatch", "temp_c") + COUNTS
     positive = [name for name, value in found.items() if name not in free and not name.startswith("vco_vctrl")
-                and not re.match(r"pump_(charge|width|level)_", name) and value <= 0]
+                and not re.match(r"pump_(dense_)?(charge|width|level)_", name) and value <= 0]
     if positive:
         raise ParameterError(f"{path}: must be positive: {', '.join(positive)}")
     return found
@@ -218,6 +264,7 @@ def compared_names(params):
     currents and charge table, and the loop filter."""
     table = [f"vco_freq_{band}_{index}" for band in BANDS for index in range(params["vco_points"])]
     charges = [name for name in charge_names(grid_of(params)) if name.startswith("pump_charge_")]
+    charges += [name for name in dense_names(dense_grid_of(params)) if name.startswith("pump_dense_charge_")]
     return (table + [f"pump_icp_{trim}" for trim in TRIMS] + charges
             + ["filter_r1_ohm", "filter_c1_f"] + C2_NAMES)
 
@@ -237,6 +284,12 @@ def set_difference(fitted, committed):
         for name in charge_names(pulse_grids[0]):
             if re.fullmatch(r"pump_(width|level|gap)_\d+", name) and fitted[name] != committed[name]:
                 raise ParameterError(f"the charge grids differ at {name}")
+        dense_grids = [dense_grid_of(params) for params in (fitted, committed)]
+        if dense_grids[0] != dense_grids[1]:
+            raise ParameterError(f"the running charge grids differ ({dense_grids[0]} against {dense_grids[1]} points)")
+        for name in dense_names(dense_grids[0]):
+            if re.fullmatch(r"pump_dense_(width|level)_\d+", name) and fitted[name] != committed[name]:
+                raise ParameterError(f"the running charge grids differ at {name}")
     except KeyError as error:
         raise ParameterError(f"parameters missing from a compared set: {error.args[0]}") from None
     names = compared_names(committed)
@@ -246,16 +299,37 @@ def set_difference(fitted, committed):
     scales = {}
     for half in HALVES:
         for trim in TRIMS:
-            stem = f"pump_charge_{half}_{trim}_"
-            scales[(half, trim)] = max(abs(committed[name]) for name in names if name.startswith(stem))
-            if not scales[(half, trim)] > 0:
-                raise ParameterError(f"the committed charge table of the {half} half at trim {trim} holds no charge")
+            for stem in (f"pump_charge_{half}_{trim}_", f"pump_dense_charge_{half}_{trim}_"):
+                found = [abs(committed[name]) for name in names if name.startswith(stem)]
+                if not found:
+                    continue
+                scales[stem] = max(found)
+                if not scales[stem] > 0:
+                    raise ParameterError(f"the committed charge table {stem}* holds no charge")
     differences = []
     for name in names:
-        charge = CHARGE_NAME.fullmatch(name)
-        scale = scales[(charge[1], int(charge[2]))] if charge else abs(committed[name])
+        charge, dense = CHARGE_NAME.fullmatch(name), DENSE_NAME.fullmatch(name)
+        if charge:
+            scale = scales[f"pump_charge_{charge[1]}_{charge[2]}_"]
+        elif dense:
+            scale = scales[f"pump_dense_charge_{dense[1]}_{dense[2]}_"]
+        else:
+            scale = abs(committed[name])
         differences.append(100 * abs(fitted[name] - committed[name]) / scale)
     return max(differences)
+
+
+def comparable(fitted, committed):
+    """None where a committed set was measured at the fit's supply and temperature, else the
+    reason why the two can't be compared."""
+    try:
+        points = [(float(params["vdd"]), float(params["temp_c"])) for params in (fitted, committed)]
+    except KeyError as error:
+        raise ParameterError(f"a compared set gives no {error.args[0]}") from None
+    if points[0] != points[1]:
+        return (f"the committed set is at {points[1][0]:g} V and {points[1][1]:g} C, "
+                f"the fit at {points[0][0]:g} V and {points[0][1]:g} C")
+    return None
 
 
 def tuning_table(params):
@@ -642,12 +716,52 @@ def pulse_pwl(pulses, vdd, inverted=False):
     return pwl_text(points)
 
 
-def hold_pwl(moves, levels, start):
-    """The held output, at start for the operating point and then at each level in turn."""
+def dense_plan(after):
+    """Every input pulse of the running train, its samples {(level, width): rising edge} by grid
+    index, the held output's moves as (time, volts) and each level's quiet window for its off
+    current.
+
+    The train follows the pulse at `after`. At each level of DENSE_LEVELS the output moves and
+    rests DENSE_QUIET, then DENSE_LEAD pulses at the first width and DENSE_REPEAT pulses of each
+    width in ascending order follow a reference period apart, the last of each width measured.
+    """
+    running = PULSE_GAPS[0]
+    edge = after + running
+    pulses, samples, moves, quiet = [], {}, [], {}
+    for level, volts in enumerate(DENSE_LEVELS):
+        moves.append((edge, volts))
+        first = edge + DENSE_QUIET
+        quiet[level] = (edge + PULSE_SLEW + 5 * PULSE_LEAD, first - 2 * PULSE_LEAD)
+        edge = first
+        for _ in range(DENSE_LEAD):
+            pulses.append((edge, DENSE_WIDTHS[0]))
+            edge += running
+        for width_index, width in enumerate(DENSE_WIDTHS):
+            for _ in range(DENSE_REPEAT):
+                pulses.append((edge, width))
+                edge += running
+            samples[(level, width_index)] = pulses[-1][0]
+    return pulses, samples, moves, quiet
+
+
+def hold_pwl(moves, start):
+    """The held output, at start for the operating point and then at each (time, volts) in turn."""
     points = [(0.0, start)]
-    for time, level in moves:
-        points += [(time, points[-1][1]), (time + PULSE_SLEW, levels[level])]
+    for time, volts in moves:
+        points += [(time, points[-1][1]), (time + PULSE_SLEW, volts)]
     return pwl_text(points)
+
+
+def deck_plan(trim, vdd):
+    """Pulses and held output moves of one charge run: the charge table's plan, then the running
+    train where the trim is one of DENSE_TRIMS."""
+    levels = pulse_levels(vdd)
+    pulses, _, moves = pulse_plan(len(levels))
+    moves = [(time, levels[level]) for time, level in moves]
+    if trim in DENSE_TRIMS:
+        extra, _, extra_moves, _ = dense_plan(pulses[-1][0])
+        pulses, moves = pulses + extra, moves + extra_moves
+    return pulses, moves
 
 
 def pulse_deck(corner, half, trim):
@@ -660,7 +774,7 @@ def pulse_deck(corner, half, trim):
     if half not in HALVES or trim not in TRIMS:
         raise BenchError(f"a charge run needs a half of {HALVES} and a trim from 0 to 7, not {half!r} and {trim!r}")
     vdd = corner.vdd
-    pulses, _, moves = pulse_plan()
+    pulses, moves = deck_plan(trim, vdd)
     stop = pulses[-1][0] + PULSE_GAPS[0]
     pulsed, held = ("up", "dn") if half == "sink" else ("dn", "up")
     trims = "\n".join(f"vtrim{bit}  trim{bit}    0  {vdd * ((trim >> bit) & 1)}" for bit in range(3))
@@ -676,7 +790,7 @@ v{held}      {held}       0  0
 v{held}_b    {held}_b     0  {vdd}
 ven      en       0  {vdd}
 {trims}
-vhold    out      0  {hold_pwl(moves, pulse_levels(vdd), MISMATCH_AT)}
+vhold    out      0  {hold_pwl(moves, MISMATCH_AT)}
 xcp      up up_b dn dn_b en trim0 trim1 trim2 nbias out vdd 0  charge_pump
 .options {PULSE_OPTIONS}
 """ + control([f"tran {PULSE_STEP:.6g} {stop:.9g} 0 {PULSE_TMAX:.6g}", f"wrdata pulse_{half}_{trim}.txt i(vhold)"])
@@ -713,6 +827,46 @@ def pulse_charges(table, half, levels):
                                f"{charges[:, level, -1] * 1e15} fC, no more than its narrowest "
                                f"({charges[:, level, 0] * 1e15} fC)")
     return charges
+
+
+def dense_charges(table, half, after):
+    """Charge of every sample pulse of the running train as an array [level, width], positive in
+    the half's own direction, each over a reference period from PULSE_LEAD before its rising edge
+    less the off current of its level's quiet window. after is the charge table's last pulse."""
+    if half not in HALVES:
+        raise MeasureError(f"a pump half is sink or source, not {half!r}")
+    pulses, samples, _, quiet = dense_plan(after)
+    time, current = table["time"], table["current"]
+    if time[-1] < pulses[-1][0] - PULSE_LEAD + PULSE_GAPS[0]:
+        raise MeasureError(f"the charge run ends at {time[-1]:.4g} s, short of its running train")
+    period = PULSE_GAPS[0]
+    sign = -1.0 if half == "sink" else 1.0
+    charges = np.zeros(DENSE_GRID[::-1])
+    for (level, width), edge in samples.items():
+        off = waveform.interval_means(time, current, list(quiet[level]))[0]
+        moved = waveform.interval_means(time, current, [edge - PULSE_LEAD, edge - PULSE_LEAD + period])[0]
+        charges[level, width] = sign * (moved - off) * period
+    if np.any(charges[:, -1] <= charges[:, 0]):
+        raise MeasureError(f"the {half} half's running train moves {charges[:, -1] * 1e15} fC at its widest "
+                           f"pulse, no more than at its narrowest ({charges[:, 0] * 1e15} fC)")
+    return charges
+
+
+def dense_params(dense):
+    """The running charge table's parameters from {(half, trim): charges [level, width]} of every
+    half and each trim of DENSE_TRIMS."""
+    if sorted(dense) != sorted((half, trim) for half in HALVES for trim in DENSE_TRIMS):
+        raise MeasureError(f"running charge tables for {sorted(dense)}, one for each half and trim "
+                           f"{DENSE_TRIMS[0]} to {DENSE_TRIMS[-1]} expected")
+    params = {"pump_dense_width_points": len(DENSE_WIDTHS), "pump_dense_level_points": len(DENSE_LEVELS)}
+    for axis, grid in (("width", DENSE_WIDTHS), ("level", DENSE_LEVELS)):
+        params |= {f"pump_dense_{axis}_{index}": value for index, value in enumerate(grid)}
+    for (half, trim), table in dense.items():
+        if np.shape(table) != (len(DENSE_LEVELS), len(DENSE_WIDTHS)):
+            raise MeasureError(f"the {half} half's running charge table at trim {trim} has the shape {np.shape(table)}")
+        for (level, width), value in np.ndenumerate(table):
+            params[f"pump_dense_charge_{half}_{trim}_{level}_{width}"] = float(value)
+    return params
 
 
 def charge_params(vdd, charges):
@@ -800,6 +954,56 @@ def charge_slope(params, half, trim, width, volts, gap):
     widths, curve = charge_curve(params, half, trim, volts, gap)
     if not (np.isfinite(width) and width >= 0):
         raise ParameterError(f"a pulse width of {width!r}")
+    index, _ = _share(widths, width)
+    return float((curve[index + 1] - curve[index]) / (widths[index + 1] - widths[index]))
+
+
+def dense_table(params, half, trim):
+    """Widths, levels and charges [level, width] of the running charge table of one half and
+    trim, or None where the set holds no running table at that trim."""
+    if half not in HALVES:
+        raise ParameterError(f"the charge table holds no {half!r} half")
+    if trim not in DENSE_TRIMS or "pump_dense_width_points" not in params:
+        return None
+    try:
+        widths, levels = dense_grid_of(params)
+        width_grid = np.array([params[f"pump_dense_width_{index}"] for index in range(widths)], float)
+        level_grid = np.array([params[f"pump_dense_level_{index}"] for index in range(levels)], float)
+        table = np.array([[params[f"pump_dense_charge_{half}_{trim}_{level}_{width}"] for width in range(widths)]
+                          for level in range(levels)], float)
+    except KeyError as error:
+        raise ParameterError(f"the running charge table lacks {error.args[0]}") from None
+    if min(widths, levels) < 2 or np.any(np.diff(width_grid) <= 0) or np.any(np.diff(level_grid) <= 0):
+        raise ParameterError("the running charge table's grids must ascend over 2 or more points")
+    if not np.all(np.isfinite(table)):
+        raise ParameterError(f"the {half} half's running charge table at trim {trim} holds a value that is not finite")
+    return width_grid, level_grid, table
+
+
+def running_curve(params, half, trim, volts, gap, anchor):
+    """Widths and each one's charge of a running pulse at a level, and whether the running table
+    gave them. That table serves where it holds the trim and spans the anchor width, linear in
+    level and held at its ends; elsewhere the charge table at the gap stands in, so one look-up
+    never mixes the two."""
+    found = dense_table(params, half, trim)
+    if found is None or not found[0][0] <= anchor < found[0][-1]:
+        return (*charge_curve(params, half, trim, volts, gap), False)
+    widths, levels, table = found
+    if not np.isfinite(volts):
+        raise ParameterError(f"a charge look-up needs a finite level, not {volts!r}")
+    level, share = _share(levels, volts)
+    share = float(np.clip(share, 0, 1))
+    return widths, (1 - share) * table[level] + share * table[level + 1], True
+
+
+def curve_charge(widths, curve, width):
+    """Charge at a width, linear between widths and along the end segments beyond them."""
+    index, share = _share(widths, width)
+    return float(curve[index] + share * (curve[index + 1] - curve[index]))
+
+
+def curve_slope(widths, curve, width):
+    """Forward d charge / d width (A) of the segment that starts at or holds the width."""
     index, _ = _share(widths, width)
     return float((curve[index + 1] - curve[index]) / (widths[index + 1] - widths[index]))
 
@@ -997,7 +1201,7 @@ def evaluate(corner, bands=BANDS):
     """The parameters from the files and logs of the runs in the corner's folder."""
     folder = corner.folder
     logs = {name: (folder / f"{name}.log").read_text() for name in ("pump",)}
-    params = {"corner": corner.name, "vdd": corner.vdd, "vco_points": len(VCTRL)}
+    params = {"corner": corner.name, "vdd": corner.vdd, "temp_c": corner.temperature(), "vco_points": len(VCTRL)}
     for index, vctrl in enumerate(VCTRL):
         params[f"vco_vctrl_{index}"] = vctrl
 
@@ -1049,15 +1253,18 @@ def evaluate(corner, bands=BANDS):
         raise MeasureError(f"pump sources {source:.3g} A")
     params["pump_mismatch"] = (source - params[f"pump_icp_{TRIM_NOMINAL}"]) / params[f"pump_icp_{TRIM_NOMINAL}"]
     levels = pulse_levels(corner.vdd)
-    charges = {}
+    after = pulse_plan(len(levels))[0][-1][0]
+    charges, dense = {}, {}
     for half in HALVES:
         for trim in TRIMS:
             table = waveform.read_wrdata(folder / f"pulse_{half}_{trim}.txt", ["current"])
             try:
                 charges[(half, trim)] = pulse_charges(table, half, levels)
+                if trim in DENSE_TRIMS:
+                    dense[(half, trim)] = dense_charges(table, half, after)
             except MeasureError as error:
                 raise MeasureError(f"pump charge of the {half} half at trim {trim}: {error}") from None
-    params |= charge_params(corner.vdd, charges)
+    params |= charge_params(corner.vdd, charges) | dense_params(dense)
 
     # Bias references
     fast_table = waveform.read_wrdata(folder / "bias_fast.txt", ["vmid", "vmid_s"])

@@ -29,7 +29,24 @@ def parameters(slope=-300e6, step=85e6, top=4.30e9, icp=600e-6):
             params[f"vco_freq_{band}_{index}"] = top - band * step + slope * (vctrl - 0.85)
     for trim in range(8):
         params[f"pump_icp_{trim}"] = icp * (4 + trim) / 8
-    return params | charge_table(lambda half, trim, gap, level, width: icp * (4 + trim) / 8 * width)
+    params["temp_c"] = 27.0
+    return (params | charge_table(lambda half, trim, gap, level, width: icp * (4 + trim) / 8 * width)
+            | running_table(lambda half, trim, level, width: icp * (4 + trim) / 8 * width))
+
+
+def running_table(charge, widths=None):
+    """The running charge table's parameters, charge(half, trim, level, width) in SI units, on
+    the fit's widths or on widths of one's own."""
+    widths = model_fit.DENSE_WIDTHS if widths is None else widths
+    params = {"pump_dense_width_points": len(widths), "pump_dense_level_points": len(model_fit.DENSE_LEVELS)}
+    params |= {f"pump_dense_width_{index}": width for index, width in enumerate(widths)}
+    params |= {f"pump_dense_level_{index}": level for index, level in enumerate(model_fit.DENSE_LEVELS)}
+    for half in model_fit.HALVES:
+        for trim in model_fit.DENSE_TRIMS:
+            for level, volts in enumerate(model_fit.DENSE_LEVELS):
+                for index, width in enumerate(widths):
+                    params[f"pump_dense_charge_{half}_{trim}_{level}_{index}"] = charge(half, trim, volts, width)
+    return params
 
 
 def charge_table(charge, vdd=1.8):
@@ -284,8 +301,10 @@ def full_parameters():
     for index, vctrl in enumerate(model_fit.VCTRL):
         params[f"vco_vctrl_{index}"] = vctrl
     # Charges of 9 digits, as the file holds them
-    return params | charge_table(lambda half, trim, gap, level, width:
-                                 float(f"{(1 + 0.1 * trim) * 700e-6 * width:.9g}"))
+    params["temp_c"] = 27.0
+    return (params | charge_table(lambda half, trim, gap, level, width:
+                                  float(f"{(1 + 0.1 * trim) * 700e-6 * width:.9g}"))
+            | running_table(lambda half, trim, level, width: float(f"{(1 + 0.1 * trim) * 690e-6 * width:.9g}")))
 
 
 def test_parameter_file_round_trip(tmp_path):
@@ -425,58 +444,101 @@ def test_charge_sets_on_other_grids_or_without_charge_fail():
 # ==============================================================================
 
 POINT = {"band": 3, "count": None, "fref": 125e6, "vctrl": 0.85, "kvco": -300e6}
+OVERLAP = 0.36e-9
 
 
-@pytest.mark.parametrize("sink, source", [(900e-6, 500e-6), (500e-6, 900e-6)])
-def test_loop_gain_is_the_mean_charge_slope_of_the_halves(sink, source):
-    params = parameters() | charge_table(lambda half, trim, gap, level, width:
-                                         (sink if half == "sink" else source) * width)
-    assert loop_analysis.loop_values(params, POINT, 4)["icp"] == pytest.approx(700e-6, rel=1e-9, abs=0)
+def halves(sink, source, net):
+    """Straight charges of each half against width, sink and source amps, the source giving net
+    coulombs more than the sink at the PFD's overlap."""
+    def charge(half, trim, level, width):
+        if half == "sink":
+            return sink * width
+        return source * (width - OVERLAP) + sink * OVERLAP + net
+    return (running_table(charge)
+            | charge_table(lambda half, trim, gap, level, width: charge(half, trim, level, width)))
 
 
-def test_loop_gain_follows_the_level_between_table_points():
-    # 600 uA up to 0.6 V and 900 uA from 0.9 V: 750 uA at 0.75 V, 800 uA at 0.8 V
-    levels = model_fit.pulse_levels(1.8)
-    params = parameters() | charge_table(lambda half, trim, gap, level, width:
-                                         (600e-6 if level < 0.7 else 900e-6) * width)
-    assert levels[2:4] == [0.6, 0.9]
-    for vctrl, expected in ((0.75, 750e-6), (0.8, 800e-6)):
+@pytest.mark.parametrize("net, half, slope, offset", [(45e-15, "sink", 0.75e-3, 60e-12),
+                                                      (-45e-15, "source", 1.05e-3, -45e-15 / 1.05e-3)])
+def test_loop_gain_is_the_slope_of_the_half_that_moves(net, half, slope, offset):
+    params = parameters() | halves(0.75e-3, 1.05e-3, net)
+    gain = loop_analysis.gain_at_lock(params, POINT, 4)
+    assert gain["half"] == half and not gain["both"] and gain["dense"]
+    assert gain["slope_a"] == pytest.approx(slope, rel=1e-6)
+    assert gain["offset_s"] == pytest.approx(offset, abs=0.01e-12)
+    assert gain["width_s"] == pytest.approx(OVERLAP + abs(offset), abs=0.01e-12)
+    assert loop_analysis.loop_values(params, POINT, 4)["icp"] == pytest.approx(slope, rel=1e-6)
+
+
+@pytest.mark.parametrize("sink, source", [(0.4e-3, 0.9e-3), (0.9e-3, 0.4e-3)])
+def test_either_half_near_equal_widths_keeps_the_worse_loop(sink, source):
+    # 1 fC apart lies 1 to 3 ps from equal widths; 0.9 mA crosses over 8 MHz, 0.4 mA near 4.5 MHz
+    params = parameters() | halves(sink, source, 1e-15)
+    gain = loop_analysis.gain_at_lock(params, POINT, 4)
+    assert gain["both"] and gain["slope_a"] == pytest.approx(0.9e-3, rel=1e-6)
+    assert gain["half"] == ("sink" if sink > source else "source")
+    values = loop_analysis.analyse_point(params, POINT, 4)
+    assert values["bw_hz"] > 8e6
+
+
+def test_loop_gain_follows_the_level_and_is_held_beyond_the_running_levels():
+    # 600, 800 and 900 uA at 0.6, 0.85 and 1.1 V
+    amps = dict(zip(model_fit.DENSE_LEVELS, (600e-6, 800e-6, 900e-6)))
+    params = parameters() | running_table(lambda half, trim, level, width: amps[level] * width)
+    for vctrl, expected in ((0.725, 700e-6), (0.5, 600e-6), (0.95, 840e-6), (1.25, 900e-6)):
         found = loop_analysis.loop_values(params, dict(POINT, vctrl=vctrl), 4)["icp"]
         assert found == pytest.approx(expected, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("overlap, expected", [(0.2e-9, 400e-6), (0.38e-9, 800e-6), (0.5e-9, 600e-6), (1.2e-9, 500e-6)])
-def test_loop_gain_takes_the_segment_from_the_pfd_overlap(overlap, expected):
-    slopes = [400e-6, 800e-6, 600e-6, 500e-6]
-    widths = model_fit.PULSE_WIDTHS
-    charges = np.concatenate(([0.0], np.cumsum(np.diff(widths) * slopes)))
-    params = parameters() | charge_table(lambda half, trim, gap, level, width: float(np.interp(width, widths, charges)))
+@pytest.mark.parametrize("overlap, expected", [(0.3e-9, 400e-6), (0.31e-9, 400e-6), (0.325e-9, 800e-6),
+                                               (0.36e-9, 800e-6)])
+def test_loop_gain_takes_the_running_segment_from_the_overlap(overlap, expected):
+    # 400 uA under 0.325 ns and 800 uA from there
+    def charge(half, trim, level, width):
+        return 400e-6 * min(width, 0.325e-9) + 800e-6 * max(width - 0.325e-9, 0.0)
+    params = parameters() | running_table(charge)
     params["pfd_reset_s"] = overlap
-    assert loop_analysis.loop_values(params, POINT, 4)["icp"] == pytest.approx(expected, rel=1e-9, abs=0)
+    assert loop_analysis.loop_values(params, POINT, 4)["icp"] == pytest.approx(expected, rel=1e-6, abs=0)
 
 
-def test_loop_gain_is_read_at_the_running_gap():
-    # 700 uA running and 1400 uA after a long gap. A period of 8.2 ns lies 0.51% of the way
-    # from 8 ns to 1 us in the logarithm of the gap, and one of 7.8 ns is held at 8 ns
-    params = parameters() | charge_table(lambda half, trim, gap, level, width:
-                                         (700e-6 if gap < 1e-7 else 1400e-6) * width)
-    running = loop_analysis.loop_values(params, dict(POINT, fref=125e6), 4)["icp"]
-    assert running == pytest.approx(700e-6, rel=1e-9, abs=0)
+@pytest.mark.parametrize("overlap, trim", [(0.2e-9, 4), (0.36e-9, 1), (0.36e-9, 7)])
+def test_charge_table_stands_in_outside_the_running_table(overlap, trim):
+    # The running table says 500 uA and the charge table 700 uA running and 1400 uA after a long gap
+    params = (parameters() | running_table(lambda half, trim, level, width: 500e-6 * width)
+              | charge_table(lambda half, trim, gap, level, width: (700e-6 if gap < 1e-7 else 1400e-6) * width))
+    params["pfd_reset_s"] = overlap
+    gain = loop_analysis.gain_at_lock(params, POINT, trim)
+    assert not gain["dense"] and gain["slope_a"] == pytest.approx(700e-6, rel=1e-9)
     share = np.log(8.2 / 8) / np.log(1000 / 8)
-    slow = dict(POINT, fref=1 / 8.2e-9)
-    assert loop_analysis.loop_values(params, slow, 4)["icp"] == pytest.approx(700e-6 * (1 + share), rel=1e-9, abs=0)
-    fast = dict(POINT, fref=1 / 7.8e-9)
-    assert loop_analysis.loop_values(params, fast, 4)["icp"] == pytest.approx(700e-6, rel=1e-9, abs=0)
+    slow = loop_analysis.gain_at_lock(params, dict(POINT, fref=1 / 8.2e-9), trim)["slope_a"]
+    assert slow == pytest.approx(700e-6 * (1 + share), rel=1e-9)
+
+
+def test_running_grid_from_an_unrounded_overlap_survives_the_file(tmp_path):
+    overlap = 3.7494645712e-10
+    widths = model_fit.dense_widths(overlap - 0.1e-9, overlap + 0.3e-9)
+    assert widths[0] == 0.25e-9 and widths[-1] == 0.675e-9 and len(widths) == 18
+    params = full_parameters() | running_table(lambda half, trim, level, width: float(f"{700e-6 * width:.9g}"),
+                                               widths)
+    model_fit.write_params(tmp_path / "params.txt", params, "test")
+    found = model_fit.read_params(tmp_path / "params.txt")
+    assert [found[f"pump_dense_width_{index}"] for index in range(len(widths))] == widths
+    assert model_fit.set_difference(found, params) == 0
 
 
 def test_loop_gain_without_charge_slope_or_table_fails():
-    params = parameters() | charge_table(lambda half, trim, gap, level, width: 0.0)
+    params = parameters() | running_table(lambda half, trim, level, width: 0.0) \
+        | charge_table(lambda half, trim, gap, level, width: 0.0)
     with pytest.raises(LoopError):
         loop_analysis.loop_values(params, POINT, 4)
     params = parameters()
-    del params["pump_charge_source_4_0_3_2"]
+    del params["pump_dense_charge_source_4_1_4"]
     with pytest.raises(model_fit.ParameterError):
         loop_analysis.loop_values(params, POINT, 4)
+    params = parameters()
+    del params["pump_charge_source_1_0_3_2"]
+    with pytest.raises(model_fit.ParameterError):
+        loop_analysis.loop_values(params, POINT, 1)
 
 
 # ==============================================================================

@@ -45,18 +45,83 @@ def test_fit_against_the_committed_set_of_its_corner(tmp_path):
     committed = full_parameters()
     model_fit.write_params(tmp_path / "ss.txt", committed, "test")
     fitted = dict(committed, pump_icp_5=1.04)
-    assert pll.committed_difference(fitted, "ss", tmp_path) == pytest.approx(4.0, rel=1e-6)
-    assert pll.committed_difference(committed, "ss", tmp_path) == 0
+    assert pll.committed_difference(fitted, "ss", tmp_path) == (pytest.approx(4.0, rel=1e-6), None)
+    assert pll.committed_difference(committed, "ss", tmp_path) == (0, None)
 
 
-def test_missing_or_garbled_committed_set_fails(tmp_path):
-    with pytest.raises(model_fit.ParameterError):
-        pll.committed_difference(full_parameters(), "ff", tmp_path)
+@pytest.mark.parametrize("first, second", [(1.03, 1.01), (1.01, 1.03)])
+def test_fit_that_differs_in_one_charge_in_either_order(tmp_path, first, second):
+    committed = full_parameters()
+    model_fit.write_params(tmp_path / "tt.txt", committed, "test")
+    # Each charge against the largest of its own table, at width 0.65 and 0.4 ns of 0.65 ns
+    fitted = dict(committed)
+    fitted["pump_dense_charge_sink_3_1_16"] *= first
+    fitted["pump_dense_charge_source_5_2_6"] *= second
+    expected = max(100 * (first - 1), 100 * (second - 1) * 0.4 / 0.65)
+    assert pll.committed_difference(fitted, "tt", tmp_path)[0] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("change, said", [({"vdd": 1.89}, "1.89 V"), ({"temp_c": -40.0}, "-40 C"),
+                                          ({"vdd": 1.71, "temp_c": 125.0}, "1.71 V and 125 C")])
+def test_fit_at_another_supply_or_temperature_is_not_comparable(tmp_path, change, said):
+    model_fit.write_params(tmp_path / "tt.txt", full_parameters(), "test")
+    # The charge table's top level is the supply, so the grids differ too
+    fitted = full_parameters() | change | {"pump_level_6": change.get("vdd", 1.8)}
+    difference, reason = pll.committed_difference(fitted, "tt", tmp_path)
+    assert difference is None and said in reason and "1.8 V and 27 C" in reason
+
+
+def test_fit_with_no_committed_set_is_not_comparable(tmp_path):
+    difference, reason = pll.committed_difference(full_parameters(), "ff", tmp_path)
+    assert difference is None and "no committed set" in reason
+
+
+def test_garbled_committed_set_fails(tmp_path):
     model_fit.write_params(tmp_path / "ff.txt", full_parameters(), "test")
     path = tmp_path / "ff.txt"
     path.write_text(re.sub(r"(?m)^(filter_r1_ohm\s+)1", r"\1one", path.read_text()))
     with pytest.raises(model_fit.ParameterError):
         pll.committed_difference(full_parameters(), "ff", tmp_path)
+
+
+class BoxCorner:
+    name = "ss"
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def temperature(self):
+        return -40.0
+
+
+@pytest.mark.parametrize("vdd, compared", [(1.89, False), (1.8, True)])
+def test_model_bench_prints_every_figure_off_its_committed_point(tmp_path, monkeypatch, capsys, vdd, compared):
+    import noise_budget
+
+    committed = tmp_path / "committed"
+    committed.mkdir()
+    model_fit.write_params(committed / "ss.txt", full_parameters() | {"temp_c": -40.0}, "test")
+    params = full_parameters() | {"vdd": vdd, "temp_c": -40.0, "pump_level_6": vdd}
+    figures = pll.Figures(pm_min_deg=55.0, bw_min_mhz=3.5, bw_max_mhz=6.5)
+    case = {"fref": 125e6, "band": 3, "lock": True, "cal_fail": False, "lock_time_us": 8.0, "reach_mhz": 40.0}
+    monkeypatch.setattr(pll, "COMMITTED", committed)
+    monkeypatch.setattr(pll, "fitted", lambda corner: (params, tmp_path / "params.txt", [4] * 8, [], figures))
+    monkeypatch.setattr(pll, "nominal_loop", lambda params, trims: {})
+    monkeypatch.setattr(pll, "build_simulator", lambda: None)
+    monkeypatch.setattr(pll, "cold_start", lambda folder, path: [case])
+    monkeypatch.setattr(pll, "unanalysed", lambda params, cases: [])
+    monkeypatch.setattr(pll, "warmup", lambda corner, params, trims: {"warmup_bw_min_mhz": 3.2})
+    monkeypatch.setattr(noise_budget, "budget", lambda corner, loop: {"jitter_ps": 0.5, "share_pump": 0.6})
+    found = pll.model_bench(BoxCorner(tmp_path))
+    printed = capsys.readouterr().out
+    for name in ("pm_min_deg", "bw_min_mhz", "lock_time_us", "jitter_ps", "warmup_bw_min_mhz"):
+        assert name in found
+    assert ("set_difference_pct" in found) == compared
+    if compared:
+        assert found["set_difference_pct"] == 0
+    else:
+        assert "set_difference_pct: not comparable" in printed and "1.89 V" in printed
+        assert not re.search(r"(?m)^set_difference_pct\s*=", printed)
 
 
 # ==============================================================================

@@ -294,10 +294,76 @@ def test_pulse_deck_pulses_one_half_and_holds_the_output(half, pulsed, held):
     assert drive[0] == 0 and complement == pytest.approx(VDD - drive)
     _, hold = pwl_points(source_text(deck, "vhold"))
     assert hold[0] == model_fit.MISMATCH_AT
-    assert list(hold[2::2]) == model_fit.pulse_levels(VDD)
+    assert list(hold[2::2]) == model_fit.pulse_levels(VDD) + model_fit.DENSE_LEVELS
     assert f"wrdata pulse_{half}_6.txt i(vhold)" in deck
+    _, outside = pwl_points(source_text(model_fit.pulse_deck(FakeCorner(), half, 7), "vhold"))
+    assert list(outside[2::2]) == model_fit.pulse_levels(VDD)
     with pytest.raises(BenchError):
         model_fit.pulse_deck(FakeCorner(), "both", 6)
+
+
+def test_running_train_samples_each_width_after_its_own_pulses():
+    after = 50e-6
+    pulses, samples, moves, quiet = model_fit.dense_plan(after)
+    assert sorted(samples) == [(level, width) for level in range(len(model_fit.DENSE_LEVELS))
+                               for width in range(len(model_fit.DENSE_WIDTHS))]
+    starts = [edge for edge, _ in pulses]
+    assert starts[0] > after and np.all(np.diff(starts) >= model_fit.PULSE_GAPS[0] - 1e-15)
+    for (level, width), edge in samples.items():
+        index = starts.index(edge)
+        repeated = pulses[index - model_fit.DENSE_REPEAT + 1:index + 1]
+        assert {pulse[1] for pulse in repeated} == {model_fit.DENSE_WIDTHS[width]}
+        assert edge - starts[index - 1] == pytest.approx(model_fit.PULSE_GAPS[0], abs=1e-15)
+        # The level is held and its quiet window lies between the move and the train
+        time, volts = moves[level]
+        assert volts == model_fit.DENSE_LEVELS[level]
+        assert time + model_fit.PULSE_SLEW < quiet[level][0] < quiet[level][1] < edge
+    assert [volts for _, volts in moves] == model_fit.DENSE_LEVELS
+
+
+def test_running_widths_are_whole_steps_that_read_back():
+    widths = model_fit.dense_widths(0.26e-9, 0.3e-9)
+    assert widths == [0.25e-9, 0.275e-9, 0.3e-9]
+    assert all(float(f"{width:.9g}") == width for width in model_fit.DENSE_WIDTHS)
+    assert model_fit.DENSE_WIDTHS[0] <= 0.28e-9 and model_fit.DENSE_WIDTHS[-1] >= 0.6e-9
+    with pytest.raises(ValueError):
+        model_fit.dense_widths(0.4e-9, 0.3e-9)
+
+
+def dense_record(charge, half, after, off=1.5e-6):
+    """A running train whose sample pulses move charge(level, width) and whose other pulses 40 fC."""
+    pulses, samples, _, _ = model_fit.dense_plan(after)
+    return train_record(pulses, samples, charge, half, off, 40e-15)
+
+
+@pytest.mark.parametrize("half", model_fit.HALVES)
+def test_running_charges_of_a_known_record(half):
+    def charge(level, width):
+        return (20 + 2 * width + 5 * level) * 1e-15
+    found = model_fit.dense_charges(dense_record(charge, half, 1e-6), half, 1e-6)
+    expected = np.array([[charge(level, width) for width in range(len(model_fit.DENSE_WIDTHS))]
+                         for level in range(len(model_fit.DENSE_LEVELS))])
+    assert found == pytest.approx(expected, rel=1e-6, abs=1e-20)
+    # The other half's sign reads as charge against the half's own way, which fails
+    other = "source" if half == "sink" else "sink"
+    with pytest.raises(MeasureError):
+        model_fit.dense_charges(dense_record(charge, half, 1e-6), other, 1e-6)
+
+
+def test_short_or_garbled_running_record_fails():
+    record = dense_record(lambda level, width: (20 + width) * 1e-15, "sink", 1e-6)
+    short = {name: values[:len(values) // 2] for name, values in record.items()}
+    with pytest.raises(MeasureError):
+        model_fit.dense_charges(short, "sink", 1e-6)
+    with pytest.raises(MeasureError):
+        model_fit.dense_charges(record, "both", 1e-6)
+    tables = {(half, trim): np.ones((3, len(model_fit.DENSE_WIDTHS))) * 1e-14 for half in model_fit.HALVES
+              for trim in model_fit.DENSE_TRIMS}
+    assert len(model_fit.dense_params(tables)) == 2 + len(model_fit.DENSE_WIDTHS) + 3 + 2 * 5 * 3 * len(model_fit.DENSE_WIDTHS)
+    with pytest.raises(MeasureError):
+        model_fit.dense_params({key: table for key, table in tables.items() if key != ("sink", 4)})
+    with pytest.raises(MeasureError):
+        model_fit.dense_params(tables | {("sink", 4): np.ones((2, 5))})
 
 
 def known_charge(gap, level, width):
@@ -306,9 +372,14 @@ def known_charge(gap, level, width):
 
 
 def pulse_record(charge, half, off=2e-6, other=50e-15, levels=model_fit.GRID[1]):
-    """Time and output current of a charge run whose sample pulses move charge(gap, level, width)
-    and whose other pulses move `other`, in the half's own direction, over an off current."""
+    """A charge run whose sample pulses move charge(gap, level, width) and whose other pulses `other`."""
     pulses, samples, _ = model_fit.pulse_plan(levels)
+    return train_record(pulses, samples, charge, half, off, other)
+
+
+def train_record(pulses, samples, charge, half, off, other):
+    """Time and output current of pulses whose samples move charge(*key) and the rest `other`,
+    each in the half's own direction over 2 ns, over an off current."""
     sampled = {edge: key for key, edge in samples.items()}
     sign = -1.0 if half == "sink" else 1.0
     points = [(0.0, off)]
