@@ -94,6 +94,22 @@ params-%: netlist extract
 trim-table: $(foreach corner,$(MODEL_CORNERS) $(MODEL_CROSSINGS),model/params/$(corner).txt) model/params/ss_warm.txt model/params/ff_warm.txt
 	$(PYTHON) model/fit_trim.py
 
+# Model bench over the box (tt, ss, ff at -40, 27, 125 C and 1.71, 1.89 V), outside
+# CI; writes doc/box.rst. Each bench runs 4 ngspice processes, so BOX_JOBS stays low.
+# The commit is read before the runs, because the tree may change while they run. A
+# failed point does not stop the others, and box.py reads each one from its own log.
+BOX_JOBS ?= 3
+.PHONY: box
+box: netlist extract
+	@rm -rf build/box && mkdir -p build/box
+	@commit=$$(git rev-parse --short HEAD); \
+	[ -z "$$(git status --porcelain -- . ':(exclude)doc/box.rst')" ] || commit="$$commit with local changes"; \
+	$(PYTHON) docgen/box.py points >build/box/points.txt || exit 1; \
+	LIMTANK_WARMUP=off xargs -P $(BOX_JOBS) -n 4 sh -c \
+	  'signoff sim signoff/limtank.toml model --corner $$1 --at temp=$$2 --at vdd=$$3 --out build/box/$$4 \
+	     >build/box/$$4.log 2>&1; echo "box $$4 done, signoff sim exit $$?"' point <build/box/points.txt; \
+	$(PYTHON) docgen/box.py write --commit "$$commit" --runs build/box --document doc/box.rst
+
 # ------------------------------------------------------------------------------
 # Drawn oscillator core
 # ------------------------------------------------------------------------------
