@@ -225,12 +225,8 @@ analysis and its devices are silent in transient.
 .. include:: characteristics.rst
 
 The rows of signoff/limtank.toml that are not the specification's own are the covers of the design
-review (doc/design_review.rst). The closed loop on transistors is judged in two runs, because a whole
-settling run on transistors takes over 30 CPU minutes a corner. The locked run releases the pump on
-the whole loop on transistors 50 ps off and runs ten reference cycles. The settling run keeps the
-reference path, PFD, lock window, pump and filter on transistors with a behavioural oscillator and
-divider fitted at the corner, starts 1 ns off and runs until the error has settled. README section 3
-describes both.
+review (doc/design_review.rst). The closed loop on transistors is judged in the settling run and
+the locked run of the loop bench, which section 9.2 describes.
 
 6. Power and area
 =================
@@ -375,7 +371,11 @@ not run.
 Every bench runs its own decks in its own run folder, and nothing is shared between benches or kept
 between runs. The model bench measures every block, and the loop bench measures the blocks that its
 settling run and the model's step response read, with the tuning curve of its locked band alone.
-The model bench also measures each pump half's charge per pulse at every trim code, from pulsed
+
+9.1 Model bench
+---------------
+
+The model bench measures each pump half's charge per pulse at every trim code, from pulsed
 transient runs with the pump's inputs driven by bench sources and its output held at 0 to 1.5 V
 and vdd: pulses of 0 to 1.5 ns, each 1 us after the last and in trains 8 ns apart. The model's pump
 reads each pulse's charge from that table at the pulse's width, the output level at its start and
@@ -390,6 +390,61 @@ table, Icp, the pump's charge table, R1, C1 or C2 moves by more than 0.001%. Two
 at tt (the clean-clone CI run of b77bbb7 and a run of 149faab) and the loop bench's own fit of
 band 3 gave the same values to the nine digits of the files, so the spread is that of the files'
 rounding. In the run of section 5 the row reads 4.1e-7, 3.9e-7 and 4.3e-7 % at tt, ss and ff.
+
+9.2 Loop bench
+--------------
+
+A settling run of the whole loop on transistors costs about 4 CPU seconds a nanosecond, over
+30 CPU minutes a corner, so the loop bench judges the closed loop in a settling run and a locked
+run. It first runs each band at mid window, sweeps the two bands nearest 4.0 GHz finely, and
+corrects the preset vctrl by the frequency that the whole loop deck gives with the pump held off.
+That free run also gives the divider's fb edge and the offset of vctrl from C1 left by the pump's
+pulses through preset.
+
+The settling run keeps the top level's analog core (the limtank_core subcircuit) on transistors and
+puts the oscillator and dividers in one behavioural block. The block's tuning curve is the band's
+fine sweep, its load on vctrl is the fitted C2 less the filter's own part, and fb follows its phase
+by the measured divider delay. The run starts 1 ns off with vctrl held at its preset until the
+release, and the mean phase error of its last ten cycles is the static phase error. The model
+starts from the same band, trim and measured first phase error, and model_agreement compares its
+phase-error record with the settling run's cycle by cycle, as a share of that start.
+
+The locked run releases the pump on the whole loop on transistors with fb 50 ps behind the static
+phase error at the first edge that the PFD compares, and runs ten reference cycles. C1 is held at
+the preset until the release, as the preset gate holds it. Its twin runs the same cycles from the
+same preset and reference delay with cp_en low and C1 held throughout, so the correction is shown to
+come from the pump. Each cycle's charge is the change of C1 V(C1) + C2 V(vctrl) between readings
+just before successive reference edges, less the twin's. first_step compares the first cycle's
+charge with the charge of the pump's settled charge-against-phase line at the same phase error.
+
+The settled line comes from pfd_cp's search deck at the locked trim, run by the loop bench with the
+output held at the start level and fb given the divider's edge. Its ladder of offsets is placed at
+the PFD's pins, with points on both sides of the pump's own zero, and the lag and lead slopes are
+reported apart with the zero interpolated between them. A project row holds the model's charge
+slope of the half that moves at lock within 10% of the line's slope on the same side (Design review,
+GL1 and GL2). The run of section 5 predates this ladder. Its line was taken from two offsets at the
+sources, both of which landed as leads at the PFD's pins, and it held no gain row.
+
+The runs fail on the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Fails on
+   * - Every run
+     - An operating point that fell back to a transient ramp, vctrl more than 10 mV from its start
+       level at the release, or a first compared phase error more than 25 ps (locked run and twin)
+       or 100 ps (settling run) off its aim
+   * - Settling run
+     - A cycle slip, or last ten cycles that begin before the error has settled within 100 ps
+   * - Locked run
+     - A cycle slip, other than 32 output cycles a feedback cycle, a phase error that does not move
+       toward a lead, or an error at the last edge that does not lie nearer the static phase error
+       than the twin's by at least a quarter of the start offset (pump_at_work)
+
+9.3 Bias start-up
+-----------------
 
 The bias start-up is judged by two decks. vco_bias_start runs pll_ctrl's sequence from bias_en to
 24 cycles into the band search (1.18 us) and gives the settling times. vco_bias_count starts from
@@ -447,6 +502,9 @@ were not recorded by deck.
      -
      -
 
+9.4 Planted faults
+------------------
+
 The planted faults are listed below. Each is a patch that the check applies to a copy, and each must
 fail its check.
 
@@ -476,6 +534,9 @@ fail its check.
 
 In the run of section 5 every fault failed its check, and the open trim2 leg brought the least loop
 bandwidth to 1.75 MHz at ss.
+
+9.5 Crossing corners
+--------------------
 
 Each block's shortest bench and the model and pfd_cp benches were also run once outside CI at the
 crossings that the specification's ranges allow, ss at -40 C and 1.71 V, ff at 125 C and 1.71 V,
@@ -554,7 +615,7 @@ The following were not run or are not part of the design as signed off:
 - Phase noise and jitter are estimates from the ISF and ``.noise``, because ngspice has no periodic
   noise analysis.
 - The closed loop was not run on transistors as one settling run, but as the locked and settling
-  runs of section 5.
+  runs of section 9.2.
 - At the crossings the loop bench ran at ss and -40 C and at ff and 125 C only, and the mismatch
   samples for pfd_cp alone. ``make crossings`` has not been run with the pump of source-switched legs.
 - The flow's own ``make lvs`` fails as installed, so the routed logic has no LVS. The logic's power

@@ -729,3 +729,149 @@ source-switched leg. Nothing was run in ngspice for it. The table lists the four
        to 1.5 ns, output levels of 0 V to vdd and gaps of 8 ns and 1 us, the model's pump reads it
        at each pulse, and the loop analysis takes the table's slope at the lock point.
        model_agreement reads 4.8, 5.8 and 7.6% (clean-clone CI run of ba7e70f)
+
+11. Review of the pump of source-switched legs with its PTAT reference
+======================================================================
+
+The design with the pump of source-switched legs and its PTAT reference was reviewed by running the
+whole CI on a clean clone of 6df248e, by reading the pump, its legs and its reference device by
+device and the locked run's charges cycle by cycle at every corner, and by rerunning the held-out
+PVT grid of the model bench and the held-out logic cases. The table lists the five findings that
+held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Status
+   * - PT1
+     - At any supply other than its corner's the model bench stops on "the charge grids differ at
+       pump_level_6" before it prints a margin, crossover, lock time or jitter, so four of six
+       held-out points inside the box gave no figure.
+     - Serious
+     - committed_set is judged only where a committed set exists for that corner, temperature and
+       supply. Elsewhere that figure alone reads as not comparable and fails its own row, and every
+       other figure is printed.
+     - A test of the comparison at a supply other than the committed one, and the box grid, whose
+       points must all give figures
+     - In work on main
+   * - PT2
+     - The loop is still short at the cold end of the box, where tt at -40 C and 1.71 V never locks
+       (37.9 degrees, 0.90 to 9.35 MHz, 10 lock points unreached) because the lock points of least
+       gain sit where the tuning curve flattens at the bottom of the window.
+     - Serious
+     - The search's level follows the varactors' C-V step, in place of HT3's fix, before the other
+       open work. The model bench runs over a grid of the box (tt, ss and ff at -40, 27 and 125 C
+       and at 1.71 and 1.89 V) as a recorded make target, whose document gives every point's
+       margin, crossover, unreached lock points and lock time, and every miss is listed.
+     - The box grid, and the crossing rows of PR4
+     - Open
+   * - PT3
+     - A band chosen at one end of the temperature range cannot reach its frequency at the other at
+       285 of 289 lock points at ff and 135 of 369 at ss, so warmup_bandwidth_low at ff is read on
+       4 points and a part calibrated cold loses lock as it warms.
+     - Serious
+     - The search's level follows the step, and where the fine range still cannot cover the drift,
+       pll_ctrl re-centres the band while locked and the warm-up analysis does what the logic does.
+     - The drift work of the range on both readings of the extraction (CP3, CL7): the warm-up rows
+       at ss and ff over every lock point, and a logic case of a temperature ramp around the model
+     - Open (drift_reach in signoff/pending)
+   * - PT4
+     - README section 3 and the datasheet give the run of ba7e70f with the flat reference, while the
+       design carries the PTAT reference, and the README's CI time names an earlier run.
+     - Margin
+     - README, the datasheet and its table of characteristics are taken from a clean-clone CI run
+       of the commit that carries the design.
+     - The run named in each
+     - Open
+   * - PT5
+     - The loop analysis reads each half's charge slope at the overlap (0.375, 0.520 and 0.285 ns
+       at tt, ss and ff) from widths of 0, 0.25, 0.5, 1.0 and 1.5 ns, across the source half's
+       turn-on, so at the locked runs' points the model's slope of 1.049, 0.701 and 0.866 mA lies
+       21% over and 8% and 15% under the 0.870, 0.760 and 1.018 mA of pfd_cp's settled line, which
+       model_agreement does not see.
+     - Serious
+     - As GL1 to GL5 correct it, the loop gain is the forward slope of the half that moves at the
+       lock point, read from a table dense where it is read and held against a two-sided line of
+       the transistors.
+     - The gain row, pfd_cp printing each half's charge against width near the overlap, and the box
+       grid
+     - Open
+
+12. Review of the change for PT5
+================================
+
+The change for PT5 (a dense charge table at the overlap, the mean of both halves' slopes there, a
+row against pfd_cp's settled line, and each half within 20% of its current) was read with the
+model's charge tables, the loop analysis, the loop bench's line and locked-run decks and waveforms,
+pfd_cp's search runs and the bench times of the CI run of 6df248e, and worked through with small
+scripts on the project's own functions. Nothing was simulated for it. The table lists the five
+findings that held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Status
+   * - GL1
+     - The mean of both halves at the overlap is not the loop's gain at lock, because near lock
+       only one half moves (the sink at tt and ff, the source at ss), and at ff the sink's slope
+       alone puts 12 of 276 lock points under 3 MHz.
+     - Serious
+     - At each lock point the analysis finds the model's own zero-charge phase from the table and
+       takes the forward slope of the half that moves there, at its own width. Within a few
+       picoseconds of equal widths both halves are judged and the worse kept.
+     - A test on a synthetic table (sink 0.75 mA, source 1.05 mA, +45 fC at equal widths) that must
+       give 0.75 mA, and 1.05 mA with the sign swapped, and the margin and bandwidth rows at every
+       corner
+     - In work on main
+   * - GL2
+     - fb drives the settled line's deck directly while ref passes the reference buffer, so both
+       offsets land as leads at the PFD's pins and the line measures the source half 66 to 190 ps
+       past the overlap, which also explains first_step's 36.7% at ff.
+     - Serious
+     - The ladder is placed in offsets at the PFD's pins on both sides of the pump's own zero, with
+       the lag and lead slopes reported apart and the zero interpolated. The gain row compares the
+       model's slope of the moving half with the line's slope on the same side, and first_step is
+       read against that line.
+     - The gain row at every corner, at ff the lag side within 10% of the locked run's own fit, and
+       a test in which a ladder on one side only must fail
+     - In work on main
+   * - GL3
+     - Each half within 20% of its DC current fails at ff, where the sink's pulsed slope at trim 6
+       lies 19 to 26% under its 0.982 mA at every width, a shortfall that neither faster drivers
+       nor a longer reset delay reach.
+     - Serious
+     - Linearity is judged against the half's own slope at its lock width (its slope up to 0.3 ns
+       wider within 20% of it), any added reset delay is capped by the static phase row (about
+       +60 ps at tt), and the sink's shortfall is recorded as a pump finding of its own.
+     - The linearity figure at ff for trims 2 to 6, and static_phase_mismatch at ss after any change
+       of the reset delay
+     - Open
+   * - GL4
+     - The dense table as first written takes each pulse deck from 210 to 882 pulses, which would
+       bring the spec check to about 36 minutes and CI to about 44.
+     - Serious
+     - Dense widths only where the gain is read (the running gap, two or three levels inside the
+       window, two pulses a width in a stepped train), or the gain taken from the two-sided line
+       of GL2.
+     - The bench times in the CI log, near 30 minutes in all
+     - In work on main
+   * - GL5
+     - A width grid anchored on the overlap changes 2 to 5 of 17 widths on the parameter file's
+       round trip of 9 significant digits, so committed_set would fail an unchanged design.
+     - Serious
+     - The dense widths are snapped to multiples of 25 ps, or grids are compared within 1 fs.
+     - A test that writes, reads and compares a grid built from an overlap of 3.7494645712e-10 s
+       and expects no difference
+     - In work on main

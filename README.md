@@ -16,51 +16,40 @@ Limtank starts itself. From reset, pll_ctrl brings up the bias and the oscillato
 by counting the divided oscillator against the reference, sets the pump trim of that band from a
 table, releases the loop and watches the lock window. Every analog block is a transistor circuit of
 kit devices, and nothing ideal stands in or between the blocks. The oscillator core is drawn in
-Magic, passes DRC and LVS, and every bench simulates its extracted netlist. The other blocks are
-simulated from their schematics with junction areas and estimated wire loads. At tt, ss and ff the
-whole loop on transistors holds lock for ten reference cycles started 50 ps behind its own static
-phase error, and the same cycles with the pump held off show that the correction is the pump's. The
-loop settles from a 1 ns phase error without a cycle slip in a run whose oscillator and dividers are
-one behavioural block fitted at the corner. The real-number model around the logic, fitted at each
-corner from that corner's own block runs, gives the loop dynamics over the whole reference range at
-every band and count that the search can end on, the cold start and the jitter at every corner, and
-agrees with the settling run on the phase step.
+Magic and every bench simulates its extracted netlist, while the other blocks are simulated from
+their schematics with junction areas and estimated wire loads. The pump is the specification's
+single-ended cascoded pump with its switches at the current-source sources, and its reference,
+`pump_reference`, makes Icp x R1 rise 1.73 times from -40 to 125 C. Section 3 gives the clean-clone
+CI run of ba7e70f, made with the same pump on a flat reference (vdd/2 across R1's type). With the
+PTAT reference the clean-clone CI run of fa24402 measured the pump's rows before its model, loop and
+vco_noise benches ran out of their time limits, because other simulations shared the machine. The
+design is not closed at the crossing corners.
 
-The pump is the specification's single-ended cascoded pump with its switches at the current-source
-sources. Each leg (7 fixed units of 56 uA at tt and 27 C, and 2, 4 and 8 on the trim bits) is one
-`pump_leg` cell that switches its own current at the sources of its current devices, with short
-cascodes to out, and its switch gates scale with its units (`doc/failures.rst`, notes 9.1 to 9.5).
-While the pump is disabled the PFD pulses up alone and the pump's drivers give it to both halves, so
-the legs' nodes stay in their running state through preset (note 9.6). The pump's reference,
-`pump_reference`, is the difference of two pnp base-emitter voltages across a res_xhigh_po of R1's
-type, so Icp x R1 rises 1.73 times from -40 to 125 C, as the varactors' peak slope falls, and holds
-over process (section 10 of the failure notes). The model's pump takes each half's charge from a
-table over pulse width, output voltage and the time since the last pulse, measured by the model bench
-at every trim code, and the trim table, fitted over the corners, the crossings and the temperature
-swing at ss and ff, sets codes 2 to 6.
+The table gives what is met and what stands in `signoff/pending`, which CI prints, with the run that
+shows each.
 
-Section 3 gives the clean-clone CI run of ba7e70f, the same pump with a flat reference (vdd/2 across
-R1's type): every row of the specification that has a bench was met at tt, ss and ff with the
-extracted core, and the run of caaf1c7 caught all three planted faults. With the PTAT reference the
-clean-clone CI run of fa24402 measured the pump's rows before its model, loop and vco_noise benches
-ran out of their time limits, because other simulations shared the machine: static phase error
-16.6, 42.2 and 44.5 ps at tt, ss and ff at the table's codes (worst mismatch sample 84.5 ps at ss),
-up and down within 0.12%, spur -49.2 dBc at worst, and Icp x R1 referred to 27 C 3.55 V at every
-corner. In the same run's model bench the phase margin read 52.8, 54.4 and 56.5 degrees and the
-crossover 4.07 to 7.56, 3.43 to 6.09 and 3.25 to 4.92 MHz, and the loop analysis of the committed
-parameter sets gives the warm-up crossover after a swing from one end of the temperature range to
-the other as 3.03 to 5.81 MHz at ss and 3.41 to 5.43 MHz at ff with 54.6 degrees or more (make
-trim-table). A working-tree run of the loop bench at ff with the PTAT reference gave 81.5 ps for the locked run. pll_ctrl
-passes the kit's stock OpenROAD flow with no routing violation and no negative slack at the slow and
-fast corners. Some project rows are not met: the least tank amplitude at tt and ss (section 4), C2 at
-1.25 V over its 1.0 pF budget, and first_step, where the first cycle's charge lies 15.0% from the
-pump's settled line at ff in the run of section 3 and 36.7% with the PTAT reference in that loop
-bench run at ff (note 9.8). At the top code at 125 C and 1.71 V the PTAT current leaves
-the source cascode short of saturation (note 10.2). The shortest block benches and the model, pfd_cp
-and loop benches were run once outside CI at the crossing corners with the flat reference
-(`doc/crossings.rst`), where the design is not closed. Every miss stands in `signoff/pending`, which
-CI prints. The datasheet, `doc/datasheet.rst`, gives the pins, registers, every row at every corner
-with the run that made it, power and area by block, and what changed from the published design.
+| Item | Figures | Status | Run |
+|---|---|---|---|
+| Every row of the specification that has a bench, tt, ss and ff, extracted core, flat reference | Section 3 | met | clean-clone CI run of ba7e70f |
+| Planted faults | all three caught | met | clean-clone CI run of caaf1c7 |
+| Drawn core, DRC in KLayout and Magic, LVS | Section 4 | met | vco_core configuration, run of ba7e70f |
+| Whole loop on transistors held for ten reference cycles from 50 ps behind its static phase error, pump-off twin | Section 3 | met at tt, ss and ff | loop bench, locked run and twin, run of ba7e70f |
+| Settling from a 1 ns phase error without a cycle slip, oscillator and dividers one behavioural block | Section 3 | met at tt, ss and ff | loop bench, settling run, run of ba7e70f |
+| Model fitted at each corner: loop dynamics over the reference range at every band and count that the search can end on, cold start, jitter, agreement with the settling run | Section 3 | met at tt, ss and ff | model and loop benches, run of ba7e70f |
+| pll_ctrl through the kit's stock OpenROAD flow | no routing violation, no negative slack at the slow and fast corners | met | flow bench, run of ba7e70f |
+| Pump rows with the PTAT reference | static phase error 16.6, 42.2 and 44.5 ps at tt, ss and ff at the table's codes (worst mismatch sample 84.5 ps at ss), up and down within 0.12%, spur -49.2 dBc at worst, Icp x R1 referred to 27 C 3.55 V at every corner | met | pfd_cp, clean-clone CI run of fa24402 |
+| Loop rows with the PTAT reference | phase margin 52.8, 54.4 and 56.5 degrees, crossover 4.07 to 7.56, 3.43 to 6.09 and 3.25 to 4.92 MHz at tt, ss and ff | within limits, bench stopped at its time limit | model bench, clean-clone CI run of fa24402 |
+| Warm-up after a swing from one end of the temperature range to the other, PTAT reference | crossover 3.03 to 5.81 MHz at ss and 3.41 to 5.43 MHz at ff with 54.6 degrees or more | met where the band reaches, the rest listed (drift_reach) | loop analysis of the committed parameter sets (`make trim-table`) |
+| Locked run at ff with the PTAT reference | 81.5 ps | within limit | loop bench at ff, working-tree run |
+| Least tank amplitude at tt and ss | Sections 3 and 4 | listed (vco_amplitude_low) | vco bench, run of ba7e70f |
+| C2 at 1.25 V over its 1.0 pF budget | Section 3 | listed (c2_window_high) | vco bench, run of ba7e70f |
+| First cycle's charge against the pump's settled line (Design failures, note 9.8) | 15.0% at ff with the flat reference, 36.7% at ff with the PTAT reference | listed (first_step) | loop bench, run of ba7e70f, and the working-tree run at ff |
+| Source cascode at the top code, 125 C and 1.71 V (Design failures, note 10.2) | short of saturation | listed (pump_headroom) | scratch operating points of the pump |
+| Crossing corners, shortest block benches and the model, pfd_cp and loop benches, flat reference | `doc/crossings.rst` | not closed, listed (crossing_*, crossings_pump) | `make crossings` on c2f350f, outside CI |
+| Parts not built or not yet simulated, bench and tool questions | `signoff/pending` | listed (vctrl_window, amp_detect, preset_charge, vctrl_load, reltol, mim_plates) | as each key names |
+
+The datasheet, `doc/datasheet.rst`, gives the pins, registers, every row at every corner with the
+run that made it, power and area by block, and what changed from the published design.
 
 ## 2. Block diagram
 
@@ -79,8 +68,8 @@ with the run that made it, power and area by block, and what changed from the pu
 The table gives the figures of each corner in the `signoff run` of `.ci/run` on a clean clone of
 commit ba7e70f, with the pump's flat reference. The oscillator core is its extracted layout in every bench, and the other blocks are
 schematics. Each figure names its bench in `signoff/limtank.toml` (the range rows also in
-`signoff/vco_core.toml`), and the loop bench's figures also name its run, described below the
-table. Model figures come from the real-number model fitted at that corner in the same bench run.
+`signoff/vco_core.toml`), and the loop bench's figures also name its run. Model figures come from
+the real-number model fitted at that corner in the same bench run.
 
 | Figure | tt | ss | ff | Limit | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -136,40 +125,13 @@ buffer and dividers from `.noise` and their edge slopes, each shaped by the loop
 most of the jitter at every corner. The kit's res_xhigh_po carries no thermal noise in its
 body, so both noise benches add it back beside each such resistor.
 
-The loop bench makes two runs in place of one whole settling run on transistors, which costs about
-4 CPU seconds a nanosecond and took over 30 CPU minutes a corner. It finds the two bands nearest
-4.0 GHz from one run a band at mid window, sweeps them finely, and corrects the preset vctrl by the
-frequency that the whole loop deck gives with the pump held off. That free run also gives the
-divider's fb edge and the offset of vctrl from C1 that the pump's pulses through preset leave. Beside
-it the bench measures the blocks that the settling run and the model read, with the tuning curve of
-its locked band alone. The settling run keeps the top level's analog core (the limtank_core
-subcircuit, which the top level also instantiates) on transistors and puts the oscillator and
-dividers in one behavioural block. Its tuning curve is the band's fine sweep, its load on vctrl is
-the fitted C2 less the filter's own part, and fb follows its phase by the measured divider delay
-with the divider's edge. It starts 1 ns off, with vctrl held at its preset until the release, and
-fails on a cycle slip and on a run whose last ten cycles begin before the error has settled within
-100 ps. The mean phase error of those ten cycles is the static phase error. The locked run then
-releases the pump on the whole loop on transistors with the feedback edge 50 ps behind that static
-phase error at the first edge that the PFD compares, and runs ten reference cycles. C1 is held at
-the preset until the release, as the preset gate holds it. Its twin runs the same cycles from the
-same preset and reference delay with cp_en held low and C1 held throughout. The locked run fails
-on a cycle slip, on other than 32 output cycles a feedback cycle, on a phase error that does not
-move toward a lead, and on an error at the last edge that does not lie nearer the static phase error
-than the twin's by at least a quarter of the start offset (the margin is the row pump_at_work). Each
-cycle's charge is the change of C1 V(C1) + C2 V(vctrl) between readings just before successive
-reference edges less the twin's, and the first cycle's charge is compared with the charge that the
-pump's settled charge-against-phase line gives at the same phase error (the row first_step). The
-line comes from pfd_cp's search deck at the locked trim, run by the loop bench with the output held
-at the start level and fb given the divider's edge. All three runs fail on an operating point that fell back to a transient ramp, on vctrl more than
-10 mV from its start level at the release, and on a first phase error off its aim (25 ps for the locked
-run and its twin, 100 ps for the settling run). The model starts from the same band and trim and
-from the settling run's measured first phase error, at its own vctrl for the target. Its
-phase-error record is compared with the settling run's cycle by cycle, as a share of that measured
-start. `doc/lock_transient.png` shows the typical
-settling run, `doc/tuning_curves.png` the typical tuning curves and `doc/phase_noise.png` the
-typical phase noise by source, each drawn from the tt runs of the run of section 3 with the extracted
-core. The tuning curves and phase noise drawn from that run equal the files first drawn from the
-clean-clone run of e4d700a, and the lock transient is redrawn from the run of ba7e70f.
+The datasheet, section 9.2, describes the loop bench's runs and how each of its figures is read.
+
+`doc/lock_transient.png` shows the typical settling run, `doc/tuning_curves.png` the typical tuning
+curves and `doc/phase_noise.png` the typical phase noise by source, each drawn from the tt runs of
+the run of section 3 with the extracted core. The tuning curves and phase noise drawn from that run
+equal the files first drawn from the clean-clone run of e4d700a, and the lock transient is redrawn
+from the run of ba7e70f.
 
 ## 4. Oscillator layout
 
