@@ -292,11 +292,6 @@ def model_bench(corner):
     except ImportError as error:
         raise ModelError(f"the noise budget can't be imported ({error})") from None
     params, params_file, trims, results, figures = fitted(corner)
-    difference, reason = committed_difference(params, corner.name, COMMITTED)
-    if difference is None:
-        print(f"set_difference_pct: not comparable, {reason}", flush=True)
-    else:
-        figures["set_difference_pct"] = difference
 
     # Noise budget and the warm-up's far end beside the cold starts, which run in Verilator
     with ThreadPoolExecutor(2) as pool:
@@ -312,6 +307,13 @@ def model_bench(corner):
     figures["jitter_ps"] = noise["jitter_ps"]
     figures.update({name: value for name, value in noise.items() if name.startswith("share_")})
     figures.update(warm)
+
+    # Last, so that a stale or garbled committed set leaves every other figure printed
+    difference, reason = committed_difference(params, corner.name, COMMITTED)
+    if difference is None:
+        print(f"set_difference_pct: not comparable, {reason}", flush=True)
+    else:
+        figures["set_difference_pct"] = difference
     return figures
 
 

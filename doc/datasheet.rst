@@ -379,17 +379,32 @@ The model bench measures each pump half's charge per pulse at every trim code, f
 transient runs with the pump's inputs driven by bench sources and its output held at 0 to 1.5 V
 and vdd: pulses of 0 to 1.5 ns, each 1 us after the last and in trains 8 ns apart. The model's pump
 reads each pulse's charge from that table at the pulse's width, the output level at its start and
-the time since the half's last pulse, and the loop analysis takes the mean of the two halves'
-charge slopes at the PFD's overlap, the lock point's vctrl and the running gap as the pump's gain.
-The trim table (rtl/pll_ctrl_trim.svh) fitted with it sets codes 3, 4, 4, 4, 4, 4, 3 and 3 for
-bands 0 to 7.
+the time since the half's last pulse, so the 1 ns start costs in the model what it costs on
+transistors.
+
+Runs of their own add a running table at the codes that the trim table can set (2 to 6): widths of
+0.25 to 0.65 ns in 25 ps steps, two pulses a width in a train 8 ns apart, with the output held at
+0.6, 0.85 and 1.1 V. They run at a reltol of 1e-4, because at the default the charges of adjacent
+widths scattered by up to 12 fC. The span holds the PFD's overlap over the box with the lock offsets beside it, and
+the widths are whole multiples of 25 ps, so they read back unchanged from the parameter file. At
+each lock point the loop analysis finds the width at which the two halves' charges cancel. Where
+the source gives more than the sink at the overlap, up stays on longer and small phase errors move
+the sink alone, and the other way round the source. The pump's gain is the forward charge slope of
+that half at its own width, the lock point's vctrl and the running gap. Where the lock lies within
+3 ps of equal widths, both halves are judged and the worse loop is kept. Outside the running table
+(an overlap under 0.25 ns, or a code outside 2 to 6) the charge table stands in, and the model bench
+prints the number of such lock points as coarse_gain_points. lock_points.csv in the run folder
+gives each lock point's half, offset and slope.
 
 The model bench also compares its fit with the committed parameter set of its corner, which the
 logic bench and the trim fit read, and the row committed_set fails when any value of the tuning
-table, Icp, the pump's charge table, R1, C1 or C2 moves by more than 0.001%. Two runs of the model bench
-at tt (the clean-clone CI run of b77bbb7 and a run of 149faab) and the loop bench's own fit of
-band 3 gave the same values to the nine digits of the files, so the spread is that of the files'
-rounding. In the run of section 5 the row reads 4.1e-7, 3.9e-7 and 4.3e-7 % at tt, ss and ff.
+table, Icp, either charge table, R1, C1 or C2 moves by more than 0.001%. Each parameter set records
+its supply and temperature, and the comparison is made only where a committed set exists for the
+run's corner, supply and temperature. At any other point of the box (``signoff sim`` with ``--at``)
+the bench prints ``set_difference_pct: not comparable`` with the reason, the row fails on its
+missing figure, and every other figure is printed. Two runs of the model bench at tt (the
+clean-clone CI run of b77bbb7 and a run of 149faab) and the loop bench's own fit of band 3 gave the
+same values to the nine digits of the files, so the spread is that of the files' rounding.
 
 9.2 Loop bench
 --------------

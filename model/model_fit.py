@@ -77,6 +77,11 @@ DENSE_LEAD      = 3           # pulses at the first width before the stepped tra
 DENSE_REPEAT    = 2           # pulses a width, the last one measured
 DENSE_QUIET     = 300e-9      # held level before the train, its off current taken over the end
 
+# At the default reltol the charge of 25 ps width steps scattered by up to 12 fC (sink, trim 4,
+# tt), slopes of 0.13 to 1.22 mA where a run held to 5 ps steps gave 0.72 to 0.79 mA; reltol 1e-4
+# keeps each slope within 0.05 mA of that run for twice the CPU time of the train alone
+DENSE_OPTIONS   = "method=trap reltol=1e-4"
+
 BIAS_SLOW_RUN   = 40e-6       # vmid charges C1 through the bypassed-off filter, tau about 21 us at ss
 BIAS_POINTS     = 500
 BIAS_FAST_RUN   = 0.5e-6
@@ -721,7 +726,7 @@ def dense_plan(after):
     index, the held output's moves as (time, volts) and each level's quiet window for its off
     current.
 
-    The train follows the pulse at `after`. At each level of DENSE_LEVELS the output moves and
+    The train follows a pulse at `after`. At each level of DENSE_LEVELS the output moves and
     rests DENSE_QUIET, then DENSE_LEAD pulses at the first width and DENSE_REPEAT pulses of each
     width in ascending order follow a reference period apart, the last of each width measured.
     """
@@ -752,18 +757,6 @@ def hold_pwl(moves, start):
     return pwl_text(points)
 
 
-def deck_plan(trim, vdd):
-    """Pulses and held output moves of one charge run: the charge table's plan, then the running
-    train where the trim is one of DENSE_TRIMS."""
-    levels = pulse_levels(vdd)
-    pulses, _, moves = pulse_plan(len(levels))
-    moves = [(time, levels[level]) for time, level in moves]
-    if trim in DENSE_TRIMS:
-        extra, _, extra_moves, _ = dense_plan(pulses[-1][0])
-        pulses, moves = pulses + extra, moves + extra_moves
-    return pulses, moves
-
-
 def pulse_deck(corner, half, trim):
     """One half of the pump pulsed over the widths and gaps of the table at every held level.
 
@@ -771,10 +764,28 @@ def pulse_deck(corner, half, trim):
     the current through it is the pump's. The operating point is taken at MISMATCH_AT, where the
     pump's DC benches find it, and the output moves to the first level after the first pulse.
     """
+    levels = pulse_levels(corner.vdd)
+    pulses, _, moves = pulse_plan(len(levels))
+    moves = [(time, levels[level]) for time, level in moves]
+    return half_deck(corner, half, trim, pulses, moves, PULSE_OPTIONS, f"pulse_{half}_{trim}")
+
+
+def train_deck(corner, half, trim):
+    """One half of the pump in the running train of DENSE_WIDTHS at each of DENSE_LEVELS, after
+    one wide pulse at PULSE_FIRST."""
+    if trim not in DENSE_TRIMS:
+        raise BenchError(f"the running train runs at trims {DENSE_TRIMS[0]} to {DENSE_TRIMS[-1]}, not {trim!r}")
+    pulses, _, moves, _ = dense_plan(PULSE_FIRST)
+    return half_deck(corner, half, trim, [(PULSE_FIRST, PULSE_WIDTHS[-1])] + pulses, moves, DENSE_OPTIONS,
+                     f"train_{half}_{trim}")
+
+
+def half_deck(corner, half, trim, pulses, moves, options, name):
+    """Deck of one pump half pulsed at trim, the output held at MISMATCH_AT and then at each
+    (time, volts) of moves, writing the held source's current to name.txt."""
     if half not in HALVES or trim not in TRIMS:
         raise BenchError(f"a charge run needs a half of {HALVES} and a trim from 0 to 7, not {half!r} and {trim!r}")
     vdd = corner.vdd
-    pulses, moves = deck_plan(trim, vdd)
     stop = pulses[-1][0] + PULSE_GAPS[0]
     pulsed, held = ("up", "dn") if half == "sink" else ("dn", "up")
     trims = "\n".join(f"vtrim{bit}  trim{bit}    0  {vdd * ((trim >> bit) & 1)}" for bit in range(3))
@@ -792,8 +803,8 @@ ven      en       0  {vdd}
 {trims}
 vhold    out      0  {hold_pwl(moves, MISMATCH_AT)}
 xcp      up up_b dn dn_b en trim0 trim1 trim2 nbias out vdd 0  charge_pump
-.options {PULSE_OPTIONS}
-""" + control([f"tran {PULSE_STEP:.6g} {stop:.9g} 0 {PULSE_TMAX:.6g}", f"wrdata pulse_{half}_{trim}.txt i(vhold)"])
+.options {options}
+""" + control([f"tran {PULSE_STEP:.6g} {stop:.9g} 0 {PULSE_TMAX:.6g}", f"wrdata {name}.txt i(vhold)"])
 
 
 def pulse_charges(table, half, levels):
@@ -832,7 +843,7 @@ def pulse_charges(table, half, levels):
 def dense_charges(table, half, after):
     """Charge of every sample pulse of the running train as an array [level, width], positive in
     the half's own direction, each over a reference period from PULSE_LEAD before its rising edge
-    less the off current of its level's quiet window. after is the charge table's last pulse."""
+    less the off current of its level's quiet window. after is the pulse before the train."""
     if half not in HALVES:
         raise MeasureError(f"a pump half is sink or source, not {half!r}")
     pulses, samples, _, quiet = dense_plan(after)
@@ -1191,6 +1202,7 @@ def measure(corner, bands=BANDS):
             "pump": pump_deck(corner),
         }
         jobs |= {f"pulse_{half}_{trim}": pulse_deck(corner, half, trim) for half in HALVES for trim in TRIMS}
+        jobs |= {f"train_{half}_{trim}": train_deck(corner, half, trim) for half in HALVES for trim in DENSE_TRIMS}
         futures += [pool.submit(run, folder, name, deck) for name, deck in jobs.items()]
         for future in futures:
             future.result()
@@ -1253,7 +1265,6 @@ def evaluate(corner, bands=BANDS):
         raise MeasureError(f"pump sources {source:.3g} A")
     params["pump_mismatch"] = (source - params[f"pump_icp_{TRIM_NOMINAL}"]) / params[f"pump_icp_{TRIM_NOMINAL}"]
     levels = pulse_levels(corner.vdd)
-    after = pulse_plan(len(levels))[0][-1][0]
     charges, dense = {}, {}
     for half in HALVES:
         for trim in TRIMS:
@@ -1261,7 +1272,8 @@ def evaluate(corner, bands=BANDS):
             try:
                 charges[(half, trim)] = pulse_charges(table, half, levels)
                 if trim in DENSE_TRIMS:
-                    dense[(half, trim)] = dense_charges(table, half, after)
+                    train = waveform.read_wrdata(folder / f"train_{half}_{trim}.txt", ["current"])
+                    dense[(half, trim)] = dense_charges(train, half, PULSE_FIRST)
             except MeasureError as error:
                 raise MeasureError(f"pump charge of the {half} half at trim {trim}: {error}") from None
     params |= charge_params(corner.vdd, charges) | dense_params(dense)

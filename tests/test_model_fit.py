@@ -294,10 +294,17 @@ def test_pulse_deck_pulses_one_half_and_holds_the_output(half, pulsed, held):
     assert drive[0] == 0 and complement == pytest.approx(VDD - drive)
     _, hold = pwl_points(source_text(deck, "vhold"))
     assert hold[0] == model_fit.MISMATCH_AT
-    assert list(hold[2::2]) == model_fit.pulse_levels(VDD) + model_fit.DENSE_LEVELS
+    assert list(hold[2::2]) == model_fit.pulse_levels(VDD)
     assert f"wrdata pulse_{half}_6.txt i(vhold)" in deck
-    _, outside = pwl_points(source_text(model_fit.pulse_deck(FakeCorner(), half, 7), "vhold"))
-    assert list(outside[2::2]) == model_fit.pulse_levels(VDD)
+    train = model_fit.train_deck(FakeCorner(), half, 6)
+    assert f"\nv{held}      {held}       0  0\n" in train and ".options method=trap reltol=1e-4" in train
+    _, levels = pwl_points(source_text(train, "vhold"))
+    assert levels[0] == model_fit.MISMATCH_AT and list(levels[2::2]) == model_fit.DENSE_LEVELS
+    drive_time, drive = pwl_points(source_text(train, f"v{pulsed}"))
+    assert drive_time[np.argmax(drive > 0)] == pytest.approx(model_fit.PULSE_FIRST + model_fit.PULSE_EDGE / 2)
+    assert f"wrdata train_{half}_6.txt i(vhold)" in train
+    with pytest.raises(BenchError):
+        model_fit.train_deck(FakeCorner(), half, 7)
     with pytest.raises(BenchError):
         model_fit.pulse_deck(FakeCorner(), "both", 6)
 
