@@ -67,6 +67,12 @@ FB_OUTPUT      = 500           # ohm, fb drive into the pfd and window
 SETTLE_NODES   = ["ref", "fb", "vctrl"]
 LINE_IMPEDANCE = 1e3           # ohm, the matched line that delays the phase
 
+# Settled charge-against-phase line
+LINE_FIND      = (0.0, 60e-12, 120e-12, 180e-12, 240e-12)   # source offsets of the first pass
+LINE_LADDER    = (0.0, 15e-12, 30e-12, -15e-12, -30e-12)    # pin offsets from the first pass's zero
+LINE_SIDE      = 2             # points needed on each side of the zero
+SIDES          = {"sink": "lag", "source": "lead"}
+
 
 # ==============================================================================
 # Decks
@@ -558,34 +564,73 @@ def cycle_charges(table, edges, c1, c2):
     return np.diff(filter_readings(table, edges, c1, c2))
 
 
-def charge_line(points, ladder=pfd_cp.LADDER):
-    """Zero-charge offset (s) and slope (C/s) of the settled charge against phase, from pfd_cp's search cycles.
+def charge_line(points, side=LINE_SIDE):
+    """Zero-charge offset (s) and the slope of each side (A) of the settled charge against phase.
 
-    points are (pin offset, net charge) of the cycle at zero source offset and of each ladder step.
+    points are (pin offset, net charge) of a ladder that lies on both sides of the zero. The zero is
+    interpolated between the two points that bracket it, and each side's slope is a straight line
+    fitted to the points of that side, as the charge moved per second of phase error. The lag side
+    is where fb lags beyond the zero and up, which makes the pump sink, is lengthened.
     """
-    points = [(float(offset), float(charge)) for offset, charge in points]
-    if len(points) != len(ladder) + 1:
-        raise MeasureError(f"the charge line needs {len(ladder) + 1} points, found {len(points)}")
-    steps = np.diff([offset for offset, _ in points])
-    if np.any(np.abs(steps - np.array(ladder)) > pfd_cp.LADDER_ERROR):
-        raise MeasureError(f"the fb edges moved by {np.round(steps * 1e12, 1)} ps, not by the ladder's steps")
-    zero = pump_measure.zero_offset(*zip(*points))
-    ordered = sorted(points)
-    slope = (ordered[-1][1] - ordered[0][1]) / (ordered[-1][0] - ordered[0][0])
-    return {"zero": zero, "slope": slope}
+    try:
+        offsets, charges = (np.array(values, float) for values in zip(*points))
+    except (TypeError, ValueError):
+        raise MeasureError(f"the charge line needs (offset, charge) points, not {points!r}") from None
+    if offsets.size < 2 * side or not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError(f"the charge line needs {2 * side} or more finite points, found {offsets.size}")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("two points of the charge line share one offset")
+    if np.any(np.diff(charges) >= 0):
+        raise MeasureError("the charge does not fall as fb lags further")
+
+    bracket = np.nonzero((charges[:-1] > 0) & (charges[1:] <= 0))[0]
+    if bracket.size == 0:
+        where = "lead" if charges[-1] > 0 else "lag"
+        raise MeasureError(f"every point from {offsets[0] * 1e12:.1f} to {offsets[-1] * 1e12:.1f} ps lies on the "
+                           f"{where} side of the zero, so the zero is not bracketed")
+    index = int(bracket[0])
+    zero = offsets[index] + charges[index] * (offsets[index + 1] - offsets[index]) / (charges[index] - charges[index + 1])
+
+    # A line held through the interpolated zero would carry its error into the slopes
+    line = {"zero": float(zero)}
+    for name, inside in (("lag", offsets > zero), ("lead", offsets < zero)):
+        count = np.count_nonzero(inside)
+        if count < side:
+            raise MeasureError(f"the {name} side of the zero at {zero * 1e12:.1f} ps holds {count} "
+                               f"point{'' if count == 1 else 's'}, {side} are needed")
+        line[name] = float(-np.polyfit(offsets[inside], charges[inside], 1)[0])
+    return line
 
 
 def line_charge(line, error):
-    """Charge (C) that the settled line gives at a phase error (fb after ref at the pfd's pins)."""
+    """Charge (C) that the settled line gives at a phase error (fb after ref at the pfd's pins),
+    with the slope of the side that the error lies on."""
     try:
-        zero, slope, error = float(line["zero"]), float(line["slope"]), float(error)
+        zero, lag, lead, error = (float(value) for value in (line["zero"], line["lag"], line["lead"], error))
     except (KeyError, TypeError, ValueError):
-        raise MeasureError(f"the line charge needs a zero, a slope and a phase error, not {line!r} "
+        raise MeasureError(f"the line charge needs a zero, two slopes and a phase error, not {line!r} "
                            f"and {error!r}") from None
-    if not all(np.isfinite([zero, slope, error])) or not slope < 0:
-        raise MeasureError(f"the charge line (zero {zero * 1e12:.1f} ps, slope {slope * 1e3:.3g} fC/ps) must be "
-                           f"finite and fall as fb lags")
-    return slope * (error - zero)
+    if not all(np.isfinite([zero, lag, lead, error])) or not (lag > 0 and lead > 0):
+        raise MeasureError(f"the charge line (zero {zero * 1e12:.1f} ps, slopes {lag * 1e3:.3g} and {lead * 1e3:.3g} mA) "
+                           f"must be finite and fall as fb lags on both sides")
+    return -(lag if error > zero else lead) * (error - zero)
+
+
+def gain_error(gain, line):
+    """Model's charge slope of the half that moves at lock against the line's slope on the same
+    side (%): the sink against the lag side, the source against the lead side."""
+    try:
+        half, slope = gain["half"], float(gain["slope_a"])
+        reference = float(line[SIDES[half]])
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"the gain comparison needs a sink or source slope and a two-sided line, not {gain!r} "
+                           f"and {line!r}") from None
+    if not (np.isfinite(slope) and slope > 0 and np.isfinite(reference) and reference > 0):
+        raise MeasureError(f"the {half} half's slope {slope * 1e3:.3g} mA and the line's {reference * 1e3:.3g} mA "
+                           f"must be finite and positive")
+    return float(100 * abs(slope / reference - 1))
 
 
 def first_step(charges, reference):
@@ -841,29 +886,78 @@ def settle(corner, lock, params, c2_filter):
 
 
 # ==============================================================================
-# pfd_cp's settled charge-against-phase line
+# Settled charge-against-phase line and the model's gain at lock
 # ==============================================================================
 
-def line_deck(corner, trim, vctrl, fb_rise):
-    """pfd_cp's search run at one trim, the pump's output held at vctrl, and fb with the divider's edge.
+def line_deck(corner, trim, vctrl, fb_rise, sources, name):
+    """PFD and pump at one trim along a ladder of source offsets, the output held at vctrl, and fb
+    with the divider's edge.
 
     The PFD's fb flip-flop fires later on a slower edge, which at ss moves the zero-charge offset by
-    about 20 ps, so fb rises as the loop's divider drives it (fb_rise, 10 to 90%).
+    about 20 ps, so fb rises as the loop's divider drives it (fb_rise, 10 to 90%). ref still passes
+    the reference buffer, so the pins lag the sources by that buffer's delay.
     """
-    offsets, _ = pfd_cp.search_offsets()
+    offsets, _ = pfd_cp.ladder(sources)
     output = f"vhold   vctrl     0  {vctrl:.5f}"
-    control = pfd_cp.transient(pfd_cp.FIRST + len(offsets) * pfd_cp.PERIOD, "line.txt", pfd_cp.SEARCH_TMAX)
-    return pfd_cp.pump_deck(corner, offsets, trim, output, "\n".join(control), fb_edge=fb_rise / 0.8)
+    control = pfd_cp.transient(pfd_cp.FIRST + len(offsets) * pfd_cp.PERIOD, f"{name}.txt", pfd_cp.SEARCH_TMAX)
+    return pfd_cp.pump_deck(corner, offsets, trim, output, "\n".join(control), fb_edge=fb_rise / 0.8,
+                            options=pfd_cp.FINE_OPTIONS)
+
+
+def line_points(corner, trim, vctrl, fb_rise, sources, name):
+    spicerun.run(corner.folder, name, line_deck(corner, trim, vctrl, fb_rise, sources, name))
+    return pfd_cp.ladder_run(corner, f"{name}.txt", sources)
+
+
+def ladder_aims(first, sources, steps=LINE_LADDER):
+    """Source offsets and pin aims of the line's ladder, centred on the first pass's zero.
+
+    The pins lie a fixed skew from the sources, fb's path delay less the reference buffer's, which
+    the first pass measures.
+    """
+    pins = np.array([point[0] for point in first], float)
+    sources = np.asarray(sources, float)
+    if pins.shape != sources.shape:
+        raise MeasureError(f"the first pass gave {pins.size} points for {sources.size} offsets")
+    skew = float(np.median(pins - sources))
+    pfd_cp.check_ladder(first, sources + skew)
+    zero = pump_measure.zero_offset(*zip(*first))
+    aims = [zero + step for step in steps]
+    return [aim - skew for aim in aims], aims
 
 
 def settled_line(corner, trim, vctrl, fb_rise):
-    """Zero-charge offset and slope of the pump at trim with its output at vctrl, from the bench's own run."""
-    offsets, measured = pfd_cp.search_offsets()
-    spicerun.run(corner.folder, "line", line_deck(corner, trim, vctrl, fb_rise))
-    table, ref, pins = pfd_cp.pump_run(corner, "line.txt", corner.vdd)
-    if ref.size != len(offsets):
-        raise MeasureError(f"the line run holds {ref.size} ref edges in {len(offsets)} cycles")
-    return charge_line([pfd_cp.cycle(table, ref, pins, number) for number in measured])
+    """The pump's settled charge-against-phase line at trim with its output at vctrl.
+
+    A first pass over a wide ladder finds the zero roughly, and the second is placed at the
+    pins on both sides of it.
+    """
+    try:
+        first = line_points(corner, trim, vctrl, fb_rise, LINE_FIND, "line_find")
+        sources, aims = ladder_aims(first, LINE_FIND)
+        points = line_points(corner, trim, vctrl, fb_rise, sources, "line")
+        pfd_cp.check_ladder(points, aims)
+        for offset, charge in sorted(points):
+            print(f"line point at {offset * 1e12:7.2f} ps: {charge * 1e15:8.2f} fC")
+        return charge_line(points)
+    except MeasureError as error:
+        raise MeasureError(f"settled line at trim {trim}: {error}") from None
+
+
+def model_gain(params, band, trim, fref=FREF):
+    """The model's gain at the lock point of the band at fref, as the loop analysis takes it, and the point."""
+    import loop_analysis
+
+    try:
+        grid, values = loop_analysis.tuning_table(params)[band]
+        vctrl = loop_analysis.solve_vctrl(grid, values, RATIO * fref)
+        if vctrl is None:
+            raise BenchError(f"band {band} of the model does not reach {RATIO * fref / 1e9:.4f} GHz")
+        point = {"band": band, "count": None, "fref": fref, "vctrl": vctrl,
+                 "kvco": loop_analysis.curve(grid, values, vctrl)[1]}
+        return loop_analysis.gain_at_lock(params, point, trim), point
+    except (KeyError, loop_analysis.LoopError) as error:
+        raise BenchError(f"the model's gain at band {band}, trim {trim}: {error}") from None
 
 
 # ==============================================================================
@@ -897,15 +991,23 @@ def locked(corner, lock, static, params, figures):
     pump_off_end = measure_twin(corner, tables["twin"], start, cp_en_at, static)
     figures["pump_off_end_ps"] = pump_off_end * 1e12
 
-    # Charge of each cycle
+    # Charge of each cycle against the line
     # c2_at gives the charge step's C2 (oscillator, pump switched off and wire load) with the
     # filter's own C2 added, so it is the whole capacitance on vctrl
     c1, c2 = params["filter_c1_f"], loop_analysis.c2_at(params, preset)
-    figures.update({"line_zero_ps": line["zero"] * 1e12, "line_slope_fc_per_ps": line["slope"] * 1e3,
-                    "filter_c1_pf": c1 * 1e12, "vctrl_c2_pf": c2 * 1e12})
+    figures.update({"line_zero_ps": line["zero"] * 1e12, "line_lag_slope_ma": line["lag"] * 1e3,
+                    "line_lead_slope_ma": line["lead"] * 1e3, "filter_c1_pf": c1 * 1e12, "vctrl_c2_pf": c2 * 1e12})
     figures.update(measure_charges(corner, tables["loop"], tables["twin"], cp_en_at, c1, c2, line))
 
     start, end = found["locked_start_ps"] * 1e-12, found["locked_end_ps"] * 1e-12
     figures["twin_margin_ps"] = twin_margin(static, start, end, pump_off_end) * 1e12
+
+    # Model's gain at lock against the line
+    gain, point = model_gain(params, band, trim)
+    print(f"model gain at lock: {gain['half']} half at {gain['width_s'] * 1e9:.3f} ns, lock offset "
+          f"{gain['offset_s'] * 1e12:.1f} ps{', both halves judged' if gain['both'] else ''}, vctrl {point['vctrl']:.4f} V")
+    figures["gain_model_ma"] = float(gain["slope_a"]) * 1e3
+    figures["gain_error_pct"] = gain_error(gain, line)
+
     check_twin(static, start, end, pump_off_end)
     return figures

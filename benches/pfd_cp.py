@@ -43,6 +43,15 @@ PRESET_ERROR  = 10e-3         # mean vctrl of the ripple fit off its preset (V)
 
 GAIN_STEP     = 0.05          # half the vctrl span of the gain runs (V)
 
+# Each half's slope at its lock width and the secant over SLOPE_SPAN from there (Design review, GL3)
+SLOPE_STEP    = 25e-12        # local slope, forward from the lock width
+SLOPE_SPAN    = 300e-12
+HALVES        = ("sink", "source")
+
+# Slopes over some tens of picoseconds need reltol 1e-4. At the default a 15 ps step's charge came
+# out up to 3 fC off a run at 5 ps steps; at 1e-4 every point held within 0.3 fC in a third of the time.
+FINE_OPTIONS  = "method=trap trtol=1 reltol=1e-4"
+
 # trtol=1 with 50 ps steps keeps the charge per cycle within 0.2 fC of a run at 5 ps steps, with
 # half the time points of a run at 20 ps steps and the default trtol
 STEP          = 20e-12
@@ -161,7 +170,7 @@ def trim_sources(trim):
     return "\n".join(f"vtrim{bit}  trim{bit}     0  {'{vdd}' if trim >> bit & 1 else 0}" for bit in range(3))
 
 
-def pump_deck(corner, offsets, trim, output, control, fb_edge=None):
+def pump_deck(corner, offsets, trim, output, control, fb_edge=None, options=OPTIONS):
     """PFD and pump driven by ref and fb through their buffers, the pump's output as the caller wires it.
 
     With fb_edge (s, 0 to 100%) fb comes straight from the source through FB_OUTPUT with that edge,
@@ -196,7 +205,7 @@ xcp     up up_b dn dn_b vdd trim0 trim1 trim2 nbias out vdd_pump 0  charge_pump
 vsense  out       vctrl  0
 cw_vctrl vctrl    0  20f
 {output}
-.options {OPTIONS}
+.options {options}
 .control
 set num_threads=1
 set wr_singlescale=false
@@ -218,6 +227,20 @@ def search_offsets():
     measured = [SETTLE - 1]
     for step in LADDER:
         offsets += [offsets[-1] + step] * STEPS
+        measured.append(len(offsets) - 1)
+    return offsets, measured
+
+
+def ladder(sources, settle=SETTLE, steps=STEPS):
+    """fb offsets of a run that settles at the first source offset and then holds each of the others
+    for steps cycles, and the cycles measured, the last of each."""
+    sources = [float(source) for source in sources]
+    if not sources or not all(np.isfinite(sources)):
+        raise BenchError(f"a ladder needs one or more finite offsets, not {sources}")
+    offsets = [sources[0]] * settle
+    measured = [settle - 1]
+    for source in sources[1:]:
+        offsets += [source] * steps
         measured.append(len(offsets) - 1)
     return offsets, measured
 
@@ -328,6 +351,120 @@ def static_phase_figures(phase, trims):
     trim, magnitude = pump_measure.worst_code(worst, trims)
     figures["static_phase_ps"] = magnitude * 1e12
     figures["static_phase_worst_trim"] = trim
+    return figures
+
+
+# ==============================================================================
+# Each half's slope against width
+# ==============================================================================
+
+def ladder_run(corner, file, sources):
+    """(pin offset, net charge) of the measured cycles of a ladder run from its source offsets."""
+    offsets, measured = ladder(sources)
+    table, ref, pins = pump_run(corner, file, corner.vdd)
+    if ref.size != len(offsets):
+        raise MeasureError(f"{file}: {ref.size} ref edges in a run of {len(offsets)} cycles")
+    return [cycle(table, ref, pins, index) for index in measured]
+
+
+def check_ladder(points, aims):
+    """Raise unless every measured pin offset lies within LADDER_ERROR of its aim."""
+    found = np.array([point[0] for point in points], float)
+    aims = np.asarray(aims, float)
+    if found.shape != aims.shape:
+        raise MeasureError(f"{found.size} ladder points measured against {aims.size} aims")
+    if not np.all(np.isfinite(found)) or np.max(np.abs(found - aims)) > LADDER_ERROR:
+        raise MeasureError(f"the fb edges reached the pins at {np.round(found * 1e12, 1)} ps, "
+                           f"aimed at {np.round(aims * 1e12, 1)} ps")
+
+
+def slope_pins(zero):
+    """Pin offsets of each half at its lock width, SLOPE_STEP beyond it and SLOPE_SPAN beyond it.
+
+    At lock the half that gives less charge at the overlap stays on longer by the zero-charge offset,
+    so the sink's lock width lies where fb lags by that offset and the source's where fb leads by it.
+    The other half sits at the overlap, which is a zero offset.
+    """
+    if not np.isfinite(zero):
+        raise MeasureError(f"the slopes need a finite zero-charge offset, not {zero!r}")
+    sink, source = max(zero, 0.0), min(zero, 0.0)
+    return {"sink":   (sink, sink + SLOPE_STEP, sink + SLOPE_SPAN),
+            "source": (source, source - SLOPE_STEP, source - SLOPE_SPAN)}
+
+
+def slope_deck(corner, trim, sources):
+    offsets, _ = ladder(sources)
+    output = f"vhold   vctrl     0  {CENTRE}"
+    control = transient(FIRST + len(offsets) * PERIOD, f"slope_{trim}.txt", SEARCH_TMAX)
+    return pump_deck(corner, offsets, trim, output, "\n".join(control), options=FINE_OPTIONS)
+
+
+def half_slopes(points):
+    """Slope at the lock width, secant to the far point (A) and linearity (%) of one half.
+
+    points are (pin offset, net charge) at the lock width, one step beyond it and the span beyond
+    it, beyond being toward a lag for the sink and a lead for the source. Each slope is the charge
+    moved per second of pulse width, positive for either half, since the charge falls as fb lags.
+    """
+    try:
+        (lock, at_lock), (near, at_near), (far, at_far) = [(float(offset), float(charge))
+                                                           for offset, charge in points]
+    except (TypeError, ValueError):
+        raise MeasureError(f"a half's slopes need three (offset, charge) points, not {points!r}") from None
+    if not all(np.isfinite([lock, at_lock, near, at_near, far, at_far])):
+        raise MeasureError("a half's slope points must be finite")
+    if (near - lock) * (far - lock) <= 0 or abs(far - lock) <= abs(near - lock):
+        raise MeasureError(f"the points at {near * 1e12:.1f} and {far * 1e12:.1f} ps do not run one way from the "
+                           f"lock width at {lock * 1e12:.1f} ps, the far one beyond the near one")
+    local = -(at_near - at_lock) / (near - lock)
+    secant = -(at_far - at_lock) / (far - lock)
+    if not (local > 0 and secant > 0):
+        raise MeasureError(f"the charge does not fall as fb lags (slopes {local * 1e3:.3g} and {secant * 1e3:.3g} mA)")
+    return {"local": local, "secant": secant, "linearity": 100 * abs(secant / local - 1)}
+
+
+def pump_slopes(corner, phase, trims):
+    """Each half's slopes at every trim with the output at CENTRE, {trim: {half: half_slopes}}.
+
+    The lock width comes from the search's zero-charge offset at CENTRE, and the search's skew
+    places the ladder at the pins.
+    """
+    found = {}
+    for trim in trims:
+        search = phase[trim][CENTRE]
+        pins = slope_pins(search["zero"])
+        aims = [*pins["sink"], *pins["source"]]
+        sources = [aim - search["skew"] for aim in aims]
+        spicerun.run(corner.folder, f"slope_{trim}", slope_deck(corner, trim, sources))
+        try:
+            points = ladder_run(corner, f"slope_{trim}.txt", sources)
+            check_ladder(points, aims)
+            found[trim] = {"sink": half_slopes(points[:3]), "source": half_slopes(points[3:])}
+        except MeasureError as error:
+            raise MeasureError(f"slopes at trim {trim}: {error}") from None
+    return found
+
+
+def linearity_figures(slopes, trims):
+    """Slope at the lock width (mA) and linearity (%) of each half at each trim, the worst trim of
+    each half and the worst of both."""
+    figures = {}
+    worst = {half: {} for half in HALVES}
+    for trim in trims:
+        for half in HALVES:
+            try:
+                local, linearity = slopes[trim][half]["local"], slopes[trim][half]["linearity"]
+            except (KeyError, TypeError):
+                raise MeasureError(f"trim {trim} has no slopes of the {half} half") from None
+            figures[f"pump_slope_{half}_trim{trim}_ma"] = local * 1e3
+            figures[f"linearity_{half}_trim{trim}_pct"] = linearity
+            worst[half][trim] = linearity
+    picked = {half: pump_measure.worst_code(worst[half], trims) for half in HALVES}
+    for half, (trim, value) in picked.items():
+        figures[f"linearity_{half}_pct"] = value
+    trim, value = max(picked.values(), key=lambda found: found[1])
+    figures["linearity_pct"] = value
+    figures["linearity_worst_trim"] = trim
     return figures
 
 
@@ -511,23 +648,36 @@ def main():
     table = table_trims()
     trims = sorted(set(table))
 
-    # A mismatch sample feeds the static phase row alone, so it skips the currents, the oscillator and the ripple
+    # A mismatch sample feeds the static phase row alone, so it skips the currents, the oscillator, the
+    # slopes and the ripple
     sample = bool(os.environ.get("SIGNOFF_SEED"))
 
-    # Pump and oscillator side by side, two simulations at a time
+    # Two simulations at a time. Each task waits only on tasks queued ahead of it, which a worker
+    # has already taken, so the queue cannot stall.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        pump = pool.submit(lambda: ({} if sample else currents(corner), static_phase(corner, trims)))
-        lock = None if sample else pool.submit(lock_point, corner)
-        found, (phase, overlap) = pump.result()
-        if lock is not None:
-            band, vctrl, gain, capacitance = lock.result()
+        search = pool.submit(static_phase, corner, trims)
+        if not sample:
+            lock = pool.submit(lock_point, corner)
+            pump = pool.submit(currents, corner)
+            slopes = pool.submit(lambda: pump_slopes(corner, search.result()[0], trims))
+
+            def at_lock():
+                band, vctrl, gain, capacitance = lock.result()
+                trim = table[band]
+                return band, trim, vctrl, gain, capacitance, ripple(corner, search.result()[0][trim], vctrl,
+                                                                   capacitance, trim)
+
+            rippled = pool.submit(at_lock)
+        phase, overlap = search.result()
+        if not sample:
+            found, slopes = pump.result(), slopes.result()
+            band, trim, vctrl, gain, capacitance, (offset, residue, amplitude, mean) = rippled.result()
 
     # Static phase is signed, positive where the fb edge comes after the ref edge at the PFD's pins
-    figures = {"overlap_ns": overlap * 1e9} | found | static_phase_figures(phase, trims)
+    figures = {"overlap_ns": overlap * 1e9} | ({} if sample else found) | static_phase_figures(phase, trims)
 
     if not sample:
-        trim = table[band]
-        offset, residue, amplitude, mean = ripple(corner, phase[trim], vctrl, capacitance, trim)
+        figures |= linearity_figures(slopes, trims)
         figures |= {
             "spur_dbc":        pump_measure.spur_dbc(gain, amplitude, FREF),
             "kvco_mhz_per_v":  gain / 1e6,

@@ -592,13 +592,18 @@ def test_lagging_fb_must_move_toward_the_static_phase():
 C1     = 36.7e-12
 C2     = 1.4e-12
 R1     = 4.2e3
-LINE   = {"zero": -25e-12, "slope": -840e-6}
+LINE   = {"zero": -25e-12, "lag": 840e-6, "lead": 1200e-6}
 ERRORS = np.array([25, 12, 2, -6, -12, -16, -19, -21, -22, -23, -24, -24]) * 1e-12
+
+
+def on_line(error, line=LINE):
+    """Charge of an ideal two-sided pump at a phase error."""
+    return -(line["lag"] if error > line["zero"] else line["lead"]) * (error - line["zero"])
 
 
 def ideal(errors=ERRORS, count=5):
     """Charge of an ideal pump on the line at each phase error."""
-    return [LINE["slope"] * (error - LINE["zero"]) for error in errors[:count]]
+    return [on_line(error) for error in errors[:count]]
 
 
 def filter_run(charges=(), errors=ERRORS, drift=0.0, ripple=0.06, slide=False, cycles=14, release=3):
@@ -722,32 +727,194 @@ def test_first_step_of_garbled_charges_fails(charges, reference):
         loop.first_step(charges, reference)
 
 
-def test_line_charge_is_the_slope_times_the_distance_from_its_zero():
+def test_line_charge_takes_the_slope_of_the_side_of_the_error():
+    # 50 ps of lag at 0.84 mA, and 20 ps of lead at 1.2 mA
     assert loop.line_charge(LINE, 25e-12) == pytest.approx(-42e-15)
-    assert loop.line_charge(LINE, -45e-12) == pytest.approx(16.8e-15)
+    assert loop.line_charge(LINE, -45e-12) == pytest.approx(24e-15)
+    swapped = LINE | {"lag": LINE["lead"], "lead": LINE["lag"]}
+    assert loop.line_charge(swapped, 25e-12) == pytest.approx(-60e-15)
+    assert loop.line_charge(swapped, -45e-12) == pytest.approx(16.8e-15)
 
 
-@pytest.mark.parametrize("line", [{"zero": -25e-12, "slope": 840e-6}, {"zero": -25e-12, "slope": 0.0},
-                                  {"zero": float("nan"), "slope": -840e-6}, {"slope": -840e-6}, None])
+@pytest.mark.parametrize("line", [LINE | {"lag": -840e-6}, LINE | {"lead": 0.0}, LINE | {"zero": float("nan")},
+                                  {"zero": -25e-12, "slope": -840e-6}, {"zero": -25e-12, "lag": 840e-6}, None])
 def test_a_garbled_line_fails(line):
     with pytest.raises(MeasureError):
         loop.line_charge(line, 25e-12)
 
 
-def test_charge_line_of_the_search_cycles():
-    # At 3 ps and at 97 ps of lead, 840 uA through a zero at -25 ps
-    line = loop.charge_line([(3e-12, -23.52e-15), (-97e-12, 60.48e-15)])
-    assert line["zero"] == pytest.approx(-25e-12, abs=1e-15)
-    assert line["slope"] == pytest.approx(-840e-6)
+def ladder(zero=-14e-12, lag=780e-6, lead=1050e-6, steps=(0, 15, 30, -15, -30), centre=0.0):
+    """(pin offset, charge) of a two-sided pump on a ladder of steps (ps) about centre + zero."""
+    line = {"zero": zero, "lag": lag, "lead": lead}
+    return [(zero + centre + step * 1e-12, on_line(zero + centre + step * 1e-12, line)) for step in steps]
 
 
-@pytest.mark.parametrize("points", [[(3e-12, -23.52e-15), (-77e-12, 43.68e-15)],
-                                    [(3e-12, 23.52e-15), (-97e-12, -60.48e-15)],
-                                    [(3e-12, -23.52e-15)],
-                                    [(3e-12, -23.52e-15), (-97e-12, float("nan"))]])
+def test_charge_line_gives_the_zero_and_each_side_apart():
+    line = loop.charge_line(ladder())
+    assert line["zero"] == pytest.approx(-14e-12, abs=1e-16)
+    assert line["lag"] == pytest.approx(780e-6)
+    assert line["lead"] == pytest.approx(1050e-6)
+
+    swapped = loop.charge_line(ladder(lag=1050e-6, lead=780e-6))
+    assert (swapped["lag"], swapped["lead"]) == (pytest.approx(1050e-6), pytest.approx(780e-6))
+
+
+def test_charge_line_interpolates_between_the_bracketing_points():
+    # Centred 6 ps ahead of the zero, the points 6 ps ahead (6.3 fC) and 9 ps behind (-7.02 fC) bracket it
+    points = ladder(lag=780e-6, lead=1050e-6, centre=-6e-12)
+    line = loop.charge_line(points)
+    assert line["zero"] == pytest.approx(-20e-12 + 15e-12 * 6.3 / (6.3 + 7.02), abs=1e-16)
+    assert line["lag"] == pytest.approx(780e-6, rel=1e-9)
+    assert line["lead"] == pytest.approx(1050e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("steps", [(40, 55, 70, 85, 100), (-40, -55, -70, -85, -100)])
+def test_a_ladder_on_one_side_of_the_zero_fails(steps):
+    with pytest.raises(MeasureError, match="side of the zero"):
+        loop.charge_line(ladder(steps=steps))
+
+
+@pytest.mark.parametrize("steps", [(-10, 15, 30, 45), (-45, -30, -15, 10)])
+def test_a_side_with_one_point_fails(steps):
+    with pytest.raises(MeasureError, match="holds 1 point"):
+        loop.charge_line(ladder(steps=steps))
+
+
+@pytest.mark.parametrize("points", [[(offset, -charge) for offset, charge in ladder()],
+                                    ladder()[:3],
+                                    ladder()[:4] + [(ladder()[0][0], -30e-15)],
+                                    ladder()[:4] + [(-44e-12, float("nan"))],
+                                    ladder()[:4] + [None],
+                                    None])
 def test_a_garbled_charge_line_fails(points):
     with pytest.raises(MeasureError):
         loop.charge_line(points)
+
+
+def test_the_first_pass_centres_the_ladder_on_its_zero():
+    # fb reaches the pins 110 ps ahead of its source, and the pump's zero lies 14 ps behind ref
+    skew = -110e-12
+    line = {"zero": 14e-12, "lag": 780e-6, "lead": 1050e-6}
+    first = [(source + skew, on_line(source + skew, line)) for source in loop.LINE_FIND]
+    sources, aims = loop.ladder_aims(first, loop.LINE_FIND)
+    centre = aims[0]
+    # The first pass interpolates across a 60 ps segment on both halves
+    assert centre == pytest.approx(14e-12, abs=4e-12)
+    assert np.array(aims) - centre == pytest.approx(np.array(loop.LINE_LADDER), abs=1e-18)
+    assert np.array(sources) - np.array(aims) == pytest.approx(np.full(len(aims), -skew), abs=1e-18)
+
+    # An fb edge off its place in the first pass
+    first[2] = (first[2][0] + 8e-12, first[2][1])
+    with pytest.raises(MeasureError):
+        loop.ladder_aims(first, loop.LINE_FIND)
+
+
+def test_settled_line_from_both_passes(monkeypatch):
+    skew = -110e-12
+    line = {"zero": 14e-12, "lag": 780e-6, "lead": 1050e-6}
+    names = []
+
+    def points(corner, trim, vctrl, fb_rise, sources, name):
+        names.append(name)
+        return [(source + skew, on_line(source + skew, line)) for source in sources]
+
+    monkeypatch.setattr(loop, "line_points", points)
+    found = loop.settled_line(None, 4, 0.85, 180e-12)
+    assert names == ["line_find", "line"]
+    assert found["zero"] == pytest.approx(14e-12, abs=0.5e-12)
+    assert found["lag"] == pytest.approx(780e-6, rel=0.02)
+    assert found["lead"] == pytest.approx(1050e-6, rel=0.02)
+
+
+def test_settled_line_whose_second_pass_lies_on_one_side_fails(monkeypatch):
+    # The second pass's zero has moved 50 ps from the first's
+    def points(corner, trim, vctrl, fb_rise, sources, name):
+        zero = 14e-12 if name == "line_find" else 64e-12
+        line = {"zero": zero, "lag": 780e-6, "lead": 1050e-6}
+        return [(source - 110e-12, on_line(source - 110e-12, line)) for source in sources]
+
+    monkeypatch.setattr(loop, "line_points", points)
+    with pytest.raises(MeasureError, match="trim 4.*side of the zero"):
+        loop.settled_line(None, 4, 0.85, 180e-12)
+
+
+# ==============================================================================
+# Model's gain at lock against the line
+# ==============================================================================
+
+def test_gain_error_compares_each_half_with_its_own_side():
+    line = {"zero": 10e-12, "lag": 750e-6, "lead": 1000e-6}
+    assert loop.gain_error({"half": "sink", "slope_a": 900e-6}, line) == pytest.approx(20)
+    assert loop.gain_error({"half": "source", "slope_a": 900e-6}, line) == pytest.approx(10)
+    swapped = line | {"lag": 1000e-6, "lead": 750e-6}
+    assert loop.gain_error({"half": "sink", "slope_a": 900e-6}, swapped) == pytest.approx(10)
+    assert loop.gain_error({"half": "source", "slope_a": 900e-6}, swapped) == pytest.approx(20)
+    assert loop.gain_error({"half": "sink", "slope_a": 1500e-6}, line) == pytest.approx(100)
+    assert loop.gain_error({"half": "sink", "slope_a": 375e-6}, line) == pytest.approx(50)
+
+
+def test_the_sink_is_read_where_up_is_lengthened():
+    # A lag lengthens up, which makes the pump sink: the lag side's charge is the sink's
+    line = loop.charge_line(ladder(lag=750e-6, lead=1000e-6))
+    assert loop.line_charge(line, line["zero"] + 20e-12) < 0
+    assert loop.gain_error({"half": "sink", "slope_a": 750e-6}, line) == pytest.approx(0, abs=1e-6)
+    assert loop.gain_error({"half": "source", "slope_a": 1000e-6}, line) == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("gain, line", [({"half": "both", "slope_a": 900e-6}, LINE),
+                                        ({"half": None, "slope_a": 900e-6}, LINE),
+                                        ({"half": "sink"}, LINE),
+                                        ({"half": "sink", "slope_a": -900e-6}, LINE),
+                                        ({"half": "sink", "slope_a": float("nan")}, LINE),
+                                        ({"half": "sink", "slope_a": 900e-6}, LINE | {"lag": 0.0}),
+                                        ({"half": "source", "slope_a": 900e-6}, {"zero": 0.0, "lag": 840e-6}),
+                                        (None, LINE)])
+def test_a_garbled_gain_comparison_fails(gain, line):
+    with pytest.raises(MeasureError):
+        loop.gain_error(gain, line)
+
+
+def tuning_params(band=3, frequencies=(4.2e9, 4.0e9, 3.8e9)):
+    params = {"vco_points": 3, "vco_vctrl_0": 0.45, "vco_vctrl_1": 0.85, "vco_vctrl_2": 1.25}
+    params |= {f"vco_freq_{band}_{index}": hertz for index, hertz in enumerate(frequencies)}
+    return params
+
+
+def test_model_gain_reads_the_locked_band_at_the_model_own_vctrl(monkeypatch):
+    import loop_analysis
+
+    calls = []
+
+    def stand_in(params, point, trim):
+        calls.append((point, trim))
+        return {"half": "source", "slope_a": 910e-6, "width_s": 0.4e-9, "offset_s": -20e-12, "both": False}
+
+    monkeypatch.setattr(loop_analysis, "gain_at_lock", stand_in)
+    gain, point = loop.model_gain(tuning_params(), 3, 5, 123.75e6)
+    assert gain["slope_a"] == 910e-6
+    (seen, trim), = calls
+    assert trim == 5 and seen is point
+    # 3.96 GHz on a line of -500 MHz/V through 4.0 GHz at 0.85 V
+    assert point["vctrl"] == pytest.approx(0.93, abs=1e-6)
+    assert point["kvco"] == pytest.approx(-500e6, rel=1e-6)
+    assert (point["band"], point["fref"]) == (3, 123.75e6)
+
+
+def test_model_gain_of_a_band_that_misses_or_fails(monkeypatch):
+    import loop_analysis
+
+    monkeypatch.setattr(loop_analysis, "gain_at_lock", lambda params, point, trim: {"half": "sink"})
+    with pytest.raises(BenchError, match="does not reach"):
+        loop.model_gain(tuning_params(frequencies=(4.3e9, 4.2e9, 4.1e9)), 3, 4)
+    with pytest.raises(BenchError):
+        loop.model_gain(tuning_params(), 5, 4)
+
+    def failing(params, point, trim):
+        raise loop_analysis.LoopError("no running table")
+
+    monkeypatch.setattr(loop_analysis, "gain_at_lock", failing)
+    with pytest.raises(BenchError, match="no running table"):
+        loop.model_gain(tuning_params(), 3, 4)
 
 
 def test_a_missing_cycle_fails():
@@ -801,18 +968,25 @@ def test_the_locked_decks_write_zero():
 
 def test_the_line_deck_holds_the_output_at_the_locked_vctrl_and_trim():
     corner = SimpleNamespace(vdd=1.8, includes=lambda *levels: "* no kit")
-    deck = loop.line_deck(corner, 5, 0.8874, 200e-12)
+    deck = loop.line_deck(corner, 5, 0.8874, 200e-12, [100e-12, 130e-12, 70e-12], "line")
     assert "vhold   vctrl     0  0.88740" in deck
     for line in ("vtrim0  trim0     0  {vdd}", "vtrim1  trim1     0  0", "vtrim2  trim2     0  {vdd}"):
         assert line in deck
     assert "wrdata line.txt" in deck
+    assert f".options {pfd_cp.FINE_OPTIONS}" in deck
 
     # fb straight from its source with the divider's edge, 200 ps from 10 to 90%
     assert "xfbb" not in deck and "rfb     fb_src    fb      500" in deck
     source = next(line for line in deck.splitlines() if line.startswith("vfb"))
     times = [float(word) for word in source[source.index("(") + 1:-1].split()[0::2]]
     assert times[2] - times[1] == pytest.approx(250e-12, abs=1e-15)
-    assert (times[1] + times[2]) / 2 == pytest.approx(pfd_cp.FIRST + pfd_cp.EDGE / 2, abs=1e-15)
+    assert (times[1] + times[2]) / 2 == pytest.approx(pfd_cp.FIRST + pfd_cp.EDGE / 2 + 100e-12, abs=1e-15)
+
+    # Settling cycles at the first offset, then each of the others for its steps
+    starts = np.array(times[1::4])
+    rises = starts + 125e-12 - pfd_cp.EDGE / 2 - pfd_cp.FIRST - pfd_cp.PERIOD * np.arange(starts.size)
+    expected = [100e-12] * pfd_cp.SETTLE + [130e-12] * pfd_cp.STEPS + [70e-12] * pfd_cp.STEPS
+    assert rises == pytest.approx(expected, abs=1e-15)
 
 
 @pytest.mark.parametrize("rise", [100e-12, 250e-12])

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_pfd_cp.py   Search decks and static phase over the trim table
+# test_pfd_cp.py   Search decks, static phase and each half's slopes
 # ------------------------------------------------------------------------------
 
 import re
@@ -20,6 +20,10 @@ class FakeCorner:
 
     def includes(self):
         return "* models"
+
+
+class SimpleCorner(FakeCorner):
+    folder = Path("/nonexistent")
 
 
 def dc_trim(deck):
@@ -128,3 +132,164 @@ def test_static_phase_rejects_a_missing_or_garbled_set():
 def test_table_trims_are_eight_codes():
     trims = pfd_cp.table_trims()
     assert len(trims) == 8 and all(trim in pfd_cp.TRIMS for trim in trims)
+
+
+# ==============================================================================
+# Each half's slope against width
+# ==============================================================================
+
+def test_ladder_settles_at_the_first_offset_and_holds_each_other():
+    offsets, measured = pfd_cp.ladder([10e-12, 35e-12, -5e-12], settle=3, steps=2)
+    assert offsets == [10e-12] * 3 + [35e-12] * 2 + [-5e-12] * 2
+    assert measured == [2, 4, 6]
+    with pytest.raises(BenchError):
+        pfd_cp.ladder([])
+    with pytest.raises(BenchError):
+        pfd_cp.ladder([0.0, float("nan")])
+
+
+def test_slope_pins_put_the_moving_half_at_its_lock_width():
+    # fb lags at lock, so up (the sink) is on 40 ps longer and dn (the source) sits at the overlap
+    pins = pfd_cp.slope_pins(40e-12)
+    assert pins["sink"] == pytest.approx((40e-12, 65e-12, 340e-12))
+    assert pins["source"] == pytest.approx((0.0, -25e-12, -300e-12))
+    pins = pfd_cp.slope_pins(-30e-12)
+    assert pins["sink"] == pytest.approx((0.0, 25e-12, 300e-12))
+    assert pins["source"] == pytest.approx((-30e-12, -55e-12, -330e-12))
+    with pytest.raises(MeasureError):
+        pfd_cp.slope_pins(float("nan"))
+
+
+def half_points(lock, local, secant, direction, at_lock=0.0):
+    """(offset, charge) at the lock offset, SLOPE_STEP and SLOPE_SPAN beyond it, toward a lag (+1) or a lead (-1)."""
+    near, far = lock + direction * pfd_cp.SLOPE_STEP, lock + direction * pfd_cp.SLOPE_SPAN
+    return [(lock, at_lock), (near, at_lock - local * (near - lock)), (far, at_lock - secant * (far - lock))]
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_half_slopes_of_a_known_half(direction):
+    found = pfd_cp.half_slopes(half_points(40e-12 * direction, 800e-6, 640e-6, direction, 9e-15))
+    assert found["local"] == pytest.approx(800e-6)
+    assert found["secant"] == pytest.approx(640e-6)
+    assert found["linearity"] == pytest.approx(20)
+    found = pfd_cp.half_slopes(half_points(0.0, 400e-6, 800e-6, direction))
+    assert found["linearity"] == pytest.approx(100)
+
+
+@pytest.mark.parametrize("points", [
+    [(offset, -charge) for offset, charge in half_points(0.0, 800e-6, 640e-6, 1)],
+    [half_points(0.0, 800e-6, 640e-6, 1)[index] for index in (0, 2, 1)],
+    [half_points(0.0, 800e-6, 640e-6, 1)[0], half_points(0.0, 800e-6, 640e-6, 1)[1],
+     half_points(0.0, 800e-6, 640e-6, -1)[2]],
+    half_points(0.0, 800e-6, 640e-6, 1)[:2],
+    half_points(0.0, 800e-6, 640e-6, 1)[:2] + [(300e-12, float("nan"))],
+    None])
+def test_garbled_half_slopes_fail(points):
+    with pytest.raises(MeasureError):
+        pfd_cp.half_slopes(points)
+
+
+def slopes_of(values):
+    """{trim: {half: slopes}} with the given linearity (%) of each half, sink first."""
+    return {trim: {half: {"local": 1e-3, "secant": 1e-3 * (1 - value / 100), "linearity": value}
+                   for half, value in zip(pfd_cp.HALVES, pair)}
+            for trim, pair in values.items()}
+
+
+@pytest.mark.parametrize("trims", [[2, 3, 4], [4, 3, 2]])
+def test_linearity_is_the_worst_over_halves_and_trims(trims):
+    figures = pfd_cp.linearity_figures(slopes_of({2: (12.0, 3.0), 3: (4.0, 17.0), 4: (9.0, 8.0)}), trims)
+    assert figures["linearity_pct"] == pytest.approx(17.0)
+    assert figures["linearity_worst_trim"] == 3
+    assert figures["linearity_sink_pct"] == pytest.approx(12.0)
+    assert figures["linearity_source_pct"] == pytest.approx(17.0)
+    assert figures["linearity_source_trim2_pct"] == pytest.approx(3.0)
+    assert figures["pump_slope_sink_trim4_ma"] == pytest.approx(1.0)
+
+    # The worst moves to the other half and trim
+    figures = pfd_cp.linearity_figures(slopes_of({2: (21.0, 3.0), 3: (4.0, 17.0), 4: (9.0, 8.0)}), trims)
+    assert (figures["linearity_pct"], figures["linearity_worst_trim"]) == (pytest.approx(21.0), 2)
+
+
+def test_linearity_of_a_missing_or_garbled_trim_fails():
+    slopes = slopes_of({2: (12.0, 3.0), 3: (4.0, 17.0)})
+    with pytest.raises(MeasureError, match="trim 4"):
+        pfd_cp.linearity_figures(slopes, [2, 3, 4])
+    del slopes[3]["source"]
+    with pytest.raises(MeasureError, match="trim 3"):
+        pfd_cp.linearity_figures(slopes, [2, 3])
+    with pytest.raises(MeasureError):
+        pfd_cp.linearity_figures(slopes_of({2: (12.0, float("nan"))}), [2])
+    with pytest.raises(MeasureError):
+        pfd_cp.linearity_figures(slopes_of({2: (12.0, 3.0)}), [])
+
+
+def test_check_ladder_holds_every_point_to_its_aim():
+    aims = [10e-12, 35e-12, 310e-12]
+    pfd_cp.check_ladder([(aim + 4e-12, 0.0) for aim in aims], aims)
+    with pytest.raises(MeasureError):
+        pfd_cp.check_ladder([(aims[0], 0.0), (aims[1] + 6e-12, 0.0), (aims[2], 0.0)], aims)
+    with pytest.raises(MeasureError):
+        pfd_cp.check_ladder([(aim, 0.0) for aim in aims[:2]], aims)
+    with pytest.raises(MeasureError):
+        pfd_cp.check_ladder([(aims[0], 0.0), (float("nan"), 0.0), (aims[2], 0.0)], aims)
+
+
+def test_slope_deck_holds_the_centre_at_the_trim_with_the_fine_tolerance():
+    deck = pfd_cp.slope_deck(FakeCorner(), 5, [10e-12, 35e-12, 310e-12])
+    assert dc_trim(deck) == 5
+    assert f"vhold   vctrl     0  {pfd_cp.CENTRE}" in deck
+    assert f".options {pfd_cp.FINE_OPTIONS}" in deck
+    assert "wrdata slope_5.txt" in deck
+
+
+def stand_in_pump(sink, source, zero, skew, miss=0.0):
+    """Ladder points of a pump whose halves have piecewise-linear charge against width.
+
+    sink and source are (slope up to 100 ps beyond the lock width, slope after that) in A; the
+    halves cancel at the lock offset zero, and the pins lie skew from the sources.
+    """
+    def charge(pin):
+        beyond = pin - zero
+        slope = sink if beyond > 0 else source
+        distance = abs(beyond)
+        moved = slope[0] * min(distance, 100e-12) + slope[1] * max(distance - 100e-12, 0.0)
+        return -np.sign(beyond) * moved
+
+    def run(corner, file, sources):
+        pins = [source + skew for source in sources]
+        pins[1] += miss
+        return [(pin, charge(pin)) for pin in pins]
+
+    return run
+
+
+@pytest.mark.parametrize("zero", [30e-12, -30e-12])
+def test_pump_slopes_place_the_ladder_at_the_pins(monkeypatch, zero):
+    # The stand-in's halves both move from the zero, so each half's points start there
+    monkeypatch.setattr(pfd_cp.spicerun, "run", lambda folder, name, deck: "")
+    monkeypatch.setattr(pfd_cp, "ladder_run", stand_in_pump((800e-6, 600e-6), (1000e-6, 1100e-6), 0.0, -2e-12))
+    phase = {3: {pfd_cp.CENTRE: {"zero": 0.0, "skew": -2e-12}}}
+    found = pfd_cp.pump_slopes(SimpleCorner(), phase, [3])
+    assert found[3]["sink"]["local"] == pytest.approx(800e-6)
+    assert found[3]["sink"]["secant"] == pytest.approx((800e-6 * 100 + 600e-6 * 200) / 300)
+    assert found[3]["sink"]["linearity"] == pytest.approx(100 * (1 - (80 + 120) / 240))
+    assert found[3]["source"]["local"] == pytest.approx(1000e-6)
+    assert found[3]["source"]["linearity"] == pytest.approx(100 * ((100 + 220) / 300 - 1))
+
+    # A zero of either sign moves the lock width of one half only
+    monkeypatch.setattr(pfd_cp, "ladder_run", stand_in_pump((800e-6, 600e-6), (1000e-6, 1100e-6), zero, 5e-12))
+    phase = {3: {pfd_cp.CENTRE: {"zero": zero, "skew": 5e-12}}}
+    found = pfd_cp.pump_slopes(SimpleCorner(), phase, [3])
+    moving = "sink" if zero > 0 else "source"
+    assert found[3][moving]["local"] == pytest.approx(800e-6 if zero > 0 else 1000e-6)
+
+
+def test_pump_slopes_with_an_edge_off_its_aim_fail(monkeypatch):
+    monkeypatch.setattr(pfd_cp.spicerun, "run", lambda folder, name, deck: "")
+    monkeypatch.setattr(pfd_cp, "ladder_run",
+                        stand_in_pump((800e-6, 600e-6), (1000e-6, 1100e-6), 0.0, -2e-12, miss=7e-12))
+    phase = {3: {pfd_cp.CENTRE: {"zero": 0.0, "skew": -2e-12}}}
+    with pytest.raises(MeasureError, match="trim 3"):
+        pfd_cp.pump_slopes(SimpleCorner(), phase, [3])
+
