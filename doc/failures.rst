@@ -912,6 +912,36 @@ The second is kept. first_step stands in signoff/pending with its figures. The l
 the pump's output held by a source, while in the loop the output moves with each pulse through R1
 and the varactors' C2, which is the first suspect for the difference in slope.
 
+9.9 Sink's pulsed slope under its DC current
+---------------------------------------------
+
+At ff the sink's charge per cycle rises more slowly with pulse width than its DC current. At trim 6
+its slope is 0.731, 0.768 and 0.800 mA on the 0.25 to 0.5, 0.5 to 1.0 and 1.0 to 1.5 ns segments of
+the charge table, against 0.982 mA of DC current (-26, -22 and -19%), trims 3 to 7 read -21 to -27%
+at the ff overlap, and the locked run near lock moves 0.75 to 0.84 mA (Design review, GL3). The
+slope is flat within 10% from 0.25 to 1.5 ns, so the shortfall is no turn-on, and neither faster
+drivers nor a longer reset delay reach it.
+
+A scratch run of pfd_cp's deck at ff and trim 6 (output held at 0.85 V, reltol 1e-4, up pulses up to
+1 ns long) shows where the current goes. Between pulses vbn, the gate line that every leg's sink
+current device shares, rests at 0.736 V and the devices' sources at 0.20 V. When the switches close,
+the sources fall to 0.011 V and pull vbn down through the devices' gate-source capacitance to
+0.7135 V within 0.4 ns, and vcn falls by 14 mV with it. The sink then carries 0.730 to 0.756 mA
+through the pulse, rising only as vbn recovers, and vbn is still 12 mV low 0.5 ns after the pulse
+and 1.5 mV low after 2.5 ns. The charge per cycle of the same run gives slopes of 0.80, 0.79 and
+0.80 mA over 0 to 0.25, 0.25 to 0.5 and 0.5 to 1.0 ns of lag. The DC measurement holds the switches
+closed, so vbn is never kicked there. The kick is read as the cause. The same run at tt gives a
+fall of 24 mV, so it is not particular to ff.
+
+The pump is left as it is. Each half's linearity is judged against its own slope at its lock width:
+the slope from there to 0.3 ns over it must lie within 20% of it (pump_linearity, worst of the
+table's trims, at the centre level), and pfd_cp at tt reads 13.3% (the sink at trim 2) and 7.7 to
+8.5% for the source. The loop analysis takes the pulsed slope of the moving half from the running
+table, so the loop gain carries the shortfall. A longer reset delay would cost static phase error
+(the worst ss mismatch sample, 84.5 ps at 0.52 ns of overlap, reaches 100 ps at 0.615 ns, about
+68 ps more reset delay at tt), so any reset delay added is capped by the static phase row at about
+60 ps more at tt. A gate line held stiffer against the switching legs is not built.
+
 10. PTAT pump reference
 =======================
 
@@ -978,3 +1008,87 @@ old scale the fitted table is 2, 2, 4, 4, 3, 5, 6, 6, and the loop analysis of t
 gives a warm-up crossover of 3.03 to 5.81 MHz at ss and 3.41 to 5.43 MHz at ff with 54.6 degrees or
 more. The ss figure lies 0.03 MHz over the row's 3 MHz. The table keeps to codes 2 to 6, so the
 register keeps a code of room each way.
+
+11. Loop gain at lock
+=====================
+
+11.1 Mean of both halves at a coarse width
+------------------------------------------
+
+The loop analysis took the pump's gain as the mean of both halves' charge slopes at the PFD's
+overlap, read from a charge table with widths of 0, 0.25, 0.5, 1.0 and 1.5 ns. At lock only one half
+moves, and the 0.25 to 0.5 ns segment spans the source half's turn-on, so at the locked runs' points
+the model read 1.049, 0.701 and 0.866 mA at tt, ss and ff against 0.870, 0.760 and 1.018 mA of the
+line that the loop bench ran beside them. The analysis now finds the width at which the halves'
+charges cancel and takes the forward slope of the half that moves there, at its own width, from a
+running table in 25 ps steps (datasheet, section 9.1). With the committed parameter sets of
+f7c4834 and the trim table, the sink moves at every lock point at tt (11 to 19 ps past the overlap,
+0.73 to 0.81 mA) and at ff (49 to 60 ps, 0.62 to 0.73 mA), and the source at every lock point at ss
+(14 to 34 ps, 0.76 to 1.11 mA), which is where the locked runs on transistors put their zeros.
+
+11.2 Running table at the default reltol
+----------------------------------------
+
+The first running table was taken in the charge runs themselves, at the default reltol. The charge
+of adjacent 25 ps widths scattered by up to 12 fC, so single segments read 0.13 to 1.22 mA for the
+sink at trim 4 and tt, where a run held to 5 ps steps gave 0.72 to 0.94 mA, and the tt lock points
+that judged both halves kept a source slope of 1.1 mA. The running train now runs in decks of its
+own at reltol 1e-4, which keep each slope within 0.05 mA of the 5 ps run and cost about 14 s a deck.
+
+11.3 Committed set at another supply
+------------------------------------
+
+The model bench compared its fit with the committed set of its corner before it printed its other
+figures, and the charge table's top level is the supply, so at any supply but the corner's the
+bench stopped on "the charge grids differ at pump_level_6" with no margin, crossover, lock time or
+jitter. Each parameter set now records its supply and temperature, the comparison is made only
+against a set of the same corner, supply and temperature, and it runs last. Elsewhere the bench
+prints that the figure is not comparable and gives every other figure.
+
+11.4 bandwidth_low at ff with the moving half
+---------------------------------------------
+
+With the moving half's slope the loop analysis of the committed ff set gives 2.77 MHz at band 6
+(vctrl 0.712 V, -204 MHz/V), where the sink moves 57 ps past the overlap with 0.717 mA of slope
+against its 0.982 mA of DC current at trim 6. The mean of both halves had given 3.09 MHz there.
+Two attempts are recorded, both on the loop analysis of the committed sets of f7c4834:
+
+1. The trim table refitted over codes 2 to 6 (make trim-table) sets band 6 to code 6, the top of
+   the table, and gives 2.77 to 4.13 MHz.
+2. Code 7 for bands 5 to 7 gives 2.99 MHz at the same point, because the sink's pulsed slope rises
+   only from 0.717 to 0.786 mA.
+
+The sink's pulsed shortfall against its DC current (Design review, GL3) and the flat part of the
+tuning curve where the search leaves band 6 at ff are the causes. The search's level at the
+varactors' step is the fix that the plan gives, and the row stays listed until it is built.
+
+11.5 Settled line on one side of its zero
+-----------------------------------------
+
+The loop bench took the settled charge-against-phase line with pfd_cp's search ladder (source offsets
+of 0 and -100 ps), but drove fb through 500 ohm straight from its source while ref still passed the
+reference buffer. Both points therefore landed as leads at the PFD's pins (-109 and -208 ps at tt,
+-135 and -235 ps at ss, -88 and -187 ps at ff), the printed slope was the source half's secant from
+66 to 190 ps past the overlap, and the zero was extrapolated 75 to 120 ps beyond the nearer point
+(Design review, GL2). At ff, where the loop locks on the sink, the line predicted 58.3 fC for the
+first cycle, while a line fitted to the same run's cycles 2 to 10 (0.775 mA, zero at 37.8 ps) gave
+40.3 fC against 36.9 fC measured, which explains most of first_step's 36.7%.
+
+The line is now taken in two passes of pfd_cp's deck at the locked trim and level. The first pass
+(source offsets 0, 60, 120, 180 and 240 ps) measures the skew of the pins against the sources and
+finds the zero roughly. The second is placed at the pins, centred on that zero with points 15 and
+30 ps each way. The zero is interpolated between the two points that bracket it, and the lag and
+lead slopes are fitted apart, each to its own side's points. A ladder that leaves either side with
+fewer than two points fails the bench. Both passes run at reltol 1e-4, because at the default a
+15 ps step's charge came out up to 3 fC off a run at 5 ps steps. first_step reads the first cycle
+against the slope of the side on which its phase error lies, and gain_at_lock holds the model's
+slope of the moving half against the line's slope on the same side (the sink against the lag side,
+where up is lengthened).
+
+In the loop bench at tt (signoff sim of the working tree on f7c4834) the line gave its zero at
+-11.2 ps, 0.947 mA on the lag side and 1.088 mA on the lead side. first_step read 17.4% (-56.8 fC
+against -68.7 fC) and gain_at_lock 14.3%, with the model's sink at 0.811 mA. A line fitted to the
+same run's cycles 1 to 5 gives 0.797 mA with its zero at -10.9 ps, so the loop and the held line
+agree on the zero and differ in slope by about 19%, while the model lies within 2% of the loop. The
+line is taken with the pump's output held by a source, and in the loop the output moves with each
+pulse through R1 and C2, which stays the first suspect (note 9.8).

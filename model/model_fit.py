@@ -650,10 +650,33 @@ def pump_lines(vdd):
     for trim in range(8):
         lines += [f"alter vh_t{bit} dc = {vdd * ((trim >> bit) & 1)}" for bit in range(3)]
         lines += ["op", f"let sink_{trim} = -i(vhold)", f"echo pump_sink {trim} $&sink_{trim}"]
-    lines += [f"alter vh_t{bit} dc = {vdd * ((TRIM_NOMINAL >> bit) & 1)}" for bit in range(3)]
-    lines += ["alter vh_up dc = 0", f"alter vh_up_b dc = {vdd}", f"alter vh_dn dc = {vdd}", "alter vh_dn_b dc = 0",
-              "op", "let source = i(vhold)", "echo pump_source $&source"]
     return lines
+
+
+def source_deck(corner):
+    """Pump's source half held on at the nominal trim, output held at MISMATCH_AT.
+
+    Taken in a deck of its own, because at ff, 27 C and 1.71 V the operating point reached from the
+    sink's eight by alter lands on a state with no source current (-1.8 pA), while the same circuit
+    solved afresh gives 1.0 mA.
+    """
+    vdd = corner.vdd
+    trims = "\n".join(f"vs_t{bit}    s_t{bit}     0  {vdd * ((TRIM_NOMINAL >> bit) & 1)}" for bit in range(3))
+    return f"""* Limtank pump source current
+{corner.includes()}
+vdd      vdd      0  {vdd}
+xcgm     vdd nbias pbias vdd 0  bias_cgm
+
+* Source half held on by levels, output held at {MISMATCH_AT} V
+vs_up    s_up     0  0
+vs_up_b  s_up_b   0  {vdd}
+vs_dn    s_dn     0  {vdd}
+vs_dn_b  s_dn_b   0  0
+vs_en    s_en     0  {vdd}
+{trims}
+vhold    s_out    0  {MISMATCH_AT}
+xhold    s_up s_up_b s_dn s_dn_b s_en s_t0 s_t1 s_t2 nbias s_out vdd 0  charge_pump
+""" + control(["op", "let source = i(vhold)", "echo pump_source $&source"])
 
 
 def echoed(log, tag, count):
@@ -1200,6 +1223,7 @@ def measure(corner, bands=BANDS):
             "bias_fast": bias_deck(corner, True, BIAS_FAST_RUN),
             "tail": tail_deck(corner),
             "pump": pump_deck(corner),
+            "pump_source": source_deck(corner),
         }
         jobs |= {f"pulse_{half}_{trim}": pulse_deck(corner, half, trim) for half in HALVES for trim in TRIMS}
         jobs |= {f"train_{half}_{trim}": train_deck(corner, half, trim) for half in HALVES for trim in DENSE_TRIMS}
@@ -1212,7 +1236,7 @@ def measure(corner, bands=BANDS):
 def evaluate(corner, bands=BANDS):
     """The parameters from the files and logs of the runs in the corner's folder."""
     folder = corner.folder
-    logs = {name: (folder / f"{name}.log").read_text() for name in ("pump",)}
+    logs = {name: (folder / f"{name}.log").read_text() for name in ("pump", "pump_source")}
     params = {"corner": corner.name, "vdd": corner.vdd, "temp_c": corner.temperature(), "vco_points": len(VCTRL)}
     for index, vctrl in enumerate(VCTRL):
         params[f"vco_vctrl_{index}"] = vctrl
@@ -1260,7 +1284,7 @@ def evaluate(corner, bands=BANDS):
         if int(trim) not in range(8) or not value > 0:
             raise MeasureError(f"pump trim {trim:g} sinks {value:.3g} A")
         params[f"pump_icp_{int(trim)}"] = value
-    (source,), = echoed(logs["pump"], "pump_source", 1)
+    (source,), = echoed(logs["pump_source"], "pump_source", 1)
     if not source > 0:
         raise MeasureError(f"pump sources {source:.3g} A")
     params["pump_mismatch"] = (source - params[f"pump_icp_{TRIM_NOMINAL}"]) / params[f"pump_icp_{TRIM_NOMINAL}"]
