@@ -759,7 +759,7 @@ held.
        other figure is printed.
      - A test of the comparison at a supply other than the committed one, and the box grid, whose
        points must all give figures
-     - In work on main
+     - Closed: every point of the box gave every figure (make box on d938ea9), tests of the comparison in tests/test_model_bench.py
    * - PT2
      - The loop is still short at the cold end of the box, where tt at -40 C and 1.71 V never locks
        (37.9 degrees, 0.90 to 9.35 MHz, 10 lock points unreached) because the lock points of least
@@ -770,7 +770,7 @@ held.
        and at 1.71 and 1.89 V) as a recorded make target, whose document gives every point's
        margin, crossover, unreached lock points and lock time, and every miss is listed.
      - The box grid, and the crossing rows of PR4
-     - Open
+     - Recorded: 8 of 18 points meet every limit and the 10 misses are listed (box_* in signoff/pending, doc/box.rst); the search's level at the step is open
    * - PT3
      - A band chosen at one end of the temperature range cannot reach its frequency at the other at
        285 of 289 lock points at ff and 135 of 369 at ss, so warmup_bandwidth_low at ff is read on
@@ -801,7 +801,7 @@ held.
        the transistors.
      - The gain row, pfd_cp printing each half's charge against width near the overlap, and the box
        grid
-     - Open
+     - Closed by GL1 to GL5: the moving half's slope lies 2.1 and 7.1% from the line at ss and ff and 14.3% at tt, listed (gain_at_lock)
 
 12. Review of the change for PT5
 ================================
@@ -834,7 +834,7 @@ findings that held.
      - A test on a synthetic table (sink 0.75 mA, source 1.05 mA, +45 fC at equal widths) that must
        give 0.75 mA, and 1.05 mA with the sign swapped, and the margin and bandwidth rows at every
        corner
-     - In work on main
+     - Closed: the synthetic table gives 0.75 and 1.05 mA (tests/test_loop_analysis.py); the sink moves at tt and ff and the source at ss, as in the locked runs; bandwidth_low at ff reads 2.77 MHz, listed
    * - GL2
      - fb drives the settled line's deck directly while ref passes the reference buffer, so both
        offsets land as leads at the PFD's pins and the line measures the source half 66 to 190 ps
@@ -846,7 +846,7 @@ findings that held.
        read against that line.
      - The gain row at every corner, at ff the lag side within 10% of the locked run's own fit, and
        a test in which a ladder on one side only must fail
-     - In work on main
+     - Built: gain_at_lock met at ss and ff, 14.3% at tt, and first_step 17.4, 11.8 and 15.0%, both listed with their attempts
    * - GL3
      - Each half within 20% of its DC current fails at ff, where the sink's pulsed slope at trim 6
        lies 19 to 26% under its 0.982 mA at every width, a shortfall that neither faster drivers
@@ -857,7 +857,7 @@ findings that held.
        +60 ps at tt), and the sink's shortfall is recorded as a pump finding of its own.
      - The linearity figure at ff for trims 2 to 6, and static_phase_mismatch at ss after any change
        of the reset delay
-     - Open
+     - Built: pump_linearity 13.3, 16.6 and 8.7% at tt, ss and ff; the sink's shortfall is Design failures, note 9.9; no reset delay was added
    * - GL4
      - The dense table as first written takes each pulse deck from 210 to 882 pulses, which would
        bring the spec check to about 36 minutes and CI to about 44.
@@ -866,7 +866,7 @@ findings that held.
        window, two pulses a width in a stepped train), or the gain taken from the two-sided line
        of GL2.
      - The bench times in the CI log, near 30 minutes in all
-     - In work on main
+     - Built: a train deck of 111 pulses at reltol 1e-4 for each half at codes 2 to 6; bench times in the CI log
    * - GL5
      - A width grid anchored on the overlap changes 2 to 5 of 17 widths on the parameter file's
        round trip of 9 significant digits, so committed_set would fail an unchanged design.
@@ -874,4 +874,4 @@ findings that held.
      - The dense widths are snapped to multiples of 25 ps, or grids are compared within 1 fs.
      - A test that writes, reads and compares a grid built from an overlap of 3.7494645712e-10 s
        and expects no difference
-     - In work on main
+     - Closed: widths on whole 25 ps steps, and the round trip of a grid from 3.7494645712e-10 s is tested

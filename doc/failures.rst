@@ -1092,3 +1092,18 @@ same run's cycles 1 to 5 gives 0.797 mA with its zero at -10.9 ps, so the loop a
 agree on the zero and differ in slope by about 19%, while the model lies within 2% of the loop. The
 line is taken with the pump's output held by a source, and in the loop the output moves with each
 pulse through R1 and C2, which stays the first suspect (note 9.8).
+
+11.6 The box as it stands
+-------------------------
+
+``make box`` on d938ea9 ran the model bench at all 18 points of the box (doc/box.rst). Eight meet
+every limit and ten miss, all at the ends of the temperature range or at 1.71 V at ss, and every
+miss is listed. The least crossover lies where the tuning curve flattens at the bottom of the
+window: at tt, -40 C and 1.71 V band 4 locks at 0.484 V with -33 MHz/V, where the sink moves 8 ps
+past the overlap with 0.552 mA of slope, which gives 0.67 MHz and 30.5 degrees, while band 2 at
+0.963 V sits on the varactors' step (-461 MHz/V) and crosses at 5.68 MHz with the same trim. At ss,
+-40 C and 1.89 V band 2 spans 1.19 MHz at 0.586 V (-84 MHz/V) to 5.33 MHz at 1.010 V (-477 MHz/V).
+The greatest crossover, 7.93 MHz at tt, 125 C and 1.71 V, comes from band 3 at trim 5, where the
+lock lies within 3 ps of equal widths and the source's slope at its turn-on (1.51 mA) is the worse
+of the two halves. The slope of the tuning curve, not the pump, sets the spread, so the search's
+level at the varactors' step is what is to move these points.
