@@ -214,8 +214,9 @@ The registers are listed below. Reset enables the PLL with auto_recal set.
 =============================
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and
-C). The figures come from the whole ``signoff run`` that CI made on a clean clone of commit ba7e70f,
-in which 50 of the spec check's 53 items are met (section 10 gives the three misses). The
+C). The figures come from the whole ``signoff run`` that CI made on a clean clone of commit 394fb1b,
+with the pump's PTAT reference and the loop gain of the moving half, in which 53 of the spec check's
+58 items are met and the five misses are listed (section 10). The
 oscillator core is its extracted layout in every bench, and the other blocks are schematics with
 junction areas and estimated wire loads. Model figures come from the real-number model fitted
 at that corner from that corner's own block runs in the same bench run. Phase noise and jitter are
@@ -274,7 +275,7 @@ core utilisation.
 ========
 
 The plots below are small PNGs drawn from named runs. The lock transient is drawn from the tt
-settling run of the run of section 5 (clean clone of ba7e70f). The tuning curves and the phase noise
+settling run of the clean-clone CI run of ba7e70f. The tuning curves and the phase noise
 drawn from the tt runs of the same run equal the files first drawn from the clean-clone run of
 e4d700a.
 
@@ -286,7 +287,7 @@ e4d700a.
    * - Tuning curves (tuning_curves.png)
      - vco bench at tt of the run of section 5, extracted core, drawn by ``make plots``
    * - Lock transient (lock_transient.png)
-     - Settling run of the loop bench at tt of the run of section 5 (ba7e70f), transistors with a
+     - Settling run of the loop bench at tt of the clean-clone CI run of ba7e70f, transistors with a
        behavioural oscillator and divider fitted at tt on the extracted core, drawn by
        ``make plots``
    * - Phase noise by source (phase_noise.png)
@@ -608,11 +609,17 @@ The following were not run or are not part of the design as signed off:
   estimated wire loads, and its area is an estimate.
 - The coil is a pi model with a fixed series resistance, which does not follow the metal corner or
   the temperature.
-- The characteristics of section 5 come from the clean-clone CI run of ba7e70f, with the pump's flat
-  reference. The clean-clone CI run of fa24402, with the PTAT reference, measured the pfd_cp rows
-  (static phase error 16.6, 42.2 and 44.5 ps at tt, ss and ff, worst mismatch sample 84.5 ps) but
-  its model, loop and vco_noise benches ran past their time limits while other simulations shared
-  the machine.
+- The characteristics of section 5 come from the clean-clone CI run of 394fb1b. Its spec check
+  misses five rows, each listed in signoff/pending: vco_amplitude_low (0.429 and 0.353 V at tt and
+  ss), c2_window_high (1.024 to 1.084 pF), bandwidth_low at ff (2.77 MHz, band 6 at trim 6, where
+  the sink moves at lock with 0.72 mA of pulsed slope), first_step (17.4, 11.8 and 15.0%) and
+  gain_at_lock at tt (14.3%, the model within 2% of the locked run's own cycles and the held line
+  19% steeper). The fault pump_trim_leg could not be judged, because its row bandwidth_low already
+  fails at ff, and it is listed. The lock transient and tuning plots of section 7 are from the run
+  of ba7e70f.
+- The model bench over the box (make box on d938ea9, doc/box.rst) gives every figure at all 18
+  points. Eight meet every limit, and ten at the ends of the temperature range or at 1.71 V miss
+  the least crossover, the margin or the cold start's reach, each listed.
 - With the PTAT reference the pump's top code at 125 C and 1.71 V leaves the source cascode 76 to
   80 mV under its saturation voltage at 1.25 V, against the plan's 50 mV over it, and up and down
   differ by up to 1.6% there (signoff/pending, pump_headroom).

@@ -15,38 +15,28 @@ clock load.
 Limtank starts itself. From reset, pll_ctrl brings up the bias and the oscillator, searches the band
 by counting the divided oscillator against the reference, sets the pump trim of that band from a
 table, releases the loop and watches the lock window. Every analog block is a transistor circuit of
-kit devices, and nothing ideal stands in or between the blocks. The oscillator core is drawn in
-Magic and every bench simulates its extracted netlist, while the other blocks are simulated from
-their schematics with junction areas and estimated wire loads. The pump is the specification's
-single-ended cascoded pump with its switches at the current-source sources, and its reference,
-`pump_reference`, makes Icp x R1 rise 1.73 times from -40 to 125 C. Section 3 gives the clean-clone
-CI run of ba7e70f, made with the same pump on a flat reference (vdd/2 across R1's type). With the
-PTAT reference the clean-clone CI run of fa24402 measured the pump's rows before its model, loop and
-vco_noise benches ran out of their time limits, because other simulations shared the machine. The
-design is not closed at the crossing corners.
+kit devices. The oscillator core is drawn in Magic and every bench simulates its extracted netlist,
+while the other blocks are simulated from their schematics. The pump is the specification's
+cascoded pump with its switches at the current-source sources and a PTAT reference. The model's
+loop gain at lock is the charge slope of the pump half that moves there, read from a running table
+in 25 ps steps. The clean-clone CI run of 394fb1b (36.0 minutes on 8 cores) gives section 3.
 
 The table gives what is met and what stands in `signoff/pending`, which CI prints, with the run that
 shows each.
 
 | Item | Figures | Status | Run |
 |---|---|---|---|
-| Every row of the specification that has a bench, tt, ss and ff, extracted core, flat reference | Section 3 | met | clean-clone CI run of ba7e70f |
-| Planted faults | all three caught | met | clean-clone CI run of caaf1c7 |
-| Drawn core, DRC in KLayout and Magic, LVS | Section 4 | met | vco_core configuration, run of ba7e70f |
-| Whole loop on transistors held for ten reference cycles from 50 ps behind its static phase error, pump-off twin | Section 3 | met at tt, ss and ff | loop bench, locked run and twin, run of ba7e70f |
-| Settling from a 1 ns phase error without a cycle slip, oscillator and dividers one behavioural block | Section 3 | met at tt, ss and ff | loop bench, settling run, run of ba7e70f |
-| Model fitted at each corner: loop dynamics over the reference range at every band and count that the search can end on, cold start, jitter, agreement with the settling run | Section 3 | met at tt, ss and ff | model and loop benches, run of ba7e70f |
-| pll_ctrl through the kit's stock OpenROAD flow | no routing violation, no negative slack at the slow and fast corners | met | flow bench, run of ba7e70f |
-| Pump rows with the PTAT reference | static phase error 16.6, 42.2 and 44.5 ps at tt, ss and ff at the table's codes (worst mismatch sample 84.5 ps at ss), up and down within 0.12%, spur -49.2 dBc at worst, Icp x R1 referred to 27 C 3.55 V at every corner | met | pfd_cp, clean-clone CI run of fa24402 |
-| Loop rows with the PTAT reference | phase margin 52.8, 54.4 and 56.5 degrees, crossover 4.07 to 7.56, 3.43 to 6.09 and 3.25 to 4.92 MHz at tt, ss and ff | within limits, bench stopped at its time limit | model bench, clean-clone CI run of fa24402 |
-| Warm-up after a swing from one end of the temperature range to the other, PTAT reference | crossover 3.03 to 5.81 MHz at ss and 3.41 to 5.43 MHz at ff with 54.6 degrees or more | met where the band reaches, the rest listed (drift_reach) | loop analysis of the committed parameter sets (`make trim-table`) |
-| Locked run at ff with the PTAT reference | 81.5 ps | within limit | loop bench at ff, working-tree run |
-| Least tank amplitude at tt and ss | Sections 3 and 4 | listed (vco_amplitude_low) | vco bench, run of ba7e70f |
-| C2 at 1.25 V over its 1.0 pF budget | Section 3 | listed (c2_window_high) | vco bench, run of ba7e70f |
-| First cycle's charge against the pump's settled line (Design failures, note 9.8) | 15.0% at ff with the flat reference, 36.7% at ff with the PTAT reference | listed (first_step) | loop bench, run of ba7e70f, and the working-tree run at ff |
+| Rows of the specification with a bench, tt, ss and ff | Section 3 and `doc/characteristics.rst` | 53 of 58 spec items met, the 5 misses listed; SIGNOFF OPEN | clean-clone CI run of 394fb1b |
+| Drawn core, DRC in KLayout and Magic, LVS, range on the extraction | Section 4 | SIGNOFF PASS | vco_core configuration, same run |
+| Planted faults | window_delay, search_sign and varactor_well_tap caught; pump_trim_leg can't be judged while bandwidth_low fails at ff | listed (faults:pump_trim_leg) | same run |
+| Loop gain of the moving half against the settled line at the PFD's pins | 14.3, 2.1 and 7.1% at tt, ss and ff | met at ss and ff, listed at tt (gain_at_lock) | loop bench, same run |
+| Least crossover at ff | 2.77 MHz, band 6 at trim 6 | listed (bandwidth_low), Design failures, note 11.4 | model bench, same run |
+| First cycle's charge against the settled line | 17.4, 11.8 and 15.0% | listed (first_step) | loop bench, same run |
+| Model bench over the box, 18 points | every figure at every point, 8 points meet every limit | 10 points listed (box_*) | `make box` on d938ea9, `doc/box.rst` |
+| Least tank amplitude at tt and ss, C2 at 1.25 V | 0.429 and 0.353 V, 1.024 to 1.084 pF | listed (vco_amplitude_low, c2_window_high) | vco bench, same run |
 | Source cascode at the top code, 125 C and 1.71 V (Design failures, note 10.2) | short of saturation | listed (pump_headroom) | scratch operating points of the pump |
-| Crossing corners, shortest block benches and the model, pfd_cp and loop benches, flat reference | `doc/crossings.rst` | not closed, listed (crossing_*, crossings_pump) | `make crossings` on c2f350f, outside CI |
-| Parts not built or not yet simulated, bench and tool questions | `signoff/pending` | listed (vctrl_window, amp_detect, preset_charge, vctrl_load, reltol, mim_plates) | as each key names |
+| Crossing corners with the flat reference | `doc/crossings.rst` | not closed, listed (crossing_*, crossings_pump) | `make crossings` on c2f350f, outside CI |
+| Parts not built or not yet simulated, bench and tool questions | `signoff/pending` | listed (vctrl_window, amp_detect, preset_charge, drift_reach, vctrl_load, reltol, mim_plates) | as each key names |
 
 The datasheet, `doc/datasheet.rst`, gives the pins, registers, every row at every corner with the
 run that made it, power and area by block, and what changed from the published design.
@@ -66,53 +56,45 @@ run that made it, power and area by block, and what changed from the published d
 ## 3. Results
 
 The table gives the figures of each corner in the `signoff run` of `.ci/run` on a clean clone of
-commit ba7e70f, with the pump's flat reference. The oscillator core is its extracted layout in every bench, and the other blocks are
+commit 394fb1b. The oscillator core is its extracted layout in every bench, and the other blocks are
 schematics. Each figure names its bench in `signoff/limtank.toml` (the range rows also in
-`signoff/vco_core.toml`), and the loop bench's figures also name its run. Model figures come from
-the real-number model fitted at that corner in the same bench run.
+`signoff/vco_core.toml`), and model figures come from the real-number model fitted at that corner
+in the same bench run. Every row with its limit is in `doc/characteristics.rst`, and the loop
+bench's method is in the datasheet, section 9.2.
 
 | Figure | tt | ss | ff | Limit | Bench | Status |
 |---|---|---|---|---|---|---|
-| Static phase error of the settling run, mean of its last ten cycles (ps) | 6.3 | -29.9 | 26.1 |  | loop, settling run | printed |
-| Largest phase error, ten cycles on transistors started 50 ps behind that static phase error (ps) | 49.3 | 27.3 | 67.6 | 100 at most | loop, locked run | met |
-| Phase error's change over those ten cycles (ps), output cycles a fb cycle | -72, 32 | -56, 32 | -75, 32 | toward a lead, 32 | loop, locked run | met |
-| Phase error at the last edge with the pump held off (ps), and the locked run's margin over a quarter of the start offset (ps) | 57.6, 17.5 | 0.4, 13.2 | 74.8, 10.0 | margin 0 at least | loop, locked run and twin | met |
-| First cycle's charge after cp_en against the pump's settled line at the same phase error (%), and the two charges (fC) | 8.5; -51.3, -56.1 | 7.4; -45.6, -49.2 | 15.0; -49.7, -58.4 | 10 at most | loop, locked run and twin | missed at ff, listed |
-| Mean vctrl step in the first cycle after cp_en (mV) | 17.0 | 6.3 | 20.0 |  | loop, locked run | printed |
-| Supply power of the locked loop (mW) | 18.76 | 16.55 | 21.53 | 35 at most, tt | loop, locked run | met |
-| Band, trim and mean vctrl of the locked run (V) | 3, 4, 0.874 | 1, 4, 0.813 | 6, 3, 0.749 |  | loop, locked run | printed |
-| Settling to 100 ps and overshoot from a 1 ns start (ns, ps) | 136, 119 | 192, 148 | 256, 201 |  | loop, settling run | printed |
-| Model against the settling run, step response error (% of the measured start) | 4.8 | 5.8 | 7.6 | 20 at most | loop, settling run | met |
-| Phase margin, least over the reference grid (deg) | 52.8 | 59.2 | 55.7 | 50 at least | model | met |
-| Loop bandwidth over the reference grid, least and greatest (MHz) | 4.67, 7.55 | 3.22, 4.80 | 3.09, 5.90 | 3 to 8 | model | met |
-| Cold-start bands that the loop analysis does not visit | 0 | 0 | 0 | 0 | model | met |
-| Largest difference of the model bench's fit from the committed parameter set of its corner (%) | 4.1e-7 | 3.9e-7 | 4.3e-7 | 0.001 at most | model | met |
-| Lock from cold start, worst of 160 cases (us) | 7.92 | 7.84 | 7.93 | 10 at most | model | met |
-| Integrated jitter, 10 kHz to 40 MHz, estimate (ps rms) | 0.51 | 0.59 | 0.39 | 1.5 at most (stretch 1.2) | model | met |
+| Static phase error of the settling run, mean of its last ten cycles (ps) | 10.5 | -48.4 | 41.9 |  | loop, settling run | printed |
+| Largest phase error, ten cycles on transistors started 50 ps behind that static phase error (ps) | 51.3 | 35.3 | 81.5 | 100 at most | loop, locked run | met |
+| Phase error at the last edge with the pump held off (ps), and the locked run's margin over a quarter of the start offset (ps) | 58.9, 11.2 | -12.3, 6.3 | 88.6, 2.3 | margin 0 at least | loop, locked run and twin | met |
+| Settled line at the PFD's pins: zero (ps), lag and lead slopes (mA) | -11.2; 0.947, 1.088 | -61.5; 0.808, 0.790 | 33.9; 0.777, 0.840 |  | loop, line | printed |
+| Model's slope of the moving half at the lock point (mA), and its difference from the line's side (%) | 0.811; 14.3 | 0.806; 2.1 | 0.721; 7.1 | 10 at most | loop and model | met at ss and ff, listed at tt |
+| First cycle's charge after cp_en against the settled line at the same phase error (%), and the two charges (fC) | 17.4; -56.8, -68.7 | 11.8; -56.7, -64.3 | 15.0; -36.9, -43.4 | 10 at most | loop, locked run and twin | missed, listed |
+| Supply power of the locked loop (mW) | 18.93 |  |  | 35 at most, tt | loop, locked run | met |
+| Settling to 100 ps and overshoot from a 1 ns start (ns, ps) | 112, 111 | 240, 188 | 224, 163 |  | loop, settling run | printed |
+| Model against the settling run, step response error (% of the measured start) | 5.1 | 6.8 | 7.9 | 20 at most | loop, settling run | met |
+| Phase margin, least over the reference grid (deg) | 57.4 | 51.0 | 54.5 | 50 at least | model | met |
+| Loop bandwidth over the reference grid, least and greatest (MHz) | 3.35, 5.66 | 3.91, 7.12 | 2.77, 4.39 | 3 to 8 | model | least missed at ff, listed |
+| Warm-up crossover, least and greatest (MHz), and margin (deg) |  | 3.34, 6.82; 51.4 | 3.44, 5.14; 54.6 | 3 to 8, 50 at least | model | met where the band reaches (drift_reach listed) |
+| Lock from cold start, worst of 160 cases (us) | 7.92 | 7.87 | 7.95 | 10 at most | model | met |
+| Integrated jitter, 10 kHz to 40 MHz, estimate (ps rms) | 0.55 | 0.54 | 0.48 | 1.5 at most (stretch 1.2) | model | met |
 | Oscillator phase noise at 1 MHz, estimate (dBc/Hz) | -111.2 | -113.3 | -110.0 | -106 at most | vco_noise | met |
-| Reference spur, at the lock band's trim (dBc) | -50.1 | -48.4 | -55.6 | -40 at most | pfd_cp | met |
-| Static phase error, worst over the window and the table's trims (ps) | 9.7 | 29.9 | 27.3 | 100 at most | pfd_cp | met |
-| Static phase error, worst of 10 mismatch samples at the table's trims (ps) | 40.1 | 66.3 | 50.2 | 100 at most | pfd_cp | met |
-| Lowest frequency covered (GHz) | 3.599 | 3.426 | 3.802 | 3.90 at most | vco, vco_range | met |
-| Highest frequency covered (GHz) | 4.409 | 4.197 | 4.616 | 4.10 at least | vco, vco_range | met |
+| Reference spur, at the lock band's trim (dBc) | -49.5 | -49.2 | -52.5 | -40 at most | pfd_cp | met |
+| Static phase error, worst over the window and the table's trims (ps) | 16.6 | 42.2 | 44.5 | 100 at most | pfd_cp | met |
+| Static phase error, worst of 10 mismatch samples at the table's trims (ps) | 45.0 | 84.5 | 62.1 | 100 at most | pfd_cp | met |
+| Each pump half's slope to 0.3 ns over its lock width against its slope there, worst (%) | 13.3 | 16.6 | 8.7 | 20 at most | pfd_cp | met |
+| Lowest and highest frequency covered (GHz) | 3.599, 4.409 | 3.426, 4.197 | 3.802, 4.616 | 3.90 at most, 4.10 at least | vco, vco_range | met |
 | Least overlap of adjacent bands (MHz) | 99.1 | 62.2 | 111.5 | 20 at least | vco, vco_range | met |
 | Oscillator gain near 4.0 GHz, window average (MHz/V) | -270 | -254 | -237 | -312 to -168 | vco | met |
 | Tank amplitude per side, least to greatest (V) | 0.43 to 0.53 | 0.35 to 0.49 | 0.50 to 0.59 | 0.45 to 0.6 | vco | least missed at tt and ss, listed |
-| Drain peak above vdd (V) | 0.45 | 0.40 | 0.52 | 0.6 at most | vco | met |
-| Bank switch: lowest node, largest gate-drain (V) | -0.03, 1.83 | -0.03, 1.74 | -0.02, 1.91 | -0.25 at least, 1.95 at most | vco | met |
 | Capacitance on vctrl at 0.45, 0.85, 1.25 V (pF) | 0.69, 0.89, 1.06 | 0.73, 0.99, 1.08 | 0.67, 0.88, 1.02 | 0.6 to 1.0 | vco | 1.25 V missed, listed |
 | Reference settling in pll_ctrl's sequence at 121.9 MHz, vgate, vmid, vctrl (ns) | 186, 236, 119 | 250, 313, 116 | 130, 153, 118 | 400 at most | vco_bias_start | met |
-| Largest reference error in the first count (mV) | 1.54 | 1.61 | 1.65 | 5 at most | vco_bias_count | met |
 | PFD overlap at zero phase error, widest of the table's trims (ns) | 0.37 | 0.52 | 0.29 | 1.3 at most | pfd_cp | met |
-| Pump up/down mismatch at 0.45 and 1.25 V, worst of trim codes 0 to 7 (%) | 0.01, 0.04 | 0.05, 0.07 | 0.01, 0.05 | 4 at most | pfd_cp | met |
-| Pump current at trim 4 times the filter's own R1 (V) | 3.55 | 3.35 | 3.73 | 3.1 to 3.9 | pfd_cp | met |
-| Division ratio at 3.4 and 4.6 GHz, tank at 0.33 V a side | 32.00, 32.00 | 32.00, 32.01 | 32.00, 32.00 | 31.9 to 32.1 | divider | met |
+| Pump up/down mismatch at 0.45 and 1.25 V, worst of trim codes 0 to 7 (%) | 0.01, 0.04 | 0.04, 0.11 | 0.02, 0.07 | 4 at most | pfd_cp | met |
+| Pump current at trim 4 times the filter's own R1, referred to 27 C (V) | 3.55 | 3.55 | 3.55 | 3.1 to 3.9 | pfd_cp | met |
 | Divider chain and output buffer power (mW) | 3.41, 6.31 | 3.21, 5.24 | 3.69, 6.97 | 5.4, 7.2 at most | divider | met |
-| Lock window flag at 0, 0.3, 0.8 ns each way | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 | lock_window | met |
-| Logic bench failures, of 570 cases | 0 | | | 0 | logic | met |
-| Outputs unknown after reset (Icarus) | 0 | | | 0 | logic | met |
-| Routing violations of the stock flow | 0 | | | 0 | flow | met |
-| Worst setup and hold slack, slow and fast corners with a 5% derate (ns) | 1.29, 0.19 | | | 0 at least | flow | met |
+| Logic bench failures, and outputs unknown after reset | 0, 0 |  |  | 0 | logic | met |
+| Routing violations, worst setup and hold slack of the stock flow (ns) | 0, 1.02, 0.20 |  |  | 0, 0 at least | flow | met |
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and
 C). The logic bench runs once, with the model parameter sets of all three corners, and the flow
@@ -129,9 +111,8 @@ The datasheet, section 9.2, describes the loop bench's runs and how each of its 
 
 `doc/lock_transient.png` shows the typical settling run, `doc/tuning_curves.png` the typical tuning
 curves and `doc/phase_noise.png` the typical phase noise by source, each drawn from the tt runs of
-the run of section 3 with the extracted core. The tuning curves and phase noise drawn from that run
-equal the files first drawn from the clean-clone run of e4d700a, and the lock transient is redrawn
-from the run of ba7e70f.
+the clean-clone CI run of ba7e70f with the extracted core, with the pump's flat reference. They have
+not been redrawn from the run of section 3.
 
 ## 4. Oscillator layout
 
@@ -276,7 +257,11 @@ to the last file of each run folder in the run of section 3, on 8 cores shared b
 | lock_window | 0.6 | 0.6 | 0.7 |
 | vco_range (signoff/vco_core.toml) | 1.1 | 1.2 | 1.1 |
 
-The whole `.ci/run` took 25.6 minutes on 8 cores and 161 CPU minutes: 20.8 for the spec check of
+The clean-clone `.ci/run` of 394fb1b took 36.0 minutes on 8 cores and 259 CPU minutes: 25.5 for
+the spec check of `signoff/limtank.toml` and 9.3 for its planted faults. The model and loop benches
+now also run the pump's running train (10 decks at reltol 1e-4) and the loop bench its two-pass
+line, and pfd_cp each half's linearity. The table above is from the earlier run of ba7e70f, whose
+whole `.ci/run` took 25.6 minutes on 8 cores and 161 CPU minutes: 20.8 for the spec check of
 `signoff/limtank.toml` and 4.3 for its three planted faults, of which pump_trim_leg stopped at its
 patch (in the run of caaf1c7 the spec check took 19.7 minutes and the three faults 6.1, 26.4 in all),
 with `signoff/vco_core.toml` beside it
