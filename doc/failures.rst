@@ -1107,3 +1107,13 @@ The greatest crossover, 7.93 MHz at tt, 125 C and 1.71 V, comes from band 3 at t
 lock lies within 3 ps of equal widths and the source's slope at its turn-on (1.51 mA) is the worse
 of the two halves. The slope of the tuning curve, not the pump, sets the spread, so the search's
 level at the varactors' step is what is to move these points.
+
+11.7 Source current from a chained operating point
+--------------------------------------------------
+
+The first ``make box`` (on f7c4834) gave no figures at ff, 27 C and 1.71 V, because the pump's
+source current read -1.8 pA. It was the last of nine operating points in one deck, each reached from
+the one before by alter, and the same circuit solved afresh gave 1.001 mA, while the transient
+charge runs at that point delivered their charge. The source current is now taken in a deck of its
+own. Whether the pump has a second DC state with no source current, which a start-up would have to
+leave, has not been checked, and it stands in signoff/pending (source_op_state).
