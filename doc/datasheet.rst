@@ -61,7 +61,9 @@ The blocks are listed below with their function.
      - Tri-state PFD of two kit flip-flops with a delayed reset. While the pump is disabled fb's
        flip-flop is held clear and up pulses alone at the reset width every reference cycle
    * - lock_window
-     - Two kit flip-flops that read whether ref and fb lie more than 0.5 ns apart
+     - Two kit flip-flops that read whether ref and fb lie further apart than the delay of one
+       clkdlybuf4s50_1 and one buf_1. The window widens from ff to ss, and at ss an offset of
+       0.8 ns reads as inside
    * - charge_pump
      - Single-ended cascoded pump of legs of 56 uA units at 27 C (7 fixed, and 2, 4 and 8 on the
        trim bits), each leg a pump_leg cell that switches its own current at the sources of its
@@ -140,7 +142,7 @@ The macro and the controller are joined by the signals below.
    * - outside
      - lock_window
      - pll_ctrl
-     - ref and fb more than 0.5 ns apart
+     - ref and fb further apart than one clkdlybuf4s50_1 and one buf_1 delay
    * - bias_en, fast, vco_en
      - pll_ctrl
      - vco_bias, bias_cgm
@@ -218,7 +220,11 @@ C). The figures come from the whole ``signoff run`` that CI made on a clean clon
 with the pump's PTAT reference and the loop gain of the moving half, in which 53 of the spec check's
 58 items are met and the five misses are listed (section 10). The
 oscillator core is its extracted layout in every bench, and the other blocks are schematics with
-junction areas and estimated wire loads. Model figures come from the real-number model fitted
+junction areas and estimated wire loads. The kit cells of the PFD and the lock window are taken
+from the kit's plain cell netlists, which carry no junction areas or wiring. window_lead_0p8 and
+window_lag_0p8 are met at ss only with those netlists. Driven as the top level drives them and
+with the cells' junctions and wiring, ref and fb 0.8 ns apart read as inside at ss. Model figures
+come from the real-number model fitted
 at that corner from that corner's own block runs in the same bench run. Phase noise and jitter are
 estimates from simulated sensitivities and device noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
@@ -599,7 +605,10 @@ model's cold start ends in cal_fail or short reach. The pump's up and down diffe
 static phase error is 156.4 ps at ss and -40 C, 231.3 ps at ff and 125 C and 123.2 ps with tt
 transistors and high resistors and capacitors, and one ff mismatch sample finds no zero-charge phase
 within the offsets tried. At ff, 1.71 V and 125 C the tank swings 0.79 V a side with the drain
-0.69 V over vdd, the least loop bandwidth is 2.84 MHz, and the locked run reaches 101.9 ps. With tt
+0.69 V over vdd, the least loop bandwidth is 2.84 MHz, and the locked run reaches 101.9 ps. At ff,
+1.89 V and 125 C, inside the supply and temperature ranges, the tank swings further still, and the
+cross-coupled pair's drain-source and gate-drain voltages and the varactors' gate voltage exceed
+the 1.95 V rating of the 1.8 V devices. With tt
 transistors and high resistors and capacitors the least phase margin is 49.1 degrees. Each
 crossing's misses are listed in signoff/pending.
 

@@ -875,3 +875,10 @@ findings that held.
      - A test that writes, reads and compares a grid built from an overlap of 3.7494645712e-10 s
        and expects no difference
      - Closed: widths on whole 25 ps steps, and the round trip of a grid from 3.7494645712e-10 s is tested
+   * - DS1
+     - Lock window given as 0.5 ns and stress as greatest at ff, while the window follows corner
+       and ff at 1.89 V and 125 C exceeds 1.95 V.
+     - Minor
+     - Both statements corrected.
+     - Datasheet sections 2, 3, 5 and 10, README section 4
+     - Closed

@@ -147,9 +147,10 @@ halves of the fixed capacitor were cut to 9.6 um on the extracted netlist. In th
 the top at ss and the bottom at ff lie 97 and 98 MHz inside the range limits.
 
 The tail is stepped with the band code (main leg of 75 units, band legs of 2, 5 and 11 units in
-vco_bias), because the bank switches that are on lower the tank's resistance. The legs are sized so
-that every code stays under 0.6 V a side at ff, where the drain peak and the bank switches'
-gate-drain voltage carry the stress. The switches' loss grows from ff to ss, so at one tail current
+vco_bias), because the bank switches that are on lower the tank's resistance. The legs were sized
+at ff so that every code stays under 0.6 V a side there. The stress is greatest at fast, hot
+corners, and at ff, 1.89 V and 125 C the cross-coupled pair and the varactors exceed the 1.95 V
+rating of the 1.8 V devices (datasheet, section 10). The switches' loss grows from ff to ss, so at one tail current
 the ff amplitude is 1.37 to 1.56 times the ss amplitude (vco at ss and ff with the previous legs,
 Design failures note 1.7) against the 1.33 that the 0.45 to 0.6 V window allows. The least amplitude is therefore 0.43 V at tt and 0.35 V at ss, which the divider
 still counts at 32 (it is tested at 0.33 V a side).
