@@ -34,12 +34,17 @@ BANDS         = 8
 SETTLE        = 7             # cycles at zero offset, the last one measured
 LADDER        = (-100e-12,)   # fb leads, toward the zero of the low trims (near -100 ps at trim 1)
 STEPS         = 2             # cycles at each later offset, the last one measured
+
+# The second pass brackets the first pass's zero at the pins. Extended from two leads, that zero
+# fell short where it lay on the lag side, whose half moves with a smaller slope.
+BRACKET       = (-30e-12, 15e-12, 45e-12)
 RIPPLE        = 10            # cycles of a ripple run
 FIT           = 3             # last cycles of the ripple projection
 TOLERANCE     = 2e-15         # net charge per cycle taken as zero (C)
 SEARCH_RUNS   = 6             # ripple runs of the secant search; at ff the charge per cycle flattens near zero
 LADDER_ERROR  = 5e-12         # fb edge off the ladder's step (s)
 PRESET_ERROR  = 10e-3         # mean vctrl of the ripple fit off its preset (V)
+RELEASE       = FIRST + 0.75 * PERIOD   # preset let go after the first cycle (s)
 
 GAIN_STEP     = 0.05          # half the vctrl span of the gain runs (V)
 
@@ -262,13 +267,15 @@ def search_deck(corner, trims):
 
 
 def ripple_deck(corner, offset, vctrl, capacitance, trim):
-    # Preset holds C1 and vctrl at the lock point for the operating point, and lets go before the first edge.
+    # Preset holds C1 and vctrl at the lock point for the operating point and through the first cycle, in
+    # which up pulses alone, because the PFD enables fb only from ref's first falling edge. Released
+    # before the first edge, that pulse moved C1 by 11 mV at ff.
     # The nodesets start Newton at that preset and a bench switch holds vctrl there too, because with the
     # pump on the filter alone Newton finds false roots (vctrl under ground, C1's plate at several volts).
     output = f"""xlf     vctrl vmid preset vdd 0  loop_filter
 cvco    vctrl     0  {capacitance:.6g}
 vmid    vmid      0  {vctrl:.6f}
-vpreset preset    0  pwl(0 {{vdd}} 0.5n {{vdd}} 0.6n 0)
+vpreset preset    0  pwl(0 {{vdd}} {RELEASE:.6g} {{vdd}} {RELEASE + 100e-12:.6g} 0)
 shold   vctrl vmid preset 0  hold_switch
 .model  hold_switch sw vt={corner.vdd / 2:.4g} vh=0 ron=10 roff=1e12
 .nodeset v(vctrl)={vctrl:.6f} v(xlf.zero)={vctrl:.6f}"""
@@ -296,15 +303,64 @@ def cycle(table, ref, offsets, index):
     return float(offsets[index]), float(charge)
 
 
+def bracket_deck(corner, trim, sources):
+    """One transient for each level along a ladder of source offsets at one trim."""
+    offsets, _ = ladder(sources)
+    control = []
+    for index, level in enumerate(LEVELS):
+        control += [f"alter vhold dc = {level}"]
+        control += transient(FIRST + len(offsets) * PERIOD, f"bracket_{trim}_{index}.txt", SEARCH_TMAX)
+    return pump_deck(corner, offsets, trim, "vhold   vctrl     0  0.85", "\n".join(control))
+
+
+def bracket_sources(first):
+    """Source offsets and pin aims of the second pass at one trim, around the mean of the first
+    pass's zeros over the levels, which lie within a few picoseconds of each other."""
+    try:
+        zero = float(np.mean([found["zero"] for found in first.values()]))
+        skew = float(np.mean([found["skew"] for found in first.values()]))
+    except (KeyError, TypeError):
+        raise MeasureError(f"the second pass needs a zero and a skew at every level, not {first!r}") from None
+    if not (np.isfinite(zero) and np.isfinite(skew)):
+        raise MeasureError(f"the first pass gave a zero of {zero!r} and a skew of {skew!r}")
+    aims = [zero + step for step in BRACKET]
+    return [aim - skew for aim in aims], aims
+
+
+def bracketed_zero(points):
+    """Offset of zero net charge, interpolated between the two adjacent points on either side of it.
+
+    points are (pin offset, net charge) from any runs at one trim and level. The zero must lie
+    between two of them, because the slopes of the two sides differ.
+    """
+    try:
+        offsets, charges = (np.array(values, float) for values in zip(*points))
+    except (TypeError, ValueError):
+        raise MeasureError(f"the zero needs (offset, charge) points, not {points!r}") from None
+    if offsets.size < 2 or not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("the zero needs two or more finite points")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    bracket = np.nonzero((charges[:-1] > 0) & (charges[1:] <= 0))[0]
+    if bracket.size != 1:
+        raise MeasureError(f"charges of {np.round(charges * 1e15, 2)} fC at {np.round(offsets * 1e12, 1)} ps "
+                           f"cross zero {bracket.size} times, not once as fb lags")
+    index = int(bracket[0])
+    return pump_measure.zero_offset(offsets[index:index + 2], charges[index:index + 2])
+
+
 def static_phase(corner, trims):
     """Zero-charge offset at each trim and level, the skew of the two input paths, the overlap and the local slope.
 
-    Returns {trim: {level: {zero, slope, skew}}} and the widest overlap over the trims.
+    A first pass at zero and a lead finds each zero roughly, and a second pass at each trim places
+    its ladder at the pins on both sides of it. Returns {trim: {level: {zero, slope, skew}}} and the
+    widest overlap over the trims.
     """
     offsets, measured = search_offsets()
     spicerun.run(corner.folder, "search", search_deck(corner, trims))
 
     found = {trim: {} for trim in trims}
+    first = {trim: {} for trim in trims}
     overlaps = []
     for trim in trims:
         for index, level in enumerate(LEVELS):
@@ -322,11 +378,24 @@ def static_phase(corner, trims):
                 raise MeasureError(f"{where}: {error}") from None
             ordered = sorted(points)
             slope = (ordered[-1][1] - ordered[0][1]) / (ordered[-1][0] - ordered[0][0])
+            first[trim][level] = dict(points=points, zero=zero, skew=points[0][0])
             found[trim][level] = dict(zero=zero, slope=slope, skew=points[0][0])
             if level == CENTRE:
                 edge = ref[SETTLE - 1]
                 overlaps.append(pump_measure.overlap(table["time"], table["up"], table["dn"], corner.vdd / 2,
                                                      edge - PERIOD / 4, edge + PERIOD / 4))
+
+    for trim in trims:
+        sources, aims = bracket_sources(first[trim])
+        spicerun.run(corner.folder, f"bracket_{trim}", bracket_deck(corner, trim, sources))
+        for index, level in enumerate(LEVELS):
+            where = f"vctrl {level} V, trim {trim}"
+            try:
+                points = ladder_run(corner, f"bracket_{trim}_{index}.txt", sources)
+                check_ladder(points, aims)
+                found[trim][level]["zero"] = bracketed_zero(first[trim][level]["points"] + points)
+            except MeasureError as error:
+                raise MeasureError(f"{where}: {error}") from None
     return found, pump_measure.worst_magnitude(overlaps)
 
 

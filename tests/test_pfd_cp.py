@@ -293,3 +293,62 @@ def test_pump_slopes_with_an_edge_off_its_aim_fail(monkeypatch):
     with pytest.raises(MeasureError, match="trim 3"):
         pfd_cp.pump_slopes(SimpleCorner(), phase, [3])
 
+
+
+# ==============================================================================
+# Zero between points on both sides of it
+# ==============================================================================
+
+def kinked(offset, zero=60e-12, lag=0.8e-3, lead=1.0e-3):
+    """Net charge of a pump whose two sides meet at zero offset with different slopes, zero
+    charge at zero, as the halves' pulses give it."""
+    at_kink = lag * zero
+    return at_kink - (lag if offset > 0 else lead) * offset
+
+
+def test_bracketed_zero_of_a_known_kink():
+    # Two leads only would extend the lead slope and land at 48 ps, short of the 60 ps zero
+    points = [(offset, kinked(offset)) for offset in (-100e-12, 0.0, 45e-12, 90e-12, 120e-12)]
+    assert pfd_cp.bracketed_zero(points) == pytest.approx(60e-12, abs=1e-15)
+    assert pfd_cp.bracketed_zero(list(reversed(points))) == pytest.approx(60e-12, abs=1e-15)
+    extended = pfd_cp.pump_measure.zero_offset([0.0, -100e-12], [kinked(0.0), kinked(-100e-12)])
+    assert extended == pytest.approx(48e-12, abs=1e-15)
+
+
+def test_bracketed_zero_of_either_sign():
+    lead_side = [(offset, kinked(offset, zero=-40e-12)) for offset in (-70e-12, -25e-12, 0.0)]
+    assert pfd_cp.bracketed_zero(lead_side) == pytest.approx(-40e-12 * 0.8 / 1.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.0, 10e-15), (50e-12, 5e-15)],                       # every point on the lead side
+    [(0.0, -10e-15), (-50e-12, -2e-15)],                    # every point on the lag side
+    [(0.0, 10e-15), (20e-12, -5e-15), (40e-12, 5e-15), (60e-12, -5e-15)],   # crosses twice
+    [(0.0, 10e-15)],
+    [(0.0, float("nan")), (10e-12, -5e-15)],
+    "garbled",
+])
+def test_unbracketed_or_garbled_zero_fails(points):
+    with pytest.raises(MeasureError):
+        pfd_cp.bracketed_zero(points)
+
+
+def test_bracket_sources_centre_on_the_first_pass():
+    first = {0.45: {"zero": 50e-12, "skew": -10e-12}, 0.85: {"zero": 54e-12, "skew": -10e-12},
+             1.25: {"zero": 58e-12, "skew": -10e-12}}
+    sources, aims = pfd_cp.bracket_sources(first)
+    assert aims == pytest.approx([54e-12 + step for step in pfd_cp.BRACKET], abs=1e-18)
+    assert sources == pytest.approx([aim + 10e-12 for aim in aims], abs=1e-18)
+    assert min(pfd_cp.BRACKET) < 0 < max(pfd_cp.BRACKET)
+    with pytest.raises(MeasureError):
+        pfd_cp.bracket_sources({0.85: {"zero": float("nan"), "skew": 0.0}})
+    with pytest.raises(MeasureError):
+        pfd_cp.bracket_sources({0.85: {"skew": 0.0}})
+
+
+def test_bracket_deck_runs_every_level_at_its_trim():
+    deck = pfd_cp.bracket_deck(FakeCorner(), 5, [10e-12, 40e-12, 70e-12])
+    assert dc_trim(deck) == 5
+    for index, level in enumerate(pfd_cp.LEVELS):
+        assert f"alter vhold dc = {level}" in deck
+        assert f"wrdata bracket_5_{index}.txt" in deck
