@@ -13,6 +13,9 @@ from pathlib import Path
 CORNERS = ["tt", "ss", "ff"]
 CONFIGS = ["limtank", "vco_core"]
 
+# Standard cells that the configuration takes from the kit's own layout, named as one group
+KIT_CELLS = "sky130_fd_sc_"
+
 # Benches whose figures come from the fitted model or the logic, not a netlist
 VIEWS = {"model": "model", "logic": "RTL", "flow": "routed logic"}
 
@@ -38,7 +41,7 @@ def read_rows(config):
 def read_extracted(config):
     """Bench name to the cells that it simulates from their extraction."""
     data = tomllib.loads(Path(config).read_text())
-    extracted = {cell["name"] for cell in data.get("cell", []) if cell.get("extracted")}
+    extracted = {cell["name"] for cell in data.get("cell", []) if cell.get("extracted") or cell.get("parasitics")}
     benches = {}
     for bench in data.get("bench", []):
         if "deck" in bench:
@@ -68,7 +71,10 @@ def view_text(bench, extracted, netlists):
     if bench in VIEWS:
         return VIEWS[bench]
     if extracted.get(bench):
-        return "extracted " + ", ".join(extracted[bench]) + ", other blocks schematic"
+        own = [cell for cell in extracted[bench] if not cell.startswith(KIT_CELLS)]
+        names = own + (["kit cells"] if len(own) < len(extracted[bench]) else [])
+        return "extracted " + " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names) \
+            + ", other blocks schematic"
     return ", ".join(sorted(netlists)) or ""
 
 

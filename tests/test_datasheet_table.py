@@ -86,6 +86,11 @@ def test_view_names_the_extracted_cells_of_a_circuit_bench():
     assert datasheet_table.view_text("vco", extracted, {"schematic"}) == "extracted vco_core, other blocks schematic"
     assert datasheet_table.view_text("divider", extracted, {"schematic"}) == "schematic"
     assert datasheet_table.view_text("model", extracted, {"schematic"}) == "model"
+    kit = {"pfd_cp": ["vco_core", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__o21ai_1"],
+           "lock_window": ["sky130_fd_sc_hd__inv_2"]}
+    assert datasheet_table.view_text("pfd_cp", kit, set()) == \
+        "extracted vco_core and kit cells, other blocks schematic"
+    assert datasheet_table.view_text("lock_window", kit, set()) == "extracted kit cells, other blocks schematic"
 
 
 def test_extracted_cells_read_from_the_configuration(tmp_path):
@@ -93,6 +98,10 @@ def test_extracted_cells_read_from_the_configuration(tmp_path):
     config.write_text('''[[cell]]
 name = "vco_core"
 extracted = "build/core.spice"
+
+[[cell]]
+name = "sky130_fd_sc_hd__inv_2"
+parasitics = "c"
 
 [[bench]]
 name = "vco"
@@ -110,10 +119,11 @@ deck = "DIVIDER"
 name = "start"
 deck = "START"
 '''.replace("DIVIDER", str(tmp_path / "divider.sp")).replace("START", str(tmp_path / "start.sp")))
-    (tmp_path / "divider.sp").write_text("* divider bench\nxdiv inp inn fb fb_count nbias vdd 0 divider\n")
+    (tmp_path / "divider.sp").write_text("* divider bench\nxdiv inp inn fb fb_count nbias vdd 0 divider\n"
+                                         "xload fb 0 0 vdd vdd q sky130_fd_sc_hd__inv_2\n")
     (tmp_path / "level.spice").write_text(".subckt vco a b\nxcore a b vco_core\n.ends\n")
     (tmp_path / "start.sp").write_text(f"* start bench\n.include {tmp_path / 'level.spice'}\nxvco a b vco\n")
-    assert datasheet_table.read_extracted(config) == {"vco": ["vco_core"], "range": ["vco_core"], "divider": [],
+    assert datasheet_table.read_extracted(config) == {"vco": ["vco_core"], "range": ["vco_core"], "divider": ["sky130_fd_sc_hd__inv_2"],
                                                       "start": ["vco_core"]}
 
 

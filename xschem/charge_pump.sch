@@ -673,9 +673,11 @@ C {devices/lab_pin.sym} 2280 3200 0 0 {name=l206 sig_type=std_logic lab=up_m}
 C {devices/lab_pin.sym} 2320 3230 0 1 {name=l207 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 3200 0 1 {name=l208 sig_type=std_logic lab=vss}
 T {} 0 3420 0 0 0.35 0.35 {}
+T {twice up's first stage: it drives the gate
+and the 10/5 stage} 260 3480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 3560 0 0 {name=M38
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -693,7 +695,7 @@ C {devices/lab_pin.sym} 220 3590 0 1 {name=l211 sig_type=std_logic lab=dn_i}
 C {devices/lab_pin.sym} 220 3560 0 1 {name=l212 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 620 3560 0 0 {name=M39
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -711,7 +713,7 @@ C {devices/lab_pin.sym} 640 3590 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 3560 0 1 {name=l216 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 3560 0 0 {name=M40
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -731,7 +733,7 @@ T {en selects dn, else up, for the source half;
 the gate stands in for a third inverter} 1100 3510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 3560 0 0 {name=M41
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -749,7 +751,7 @@ C {devices/lab_pin.sym} 1480 3590 0 1 {name=l223 sig_type=std_logic lab=dn_i}
 C {devices/lab_pin.sym} 1480 3560 0 1 {name=l224 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 3560 0 0 {name=M48
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -761,13 +763,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1900 3530 0 1 {name=l225 sig_type=std_logic lab=up_i}
+C {devices/lab_pin.sym} 1900 3530 0 1 {name=l225 sig_type=std_logic lab=up_s}
 C {devices/lab_pin.sym} 1860 3560 0 0 {name=l226 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1900 3590 0 1 {name=l227 sig_type=std_logic lab=dn_t}
 C {devices/lab_pin.sym} 1900 3560 0 1 {name=l228 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 3560 0 0 {name=M49
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -781,7 +783,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2320 3530 0 1 {name=l229 sig_type=std_logic lab=dn_t}
 C {devices/lab_pin.sym} 2280 3560 0 0 {name=l230 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 2320 3590 0 1 {name=l231 sig_type=std_logic lab=up_i}
+C {devices/lab_pin.sym} 2320 3590 0 1 {name=l231 sig_type=std_logic lab=up_s}
 C {devices/lab_pin.sym} 2320 3560 0 1 {name=l232 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2720 3560 0 0 {name=M50
 L=0.15
@@ -821,7 +823,7 @@ C {devices/lab_pin.sym} 3160 3590 0 1 {name=l239 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3160 3560 0 1 {name=l240 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3560 3560 0 0 {name=M42
 L=0.15
-W=4
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -837,10 +839,10 @@ C {devices/lab_pin.sym} 3580 3530 0 1 {name=l241 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3540 3560 0 0 {name=l242 sig_type=std_logic lab=dn_t}
 C {devices/lab_pin.sym} 3580 3590 0 1 {name=l243 sig_type=std_logic lab=dn_p}
 C {devices/lab_pin.sym} 3580 3560 0 1 {name=l244 sig_type=std_logic lab=vdd}
-T {drives 21 NAND inputs} 3620 3510 0 0 0.2 0.2 {}
+T {drives 21 NAND inputs of 3 um, so sw_p's edges keep pace with sw_n's} 3620 3510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3980 3560 0 0 {name=M43
 L=0.15
-W=2
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -875,8 +877,82 @@ C {devices/lab_pin.sym} 220 3890 0 1 {name=l249 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 3920 0 0 {name=l250 sig_type=std_logic lab=up_b}
 C {devices/lab_pin.sym} 220 3950 0 1 {name=l251 sig_type=std_logic lab=up_b_load}
 C {devices/lab_pin.sym} 220 3920 0 1 {name=l252 sig_type=std_logic lab=vdd}
-T {loads up_b and dn_b as up and dn,
-so the PFD's outputs stay matched} 260 3870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 3920 0 0 {name=M52
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1900 3890 0 1 {name=l319 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1860 3920 0 0 {name=l320 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 1900 3950 0 1 {name=l321 sig_type=std_logic lab=up_s}
+C {devices/lab_pin.sym} 1900 3920 0 1 {name=l322 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 3920 0 0 {name=M53
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 3890 0 1 {name=l323 sig_type=std_logic lab=up_s}
+C {devices/lab_pin.sym} 2280 3920 0 0 {name=l324 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 2320 3950 0 1 {name=l325 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2320 3920 0 1 {name=l326 sig_type=std_logic lab=vss}
+T {up's own inverter for the source half while en is low,
+sized as dn_i so both modes time the source alike} 1940 3870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2720 3920 0 0 {name=M54
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2740 3890 0 1 {name=l327 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2700 3920 0 0 {name=l328 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 2740 3950 0 1 {name=l329 sig_type=std_logic lab=dn_d}
+C {devices/lab_pin.sym} 2740 3920 0 1 {name=l330 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 3920 0 0 {name=M55
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3160 3890 0 1 {name=l331 sig_type=std_logic lab=dn_d}
+C {devices/lab_pin.sym} 3120 3920 0 0 {name=l332 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 3160 3950 0 1 {name=l333 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3160 3920 0 1 {name=l334 sig_type=std_logic lab=vss}
+T {loads dn as up_i loads up} 2780 3870 0 0 0.2 0.2 {}
+T {loads up_b and dn_b alike} 260 3870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 3920 0 0 {name=M45
 L=0.15
 W=0.5

@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 1480 710 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1480 680 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 680 0 0 {name=M11
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -231,10 +231,13 @@ C {devices/lab_pin.sym} 1900 650 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1860 680 0 0 {name=l42 sig_type=std_logic lab=dn_p}
 C {devices/lab_pin.sym} 1900 710 0 1 {name=l43 sig_type=std_logic lab=sw_p}
 C {devices/lab_pin.sym} 1900 680 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {NAND of dn_p and on} 1940 630 0 0 0.2 0.2 {}
+T {NAND of dn_p and on, three times the NOR's
+strength: sw_p carries the wider pfet switch,
+and edges that keep pace with sw_n's keep the
+halves' timing together over corners} 1940 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 680 0 0 {name=M12
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -252,7 +255,7 @@ C {devices/lab_pin.sym} 2320 710 0 1 {name=l47 sig_type=std_logic lab=sw_p}
 C {devices/lab_pin.sym} 2320 680 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2720 680 0 0 {name=M13
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -270,7 +273,7 @@ C {devices/lab_pin.sym} 2740 710 0 1 {name=l51 sig_type=std_logic lab=nand_m}
 C {devices/lab_pin.sym} 2740 680 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3140 680 0 0 {name=M14
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -286,5 +289,13 @@ C {devices/lab_pin.sym} 3160 650 0 1 {name=l53 sig_type=std_logic lab=nand_m}
 C {devices/lab_pin.sym} 3120 680 0 0 {name=l54 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 3160 710 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3160 680 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3560 680 0 0 {name=C1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3560 650 0 0 {name=l57 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 3560 710 0 0 {name=l58 sig_type=std_logic lab=sw_n}
+T {Kick compensation: the sink device's channel forms
+from gn when its switch closes, which pulled vbn down
+by over 20 mV and the sink's pulsed current 20% under
+its DC current. sw_n rises at the same time and
+returns that charge through C1 (about 5 fF)} 3620 600 0 0 0.2 0.2 {}
 T {A leg that its trim bit leaves off holds both switches open while its current devices stay biased,
 so the bias lines see the same load at every code.} 0 760 0 0 0.2 0.2 {}
