@@ -58,8 +58,9 @@ The blocks are listed below with their function.
    * - ref_buffer
      - Inverter chain that squares the reference from its 50 ohm source
    * - pfd
-     - Tri-state PFD of two kit flip-flops with a delayed reset. While the pump is disabled fb's
-       flip-flop is held clear and up pulses alone at the reset width every reference cycle
+     - Tri-state PFD of two dynamic stages a side on 2 um devices, reset by up and (dn or en low)
+       through kit gates. While the pump is disabled the fb stage is held off and up pulses alone
+       at the reset width every reference cycle
    * - lock_window
      - Two kit flip-flops that read whether ref and fb lie further apart than the delay of one
        clkdlybuf4s50_1 and one buf_1. The window widens from ff to ss, and at ss an offset of
@@ -72,6 +73,9 @@ The blocks are listed below with their function.
        res_xhigh_po of R1's type, so Icp x R1 is proportional to absolute temperature (1.73 times
        from -40 to 125 C) and holds over process. While the pump is disabled its drivers give the
        PFD's up pulse to both halves, so the legs stay in their running state through preset.
+       The source's switch gates are driven three times as hard as the sink's, which carry a third
+       of the load, so both halves keep time over corners, and a 5 fF MIM from each sink switch
+       gate returns to the gate line vbn the charge that the sink device's channel draws from it.
        396 + 113 x trim uA at tt and 27 C (pump_icp_0 to pump_icp_7 of the committed model parameter set
        at tt, make model-params)
    * - loop_filter
@@ -220,11 +224,13 @@ C). The figures come from the whole ``signoff run`` that CI made on a clean clon
 with the pump's PTAT reference and the loop gain of the moving half, in which 53 of the spec check's
 58 items are met and the five misses are listed (section 10). The
 oscillator core is its extracted layout in every bench, and the other blocks are schematics with
-junction areas and estimated wire loads. The kit cells of the PFD and the lock window are taken
-from the kit's plain cell netlists, which carry no junction areas or wiring. window_lead_0p8 and
-window_lag_0p8 are met at ss only with those netlists. Driven as the top level drives them and
-with the cells' junctions and wiring, ref and fb 0.8 ns apart read as inside at ss. Model figures
-come from the real-number model fitted
+junction areas and estimated wire loads. The kit cells (the PFD's reset gates, the lock window's
+flip-flops and delay cells, and the benches' flip-flop loads) are simulated from the kit's own
+layouts, extracted by Magic. window_lead_0p8 and window_lag_0p8 are met at ss with the lock_window
+bench's drive, kit inverters through 50 ohm. Driven as the top level drives it, ref from ref_buffer
+and fb from an inverter of the last divider stage's size with the divider, PFD and wire loads, the
+window reads ref and fb 0.75 and 0.85 ns apart as inside at ss (scratch run of the tree of 1d76e23,
+listed in signoff/pending as window_drive). Model figures come from the real-number model fitted
 at that corner from that corner's own block runs in the same bench run. Phase noise and jitter are
 estimates from simulated sensitivities and device noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
@@ -565,6 +571,20 @@ crossings that the specification's ranges allow, ss at -40 C and 1.71 V, ff at 1
 and tt transistors with high and with low resistors and capacitors, and the loop bench at the first
 two. doc/crossings.rst gives the results, failures included.
 
+9.6 PFD and pump bench
+----------------------
+
+pfd_cp drives the PFD and the pump from ref and fb through 50 ohm sources with 150 ps edges, each
+squared by a ref_buffer, with the pump's output held at 0.45, 0.85 and 1.25 V and at every trim of
+the table. A first pass settles at equal source edges and then steps fb 100 ps ahead, which finds
+each zero-charge offset roughly. A second pass at each trim places three offsets at the PFD's pins,
+30 ps before and 15 and 45 ps after the first pass's zero, and the static phase error is the offset
+interpolated between the two points, of either pass, that bracket the zero. A run whose points do
+not bracket it exactly once fails. The mismatch run repeats both passes for each of its 10 samples
+at tt, ss and ff. The reference spur comes from a ripple run at the lock point on the real loop
+filter, with preset held through the first cycle, in which up pulses alone because the PFD enables
+fb from ref's first falling edge.
+
 10. Not run or not met
 ======================
 
@@ -636,7 +656,7 @@ The following were not run or are not part of the design as signed off:
   of the temperature range within the window, which is the band drift of the range's own work
   (signoff/pending, drift_reach).
 - While the pump is disabled both halves pulse every reference cycle, and their net charge, the
-  pump's charge at zero offset (up to about 25 fC a cycle at ss and ff), flows through the preset
+  pump's charge while en is low (up to 36 fC a cycle at ss at trim 6), flows through the preset
   gate into vmid during the band search. Its effect on the search's counts has not been simulated.
 - The vco and vco_range benches hold vctrl through 1 kohm without the pump or the loop filter on it,
   and read band 0 up to 0.55% lower than the model bench's tuning runs with the earlier pump

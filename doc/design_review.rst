@@ -882,3 +882,9 @@ findings that held.
      - Both statements corrected.
      - Datasheet sections 2, 3, 5 and 10, README section 4
      - Closed
+   * - PF1
+     - With the PFD's kit cells extracted, mismatch samples reached 116 ps at ff and 132 ps at ss.
+     - Serious
+     - Dynamic PFD on 2 um devices, source NAND scaled, vbn kick returned.
+     - static_phase_mismatch
+     - Closed: 39.4, 54.9 and 39.8 ps

@@ -1117,3 +1117,119 @@ the one before by alter, and the same circuit solved afresh gave 1.001 mA, while
 charge runs at that point delivered their charge. The source current is now taken in a deck of its
 own. Whether the pump has a second DC state with no source current, which a start-up would have to
 leave, has not been checked, and it stands in signoff/pending (source_op_state).
+
+12. Static phase error with the PFD's cells extracted
+=====================================================
+
+12.1 Kit cells from their plain netlists
+----------------------------------------
+
+pfd_cp and the loop bench took the kit cells of the PFD and the lock window from the kit's spice
+netlist, which carries no junction areas and no wiring. Simulated from the kit's own layouts
+extracted by Magic ([[cell]] entries with ``parasitics = "c"`` in signoff/limtank.toml), the PFD's
+reset overlap widened to 0.40, 0.54 and 0.76 ns at ff, tt and ss, and the static phase error rose to
+92.3, 59.1 and 25.4 ps, with worst mismatch samples of 116.4, 93.5 and 132.1 ps (pfd_cp on f76ec8e,
+signoff sim at each corner). The same runs gave reference spurs of -44.6, -40.9 and -42.9 dBc.
+
+12.2 Zero extended from two leads
+---------------------------------
+
+pfd_cp read the zero from two offsets on the lead side and extended their line to a zero on the lag
+side, where the sink moves with a smaller slope, so a zero on the lag side read short. A second
+pass now places three offsets at the pins around the first pass's zero, and the zero is
+interpolated between the two points that bracket it. A run whose points do not bracket the zero
+exactly once fails.
+
+12.3 Ripple run released before the first cycle
+-----------------------------------------------
+
+With the new PFD the first cycle of pfd_cp's ripple run pulsed up alone, because the PFD enables fb
+only from ref's first falling edge and its retiming flop started low, and preset was released
+before that edge. The pulse moved C1 by 11 mV at ff and the run failed its check of vctrl against
+the preset. Preset now holds C1 through the first cycle.
+
+12.4 The halves' net charge at equal edges
+------------------------------------------
+
+A scratch run of pfd_cp's deck at ff, trim 6 and 0.85 V, with the PFD of kit flip-flops, gave +79 fC
+a cycle at equal edges. While both halves were on, the sink carried 0.71 mA and the source 0.82 mA,
+because the sink's gate line vbn was pulled down by the kick of note 9.9. After the PFD's reset the
+source's switch gate sw_p turned the source off about 60 ps after the sink, because the NAND that
+drives it carried about three times the NOR's gate load, the pfet switch's, with no more drive. Over the ss mismatch
+run (10 samples, trim 6), the PFD's up and dn pulses differed in width by 46 ps rms and the
+drivers' own difference added 17 ps rms; a fit of the net charge gave 1.3 fC per picosecond of the
+first and 1.4 fC of the second. The kit flip-flops were the larger part.
+
+The mend, in the order tried on the ss samples and then at tt and ff (net charge at trim 6, 0.85 V):
+
+1. Kit cells alone. Taking the reset buffer out cut the spread of the net charge from 76 to 61 fC
+   rms at ss, dfrbp_2 gave 64.5 fC, dfrbp_2 without the buffer 70.1 fC and o21ai_2 without it
+   55.8 fC. None was enough.
+2. A PFD of two dynamic stages a side on 2 um devices. The pulses' widths differed by under 10 ps
+   rms, the overlap fell to 0.47 ns at ss and the spread to 17 fC rms, but the mean ran from -33 fC
+   at ss to +49 fC at ff, because the source's switch gate still moved three times slower than the
+   sink's and its lag changed with corner.
+3. The source NAND at three times its width, its dn_p driver and dn's path scaled with it. The mean
+   then lay at +26, +44 and +45 fC at ss, tt and ff.
+4. A 5 fF MIM from sw_n to each leg's sink gate line, which returns the charge that the sink
+   device's channel draws from vbn as its switch closes. The mean lay at -3.0, +4.3 and -5.9 fC.
+   The sink's pulsed slope then nears its DC current, so the least crossover at ff rose from 2.77
+   to 3.70 MHz with the same trim table (model bench at ff in make model-params, and note 11.4).
+5. The larger dn_p stage, driven from up_i through the gate while en is low, then lost most of the
+   source's pulse in preset (-588 fC a cycle at ss, -241 fC at tt), and the loop bench stopped with
+   vctrl 12.8 mV under its preset at the release at tt. up now has an inverter of its own for that
+   path, sized as dn_i, and dn a dummy as up_i's load. Preset's net charge is -36, -11 and -4 fC a
+   cycle at ss, tt and ff (scratch runs, trim 6, 0.85 V).
+
+12.5 Feedback stage enabled on a level
+--------------------------------------
+
+The first dynamic PFD enabled its feedback stage with an nfet in the stack that pulls y down. en_q
+rises on ref's falling edge, while fb is often still high with x precharged, so the stage fired at
+once and dn stayed high until the next ref edge, about 4 ns of source current at the release. The
+loop bench's settling run then started 1179 ps behind ref at tt against its aim of 1000 ps (1227 ps
+at ff), and at ss the locked run slipped a cycle. The enable now withholds x's precharge and holds x
+low while en_q is low, so the stage fires only on an fb edge that follows a low fb after en_q rose,
+as an edge-triggered flip-flop with D tied to en_q did.
+
+12.6 Lock window threshold past the model bench's range
+-------------------------------------------------------
+
+With its kit cells extracted, the lock window read outside at ss only from about 0.95 ns, the last
+offset of the model bench's threshold run, and the bench stopped there. The run now steps to
+1.25 ns. The window's width at ss against the specification's lock intent is listed in
+signoff/pending (window_drive).
+
+12.7 Static phase error as built
+--------------------------------
+
+With all of 12.4 and 12.5, pfd_cp gives the static phase errors of the table below (signoff sim on the tree of
+1d76e23 at each corner, 10 mismatch samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Static phase error, nominal (ps)
+     - 8.9
+     - 20.4
+     - 14.3
+   * - Worst of 10 mismatch samples (ps)
+     - 39.4
+     - 54.9
+     - 39.8
+   * - PFD overlap (ns)
+     - 0.377
+     - 0.496
+     - 0.302
+   * - Reference spur (dBc)
+     - -57.9
+     - -45.8
+     - -59.8
+   * - Each half's linearity, worst (%)
+     - 10.8
+     - 9.9
+     - 10.1

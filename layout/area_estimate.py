@@ -17,6 +17,10 @@ ROOT = Path(__file__).resolve().parents[1]
 FET_EXTENSION_UM = 0.6
 MIM_BORDER_UM    = 1.0
 RES_HEAD_UM      = 2.0
+DIODE_BORDER_UM  = 0.5
+
+# Fixed-geometry kit devices: the bounding box of the kit's own layout of each (um2)
+FIXED_UM2        = {"sky130_fd_pr__pnp_05v5_W3p40L3p40": 6.7 * 6.7}
 
 TOP_BLOCKS = ["bias_cgm", "vco", "cml_buffer", "divider", "ref_buffer", "tspc_div2", "pfd",
               "lock_window", "charge_pump", "loop_filter"]
@@ -101,6 +105,10 @@ def device_area(model, params, standard_cells):
     if model.startswith("sky130_fd_pr__cap_mim"):
         return ((number(params, "W", model) + MIM_BORDER_UM) * (number(params, "L", model) + MIM_BORDER_UM)
                 * multiplier)
+    if model.startswith("sky130_fd_pr__diode_"):
+        return (number(params, "area", model) + DIODE_BORDER_UM * number(params, "perim", model)) * multiplier
+    if model in FIXED_UM2:
+        return FIXED_UM2[model] * multiplier
     if model.startswith("sky130_fd_pr__res_"):
         return number(params, "W", model) * (number(params, "L", model) + RES_HEAD_UM) * multiplier
     raise AreaError(f"{model}: no area rule")
@@ -167,7 +175,8 @@ def write_table(rows, factor, drawn, path, commit):
         f"The table gives the area of each block of the analog part at commit {commit}. vco_core is"
         f" its drawn cell ({drawn:,.0f} um2). Every other analog block is an estimate: the drawn area"
         " of its devices from its netlist (each transistor's width times its length plus"
-        f" {FET_EXTENSION_UM} um, each MIM and resistor with a border) times {factor:.2f}, the ratio"
+        f" {FET_EXTENSION_UM} um, each MIM, resistor and diode with a border, each bipolar as the"
+        f" bounding box of its kit layout) times {factor:.2f}, the ratio"
         " of the drawn core's cell to the same sum over its own devices. The coil is not drawn and is"
         " not counted.",
         "",

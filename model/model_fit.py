@@ -46,7 +46,7 @@ PFD_EN_AT       = 1e-9
 WINDOW_PERIOD   = 4e-9
 WINDOW_FIRST    = 0.25e-9
 WINDOW_STEP     = 0.05e-9
-WINDOW_CYCLES   = 15
+WINDOW_CYCLES   = 21            # up to 1.25 ns: with its kit cells extracted the window reaches 0.95 ns at ss
 WINDOW_TIMESTEP = 25e-12
 
 PULSE_WIDTHS    = [0.0, 0.25e-9, 0.5e-9, 1.0e-9, 1.5e-9]

@@ -78,3 +78,17 @@ xcp2 a vss charge_pump
 """
     circuits = area_estimate.parse_subcircuits(text)
     assert area_estimate.top_counts(circuits) == {"pfd": 1, "charge_pump": 2, "vco": 1}
+
+
+def test_fixed_bipolar_takes_its_kit_footprint():
+    params = {"m": "80"}
+    assert area_estimate.device_area("sky130_fd_pr__pnp_05v5_W3p40L3p40", params, CELLS) == pytest.approx(80 * 6.7 * 6.7)
+    with pytest.raises(AreaError):
+        area_estimate.device_area("sky130_fd_pr__npn_05v5_W1p00L1p00", {}, CELLS)
+
+
+def test_diode_takes_its_area_and_a_border():
+    params = {"area": "0.2025", "perim": "1.8"}
+    assert area_estimate.device_area("sky130_fd_pr__diode_pw2nd_05v5", params, CELLS) == pytest.approx(0.2025 + 0.9)
+    with pytest.raises(AreaError):
+        area_estimate.device_area("sky130_fd_pr__diode_pw2nd_05v5", {"area": "0.2025"}, CELLS)

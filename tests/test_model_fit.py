@@ -130,7 +130,7 @@ def test_bias_time_constant():
 
 
 def window_table(lag_from, lead_from):
-    time = np.arange(0, 80e-9, 10e-12)
+    time = np.arange(0, model_fit.CLOCK_START + (model_fit.WINDOW_CYCLES + 1) * model_fit.WINDOW_PERIOD, 10e-12)
     samples = model_fit.CLOCK_START + (np.arange(model_fit.WINDOW_CYCLES) + 0.5) * model_fit.WINDOW_PERIOD
     table = {"time": time}
     for name, first in (("lag", lag_from), ("lead", lead_from)):
