@@ -893,7 +893,7 @@ def line_deck(corner, trim, vctrl, fb_rise, sources, name):
     """PFD and pump at one trim along a ladder of source offsets, the output held at vctrl, and fb
     with the divider's edge.
 
-    The PFD's fb flip-flop fires later on a slower edge, which at ss moves the zero-charge offset by
+    The PFD's fb stage fires later on a slower edge, which at ss moves the zero-charge offset by
     about 20 ps, so fb rises as the loop's divider drives it (fb_rise, 10 to 90%). ref still passes
     the reference buffer, so the pins lag the sources by that buffer's delay.
     """

@@ -220,9 +220,9 @@ The registers are listed below. Reset enables the PLL with auto_recal set.
 =============================
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and
-C). The figures come from the whole ``signoff run`` that CI made on a clean clone of commit 394fb1b,
-with the pump's PTAT reference and the loop gain of the moving half, in which 53 of the spec check's
-58 items are met and the five misses are listed (section 10). The
+C). The figures come from the whole ``signoff run`` that CI made on a clean clone of commit 010bfb6,
+with the PFD of dynamic stages and the kit cells extracted, in which 55 of the spec check's 58 items
+are met and the three misses are listed (section 10). The
 oscillator core is its extracted layout in every bench, and the other blocks are schematics with
 junction areas and estimated wire loads. The kit cells (the PFD's reset gates, the lock window's
 flip-flops and delay cells, and the benches' flip-flop loads) are simulated from the kit's own
@@ -255,7 +255,7 @@ that bench's conditions, so they are an approximate split of the total.
      - Power (mW)
      - Bench and condition
    * - Whole locked loop
-     - 18.76
+     - 19.09
      - loop, locked run, band 3 at 4.0 GHz
    * - Oscillator (vco_core, coil and vco_bias)
      - 7.64
@@ -267,10 +267,10 @@ that bench's conditions, so they are an approximate split of the total.
      - 6.31
      - divider, into 150 fF a side
    * - Charge pump, both halves off
-     - 1.19
+     - 1.33
      - pfd_cp, enabled at trim 4 with every switch open
 
-The four parts add to 18.55 mW against the whole loop's 18.76 mW. The divider runs at 4.6 GHz in
+The four parts add to 18.69 mW against the whole loop's 19.09 mW. The divider runs at 4.6 GHz in
 its bench against 4.0 GHz in the loop, and the oscillator in band 4 against band 3. The pump's
 standing power is its references, replica and amplifier, because each leg draws current only while
 its switches are closed. The remaining blocks (bias_cgm, reference
@@ -280,16 +280,15 @@ not simulated.
 .. include:: area.rst
 
 pll_ctrl, placed and routed by the stock OpenROAD flow on sky130hd (the flow bench of the run of
-section 5), has 1478 cells with the tap cells, covering 13,761 um2 of a die of 29,995 um2 at 40%
+section 5), has 1477 cells with the tap cells, covering 13,724 um2 of a die of 29,976 um2 at 40%
 core utilisation.
 
 7. Plots
 ========
 
-The plots below are small PNGs drawn from named runs. The lock transient is drawn from the tt
-settling run of the clean-clone CI run of ba7e70f. The tuning curves and the phase noise
-drawn from the tt runs of the same run equal the files first drawn from the clean-clone run of
-e4d700a.
+The plots below are small PNGs drawn from named runs, the first three from the tt runs of the run
+of section 5. The tuning curves and the phase noise drawn there equal the files first drawn from
+the clean-clone run of e4d700a.
 
 .. list-table::
    :header-rows: 1
@@ -299,7 +298,7 @@ e4d700a.
    * - Tuning curves (tuning_curves.png)
      - vco bench at tt of the run of section 5, extracted core, drawn by ``make plots``
    * - Lock transient (lock_transient.png)
-     - Settling run of the loop bench at tt of the clean-clone CI run of ba7e70f, transistors with a
+     - Settling run of the loop bench at tt of the run of section 5, transistors with a
        behavioural oscillator and divider fitted at tt on the extracted core, drawn by
        ``make plots``
    * - Phase noise by source (phase_noise.png)
@@ -561,7 +560,7 @@ fail its check.
      - lvs
 
 In the run of section 5 every fault failed its check, and the open trim2 leg brought the least loop
-bandwidth to 1.75 MHz at ss.
+bandwidth to 1.81 MHz at ff.
 
 9.5 Crossing corners
 --------------------
@@ -608,11 +607,11 @@ with their reasons.
      - The drawn n-well and vctrl wiring add to the varactors' own capacitance where they are fully
        inverted. The model takes C2 as measured, so the loop rows include it
    * - first_step
-     - 8.5, 7.4 and 15.0% at tt, ss and ff, against 10% at most
-     - The first cycle's charge after cp_en (-49.7 fC at ff) lies under the charge of the pump's
-       settled charge-against-phase line at the same phase error (-58.4 fC). The later cycles
-       drift across the line too, so the loop's charge against phase differs in slope from the
-       line, which is taken with the pump's output held by a source (doc/failures.rst, note 9.8)
+     - 11.7, 10.9 and 11.6% at tt, ss and ff, against 10% at most
+     - The first cycle's charge after cp_en (-54.4 fC at tt) lies under the charge of the pump's
+       settled charge-against-phase line at the same phase error (-61.6 fC). The line is taken
+       with the pump's output held by a source, while in the loop the output moves with each
+       pulse (doc/failures.rst, notes 9.8 and 11.5)
 
 Each block's shortest bench was run once outside CI at the crossing corners, and the model, pfd_cp
 and vco_bias_start benches and the loop bench at ss and -40 C and at ff and 125 C (doc/crossings.rst,
@@ -635,20 +634,21 @@ crossing's misses are listed in signoff/pending.
 The following were not run or are not part of the design as signed off:
 
 - Only vco_core is drawn. Every other block is simulated from its schematic with junction areas and
-  estimated wire loads, and its area is an estimate.
+  estimated wire loads, and its area is an estimate. The kit cells inside them are simulated from
+  the kit's own layouts, extracted by Magic.
 - The coil is a pi model with a fixed series resistance, which does not follow the metal corner or
   the temperature.
-- The characteristics of section 5 come from the clean-clone CI run of 394fb1b. Its spec check
-  misses five rows, each listed in signoff/pending: vco_amplitude_low (0.429 and 0.353 V at tt and
-  ss), c2_window_high (1.024 to 1.084 pF), bandwidth_low at ff (2.77 MHz, band 6 at trim 6, where
-  the sink moves at lock with 0.72 mA of pulsed slope), first_step (17.4, 11.8 and 15.0%) and
-  gain_at_lock at tt (14.3%, the model within 2% of the locked run's own cycles and the held line
-  19% steeper). The fault pump_trim_leg could not be judged, because its row bandwidth_low already
-  fails at ff, and it is listed. The lock transient and tuning plots of section 7 are from the run
-  of ba7e70f.
+- The characteristics of section 5 come from the clean-clone CI run of 010bfb6. Its spec check
+  misses three rows, each listed in signoff/pending: vco_amplitude_low (0.429 and 0.353 V at tt and
+  ss), c2_window_high (1.024 to 1.084 pF) and first_step (11.7, 10.9 and 11.6%). Every planted
+  fault was caught. The plots of section 7 are from the same run.
+- Driven as the top level drives it, the lock window reads ref and fb 0.75 and 0.85 ns apart as
+  inside at ss, and the model bench's threshold run reads it outside from 0.95 ns there
+  (signoff/pending, window_drive).
 - The model bench over the box (make box on d938ea9, doc/box.rst) gives every figure at all 18
   points. Eight meet every limit, and ten at the ends of the temperature range or at 1.71 V miss
-  the least crossover, the margin or the cold start's reach, each listed.
+  the least crossover, the margin or the cold start's reach, each listed. It predates the PFD of
+  dynamic stages, the sink's kick compensation and the refitted trim table, and has not been rerun.
 - With the PTAT reference the pump's top code at 125 C and 1.71 V leaves the source cascode 76 to
   80 mV under its saturation voltage at 1.25 V, against the plan's 50 mV over it, and up and down
   differ by up to 1.6% there (signoff/pending, pump_headroom).
@@ -656,7 +656,7 @@ The following were not run or are not part of the design as signed off:
   of the temperature range within the window, which is the band drift of the range's own work
   (signoff/pending, drift_reach).
 - While the pump is disabled both halves pulse every reference cycle, and their net charge, the
-  pump's charge while en is low (up to 36 fC a cycle at ss at trim 6), flows through the preset
+  pump's charge while en is low (up to 35 fC a cycle at ss at trim 6), flows through the preset
   gate into vmid during the band search. Its effect on the search's counts has not been simulated.
 - The vco and vco_range benches hold vctrl through 1 kohm without the pump or the loop filter on it,
   and read band 0 up to 0.55% lower than the model bench's tuning runs with the earlier pump

@@ -887,4 +887,4 @@ findings that held.
      - Serious
      - Dynamic PFD on 2 um devices, source NAND scaled, vbn kick returned.
      - static_phase_mismatch
-     - Closed: 39.4, 54.9 and 39.8 ps
+     - Closed: 30.4, 66.0 and 33.9 ps

@@ -1155,10 +1155,10 @@ A scratch run of pfd_cp's deck at ff, trim 6 and 0.85 V, with the PFD of kit fli
 a cycle at equal edges. While both halves were on, the sink carried 0.71 mA and the source 0.82 mA,
 because the sink's gate line vbn was pulled down by the kick of note 9.9. After the PFD's reset the
 source's switch gate sw_p turned the source off about 60 ps after the sink, because the NAND that
-drives it carried about three times the NOR's gate load, the pfet switch's, with no more drive. Over the ss mismatch
-run (10 samples, trim 6), the PFD's up and dn pulses differed in width by 46 ps rms and the
-drivers' own difference added 17 ps rms; a fit of the net charge gave 1.3 fC per picosecond of the
-first and 1.4 fC of the second. The kit flip-flops were the larger part.
+drives it carried about three times the NOR's gate load, the pfet switch's, with no more drive.
+Over the ss mismatch run (10 samples, trim 6), the PFD's up and dn pulses differed in width by
+46 ps rms and the drivers' own difference added 17 ps rms. A fit of the net charge gave 1.3 fC per
+picosecond of the first and 1.4 fC of the second, so the kit flip-flops were the larger part.
 
 The mend, in the order tried on the ss samples and then at tt and ff (net charge at trim 6, 0.85 V):
 
@@ -1178,8 +1178,8 @@ The mend, in the order tried on the ss samples and then at tt and ff (net charge
 5. The larger dn_p stage, driven from up_i through the gate while en is low, then lost most of the
    source's pulse in preset (-588 fC a cycle at ss, -241 fC at tt), and the loop bench stopped with
    vctrl 12.8 mV under its preset at the release at tt. up now has an inverter of its own for that
-   path, sized as dn_i, and dn a dummy as up_i's load. Preset's net charge is -36, -11 and -4 fC a
-   cycle at ss, tt and ff (scratch runs, trim 6, 0.85 V).
+   path, sized as dn_i, and dn a dummy as up_i's load. Preset's net charge is -35, -11 and -4 fC a
+   cycle at ss, tt and ff (scratch runs on the tree of fb823bc, trim 6, 0.85 V).
 
 12.5 Feedback stage enabled on a level
 --------------------------------------
@@ -1188,7 +1188,7 @@ The first dynamic PFD enabled its feedback stage with an nfet in the stack that 
 rises on ref's falling edge, while fb is often still high with x precharged, so the stage fired at
 once and dn stayed high until the next ref edge, about 4 ns of source current at the release. The
 loop bench's settling run then started 1179 ps behind ref at tt against its aim of 1000 ps (1227 ps
-at ff), and at ss the locked run slipped a cycle. The enable now withholds x's precharge and holds x
+at ff), and at ss the loop slipped a cycle after the release. The enable now withholds x's precharge and holds x
 low while en_q is low, so the stage fires only on an fb edge that follows a low fb after en_q rose,
 as an edge-triggered flip-flop with D tied to en_q did.
 
@@ -1197,14 +1197,14 @@ as an edge-triggered flip-flop with D tied to en_q did.
 
 With its kit cells extracted, the lock window read outside at ss only from about 0.95 ns, the last
 offset of the model bench's threshold run, and the bench stopped there. The run now steps to
-1.25 ns. The window's width at ss against the specification's lock intent is listed in
-signoff/pending (window_drive).
+1.25 ns. A window that wide at ss is listed in signoff/pending (window_drive).
 
 12.7 Static phase error as built
 --------------------------------
 
-With all of 12.4 and 12.5, pfd_cp gives the static phase errors of the table below (signoff sim on the tree of
-1d76e23 at each corner, 10 mismatch samples).
+With all of 12.4 and 12.5, pfd_cp gives the figures of the table below (clean-clone CI run of
+010bfb6, 10 mismatch samples at each corner, with the trim table refitted on the regenerated
+parameter sets).
 
 .. list-table::
    :header-rows: 1
@@ -1214,22 +1214,22 @@ With all of 12.4 and 12.5, pfd_cp gives the static phase errors of the table bel
      - ss
      - ff
    * - Static phase error, nominal (ps)
-     - 8.9
-     - 20.4
-     - 14.3
+     - 9.3
+     - 21.6
+     - 14.8
    * - Worst of 10 mismatch samples (ps)
-     - 39.4
-     - 54.9
-     - 39.8
+     - 30.4
+     - 66.0
+     - 33.9
    * - PFD overlap (ns)
-     - 0.377
-     - 0.496
+     - 0.378
+     - 0.502
      - 0.302
    * - Reference spur (dBc)
-     - -57.9
-     - -45.8
-     - -59.8
+     - -58.3
+     - -45.9
+     - -60.2
    * - Each half's linearity, worst (%)
-     - 10.8
      - 9.9
-     - 10.1
+     - 8.9
+     - 9.6

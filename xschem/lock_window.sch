@@ -27,7 +27,7 @@ C {sky130_stdcells/buf_1.sym} 150 -130 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPW
 C {devices/lab_pin.sym} 110 -130 0 0 {name=l7 sig_type=std_logic lab=fb_late_1}
 C {devices/lab_pin.sym} 190 -130 0 1 {name=l8 sig_type=std_logic lab=fb_late}
 T {clkdlybuf4s50_1 and buf_1 in each line. With the flop setup added} -150 -80 0 0 0.2 0.2 {}
-T {the window edge sits between 0.35 and 0.65 ns over the corners} -150 -60 0 0 0.2 0.2 {}
+T {the window edge sits near 0.55 ns at ff and 0.95 ns at ss} -150 -60 0 0 0.2 0.2 {}
 T {dlygate4sd3_1 is not used because ngspice stops on its pfet_01v8_hvt} -150 -30 0 0 0.2 0.2 {}
 T {(W 0.42, L 0.5) at ss, where the kit model fails its parameter check} -150 -10 0 0 0.2 0.2 {}
 T {Edge comparison} -150 10 0 0 0.4 0.4 {}

@@ -16,27 +16,30 @@ Limtank starts itself. From reset, pll_ctrl brings up the bias and the oscillato
 by counting the divided oscillator against the reference, sets the pump trim of that band from a
 table, releases the loop and watches the lock window. Every analog block is a transistor circuit of
 kit devices. The oscillator core is drawn in Magic and every bench simulates its extracted netlist,
-while the other blocks are simulated from their schematics. The pump is the specification's
-cascoded pump with its switches at the current-source sources and a PTAT reference. The model's
+while the other blocks are simulated from their schematics, with the kit cells inside them taken
+from the kit's own layouts extracted by Magic. The PFD is a tri-state PFD of two dynamic stages a
+side on 2 um devices. The pump is the specification's cascoded pump with its switches at the
+current-source sources and a PTAT reference, its two halves' switch gates driven to keep time over
+corners and its sink's gate line guarded against the kick of its devices' channels. The model's
 loop gain at lock is the charge slope of the pump half that moves there, read from a running table
-in 25 ps steps. The clean-clone CI run of 394fb1b (36.0 minutes on 8 cores) gives section 3.
+in 25 ps steps. The clean-clone CI run of 010bfb6 (30.5 minutes on 8 cores) gives section 3.
 
 The table gives what is met and what stands in `signoff/pending`, which CI prints, with the run that
 shows each.
 
 | Item | Figures | Status | Run |
 |---|---|---|---|
-| Rows of the specification with a bench, tt, ss and ff | Section 3 and `doc/characteristics.rst` | 53 of 58 spec items met, the 5 misses listed; SIGNOFF OPEN | clean-clone CI run of 394fb1b |
+| Rows of the specification with a bench, tt, ss and ff | Section 3 and `doc/characteristics.rst` | 55 of 58 spec items met, the 3 misses listed; SIGNOFF OPEN | clean-clone CI run of 010bfb6 |
 | Drawn core, DRC in KLayout and Magic, LVS, range on the extraction | Section 4 | SIGNOFF PASS | vco_core configuration, same run |
-| Planted faults | window_delay, search_sign and varactor_well_tap caught; pump_trim_leg can't be judged while bandwidth_low fails at ff | listed (faults:pump_trim_leg) | same run |
-| Loop gain of the moving half against the settled line at the PFD's pins | 14.3, 2.1 and 7.1% at tt, ss and ff | met at ss and ff, listed at tt (gain_at_lock) | loop bench, same run |
-| Least crossover at ff | 2.77 MHz, band 6 at trim 6 | listed (bandwidth_low), Design failures, note 11.4 | model bench, same run |
-| First cycle's charge against the settled line | 17.4, 11.8 and 15.0% | listed (first_step) | loop bench, same run |
-| Model bench over the box, 18 points | every figure at every point, 8 points meet every limit | 10 points listed (box_*) | `make box` on d938ea9, `doc/box.rst` |
+| Planted faults | window_delay, search_sign, pump_trim_leg and varactor_well_tap caught | met | same run |
+| Static phase error, worst of 10 mismatch samples, with the PFD's cells extracted | 30.4, 66.0 and 33.9 ps at tt, ss and ff | met; Design failures, section 12 | pfd_cp bench, same run |
+| First cycle's charge against the settled line | 11.7, 10.9 and 11.6% | listed (first_step) | loop bench, same run |
+| Lock window driven as the top level drives it, at ss | ref and fb 0.75 and 0.85 ns apart read as inside | listed (window_drive) | scratch run of the tree of 1d76e23 |
+| Model bench over the box, 18 points | every figure at every point, 8 points meet every limit; not rerun since the PFD and pump changes | 10 points listed (box_*) | `make box` on d938ea9, `doc/box.rst` |
 | Least tank amplitude at tt and ss, C2 at 1.25 V | 0.429 and 0.353 V, 1.024 to 1.084 pF | listed (vco_amplitude_low, c2_window_high) | vco bench, same run |
 | Source cascode at the top code, 125 C and 1.71 V (Design failures, note 10.2) | short of saturation | listed (pump_headroom) | scratch operating points of the pump |
 | Crossing corners with the flat reference | `doc/crossings.rst` | not closed, listed (crossing_*, crossings_pump) | `make crossings` on c2f350f, outside CI |
-| Parts not built or not yet simulated, bench and tool questions | `signoff/pending` | listed (vctrl_window, amp_detect, preset_charge, drift_reach, vctrl_load, reltol, mim_plates) | as each key names |
+| Parts not built or not yet simulated, bench and tool questions | `signoff/pending` | listed (vctrl_window, amp_detect, preset_charge, source_op_state, drift_reach, vctrl_load, reltol, mim_plates) | as each key names |
 
 The datasheet, `doc/datasheet.rst`, gives the pins, registers, every row at every corner with the
 run that made it, power and area by block, and what changed from the published design.
@@ -56,45 +59,46 @@ run that made it, power and area by block, and what changed from the published d
 ## 3. Results
 
 The table gives the figures of each corner in the `signoff run` of `.ci/run` on a clean clone of
-commit 394fb1b. The oscillator core is its extracted layout in every bench, and the other blocks are
-schematics. Each figure names its bench in `signoff/limtank.toml` (the range rows also in
-`signoff/vco_core.toml`), and model figures come from the real-number model fitted at that corner
+commit 010bfb6. The oscillator core is its extracted layout in every bench, the kit cells are
+simulated from their own layouts extracted by Magic, and the other blocks are schematics. Each figure
+names its bench in `signoff/limtank.toml` (the range rows also in `signoff/vco_core.toml`), and
+model figures come from the real-number model fitted at that corner
 in the same bench run. Every row with its limit is in `doc/characteristics.rst`, and the loop
 bench's method is in the datasheet, section 9.2.
 
 | Figure | tt | ss | ff | Limit | Bench | Status |
 |---|---|---|---|---|---|---|
-| Static phase error of the settling run, mean of its last ten cycles (ps) | 10.5 | -48.4 | 41.9 |  | loop, settling run | printed |
-| Largest phase error, ten cycles on transistors started 50 ps behind that static phase error (ps) | 51.3 | 35.3 | 81.5 | 100 at most | loop, locked run | met |
-| Phase error at the last edge with the pump held off (ps), and the locked run's margin over a quarter of the start offset (ps) | 58.9, 11.2 | -12.3, 6.3 | 88.6, 2.3 | margin 0 at least | loop, locked run and twin | met |
-| Settled line at the PFD's pins: zero (ps), lag and lead slopes (mA) | -11.2; 0.947, 1.088 | -61.5; 0.808, 0.790 | 33.9; 0.777, 0.840 |  | loop, line | printed |
-| Model's slope of the moving half at the lock point (mA), and its difference from the line's side (%) | 0.811; 14.3 | 0.806; 2.1 | 0.721; 7.1 | 10 at most | loop and model | met at ss and ff, listed at tt |
-| First cycle's charge after cp_en against the settled line at the same phase error (%), and the two charges (fC) | 17.4; -56.8, -68.7 | 11.8; -56.7, -64.3 | 15.0; -36.9, -43.4 | 10 at most | loop, locked run and twin | missed, listed |
-| Supply power of the locked loop (mW) | 18.93 |  |  | 35 at most, tt | loop, locked run | met |
-| Settling to 100 ps and overshoot from a 1 ns start (ns, ps) | 112, 111 | 240, 188 | 224, 163 |  | loop, settling run | printed |
-| Model against the settling run, step response error (% of the measured start) | 5.1 | 6.8 | 7.9 | 20 at most | loop, settling run | met |
-| Phase margin, least over the reference grid (deg) | 57.4 | 51.0 | 54.5 | 50 at least | model | met |
-| Loop bandwidth over the reference grid, least and greatest (MHz) | 3.35, 5.66 | 3.91, 7.12 | 2.77, 4.39 | 3 to 8 | model | least missed at ff, listed |
-| Warm-up crossover, least and greatest (MHz), and margin (deg) |  | 3.34, 6.82; 51.4 | 3.44, 5.14; 54.6 | 3 to 8, 50 at least | model | met where the band reaches (drift_reach listed) |
-| Lock from cold start, worst of 160 cases (us) | 7.92 | 7.87 | 7.95 | 10 at most | model | met |
-| Integrated jitter, 10 kHz to 40 MHz, estimate (ps rms) | 0.55 | 0.54 | 0.48 | 1.5 at most (stretch 1.2) | model | met |
+| Static phase error of the settling run, mean of its last ten cycles (ps) | -6.8 | -27.9 | 5.3 |  | loop, settling run | printed |
+| Largest phase error, ten cycles on transistors started 50 ps behind that static phase error (ps) | 35.7 | 25.1 | 49.7 | 100 at most | loop, locked run | met |
+| Phase error at the last edge with the pump held off (ps), and the locked run's margin over a quarter of the start offset (ps) | 42.3, 29.8 | 11.7, 19.5 | 53.5, 25.1 | margin 0 at least | loop, locked run and twin | met |
+| Settled line at the PFD's pins: zero (ps), lag and lead slopes (mA) | -12.8; 1.074, 1.065 | -34.8; 0.810, 0.786 | -1.9; 0.824, 0.848 |  | loop, line | printed |
+| Model's slope of the moving half at the lock point (mA), and its difference from the line's side (%) | 1.041; 3.1 | 0.766; 2.5 | 0.852; 3.3 | 10 at most | loop and model | met |
+| First cycle's charge after cp_en against the settled line at the same phase error (%), and the two charges (fC) | 11.7; -54.4, -61.6 | 10.9; -47.2, -53.0 | 11.6; -41.4, -46.8 | 10 at most | loop, locked run and twin | missed, listed |
+| Supply power of the locked loop (mW) | 19.09 |  |  | 35 at most, tt | loop, locked run | met |
+| Settling to 100 ps and overshoot from a 1 ns start (ns, ps) | 144, 142 | 184, 167 | 296, 256 |  | loop, settling run | printed |
+| Model against the settling run, step response error (% of the measured start) | 7.1 | 4.3 | 7.3 | 20 at most | loop, settling run | met |
+| Phase margin, least over the reference grid (deg) | 53.9 | 52.2 | 56.0 | 50 at least | model | met |
+| Loop bandwidth over the reference grid, least and greatest (MHz) | 3.07, 7.12 | 3.72, 6.78 | 3.11, 4.82 | 3 to 8 | model | met |
+| Warm-up crossover, least and greatest (MHz), and margin (deg) |  | 3.29, 6.51; 52.5 | 3.23, 4.82; 53.8 | 3 to 8, 50 at least | model | met where the band reaches (drift_reach listed) |
+| Lock from cold start, worst of 160 cases (us) | 7.94 | 7.72 | 7.90 | 10 at most | model | met |
+| Integrated jitter, 10 kHz to 40 MHz, estimate (ps rms) | 0.53 | 0.54 | 0.38 | 1.5 at most (stretch 1.2) | model | met |
 | Oscillator phase noise at 1 MHz, estimate (dBc/Hz) | -111.2 | -113.3 | -110.0 | -106 at most | vco_noise | met |
-| Reference spur, at the lock band's trim (dBc) | -49.5 | -49.2 | -52.5 | -40 at most | pfd_cp | met |
-| Static phase error, worst over the window and the table's trims (ps) | 16.6 | 42.2 | 44.5 | 100 at most | pfd_cp | met |
-| Static phase error, worst of 10 mismatch samples at the table's trims (ps) | 45.0 | 84.5 | 62.1 | 100 at most | pfd_cp | met |
-| Each pump half's slope to 0.3 ns over its lock width against its slope there, worst (%) | 13.3 | 16.6 | 8.7 | 20 at most | pfd_cp | met |
+| Reference spur, at the lock band's trim (dBc) | -58.3 | -45.9 | -60.2 | -40 at most | pfd_cp | met |
+| Static phase error, worst over the window and the table's trims (ps) | 9.3 | 21.6 | 14.8 | 100 at most | pfd_cp | met |
+| Static phase error, worst of 10 mismatch samples at the table's trims (ps) | 30.4 | 66.0 | 33.9 | 100 at most | pfd_cp | met |
+| Each pump half's slope to 0.3 ns over its lock width against its slope there, worst (%) | 9.9 | 8.9 | 9.6 | 20 at most | pfd_cp | met |
 | Lowest and highest frequency covered (GHz) | 3.599, 4.409 | 3.426, 4.197 | 3.802, 4.616 | 3.90 at most, 4.10 at least | vco, vco_range | met |
 | Least overlap of adjacent bands (MHz) | 99.1 | 62.2 | 111.5 | 20 at least | vco, vco_range | met |
 | Oscillator gain near 4.0 GHz, window average (MHz/V) | -270 | -254 | -237 | -312 to -168 | vco | met |
 | Tank amplitude per side, least to greatest (V) | 0.43 to 0.53 | 0.35 to 0.49 | 0.50 to 0.59 | 0.45 to 0.6 | vco | least missed at tt and ss, listed |
 | Capacitance on vctrl at 0.45, 0.85, 1.25 V (pF) | 0.69, 0.89, 1.06 | 0.73, 0.99, 1.08 | 0.67, 0.88, 1.02 | 0.6 to 1.0 | vco | 1.25 V missed, listed |
-| Reference settling in pll_ctrl's sequence at 121.9 MHz, vgate, vmid, vctrl (ns) | 186, 236, 119 | 250, 313, 116 | 130, 153, 118 | 400 at most | vco_bias_start | met |
-| PFD overlap at zero phase error, widest of the table's trims (ns) | 0.37 | 0.52 | 0.29 | 1.3 at most | pfd_cp | met |
+| Reference settling in pll_ctrl's sequence at 121.9 MHz, vgate, vmid, vctrl (ns) | 186, 236, 119 | 250, 313, 116 | 130, 153, 119 | 400 at most | vco_bias_start | met |
+| PFD overlap at zero phase error, widest of the table's trims (ns) | 0.38 | 0.50 | 0.30 | 1.3 at most | pfd_cp | met |
 | Pump up/down mismatch at 0.45 and 1.25 V, worst of trim codes 0 to 7 (%) | 0.01, 0.04 | 0.04, 0.11 | 0.02, 0.07 | 4 at most | pfd_cp | met |
 | Pump current at trim 4 times the filter's own R1, referred to 27 C (V) | 3.55 | 3.55 | 3.55 | 3.1 to 3.9 | pfd_cp | met |
-| Divider chain and output buffer power (mW) | 3.41, 6.31 | 3.21, 5.24 | 3.69, 6.97 | 5.4, 7.2 at most | divider | met |
+| Divider chain and output buffer power (mW) | 3.41, 6.31 | 3.22, 5.24 | 3.69, 6.97 | 5.4, 7.2 at most | divider | met |
 | Logic bench failures, and outputs unknown after reset | 0, 0 |  |  | 0 | logic | met |
-| Routing violations, worst setup and hold slack of the stock flow (ns) | 0, 1.02, 0.20 |  |  | 0, 0 at least | flow | met |
+| Routing violations, worst setup and hold slack of the stock flow (ns) | 0, 1.18, 0.19 |  |  | 0, 0 at least | flow | met |
 
 The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and
 C). The logic bench runs once, with the model parameter sets of all three corners, and the flow
@@ -111,8 +115,7 @@ The datasheet, section 9.2, describes the loop bench's runs and how each of its 
 
 `doc/lock_transient.png` shows the typical settling run, `doc/tuning_curves.png` the typical tuning
 curves and `doc/phase_noise.png` the typical phase noise by source, each drawn from the tt runs of
-the clean-clone CI run of ba7e70f with the extracted core, with the pump's flat reference. They have
-not been redrawn from the run of section 3.
+the run of section 3 with the extracted core.
 
 ## 4. Oscillator layout
 
@@ -244,33 +247,29 @@ to the last file of each run folder in the run of section 3, on 8 cores shared b
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 15.2 | 15.1 | 15.8 |
-| flow (one run, no corner, 2 cores) | 10.3 | | |
-| model | 10.5 | 11.5 | 10.8 |
-| logic (one run, no corner) | 7.9 | | |
-| vco | 2.5 | 2.6 | 2.5 |
-| vco_noise | 2.4 | 2.3 | 2.5 |
-| pfd_cp | 2.7 | 2.8 | 1.3 |
-| pfd_cp, each of 10 mismatch samples | 0.5 | 0.5 | 0.5 to 1.3 |
-| vco_bias_start | 2.1 | 1.3 | 1.6 |
-| vco_bias_count | 1.8 | 1.6 | 1.7 |
-| divider | 1.5 | 1.7 | 1.6 |
-| lock_window | 0.6 | 0.6 | 0.7 |
-| vco_range (signoff/vco_core.toml) | 1.1 | 1.2 | 1.1 |
+| loop | 14.6 | 14.6 | 14.8 |
+| flow (one run, no corner, 2 cores) | 7.6 | | |
+| model | 9.2 | 14.8 | 14.0 |
+| logic (one run, no corner) | 5.7 | | |
+| vco | 1.6 | 1.7 | 1.6 |
+| vco_noise | 1.5 | 1.4 | 1.7 |
+| pfd_cp | 2.9 | 2.9 | 2.4 |
+| pfd_cp, each of 10 mismatch samples | 1.2 to 1.6 | 1.1 to 1.3 | 1.3 to 5.7 |
+| vco_bias_start | 1.5 | 1.6 | 1.9 |
+| vco_bias_count | 1.8 | 1.5 | 1.8 |
+| divider | 1.5 | 1.4 | 1.0 |
+| lock_window | 0.6 | 0.5 | 0.3 |
+| vco_range (signoff/vco_core.toml) | 0.6 | 0.6 | 0.6 |
 
-The clean-clone `.ci/run` of 394fb1b took 36.0 minutes on 8 cores and 259 CPU minutes: 25.5 for
-the spec check of `signoff/limtank.toml` and 9.3 for its planted faults. The model and loop benches
-now also run the pump's running train (10 decks at reltol 1e-4) and the loop bench its two-pass
-line, and pfd_cp each half's linearity. The table above is from the earlier run of ba7e70f, whose
-whole `.ci/run` took 25.6 minutes on 8 cores and 161 CPU minutes: 20.8 for the spec check of
-`signoff/limtank.toml` and 4.3 for its three planted faults, of which pump_trim_leg stopped at its
-patch (in the run of caaf1c7 the spec check took 19.7 minutes and the three faults 6.1, 26.4 in all),
-with `signoff/vco_core.toml` beside it
-(1.1 for its spec check). The loop benches start 4.7 minutes in and end by 20.7 minutes, the last
-runs of the spec check. The model and loop benches each measure the pump's charge table (16 pulsed
-runs, about 2.3 CPU minutes a corner), which the run of 93c154e (19.9 minutes) did not hold. The
-faults then run the model bench at three corners again under pump_trim_leg (the longest of the
-three faults), the lock_window bench under window_delay and the logic bench under search_sign.
+The clean-clone `.ci/run` of 010bfb6 took 30.5 minutes on 8 cores and 220 CPU minutes: 22.4 for
+the spec check of `signoff/limtank.toml` and 7.1 for its three planted faults, with
+`signoff/vco_core.toml` beside it (0.6 for its spec check). The loop benches start 7.3 minutes in
+and end by 22.4 minutes, the last runs of the spec check. pfd_cp now runs a second pass at every
+trim, in each of its 30 mismatch samples too. The earlier clean-clone run of 394fb1b took 36.0
+minutes and 259 CPU minutes, 25.5 for the spec check and 9.3 for the faults, and that of ba7e70f,
+before the pump's running train and the loop bench's two-pass line, 25.6 minutes and 161 CPU
+minutes. The faults run the model bench at three corners again under pump_trim_leg (the longest of
+the three), the lock_window bench under window_delay and the logic bench under search_sign.
 
 The earlier clean-clone runs of 9ca2c02 and 181a32d took 42.6 and 47.6 minutes and 300 and 340 CPU
 minutes with the same benches, on machines of this kind where each bench took about twice the CPU
