@@ -73,7 +73,7 @@ The blocks are listed below with their function.
        res_xhigh_po of R1's type, so Icp x R1 is proportional to absolute temperature (1.73 times
        from -40 to 125 C) and holds over process. While the pump is disabled its drivers give the
        PFD's up pulse to both halves, so the legs stay in their running state through preset.
-       The source's switch gates are driven three times as hard as the sink's, which carry a third
+       The source's switch gates are driven about three times as hard as the sink's, which carry a third
        of the load, so both halves keep time over corners, and a 5 fF MIM from each sink switch
        gate returns to the gate line vbn the charge that the sink device's channel draws from it.
        396 + 113 x trim uA at tt and 27 C (pump_icp_0 to pump_icp_7 of the committed model parameter set

@@ -885,6 +885,6 @@ findings that held.
    * - PF1
      - With the PFD's kit cells extracted, mismatch samples reached 116 ps at ff and 132 ps at ss.
      - Serious
-     - Dynamic PFD on 2 um devices, source NAND scaled, vbn kick returned.
+     - Dynamic 2 um PFD, source NAND scaled, vbn kick returned.
      - static_phase_mismatch
-     - Closed: 30.4, 66.0 and 33.9 ps
+     - Closed: 30.4, 66.0 and 33.9 ps (CI of 010bfb6)

@@ -1128,8 +1128,8 @@ pfd_cp and the loop bench took the kit cells of the PFD and the lock window from
 netlist, which carries no junction areas and no wiring. Simulated from the kit's own layouts
 extracted by Magic ([[cell]] entries with ``parasitics = "c"`` in signoff/limtank.toml), the PFD's
 reset overlap widened to 0.40, 0.54 and 0.76 ns at ff, tt and ss, and the static phase error rose to
-92.3, 59.1 and 25.4 ps, with worst mismatch samples of 116.4, 93.5 and 132.1 ps (pfd_cp on f76ec8e,
-signoff sim at each corner). The same runs gave reference spurs of -44.6, -40.9 and -42.9 dBc.
+92.3, 59.1 and 25.4 ps, with worst mismatch samples of 116.4, 93.5 and 132.1 ps (pfd_cp, signoff sim
+at each corner on the tree of f76ec8e before its ripple run held preset through the first cycle). The same runs gave reference spurs of -44.6, -40.9 and -42.9 dBc.
 
 12.2 Zero extended from two leads
 ---------------------------------

@@ -391,7 +391,7 @@ C {devices/lab_pin.sym} 1700 250 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 220 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {The kit flip-flops' delays spread widely over the mismatch run, and each picosecond between} -150 560 0 0 0.2 0.2 {}
 T {up's and dn's edges moves the static phase error by one. Two transistor stages a side, 2 um} -150 580 0 0 0.2 0.2 {}
-T {wide, spread far less and shorten the overlap by about a third. y floats high only while its} -150 600 0 0 0.2 0.2 {}
+T {wide, spread far less and shorten the overlap by a quarter to a third. y floats high only while its} -150 600 0 0 0.2 0.2 {}
 T {input is low, and every reset restores it.} -150 620 0 0 0.2 0.2 {}
 T {Reset path} -150 700 0 0 0.4 0.4 {}
 C {sky130_stdcells/o21ai_1.sym} 0 820 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }

@@ -231,7 +231,7 @@ C {devices/lab_pin.sym} 1900 650 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1860 680 0 0 {name=l42 sig_type=std_logic lab=dn_p}
 C {devices/lab_pin.sym} 1900 710 0 1 {name=l43 sig_type=std_logic lab=sw_p}
 C {devices/lab_pin.sym} 1900 680 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {NAND of dn_p and on, three times the NOR's
+T {NAND of dn_p and on, about three times the NOR's
 strength: sw_p carries the wider pfet switch,
 and edges that keep pace with sw_n's keep the
 halves' timing together over corners} 1940 600 0 0 0.2 0.2 {}
